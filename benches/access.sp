@@ -1,0 +1,193 @@
+Lilkeep access bench: read access time and read energy
+
+.include $ROOT/circuits/lk_macro.spice
+
+.param tclk=2n
+.param access={4*tclk} first_edge={3.5*tclk}
+
+* Macro slice, DOUT loaded with 10 fF each
+Xmacro clk rst_n cs we a0 a1 a2 a3
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ vref dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
++ busy vdd vddctrl 0 lk_macro
+Cdout0 dout0 0 10f
+Cdout1 dout1 0 10f
+Cdout2 dout2 0 10f
+Cdout3 dout3 0 10f
+Cdout4 dout4 0 10f
+Cdout5 dout5 0 10f
+Cdout6 dout6 0 10f
+Cdout7 dout7 0 10f
+Cdout8 dout8 0 10f
+Cdout9 dout9 0 10f
+Cdout10 dout10 0 10f
+Cdout11 dout11 0 10f
+Cdout12 dout12 0 10f
+Cdout13 dout13 0 10f
+Cdout14 dout14 0 10f
+Cdout15 dout15 0 10f
+Cbusy busy 0 10f
+
+* Supplies and reference, the sequencer on its own supply
+Vdd vdd 0 {vdd}
+Vddctrl vddctrl 0 {vdd}
+Vref vref_source 0 {0.65*vdd}
+Rref vref_source vref 5k
+
+* Clock, rising edges at tclk/2 + k tclk
+Vclk clk_source 0 pulse(0 {vdd} {tclk/2} 50p 50p {tclk/2-50p} {tclk})
+Rclk clk_source clk 500
+
+* Reset, released on a falling clock edge
+Vrst rst_source 0 pwl(0 0 {tclk} 0 {tclk+50p} {vdd})
+Rrst rst_source rst_n 500
+
+* Four accesses to row 15 back to back: write ones, read, write zeros, read
+* Requests rise on the falling clock edge ahead of the first edge 0, and every other input
+* moves on the falling edge 1.5 cycles ahead of its edge 0.
+Vcs cs_source 0 pwl(0 0 {first_edge-0.5*tclk} 0 {first_edge-0.5*tclk+50p} {vdd} {first_edge+3*access+2.5*tclk} {vdd} {first_edge+3*access+2.5*tclk+50p} 0)
+Rcs cs_source cs 500
+Vwe we_source 0 pwl(0 0 {first_edge-0.5*tclk} 0 {first_edge-0.5*tclk+50p} {vdd}
++ {first_edge+2.5*tclk} {vdd} {first_edge+2.5*tclk+50p} 0 {first_edge+access+2.5*tclk} 0 {first_edge+access+2.5*tclk+50p} {vdd}
++ {first_edge+2*access+2.5*tclk} {vdd} {first_edge+2*access+2.5*tclk+50p} 0)
+Rwe we_source we 500
+Vrow row_source 0 pwl(0 0 {first_edge-0.5*tclk} 0 {first_edge-0.5*tclk+50p} {vdd})
+Ra0 row_source a0 500
+Ra1 row_source a1 500
+Ra2 row_source a2 500
+Ra3 row_source a3 500
+Vdata data_source 0 pwl(0 0 {first_edge-0.5*tclk} 0 {first_edge-0.5*tclk+50p} {vdd} {first_edge+access+2.5*tclk} {vdd} {first_edge+access+2.5*tclk+50p} 0)
+Rd0 data_source d0 500
+Rd1 data_source d1 500
+Rd2 data_source d2 500
+Rd3 data_source d3 500
+Rd4 data_source d4 500
+Rd5 data_source d5 500
+Rd6 data_source d6 500
+Rd7 data_source d7 500
+Rd8 data_source d8 500
+Rd9 data_source d9 500
+Rd10 data_source d10 500
+Rd11 data_source d11 500
+Rd12 data_source d12 500
+Rd13 data_source d13 500
+Rd14 data_source d14 500
+Rd15 data_source d15 500
+
+* Parameters carried into the output table
+Vtclk_probe tclk_probe 0 {tclk}
+Vfirst_edge_probe first_edge_probe 0 {first_edge}
+
+* Start states: every full cell holds 0, so the read ports of the other rows leak from RBL
+.ic v(xmacro.xcolumn.xtile0.xr0c0.q1)=0 v(xmacro.xcolumn.xtile0.xr0c0.q2)=0 v(xmacro.xcolumn.xtile0.xr0c0.qn1)={vdd} v(xmacro.xcolumn.xtile0.xr0c0.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile0.xr0c1.q1)=0 v(xmacro.xcolumn.xtile0.xr0c1.q2)=0 v(xmacro.xcolumn.xtile0.xr0c1.qn1)={vdd} v(xmacro.xcolumn.xtile0.xr0c1.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile0.xr0c2.q1)=0 v(xmacro.xcolumn.xtile0.xr0c2.q2)=0 v(xmacro.xcolumn.xtile0.xr0c2.qn1)={vdd} v(xmacro.xcolumn.xtile0.xr0c2.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile0.xr0c3.q1)=0 v(xmacro.xcolumn.xtile0.xr0c3.q2)=0 v(xmacro.xcolumn.xtile0.xr0c3.qn1)={vdd} v(xmacro.xcolumn.xtile0.xr0c3.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile0.xr1c0.q1)=0 v(xmacro.xcolumn.xtile0.xr1c0.q2)=0 v(xmacro.xcolumn.xtile0.xr1c0.qn1)={vdd} v(xmacro.xcolumn.xtile0.xr1c0.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile0.xr1c1.q1)=0 v(xmacro.xcolumn.xtile0.xr1c1.q2)=0 v(xmacro.xcolumn.xtile0.xr1c1.qn1)={vdd} v(xmacro.xcolumn.xtile0.xr1c1.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile0.xr1c2.q1)=0 v(xmacro.xcolumn.xtile0.xr1c2.q2)=0 v(xmacro.xcolumn.xtile0.xr1c2.qn1)={vdd} v(xmacro.xcolumn.xtile0.xr1c2.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile0.xr1c3.q1)=0 v(xmacro.xcolumn.xtile0.xr1c3.q2)=0 v(xmacro.xcolumn.xtile0.xr1c3.qn1)={vdd} v(xmacro.xcolumn.xtile0.xr1c3.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile0.xr2c0.q1)=0 v(xmacro.xcolumn.xtile0.xr2c0.q2)=0 v(xmacro.xcolumn.xtile0.xr2c0.qn1)={vdd} v(xmacro.xcolumn.xtile0.xr2c0.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile0.xr2c1.q1)=0 v(xmacro.xcolumn.xtile0.xr2c1.q2)=0 v(xmacro.xcolumn.xtile0.xr2c1.qn1)={vdd} v(xmacro.xcolumn.xtile0.xr2c1.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile0.xr2c2.q1)=0 v(xmacro.xcolumn.xtile0.xr2c2.q2)=0 v(xmacro.xcolumn.xtile0.xr2c2.qn1)={vdd} v(xmacro.xcolumn.xtile0.xr2c2.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile0.xr2c3.q1)=0 v(xmacro.xcolumn.xtile0.xr2c3.q2)=0 v(xmacro.xcolumn.xtile0.xr2c3.qn1)={vdd} v(xmacro.xcolumn.xtile0.xr2c3.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile0.xr3c0.q1)=0 v(xmacro.xcolumn.xtile0.xr3c0.q2)=0 v(xmacro.xcolumn.xtile0.xr3c0.qn1)={vdd} v(xmacro.xcolumn.xtile0.xr3c0.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile0.xr3c1.q1)=0 v(xmacro.xcolumn.xtile0.xr3c1.q2)=0 v(xmacro.xcolumn.xtile0.xr3c1.qn1)={vdd} v(xmacro.xcolumn.xtile0.xr3c1.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile0.xr3c2.q1)=0 v(xmacro.xcolumn.xtile0.xr3c2.q2)=0 v(xmacro.xcolumn.xtile0.xr3c2.qn1)={vdd} v(xmacro.xcolumn.xtile0.xr3c2.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile0.xr3c3.q1)=0 v(xmacro.xcolumn.xtile0.xr3c3.q2)=0 v(xmacro.xcolumn.xtile0.xr3c3.qn1)={vdd} v(xmacro.xcolumn.xtile0.xr3c3.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile1.xr0c0.q1)=0 v(xmacro.xcolumn.xtile1.xr0c0.q2)=0 v(xmacro.xcolumn.xtile1.xr0c0.qn1)={vdd} v(xmacro.xcolumn.xtile1.xr0c0.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile1.xr0c1.q1)=0 v(xmacro.xcolumn.xtile1.xr0c1.q2)=0 v(xmacro.xcolumn.xtile1.xr0c1.qn1)={vdd} v(xmacro.xcolumn.xtile1.xr0c1.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile1.xr0c2.q1)=0 v(xmacro.xcolumn.xtile1.xr0c2.q2)=0 v(xmacro.xcolumn.xtile1.xr0c2.qn1)={vdd} v(xmacro.xcolumn.xtile1.xr0c2.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile1.xr0c3.q1)=0 v(xmacro.xcolumn.xtile1.xr0c3.q2)=0 v(xmacro.xcolumn.xtile1.xr0c3.qn1)={vdd} v(xmacro.xcolumn.xtile1.xr0c3.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile1.xr1c0.q1)=0 v(xmacro.xcolumn.xtile1.xr1c0.q2)=0 v(xmacro.xcolumn.xtile1.xr1c0.qn1)={vdd} v(xmacro.xcolumn.xtile1.xr1c0.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile1.xr1c1.q1)=0 v(xmacro.xcolumn.xtile1.xr1c1.q2)=0 v(xmacro.xcolumn.xtile1.xr1c1.qn1)={vdd} v(xmacro.xcolumn.xtile1.xr1c1.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile1.xr1c2.q1)=0 v(xmacro.xcolumn.xtile1.xr1c2.q2)=0 v(xmacro.xcolumn.xtile1.xr1c2.qn1)={vdd} v(xmacro.xcolumn.xtile1.xr1c2.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile1.xr1c3.q1)=0 v(xmacro.xcolumn.xtile1.xr1c3.q2)=0 v(xmacro.xcolumn.xtile1.xr1c3.qn1)={vdd} v(xmacro.xcolumn.xtile1.xr1c3.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile1.xr2c0.q1)=0 v(xmacro.xcolumn.xtile1.xr2c0.q2)=0 v(xmacro.xcolumn.xtile1.xr2c0.qn1)={vdd} v(xmacro.xcolumn.xtile1.xr2c0.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile1.xr2c1.q1)=0 v(xmacro.xcolumn.xtile1.xr2c1.q2)=0 v(xmacro.xcolumn.xtile1.xr2c1.qn1)={vdd} v(xmacro.xcolumn.xtile1.xr2c1.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile1.xr2c2.q1)=0 v(xmacro.xcolumn.xtile1.xr2c2.q2)=0 v(xmacro.xcolumn.xtile1.xr2c2.qn1)={vdd} v(xmacro.xcolumn.xtile1.xr2c2.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile1.xr2c3.q1)=0 v(xmacro.xcolumn.xtile1.xr2c3.q2)=0 v(xmacro.xcolumn.xtile1.xr2c3.qn1)={vdd} v(xmacro.xcolumn.xtile1.xr2c3.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile1.xr3c0.q1)=0 v(xmacro.xcolumn.xtile1.xr3c0.q2)=0 v(xmacro.xcolumn.xtile1.xr3c0.qn1)={vdd} v(xmacro.xcolumn.xtile1.xr3c0.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile1.xr3c1.q1)=0 v(xmacro.xcolumn.xtile1.xr3c1.q2)=0 v(xmacro.xcolumn.xtile1.xr3c1.qn1)={vdd} v(xmacro.xcolumn.xtile1.xr3c1.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile1.xr3c2.q1)=0 v(xmacro.xcolumn.xtile1.xr3c2.q2)=0 v(xmacro.xcolumn.xtile1.xr3c2.qn1)={vdd} v(xmacro.xcolumn.xtile1.xr3c2.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile1.xr3c3.q1)=0 v(xmacro.xcolumn.xtile1.xr3c3.q2)=0 v(xmacro.xcolumn.xtile1.xr3c3.qn1)={vdd} v(xmacro.xcolumn.xtile1.xr3c3.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile2.xr0c0.q1)=0 v(xmacro.xcolumn.xtile2.xr0c0.q2)=0 v(xmacro.xcolumn.xtile2.xr0c0.qn1)={vdd} v(xmacro.xcolumn.xtile2.xr0c0.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile2.xr0c1.q1)=0 v(xmacro.xcolumn.xtile2.xr0c1.q2)=0 v(xmacro.xcolumn.xtile2.xr0c1.qn1)={vdd} v(xmacro.xcolumn.xtile2.xr0c1.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile2.xr0c2.q1)=0 v(xmacro.xcolumn.xtile2.xr0c2.q2)=0 v(xmacro.xcolumn.xtile2.xr0c2.qn1)={vdd} v(xmacro.xcolumn.xtile2.xr0c2.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile2.xr0c3.q1)=0 v(xmacro.xcolumn.xtile2.xr0c3.q2)=0 v(xmacro.xcolumn.xtile2.xr0c3.qn1)={vdd} v(xmacro.xcolumn.xtile2.xr0c3.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile2.xr1c0.q1)=0 v(xmacro.xcolumn.xtile2.xr1c0.q2)=0 v(xmacro.xcolumn.xtile2.xr1c0.qn1)={vdd} v(xmacro.xcolumn.xtile2.xr1c0.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile2.xr1c1.q1)=0 v(xmacro.xcolumn.xtile2.xr1c1.q2)=0 v(xmacro.xcolumn.xtile2.xr1c1.qn1)={vdd} v(xmacro.xcolumn.xtile2.xr1c1.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile2.xr1c2.q1)=0 v(xmacro.xcolumn.xtile2.xr1c2.q2)=0 v(xmacro.xcolumn.xtile2.xr1c2.qn1)={vdd} v(xmacro.xcolumn.xtile2.xr1c2.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile2.xr1c3.q1)=0 v(xmacro.xcolumn.xtile2.xr1c3.q2)=0 v(xmacro.xcolumn.xtile2.xr1c3.qn1)={vdd} v(xmacro.xcolumn.xtile2.xr1c3.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile2.xr2c0.q1)=0 v(xmacro.xcolumn.xtile2.xr2c0.q2)=0 v(xmacro.xcolumn.xtile2.xr2c0.qn1)={vdd} v(xmacro.xcolumn.xtile2.xr2c0.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile2.xr2c1.q1)=0 v(xmacro.xcolumn.xtile2.xr2c1.q2)=0 v(xmacro.xcolumn.xtile2.xr2c1.qn1)={vdd} v(xmacro.xcolumn.xtile2.xr2c1.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile2.xr2c2.q1)=0 v(xmacro.xcolumn.xtile2.xr2c2.q2)=0 v(xmacro.xcolumn.xtile2.xr2c2.qn1)={vdd} v(xmacro.xcolumn.xtile2.xr2c2.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile2.xr2c3.q1)=0 v(xmacro.xcolumn.xtile2.xr2c3.q2)=0 v(xmacro.xcolumn.xtile2.xr2c3.qn1)={vdd} v(xmacro.xcolumn.xtile2.xr2c3.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile2.xr3c0.q1)=0 v(xmacro.xcolumn.xtile2.xr3c0.q2)=0 v(xmacro.xcolumn.xtile2.xr3c0.qn1)={vdd} v(xmacro.xcolumn.xtile2.xr3c0.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile2.xr3c1.q1)=0 v(xmacro.xcolumn.xtile2.xr3c1.q2)=0 v(xmacro.xcolumn.xtile2.xr3c1.qn1)={vdd} v(xmacro.xcolumn.xtile2.xr3c1.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile2.xr3c2.q1)=0 v(xmacro.xcolumn.xtile2.xr3c2.q2)=0 v(xmacro.xcolumn.xtile2.xr3c2.qn1)={vdd} v(xmacro.xcolumn.xtile2.xr3c2.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile2.xr3c3.q1)=0 v(xmacro.xcolumn.xtile2.xr3c3.q2)=0 v(xmacro.xcolumn.xtile2.xr3c3.qn1)={vdd} v(xmacro.xcolumn.xtile2.xr3c3.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile3.xr0c0.q1)=0 v(xmacro.xcolumn.xtile3.xr0c0.q2)=0 v(xmacro.xcolumn.xtile3.xr0c0.qn1)={vdd} v(xmacro.xcolumn.xtile3.xr0c0.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile3.xr0c1.q1)=0 v(xmacro.xcolumn.xtile3.xr0c1.q2)=0 v(xmacro.xcolumn.xtile3.xr0c1.qn1)={vdd} v(xmacro.xcolumn.xtile3.xr0c1.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile3.xr0c2.q1)=0 v(xmacro.xcolumn.xtile3.xr0c2.q2)=0 v(xmacro.xcolumn.xtile3.xr0c2.qn1)={vdd} v(xmacro.xcolumn.xtile3.xr0c2.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile3.xr0c3.q1)=0 v(xmacro.xcolumn.xtile3.xr0c3.q2)=0 v(xmacro.xcolumn.xtile3.xr0c3.qn1)={vdd} v(xmacro.xcolumn.xtile3.xr0c3.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile3.xr1c0.q1)=0 v(xmacro.xcolumn.xtile3.xr1c0.q2)=0 v(xmacro.xcolumn.xtile3.xr1c0.qn1)={vdd} v(xmacro.xcolumn.xtile3.xr1c0.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile3.xr1c1.q1)=0 v(xmacro.xcolumn.xtile3.xr1c1.q2)=0 v(xmacro.xcolumn.xtile3.xr1c1.qn1)={vdd} v(xmacro.xcolumn.xtile3.xr1c1.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile3.xr1c2.q1)=0 v(xmacro.xcolumn.xtile3.xr1c2.q2)=0 v(xmacro.xcolumn.xtile3.xr1c2.qn1)={vdd} v(xmacro.xcolumn.xtile3.xr1c2.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile3.xr1c3.q1)=0 v(xmacro.xcolumn.xtile3.xr1c3.q2)=0 v(xmacro.xcolumn.xtile3.xr1c3.qn1)={vdd} v(xmacro.xcolumn.xtile3.xr1c3.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile3.xr2c0.q1)=0 v(xmacro.xcolumn.xtile3.xr2c0.q2)=0 v(xmacro.xcolumn.xtile3.xr2c0.qn1)={vdd} v(xmacro.xcolumn.xtile3.xr2c0.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile3.xr2c1.q1)=0 v(xmacro.xcolumn.xtile3.xr2c1.q2)=0 v(xmacro.xcolumn.xtile3.xr2c1.qn1)={vdd} v(xmacro.xcolumn.xtile3.xr2c1.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile3.xr2c2.q1)=0 v(xmacro.xcolumn.xtile3.xr2c2.q2)=0 v(xmacro.xcolumn.xtile3.xr2c2.qn1)={vdd} v(xmacro.xcolumn.xtile3.xr2c2.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile3.xr2c3.q1)=0 v(xmacro.xcolumn.xtile3.xr2c3.q2)=0 v(xmacro.xcolumn.xtile3.xr2c3.qn1)={vdd} v(xmacro.xcolumn.xtile3.xr2c3.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile3.xr3c0.q1)=0 v(xmacro.xcolumn.xtile3.xr3c0.q2)=0 v(xmacro.xcolumn.xtile3.xr3c0.qn1)={vdd} v(xmacro.xcolumn.xtile3.xr3c0.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile3.xr3c1.q1)=0 v(xmacro.xcolumn.xtile3.xr3c1.q2)=0 v(xmacro.xcolumn.xtile3.xr3c1.qn1)={vdd} v(xmacro.xcolumn.xtile3.xr3c1.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile3.xr3c2.q1)=0 v(xmacro.xcolumn.xtile3.xr3c2.q2)=0 v(xmacro.xcolumn.xtile3.xr3c2.qn1)={vdd} v(xmacro.xcolumn.xtile3.xr3c2.qn2)={vdd}
+.ic v(xmacro.xcolumn.xtile3.xr3c3.q1)=0 v(xmacro.xcolumn.xtile3.xr3c3.q2)=0 v(xmacro.xcolumn.xtile3.xr3c3.qn1)={vdd} v(xmacro.xcolumn.xtile3.xr3c3.qn2)={vdd}
+.ic v(xmacro.xr15c0.q1)=0 v(xmacro.xr15c0.q2)=0 v(xmacro.xr15c0.qn1)={vdd} v(xmacro.xr15c0.qn2)={vdd}
+.ic v(xmacro.xr15c1.q1)=0 v(xmacro.xr15c1.q2)=0 v(xmacro.xr15c1.qn1)={vdd} v(xmacro.xr15c1.qn2)={vdd}
+.ic v(xmacro.xr15c2.q1)=0 v(xmacro.xr15c2.q2)=0 v(xmacro.xr15c2.qn1)={vdd} v(xmacro.xr15c2.qn2)={vdd}
+.ic v(xmacro.xr15c3.q1)=0 v(xmacro.xr15c3.q2)=0 v(xmacro.xr15c3.qn1)={vdd} v(xmacro.xr15c3.qn2)={vdd}
+.ic v(xmacro.xr15c4.q1)=0 v(xmacro.xr15c4.q2)=0 v(xmacro.xr15c4.qn1)={vdd} v(xmacro.xr15c4.qn2)={vdd}
+.ic v(xmacro.xr15c5.q1)=0 v(xmacro.xr15c5.q2)=0 v(xmacro.xr15c5.qn1)={vdd} v(xmacro.xr15c5.qn2)={vdd}
+.ic v(xmacro.xr15c6.q1)=0 v(xmacro.xr15c6.q2)=0 v(xmacro.xr15c6.qn1)={vdd} v(xmacro.xr15c6.qn2)={vdd}
+.ic v(xmacro.xr15c7.q1)=0 v(xmacro.xr15c7.q2)=0 v(xmacro.xr15c7.qn1)={vdd} v(xmacro.xr15c7.qn2)={vdd}
+.ic v(xmacro.xr15c8.q1)=0 v(xmacro.xr15c8.q2)=0 v(xmacro.xr15c8.qn1)={vdd} v(xmacro.xr15c8.qn2)={vdd}
+.ic v(xmacro.xr15c9.q1)=0 v(xmacro.xr15c9.q2)=0 v(xmacro.xr15c9.qn1)={vdd} v(xmacro.xr15c9.qn2)={vdd}
+.ic v(xmacro.xr15c10.q1)=0 v(xmacro.xr15c10.q2)=0 v(xmacro.xr15c10.qn1)={vdd} v(xmacro.xr15c10.qn2)={vdd}
+.ic v(xmacro.xr15c11.q1)=0 v(xmacro.xr15c11.q2)=0 v(xmacro.xr15c11.qn1)={vdd} v(xmacro.xr15c11.qn2)={vdd}
+
+* Sense latches start at 0, the inverse of the first read
+.ic v(xmacro.xsense0.q)=0 v(xmacro.xsense0.qb)={vdd} v(dout0)=0
+.ic v(xmacro.xsense1.q)=0 v(xmacro.xsense1.qb)={vdd} v(dout1)=0
+.ic v(xmacro.xsense2.q)=0 v(xmacro.xsense2.qb)={vdd} v(dout2)=0
+.ic v(xmacro.xsense3.q)=0 v(xmacro.xsense3.qb)={vdd} v(dout3)=0
+.ic v(xmacro.xsense4.q)=0 v(xmacro.xsense4.qb)={vdd} v(dout4)=0
+.ic v(xmacro.xsense5.q)=0 v(xmacro.xsense5.qb)={vdd} v(dout5)=0
+.ic v(xmacro.xsense6.q)=0 v(xmacro.xsense6.qb)={vdd} v(dout6)=0
+.ic v(xmacro.xsense7.q)=0 v(xmacro.xsense7.qb)={vdd} v(dout7)=0
+.ic v(xmacro.xsense8.q)=0 v(xmacro.xsense8.qb)={vdd} v(dout8)=0
+.ic v(xmacro.xsense9.q)=0 v(xmacro.xsense9.qb)={vdd} v(dout9)=0
+.ic v(xmacro.xsense10.q)=0 v(xmacro.xsense10.qb)={vdd} v(dout10)=0
+.ic v(xmacro.xsense11.q)=0 v(xmacro.xsense11.qb)={vdd} v(dout11)=0
+.ic v(xmacro.xsense12.q)=0 v(xmacro.xsense12.qb)={vdd} v(dout12)=0
+.ic v(xmacro.xsense13.q)=0 v(xmacro.xsense13.qb)={vdd} v(dout13)=0
+.ic v(xmacro.xsense14.q)=0 v(xmacro.xsense14.qb)={vdd} v(dout14)=0
+.ic v(xmacro.xsense15.q)=0 v(xmacro.xsense15.qb)={vdd} v(dout15)=0
+
+* KLU and the default reltol cut this deck's CPU by more than half against reltol=1e-4.
+.option klu reltol=1e-3
+.tran 10p {first_edge+4*access+2*tclk} 0 100p
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(tclk_probe) v(first_edge_probe) v(clk) i(vdd) i(vddctrl) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+save v(xmacro.xsense0.set_n) v(xmacro.xsense0.reset_n) v(xmacro.xsense1.set_n) v(xmacro.xsense1.reset_n) v(xmacro.xsense2.set_n) v(xmacro.xsense2.reset_n) v(xmacro.xsense3.set_n) v(xmacro.xsense3.reset_n)
+save v(xmacro.xsense4.set_n) v(xmacro.xsense4.reset_n) v(xmacro.xsense5.set_n) v(xmacro.xsense5.reset_n) v(xmacro.xsense6.set_n) v(xmacro.xsense6.reset_n) v(xmacro.xsense7.set_n) v(xmacro.xsense7.reset_n)
+save v(xmacro.xsense8.set_n) v(xmacro.xsense8.reset_n) v(xmacro.xsense9.set_n) v(xmacro.xsense9.reset_n) v(xmacro.xsense10.set_n) v(xmacro.xsense10.reset_n) v(xmacro.xsense11.set_n) v(xmacro.xsense11.reset_n)
+save v(xmacro.xsense12.set_n) v(xmacro.xsense12.reset_n) v(xmacro.xsense13.set_n) v(xmacro.xsense13.reset_n) v(xmacro.xsense14.set_n) v(xmacro.xsense14.reset_n) v(xmacro.xsense15.set_n) v(xmacro.xsense15.reset_n)
+run
+wrdata access.txt v(tclk_probe) v(first_edge_probe) v(clk) i(vdd) i(vddctrl) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xmacro.xsense0.set_n) v(xmacro.xsense0.reset_n) v(xmacro.xsense1.set_n) v(xmacro.xsense1.reset_n) v(xmacro.xsense2.set_n) v(xmacro.xsense2.reset_n) v(xmacro.xsense3.set_n) v(xmacro.xsense3.reset_n) v(xmacro.xsense4.set_n) v(xmacro.xsense4.reset_n) v(xmacro.xsense5.set_n) v(xmacro.xsense5.reset_n) v(xmacro.xsense6.set_n) v(xmacro.xsense6.reset_n) v(xmacro.xsense7.set_n) v(xmacro.xsense7.reset_n) v(xmacro.xsense8.set_n) v(xmacro.xsense8.reset_n) v(xmacro.xsense9.set_n) v(xmacro.xsense9.reset_n) v(xmacro.xsense10.set_n) v(xmacro.xsense10.reset_n) v(xmacro.xsense11.set_n) v(xmacro.xsense11.reset_n) v(xmacro.xsense12.set_n) v(xmacro.xsense12.reset_n) v(xmacro.xsense13.set_n) v(xmacro.xsense13.reset_n) v(xmacro.xsense14.set_n) v(xmacro.xsense14.reset_n) v(xmacro.xsense15.set_n) v(xmacro.xsense15.reset_n)
+.endc
+
+.end

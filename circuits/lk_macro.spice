@@ -1,0 +1,303 @@
+* Lilkeep simulated slice of the macro
+
+.include lk_column.spice
+
+.subckt lk_macro CLK RST_N CS WE A0 A1 A2 A3
++ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
++ VREF DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15
++ BUSY VDD VDDCTRL VSS
+
+* Sequencer and input registers, on their own supply so their energy can be read apart
+Xctrl CLK RST_N CS WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
++ PRE_N WEN REN SAE WDE A_Q0 A_Q1 A_Q2 A_Q3 D_Q0 D_Q1 D_Q2 D_Q3 D_Q4 D_Q5 D_Q6 D_Q7 D_Q8 D_Q9 D_Q10 D_Q11 D_Q12 D_Q13 D_Q14 D_Q15 BUSY VDDCTRL VSS lk_ctrl
+
+* Row decoder
+Xdecoder A_Q0 A_Q1 A_Q2 A_Q3 WEN REN
++ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 VDD VSS lk_decoder
+
+* Columns 12 to 15 in full, four tiles stacked
+Xcolumn WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
++ BL12 BL13 BL14 BL15 BLB12 BLB13 BLB14 BLB15 RBL12 RBL13 RBL14 RBL15 PRE_N VDD VSS lk_column
+
+* Row 15 of columns 0 to 11 in full
+Xr15c0 WWL15 RWL15 BL0 BLB0 RBL0 VDD VSS lk_cell
+Xr15c1 WWL15 RWL15 BL1 BLB1 RBL1 VDD VSS lk_cell
+Xr15c2 WWL15 RWL15 BL2 BLB2 RBL2 VDD VSS lk_cell
+Xr15c3 WWL15 RWL15 BL3 BLB3 RBL3 VDD VSS lk_cell
+Xr15c4 WWL15 RWL15 BL4 BLB4 RBL4 VDD VSS lk_cell
+Xr15c5 WWL15 RWL15 BL5 BLB5 RBL5 VDD VSS lk_cell
+Xr15c6 WWL15 RWL15 BL6 BLB6 RBL6 VDD VSS lk_cell
+Xr15c7 WWL15 RWL15 BL7 BLB7 RBL7 VDD VSS lk_cell
+Xr15c8 WWL15 RWL15 BL8 BLB8 RBL8 VDD VSS lk_cell
+Xr15c9 WWL15 RWL15 BL9 BLB9 RBL9 VDD VSS lk_cell
+Xr15c10 WWL15 RWL15 BL10 BLB10 RBL10 VDD VSS lk_cell
+Xr15c11 WWL15 RWL15 BL11 BLB11 RBL11 VDD VSS lk_cell
+
+* Precharge of columns 0 to 11, four quarters each
+Xpre0_0 PRE_N RBL0 VDD lk_precharge
+Xpre0_1 PRE_N RBL0 VDD lk_precharge
+Xpre0_2 PRE_N RBL0 VDD lk_precharge
+Xpre0_3 PRE_N RBL0 VDD lk_precharge
+Xpre1_0 PRE_N RBL1 VDD lk_precharge
+Xpre1_1 PRE_N RBL1 VDD lk_precharge
+Xpre1_2 PRE_N RBL1 VDD lk_precharge
+Xpre1_3 PRE_N RBL1 VDD lk_precharge
+Xpre2_0 PRE_N RBL2 VDD lk_precharge
+Xpre2_1 PRE_N RBL2 VDD lk_precharge
+Xpre2_2 PRE_N RBL2 VDD lk_precharge
+Xpre2_3 PRE_N RBL2 VDD lk_precharge
+Xpre3_0 PRE_N RBL3 VDD lk_precharge
+Xpre3_1 PRE_N RBL3 VDD lk_precharge
+Xpre3_2 PRE_N RBL3 VDD lk_precharge
+Xpre3_3 PRE_N RBL3 VDD lk_precharge
+Xpre4_0 PRE_N RBL4 VDD lk_precharge
+Xpre4_1 PRE_N RBL4 VDD lk_precharge
+Xpre4_2 PRE_N RBL4 VDD lk_precharge
+Xpre4_3 PRE_N RBL4 VDD lk_precharge
+Xpre5_0 PRE_N RBL5 VDD lk_precharge
+Xpre5_1 PRE_N RBL5 VDD lk_precharge
+Xpre5_2 PRE_N RBL5 VDD lk_precharge
+Xpre5_3 PRE_N RBL5 VDD lk_precharge
+Xpre6_0 PRE_N RBL6 VDD lk_precharge
+Xpre6_1 PRE_N RBL6 VDD lk_precharge
+Xpre6_2 PRE_N RBL6 VDD lk_precharge
+Xpre6_3 PRE_N RBL6 VDD lk_precharge
+Xpre7_0 PRE_N RBL7 VDD lk_precharge
+Xpre7_1 PRE_N RBL7 VDD lk_precharge
+Xpre7_2 PRE_N RBL7 VDD lk_precharge
+Xpre7_3 PRE_N RBL7 VDD lk_precharge
+Xpre8_0 PRE_N RBL8 VDD lk_precharge
+Xpre8_1 PRE_N RBL8 VDD lk_precharge
+Xpre8_2 PRE_N RBL8 VDD lk_precharge
+Xpre8_3 PRE_N RBL8 VDD lk_precharge
+Xpre9_0 PRE_N RBL9 VDD lk_precharge
+Xpre9_1 PRE_N RBL9 VDD lk_precharge
+Xpre9_2 PRE_N RBL9 VDD lk_precharge
+Xpre9_3 PRE_N RBL9 VDD lk_precharge
+Xpre10_0 PRE_N RBL10 VDD lk_precharge
+Xpre10_1 PRE_N RBL10 VDD lk_precharge
+Xpre10_2 PRE_N RBL10 VDD lk_precharge
+Xpre10_3 PRE_N RBL10 VDD lk_precharge
+Xpre11_0 PRE_N RBL11 VDD lk_precharge
+Xpre11_1 PRE_N RBL11 VDD lk_precharge
+Xpre11_2 PRE_N RBL11 VDD lk_precharge
+Xpre11_3 PRE_N RBL11 VDD lk_precharge
+
+* Rows 0 to 14 of columns 0 to 11 as loads
+* Kit devices with m stand for the access and read-port drains, their leakage included,
+* and plain C for 15 cells of bitline wire (0.72 fF a cell).
+Xload_bl0 BL0 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=30
+Xload_blb0 BLB0 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=30
+Xload_rbl0 RBL0 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=15
+Cwire_bl0 BL0 VSS 10.9f
+Cwire_blb0 BLB0 VSS 10.9f
+Cwire_rbl0 RBL0 VSS 10.9f
+Xload_bl1 BL1 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=30
+Xload_blb1 BLB1 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=30
+Xload_rbl1 RBL1 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=15
+Cwire_bl1 BL1 VSS 10.9f
+Cwire_blb1 BLB1 VSS 10.9f
+Cwire_rbl1 RBL1 VSS 10.9f
+Xload_bl2 BL2 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=30
+Xload_blb2 BLB2 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=30
+Xload_rbl2 RBL2 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=15
+Cwire_bl2 BL2 VSS 10.9f
+Cwire_blb2 BLB2 VSS 10.9f
+Cwire_rbl2 RBL2 VSS 10.9f
+Xload_bl3 BL3 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=30
+Xload_blb3 BLB3 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=30
+Xload_rbl3 RBL3 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=15
+Cwire_bl3 BL3 VSS 10.9f
+Cwire_blb3 BLB3 VSS 10.9f
+Cwire_rbl3 RBL3 VSS 10.9f
+Xload_bl4 BL4 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=30
+Xload_blb4 BLB4 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=30
+Xload_rbl4 RBL4 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=15
+Cwire_bl4 BL4 VSS 10.9f
+Cwire_blb4 BLB4 VSS 10.9f
+Cwire_rbl4 RBL4 VSS 10.9f
+Xload_bl5 BL5 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=30
+Xload_blb5 BLB5 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=30
+Xload_rbl5 RBL5 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=15
+Cwire_bl5 BL5 VSS 10.9f
+Cwire_blb5 BLB5 VSS 10.9f
+Cwire_rbl5 RBL5 VSS 10.9f
+Xload_bl6 BL6 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=30
+Xload_blb6 BLB6 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=30
+Xload_rbl6 RBL6 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=15
+Cwire_bl6 BL6 VSS 10.9f
+Cwire_blb6 BLB6 VSS 10.9f
+Cwire_rbl6 RBL6 VSS 10.9f
+Xload_bl7 BL7 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=30
+Xload_blb7 BLB7 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=30
+Xload_rbl7 RBL7 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=15
+Cwire_bl7 BL7 VSS 10.9f
+Cwire_blb7 BLB7 VSS 10.9f
+Cwire_rbl7 RBL7 VSS 10.9f
+Xload_bl8 BL8 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=30
+Xload_blb8 BLB8 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=30
+Xload_rbl8 RBL8 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=15
+Cwire_bl8 BL8 VSS 10.9f
+Cwire_blb8 BLB8 VSS 10.9f
+Cwire_rbl8 RBL8 VSS 10.9f
+Xload_bl9 BL9 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=30
+Xload_blb9 BLB9 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=30
+Xload_rbl9 RBL9 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=15
+Cwire_bl9 BL9 VSS 10.9f
+Cwire_blb9 BLB9 VSS 10.9f
+Cwire_rbl9 RBL9 VSS 10.9f
+Xload_bl10 BL10 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=30
+Xload_blb10 BLB10 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=30
+Xload_rbl10 RBL10 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=15
+Cwire_bl10 BL10 VSS 10.9f
+Cwire_blb10 BLB10 VSS 10.9f
+Cwire_rbl10 RBL10 VSS 10.9f
+Xload_bl11 BL11 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=30
+Xload_blb11 BLB11 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=30
+Xload_rbl11 RBL11 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=15
+Cwire_bl11 BL11 VSS 10.9f
+Cwire_blb11 BLB11 VSS 10.9f
+Cwire_rbl11 RBL11 VSS 10.9f
+* Bitline wire of the one full cell of row 15
+Cwire15_bl0 BL0 VSS 0.72f
+Cwire15_blb0 BLB0 VSS 0.72f
+Cwire15_rbl0 RBL0 VSS 0.72f
+Cwire15_bl1 BL1 VSS 0.72f
+Cwire15_blb1 BLB1 VSS 0.72f
+Cwire15_rbl1 RBL1 VSS 0.72f
+Cwire15_bl2 BL2 VSS 0.72f
+Cwire15_blb2 BLB2 VSS 0.72f
+Cwire15_rbl2 RBL2 VSS 0.72f
+Cwire15_bl3 BL3 VSS 0.72f
+Cwire15_blb3 BLB3 VSS 0.72f
+Cwire15_rbl3 RBL3 VSS 0.72f
+Cwire15_bl4 BL4 VSS 0.72f
+Cwire15_blb4 BLB4 VSS 0.72f
+Cwire15_rbl4 RBL4 VSS 0.72f
+Cwire15_bl5 BL5 VSS 0.72f
+Cwire15_blb5 BLB5 VSS 0.72f
+Cwire15_rbl5 RBL5 VSS 0.72f
+Cwire15_bl6 BL6 VSS 0.72f
+Cwire15_blb6 BLB6 VSS 0.72f
+Cwire15_rbl6 RBL6 VSS 0.72f
+Cwire15_bl7 BL7 VSS 0.72f
+Cwire15_blb7 BLB7 VSS 0.72f
+Cwire15_rbl7 RBL7 VSS 0.72f
+Cwire15_bl8 BL8 VSS 0.72f
+Cwire15_blb8 BLB8 VSS 0.72f
+Cwire15_rbl8 RBL8 VSS 0.72f
+Cwire15_bl9 BL9 VSS 0.72f
+Cwire15_blb9 BLB9 VSS 0.72f
+Cwire15_rbl9 RBL9 VSS 0.72f
+Cwire15_bl10 BL10 VSS 0.72f
+Cwire15_blb10 BLB10 VSS 0.72f
+Cwire15_rbl10 RBL10 VSS 0.72f
+Cwire15_bl11 BL11 VSS 0.72f
+Cwire15_blb11 BLB11 VSS 0.72f
+Cwire15_rbl11 RBL11 VSS 0.72f
+
+* Columns 0 to 11 of rows 0 to 14 as loads: 48 access and 12 read-port gates, and 12 cells of
+* wordline wire (0.95 fF a cell). The full cells of row 15 get the same wire.
+Xload_wwl0 VSS WWL0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=48
+Xload_rwl0 VSS RWL0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=12
+Cwire_wwl0 WWL0 VSS 11.4f
+Cwire_rwl0 RWL0 VSS 11.4f
+Xload_wwl1 VSS WWL1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=48
+Xload_rwl1 VSS RWL1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=12
+Cwire_wwl1 WWL1 VSS 11.4f
+Cwire_rwl1 RWL1 VSS 11.4f
+Xload_wwl2 VSS WWL2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=48
+Xload_rwl2 VSS RWL2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=12
+Cwire_wwl2 WWL2 VSS 11.4f
+Cwire_rwl2 RWL2 VSS 11.4f
+Xload_wwl3 VSS WWL3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=48
+Xload_rwl3 VSS RWL3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=12
+Cwire_wwl3 WWL3 VSS 11.4f
+Cwire_rwl3 RWL3 VSS 11.4f
+Xload_wwl4 VSS WWL4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=48
+Xload_rwl4 VSS RWL4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=12
+Cwire_wwl4 WWL4 VSS 11.4f
+Cwire_rwl4 RWL4 VSS 11.4f
+Xload_wwl5 VSS WWL5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=48
+Xload_rwl5 VSS RWL5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=12
+Cwire_wwl5 WWL5 VSS 11.4f
+Cwire_rwl5 RWL5 VSS 11.4f
+Xload_wwl6 VSS WWL6 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=48
+Xload_rwl6 VSS RWL6 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=12
+Cwire_wwl6 WWL6 VSS 11.4f
+Cwire_rwl6 RWL6 VSS 11.4f
+Xload_wwl7 VSS WWL7 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=48
+Xload_rwl7 VSS RWL7 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=12
+Cwire_wwl7 WWL7 VSS 11.4f
+Cwire_rwl7 RWL7 VSS 11.4f
+Xload_wwl8 VSS WWL8 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=48
+Xload_rwl8 VSS RWL8 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=12
+Cwire_wwl8 WWL8 VSS 11.4f
+Cwire_rwl8 RWL8 VSS 11.4f
+Xload_wwl9 VSS WWL9 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=48
+Xload_rwl9 VSS RWL9 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=12
+Cwire_wwl9 WWL9 VSS 11.4f
+Cwire_rwl9 RWL9 VSS 11.4f
+Xload_wwl10 VSS WWL10 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=48
+Xload_rwl10 VSS RWL10 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=12
+Cwire_wwl10 WWL10 VSS 11.4f
+Cwire_rwl10 RWL10 VSS 11.4f
+Xload_wwl11 VSS WWL11 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=48
+Xload_rwl11 VSS RWL11 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=12
+Cwire_wwl11 WWL11 VSS 11.4f
+Cwire_rwl11 RWL11 VSS 11.4f
+Xload_wwl12 VSS WWL12 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=48
+Xload_rwl12 VSS RWL12 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=12
+Cwire_wwl12 WWL12 VSS 11.4f
+Cwire_rwl12 RWL12 VSS 11.4f
+Xload_wwl13 VSS WWL13 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=48
+Xload_rwl13 VSS RWL13 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=12
+Cwire_wwl13 WWL13 VSS 11.4f
+Cwire_rwl13 RWL13 VSS 11.4f
+Xload_wwl14 VSS WWL14 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=48
+Xload_rwl14 VSS RWL14 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=12
+Cwire_wwl14 WWL14 VSS 11.4f
+Cwire_rwl14 RWL14 VSS 11.4f
+Cwire_wwl15 WWL15 VSS 11.4f
+Cwire_rwl15 RWL15 VSS 11.4f
+
+* Column periphery
+Xdriver0 D_Q0 WDE BL0 BLB0 VDD VSS lk_write_driver
+Xsense0 RBL0 VREF SAE DOUT0 VDD VSS lk_sense
+Xdriver1 D_Q1 WDE BL1 BLB1 VDD VSS lk_write_driver
+Xsense1 RBL1 VREF SAE DOUT1 VDD VSS lk_sense
+Xdriver2 D_Q2 WDE BL2 BLB2 VDD VSS lk_write_driver
+Xsense2 RBL2 VREF SAE DOUT2 VDD VSS lk_sense
+Xdriver3 D_Q3 WDE BL3 BLB3 VDD VSS lk_write_driver
+Xsense3 RBL3 VREF SAE DOUT3 VDD VSS lk_sense
+Xdriver4 D_Q4 WDE BL4 BLB4 VDD VSS lk_write_driver
+Xsense4 RBL4 VREF SAE DOUT4 VDD VSS lk_sense
+Xdriver5 D_Q5 WDE BL5 BLB5 VDD VSS lk_write_driver
+Xsense5 RBL5 VREF SAE DOUT5 VDD VSS lk_sense
+Xdriver6 D_Q6 WDE BL6 BLB6 VDD VSS lk_write_driver
+Xsense6 RBL6 VREF SAE DOUT6 VDD VSS lk_sense
+Xdriver7 D_Q7 WDE BL7 BLB7 VDD VSS lk_write_driver
+Xsense7 RBL7 VREF SAE DOUT7 VDD VSS lk_sense
+Xdriver8 D_Q8 WDE BL8 BLB8 VDD VSS lk_write_driver
+Xsense8 RBL8 VREF SAE DOUT8 VDD VSS lk_sense
+Xdriver9 D_Q9 WDE BL9 BLB9 VDD VSS lk_write_driver
+Xsense9 RBL9 VREF SAE DOUT9 VDD VSS lk_sense
+Xdriver10 D_Q10 WDE BL10 BLB10 VDD VSS lk_write_driver
+Xsense10 RBL10 VREF SAE DOUT10 VDD VSS lk_sense
+Xdriver11 D_Q11 WDE BL11 BLB11 VDD VSS lk_write_driver
+Xsense11 RBL11 VREF SAE DOUT11 VDD VSS lk_sense
+Xdriver12 D_Q12 WDE BL12 BLB12 VDD VSS lk_write_driver
+Xsense12 RBL12 VREF SAE DOUT12 VDD VSS lk_sense
+Xdriver13 D_Q13 WDE BL13 BLB13 VDD VSS lk_write_driver
+Xsense13 RBL13 VREF SAE DOUT13 VDD VSS lk_sense
+Xdriver14 D_Q14 WDE BL14 BLB14 VDD VSS lk_write_driver
+Xsense14 RBL14 VREF SAE DOUT14 VDD VSS lk_sense
+Xdriver15 D_Q15 WDE BL15 BLB15 VDD VSS lk_write_driver
+Xsense15 RBL15 VREF SAE DOUT15 VDD VSS lk_sense
+
+* VREF decoupling, 0.30 pF or 16 RBL capacitances of about 20 fF, so the kick of 16 latches stays common mode
+XCvref VREF VSS cap_cmim w=14u l=14u
+
+.ends lk_macro

@@ -1,0 +1,69 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was built, with its cause and the fix. Figures are from ``signoff sim`` runs of the schematic at the corner named.
+
+Bit cell leakage over budget
+----------------------------
+
+The first cell leaked 4.5 nA per bit at ff_hot, against a cell budget of 2.5 nA. Its NMOS had been drawn long to cut leakage, but in this kit an NMOS near minimum width leaks more as its length grows, so the long devices made it worse. The pull-downs, access devices and read port went back to 0.13 um and the PMOS stayed long (0.35 um), which brought the cell to 2.7 nA and the whole column to 3.4 nA per bit (hold bench, ff_hot, stored 0). The cell is still 0.2 nA over its own share of the budget, and the row is met because the periphery takes less than its 0.5 nA.
+
+Write driver leakage
+--------------------
+
+The idle write driver holds both bitlines low with an NMOS that must sink a struck node's current without letting the bitline rise. A wider output NMOS bought little and added gate leakage that flows whenever the column is idle. It is 1 um wide, which holds an idle bitline within about 30 mV of VSS during a strike and costs 0.19 nA per bit at ff_hot.
+
+Hold bench start state
+----------------------
+
+A symmetric DICE has a DC solution with every node at mid-rail, which an operating point can find and which draws microamps. Every cell of the hold bench is set by .ic, and ``measure.leakage`` fails the run unless every storage node ends within 10% of the rail its data needs. The supply current is averaged over the second half of the run, and the measure fails unless the two quarters of that window agree within 10%.
+
+Sense latch offset
+------------------
+
+The first StrongARM latch had an offset sigma of 14.5 mV over 40 mismatch runs, above the 10 mV of the plan. The input pair was lengthened to 1 um by 0.8 um and the cross-coupled NMOS to 0.6 um by 0.45 um, which gives 8.6 mV at ss_cold and 9.8 mV at 85 C. The longer input devices also carry more current at the 0.6 V gate of VREF, because of the kit's reverse short-channel effect.
+
+Margin bench trial source
+-------------------------
+
+The margin bench sets RBL to a trial level through a transmission gate and floats it before SAE. With rail-driven gates at 1.0 V and ss, the gate passes nothing between about 0.5 V and 0.65 V, so the search stalled exactly where the trip point lies. The gate controls now swing from VDD - 1.5 V to 1.5 V in this bench only. The margin bench takes RWL and SAE from the plan's budgets (0.8 ns after the edge at 1.0 V), not from the transistor sequencer.
+
+Sequencer glitches
+------------------
+
+WDE was first decoded from the phase counter and the write flag. At edge 0 of a read that follows a write both change, and the decode glitched high, so the write drivers briefly drove the bitlines. WDE is now a register of its own. SAE is REN delayed by one cycle in a register, which also keeps the inverter of a falling counter bit out of the clock-to-SAE path.
+
+A_Q first cleared asynchronously on RST_N. A reset asserted while a wordline enable was falling moved the row address under it, and the decoder pulsed another row. A_Q and the write flag now clear on the clock while RST_N is low.
+
+Yosys writes the ports of lk_ctrl in its own order, which did not match the order the macro instantiates. ``scripts/ctrl_netlist.py`` now writes the subcircuit with the port order that the Makefile passes, and its test checks that order.
+
+Macro bench started one cycle early
+-----------------------------------
+
+CS and WE first rose 1.5 cycles ahead of the intended edge 0, so the sequencer took the first request one edge early. The bits were still right, but the access bench measured read access from the wrong edge. The requests now rise on the falling clock edge just before edge 0, and the bench prints the first edge and the clock period so that the measure reads them from the run.
+
+Macro bench CPU
+---------------
+
+The slice is the longest run. At tt, pattern 0, with ``method=gear`` the CPU time was as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - CPU (s)
+   * - reltol 1e-4, no KLU
+     - 1447
+   * - reltol 1e-4, KLU
+     - 1314
+   * - reltol 1e-3, KLU
+     - 563
+   * - reltol 1e-3, KLU, 100 ps input edges
+     - 549
+
+KLU saved about 10% and the looser reltol more than half, while gentler edges gave almost nothing. The macro and access benches keep KLU and reltol 1e-3, and 50 ps edges. The run without KLU came from a copy of the deck that still had the early start above, and its bits are not comparable, so only its CPU time is used here.
+
+Pair critical charge
+--------------------
+
+The pair bench finds 6.2 fC at tt against the 20 fC stretch goal. When q1 and q2 are struck together, both nodes of the pair that hold the state are flipped at once, and the cell has no node left to restore them. The long, narrow pull-ups that let the write win also restore slowly. The stretch row is printed and gates nothing. A larger pair charge needs stronger pull-ups and wider node spacing in the drawn cell, which the write margin must then be checked against.

@@ -1,0 +1,64 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed. Each finding below was worked as a concrete case against the plan, and the plan was fixed before the first circuit. The last column names the test or run that covers each fix now. A second reading of the plan and the specification added the case W1, which nothing had simulated at the time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - serious
+     - Every strike at every corner. A prefactor of 0.263 mA over the 114 ps charge integral of the double exponential delivers 29.98 fC, just under the 30 fC of seu_charge.
+     - The strike benches use I0 = 0.27 mA (30.8 fC), keep at least 2 ns of run after each strike and cap the time step at 5 ps across it.
+     - seu_charge at every corner, integrated from the source by ``measure.strike``
+   * - DR2
+     - serious
+     - CS held high at edges 0 and 4. With BUSY high through phase 3, edge 4 refused the request and accesses came every five cycles.
+     - BUSY is low in phase 3, so the edge that ends phase 3 starts the next access.
+     - the logic bench check of accesses at edges 0, 4 and 8 with CS held high, and the back-to-back accesses of the macro bench
+   * - DR3
+     - serious
+     - ss_cold, first read after the operating point. A bit equal to the latch's old value has no crossing, so the measure voided the run, and a read whose SAE never fired looked right.
+     - Latches start from .ic, each measured read follows the inverse word, DOUT is sampled at a fixed time after edge 2, and a bit counts only when its StrongARM output fell. Crossing measures are in may_fail.
+     - the macro and access benches, and the test of ``measure.bits`` with SAE held low, which counts all 76 expected bits wrong
+   * - DR4
+     - serious
+     - tt, N9 gated by q1. The read inverts but access time does not move, so the model's access row does not catch it.
+     - The model-moving fault is narrow_read_stack (read stack at a tenth of its width), caught by margin_low_mean_cold. The model bench prints its error on the delay after edge 2.
+     - not built yet: the fault and the model bench are on the pending list
+   * - DR5
+     - serious
+     - CI on 8 cores. The first bench table came to 268 CPU-minutes plus 42 for faults.
+     - One pattern per run of the macro bench, a write bench of one tile, a margin bench of one column, and KLU, gentler edges and reltol tried on the slice before anything is cut.
+     - the CPU of each bench, recorded in the README from the whole run
+   * - DR6
+     - serious
+     - tt, read of an all-zero word. Eight flops clocked for four cycles plus D_Q on every access cost about 2.3 pJ in the sequencer.
+     - Two-flop Johnson counter and a run flop with decoded phases, A_Q and WE clocked once per access, D_Q only on writes, and a quarter of the precharge in each tile.
+     - read_energy on an all-zero word after an all-one word, with lk_ctrl's share printed from its own supply
+   * - DR7
+     - minor
+     - ss, 1.0 V, read of a stored 1. Firing the latch pulls about 110 mV from the floating RBL while a large VREF capacitor moves only 20 to 35 mV.
+     - VREF at 0.65 VDD decoupled by about 16 RBL capacitances, latch inputs 1 um wide, offset measured with RBL floating.
+     - the margin_high rows and their goals
+   * - DR8
+     - minor
+     - ff_hot hold. Scaled Liberty off-currents give 1.4 to 1.9 nA per bit, far above the first estimate.
+     - Budget of 2.5 nA for the cell and 0.5 nA for its share of the periphery, long devices off the speed path.
+     - hold_leakage
+   * - DR9
+     - minor
+     - ff_hot hold with unwritten cells. A symmetric DICE has a DC solution with every node at mid-rail.
+     - Every cell is set by .ic, and the run fails unless every storage node ends within 10% of a rail.
+     - the hold bench and ``measure.leakage``
+   * - W1
+     - serious
+     - write_pulse at sf_cold on the drawn cell. The binding rows are extracted, but a write bench of one schematic cell with lumped loads never sees the drawn storage nodes, their cross-wiring, coupling and contact resistance.
+     - The write bench holds lk_tile and writes its far cell r3c3 with the rest of the bitline and wordline lumped, over 40 mismatch runs at every corner. Once the tile is drawn, the same bench runs on its extraction.
+     - write_pulse on the schematic tile. The extracted run waits for the tile's layout (lk_tile on the pending list).

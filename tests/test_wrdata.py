@@ -1,0 +1,47 @@
+"""Tests of the wrdata table reader."""
+
+import pytest
+
+from measure.wrdata import TableError, read_table, value_at
+
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_reads_columns_and_interpolates(tmp_path):
+    table = read_table(write(tmp_path / "t.txt", " time v(a)\n 0 0\n 1e-9 1.0\n 2e-9 3.0\n"), ["v(a)"])
+    assert value_at(table, "v(a)", 1.5e-9) == pytest.approx(2.0)
+    assert value_at(table, "V(A)", 0.5e-9) == pytest.approx(0.5)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(TableError):
+        read_table(tmp_path / "none.txt")
+
+
+def test_missing_column_fails(tmp_path):
+    with pytest.raises(TableError):
+        read_table(write(tmp_path / "t.txt", "time v(a)\n0 0\n1 1\n"), ["v(b)"])
+
+
+def test_garbled_row_fails(tmp_path):
+    with pytest.raises(TableError):
+        read_table(write(tmp_path / "t.txt", "time v(a)\n0 0\n1 abc\n"))
+
+
+def test_short_row_fails(tmp_path):
+    with pytest.raises(TableError):
+        read_table(write(tmp_path / "t.txt", "time v(a)\n0 0\n1\n"))
+
+
+def test_header_only_fails(tmp_path):
+    with pytest.raises(TableError):
+        read_table(write(tmp_path / "t.txt", "time v(a)\n"))
+
+
+def test_time_outside_the_table_fails(tmp_path):
+    table = read_table(write(tmp_path / "t.txt", "time v(a)\n0 0\n1 1\n"))
+    with pytest.raises(TableError):
+        value_at(table, "v(a)", 2.0)

@@ -1,0 +1,65 @@
+# Lilkeep
+
+Lilkeep is a 16-word by 16-bit static memory macro on IHP SG13G2 whose bit cell keeps its data when a particle strike of 30 fC hits any one storage node. It is made for an implantable cardiac monitor, where it holds sensing thresholds and therapy settings through radiotherapy. The cell has 14 transistors: a DICE quad of four interlocked nodes (q1, qn1, q2, qn2), four NMOS write access devices that drive all four nodes at once, and a read port of two series NMOS onto one read bitline, so a read never disturbs the quad. The macro runs from one regulated rail of 1.0 to 1.32 V (1.2 V nominal) over -20 to 85 C. Every device is sg13_lv.
+
+```
+ CLK RST_N CS WE A[3:0] D[15:0]                       VREF
+      |                                                 |
+ +---------+ A_Q[3:0] WEN REN +------------+ WWL[15:0] RWL[15:0] +----------------------+
+ | lk_ctrl |----------------->| lk_decoder |-------------------->| 16 x 16 lk_cell,     |
+ |         |---- PRE_N ------------------------------------------>| as 4 x 4 lk_tile     |
+ |         |---- WDE D_Q[15:0] --> 16 x lk_write_driver - BL BLB ->| with lk_precharge    |
+ |         |---- SAE ------------> 16 x lk_sense <-------- RBL ----+----------------------+
+ +---------+                             |
+   BUSY                              DOUT[15:0]
+```
+
+An access takes four cycles of CLK and starts at a rising edge where CS is high and BUSY is low. A read precharges the read bitlines, raises the selected read wordline for one cycle, and fires a StrongARM latch in each column against VREF. A write drives BL and BLB from the write driver and pulses the write wordline for one cycle (2 ns at 500 MHz). BUSY falls in the last cycle, so a request held high starts an access every four cycles. DOUT holds its value until the next read.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| CLK | in | clock, 500 MHz nominal |
+| RST_N | in | asynchronous reset, low active; returns the macro to idle from any phase |
+| CS | in | access request, sampled at a rising CLK edge while BUSY is low |
+| WE | in | high for a write, sampled with CS |
+| A0 to A3 | in | word address, sampled with CS |
+| D0 to D15 | in | write data, sampled with CS on a write |
+| VREF | in | sense reference, 0.65 VDD through 5 kOhm, decoupled inside by a 0.30 pF MIM capacitor |
+| DOUT0 to DOUT15 | out | read data, valid 6 ns after the CLK edge that starts the read |
+| BUSY | out | high in the first three cycles of an access |
+| VDD, VSS | supply | array, decoder and column periphery |
+| VDDCTRL | supply | sequencer, tied to VDD in use; apart in the benches so that its energy can be read |
+
+## Results
+
+Every figure below comes from the schematic (no block is drawn yet), from `signoff sim` runs of the bench named, with the corner given. A figure from the whole sign-off run will replace each of these.
+
+| Row | Limit | Figure | Corner | Run |
+|---|---|---|---|---|
+| function_typical | 0 bits wrong | 0 of 76, both patterns | tt | signoff sim macro |
+| seu_single_node | 0 upsets | 0 of 32 cases | all five | signoff sim strike |
+| seu_charge | at least 30 fC | 30.74 fC | all five | signoff sim strike |
+| read_access | at most 6 ns | 4.68 ns | tt | signoff sim access |
+| read_access_1ghz (stretch) | at most 3 ns | 2.68 ns | tt | signoff sim access |
+| read_energy | at most 4 pJ | 2.64 pJ, of which lk_ctrl 1.63 pJ | tt | signoff sim access |
+| write_pulse | 4 nodes | 4 in all 40 samples | all five | signoff sim write |
+| margin, low, mean less 4 sigma | at least 50 mV | 620 mV cold, 610 mV hot | ss, 1.0 V | signoff sim margin |
+| margin, high, mean less 4 sigma | at least 50 mV | 372 mV cold, 369 mV hot | ss, 1.0 V | signoff sim margin |
+| hold_leakage | at most 4 nA per bit | 3.41 nA | ff_hot | signoff sim hold |
+| qcrit_pair (stretch) | at least 20 fC | 6.2 fC, missed | tt | signoff sim pair |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | none | signoff sim logic |
+
+The model, the flow of lk_ctrl and the tile's layout are not built yet. They stand in signoff/pending with every other open item.
+
+## Use
+
+You need the IHP SG13G2 kit under PDK_ROOT, ngspice, Yosys, Icarus Verilog, Python 3 with the packages in requirements.txt, and `signoff`, the sign-off command of this project, which is installed on the machine and is not part of the repository.
+
+    make          # synthesise lk_ctrl, write the strike sources, run the macro bench at tt
+    make test     # build, pytest, then signoff run on every configuration in signoff/
+
+`make test` is the CI command. It prints signoff/pending, then runs `signoff run` whole on signoff/lilkeep.toml. The last line of that run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list.
+
+The benches, their blocks and the deck parameters are described in DEVELOPERS.md. The design review is in doc/design_review.rst and the failures met in design are in doc/design_notes.rst.
