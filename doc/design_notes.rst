@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was built, with its cause and the fix. Figures are from ``signoff sim`` runs of the schematic at the corner named.
+Each entry is a failure met while the first cut was built, with its cause and the fix. Figures are from ``signoff sim`` runs of the schematic at the corner named, unless the whole sign-off run is named.
 
 Bit cell leakage over budget
 ----------------------------
@@ -21,7 +21,7 @@ A symmetric DICE has a DC solution with every node at mid-rail, which an operati
 Sense latch offset
 ------------------
 
-The first StrongARM latch had an offset sigma of 14.5 mV over 40 mismatch runs, above the 10 mV of the plan. The input pair was lengthened to 1 um by 0.8 um and the cross-coupled NMOS to 0.6 um by 0.45 um, which gives 8.6 mV at ss_cold and 9.8 mV at 85 C. The longer input devices also carry more current at the 0.6 V gate of VREF, because of the kit's reverse short-channel effect.
+The first StrongARM latch had an offset sigma of 14.5 mV over 40 mismatch runs, above the 10 mV of the plan. The input pair was lengthened to 1 um by 0.8 um and the cross-coupled NMOS to 0.6 um by 0.45 um, which gives 8.4 mV at ss_cold and 9.7 mV at ss, 85 C in the whole sign-off run. The longer input devices also carry more current at the 0.6 V gate of VREF, because of the kit's reverse short-channel effect.
 
 Margin bench trial source
 -------------------------

@@ -45,7 +45,7 @@ Run one bench at one corner while you work on it:
 
 `signoff sim` prints every figure of the bench and leaves each run's deck and log under build/signoff. The deck parameter of a row (pattern, tclk, temp) is given with `--at`, for example `--at tclk=1e-9`.
 
-The benches in signoff/lilkeep.toml simulate the schematic of every block. The wire loads in lk_tile_wires are plain capacitor estimates (3.8 fF per tile on a wordline, 2.9 fF on a bitline) until the tile is drawn.
+The benches in signoff/lilkeep.toml simulate the schematic of every block. The schematic of lk_ctrl is build/ctrl/lk_ctrl.spice, the transistor netlist that `make ctrl` writes from the synthesised gates. The wire loads in lk_tile_wires are plain capacitor estimates (3.8 fF per tile on a wordline, 2.9 fF on a bitline) until the tile is drawn.
 
 ## Pending list
 

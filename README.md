@@ -34,24 +34,45 @@ An access takes four cycles of CLK and starts at a rising edge where CS is high 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from `signoff sim` runs of the bench named, with the corner given. A figure from the whole sign-off run will replace each of these.
+Every figure below comes from the schematic, because no block is drawn yet. They are from the whole sign-off run that CI made on 2026-12-22 on commit ae8f993 (`signoff run signoff/lilkeep.toml`, verdict SIGNOFF OPEN). Each is the worst over the corners named.
 
-| Row | Limit | Figure | Corner | Run |
-|---|---|---|---|---|
-| function_typical | 0 bits wrong | 0 of 76, both patterns | tt | signoff sim macro |
-| seu_single_node | 0 upsets | 0 of 32 cases | all five | signoff sim strike |
-| seu_charge | at least 30 fC | 30.74 fC | all five | signoff sim strike |
-| read_access | at most 6 ns | 4.68 ns | tt | signoff sim access |
-| read_access_1ghz (stretch) | at most 3 ns | 2.68 ns | tt | signoff sim access |
-| read_energy | at most 4 pJ | 2.64 pJ, of which lk_ctrl 1.63 pJ | tt | signoff sim access |
-| write_pulse | 4 nodes | 4 in all 40 samples | all five | signoff sim write |
-| margin, low, mean less 4 sigma | at least 50 mV | 620 mV cold, 610 mV hot | ss, 1.0 V | signoff sim margin |
-| margin, high, mean less 4 sigma | at least 50 mV | 372 mV cold, 369 mV hot | ss, 1.0 V | signoff sim margin |
-| hold_leakage | at most 4 nA per bit | 3.41 nA | ff_hot | signoff sim hold |
-| qcrit_pair (stretch) | at least 20 fC | 6.2 fC, missed | tt | signoff sim pair |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | none | signoff sim logic |
+| Row | Limit | Figure | Corners |
+|---|---|---|---|
+| function_typical | 0 bits wrong | 0 of 76, both patterns | tt |
+| function_corners | 0 bits wrong | 0 of 76, both patterns | all five |
+| seu_single_node | 0 upsets | 0 of 32 cases | all five |
+| seu_charge | at least 30 fC | 30.74 fC | all five |
+| seu_read_errors (recorded) | none | 0 reads | all five |
+| read_access | at most 6 ns | 5.37 ns at ss_cold, 4.69 ns at tt | all five |
+| read_access_1ghz (stretch) | at most 3 ns | 2.70 ns | tt |
+| read_energy | at most 4 pJ | 2.64 pJ | tt |
+| write_pulse | 4 nodes | 4 in all 40 samples | all five |
+| margin, low, mean less 4 sigma | at least 50 mV | 620 mV at -20 C, 610 mV at 85 C | ss, 1.0 V |
+| margin, high, mean less 4 sigma | at least 50 mV | 372 mV at -20 C, 369 mV at 85 C | ss, 1.0 V |
+| hold_leakage | at most 4 nA per bit | 3.41 nA | ff_hot |
+| qcrit_pair (stretch) | at least 20 fC | 6.2 fC, missed | tt |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | none |
 
-The model, the flow of lk_ctrl and the tile's layout are not built yet. They stand in signoff/pending with every other open item.
+The sequencer takes 1.63 pJ of the read energy at tt, read from its own supply in the same run, which is more than the 1.2 pJ that was planned for it. The latch offset sigma is 8.4 mV at -20 C and 9.7 mV at 85 C. The model, the flow of lk_ctrl and the tile's layout are not built yet. They stand in signoff/pending with every other open item, and the model's agreement with the transistors (model_access) is therefore not measured.
+
+Both planted faults were caught in the same run: dice_cross_coupled upsets 15 of the 32 strike cases at every corner, and early_wordline fails 8 checks of the logic bench.
+
+### Run time
+
+The whole CI run took 28 minutes on 8 cores. The time of each bench below is the sum of its runs, read from the times of each run's files, with one ngspice thread a run and eight runs at once.
+
+| Bench | Runs | Minutes in all | Longest run (s) |
+|---|---|---|---|
+| macro | 10 | 110 | 737 |
+| margin | 80 | 30 | 89 |
+| strike | 5 | 16 | 196 |
+| access | 6 | 11 | 125 |
+| write | 200 | 9 | 5 |
+| pair | 1 | 2 | 104 |
+| hold | 1 | 0.1 | 8 |
+| logic | 1 | under 0.1 | under 1 |
+
+The two planted faults took a further 6 minutes, most of it the strike bench at five corners.
 
 ## Use
 
