@@ -1,17 +1,22 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was built, with its cause and the fix. Figures are from ``signoff sim`` runs of the schematic at the corner named, unless the whole sign-off run is named.
+Each entry is a failure met while the first cut was built, with its cause and the fix. Every figure is from the schematic. Each names its run, either a ``signoff sim`` run of one bench or the whole sign-off run that CI made on commit ae8f993.
 
 Bit cell leakage over budget
 ----------------------------
 
-The first cell leaked 4.5 nA per bit at ff_hot, against a cell budget of 2.5 nA. Its NMOS had been drawn long to cut leakage, but in this kit an NMOS near minimum width leaks more as its length grows, so the long devices made it worse. The pull-downs, access devices and read port went back to 0.13 um and the PMOS stayed long (0.35 um), which brought the cell to 2.7 nA and the whole column to 3.4 nA per bit (hold bench, ff_hot, stored 0). The cell is still 0.2 nA over its own share of the budget, and the row is met because the periphery takes less than its 0.5 nA.
+The first cell leaked 4.5 nA per bit at ff_hot (``signoff sim hold``), against a cell budget of 2.5 nA. Its NMOS had been drawn long to cut leakage, but in this kit an NMOS near minimum width leaks more as its length grows, so the long devices made it worse. The pull-downs, access devices and read port went back to 0.13 um and the PMOS stayed long (0.35 um). The column now leaks 3.41 nA per bit at ff_hot in the whole sign-off run, of which the cells take 2.7 nA (``signoff sim hold``). The cell is still 0.2 nA over its own share of the budget, and the row is met because the column periphery takes less than its 0.5 nA.
+
+Macro hold leakage over the limit
+---------------------------------
+
+The hold bench holds a column with its precharge and write drivers, as the plan budgets it. The decoder, the 16 sense latches and lk_ctrl are shared by all 256 bits and were left out of that budget. ``signoff sim hold_periphery`` at ff_hot gives 934 nA for lk_ctrl, 360 nA for the sense latches and 160 nA for the decoder, which is 5.68 nA per bit. With the column's 3.41 nA the macro leaks 9.09 nA per bit against the 4 nA of the specification. Most of it is the 26 standard-cell flip-flops of lk_ctrl at 1.32 V and 85 C. No fix has been tried yet, and the goal hold_macro_na stands on the pending list with this figure.
 
 Write driver leakage
 --------------------
 
-The idle write driver holds both bitlines low with an NMOS that must sink a struck node's current without letting the bitline rise. A wider output NMOS bought little and added gate leakage that flows whenever the column is idle. It is 1 um wide, which holds an idle bitline within about 30 mV of VSS during a strike and costs 0.19 nA per bit at ff_hot.
+The idle write driver holds both bitlines low with an NMOS that must sink a struck node's current without letting the bitline move, so the partner node is not dragged. A wider output NMOS bought little and added gate leakage that flows whenever the column is idle. At 1 um it costs 0.19 nA per bit at ff_hot (``signoff sim hold``). In a copy of the strike bench that also saved the bitlines (``signoff sim``, tt), the idle bitlines stayed within 21 mV of VSS through all 32 strikes.
 
 Hold bench start state
 ----------------------
@@ -21,12 +26,16 @@ A symmetric DICE has a DC solution with every node at mid-rail, which an operati
 Sense latch offset
 ------------------
 
-The first StrongARM latch had an offset sigma of 14.5 mV over 40 mismatch runs, above the 10 mV of the plan. The input pair was lengthened to 1 um by 0.8 um and the cross-coupled NMOS to 0.6 um by 0.45 um, which gives 8.4 mV at ss_cold and 9.7 mV at ss, 85 C in the whole sign-off run. The longer input devices also carry more current at the 0.6 V gate of VREF, because of the kit's reverse short-channel effect.
+The first StrongARM latch had an offset sigma of 14.5 mV over 40 mismatch runs of the margin bench at ss, 1.0 V (``signoff sim margin``), above the 10 mV of the plan. The input pair was lengthened to 1 um by 0.8 um and the cross-coupled NMOS to 0.6 um by 0.45 um, which gives 8.4 mV at ss_cold and 9.7 mV at ss, 85 C in the whole sign-off run. The longer input devices also carry more current at the 0.6 V gate of VREF, because of the kit's reverse short-channel effect.
 
-Margin bench trial source
--------------------------
+Margin bench search
+-------------------
 
-The margin bench sets RBL to a trial level through a transmission gate and floats it before SAE. With rail-driven gates at 1.0 V and ss, the gate passes nothing between about 0.5 V and 0.65 V, so the search stalled exactly where the trip point lies. The gate controls now swing from VDD - 1.5 V to 1.5 V in this bench only. The margin bench takes RWL and SAE from the plan's budgets (0.8 ns after the edge at 1.0 V), not from the transistor sequencer.
+The margin bench sets RBL to a trial level through a transmission gate and floats it before SAE. With rail-driven gates at 1.0 V and ss, the gate passes nothing between about 0.5 V and 0.65 V, so the search stalled exactly where the trip point lies. The gate controls now swing from VDD - 1.5 V to 1.5 V in this bench only.
+
+A trial close to the trip point can still be resolving when the bench judges it, so the search failed on a decision that was merely slow. The search now needs one fully fired decision of each kind, and keeps the RBL level of the closest decision of each kind.
+
+The margin bench takes RWL and SAE from the plan's budgets (0.8 ns after the edge at 1.0 V), not from the transistor sequencer.
 
 Sequencer glitches
 ------------------
@@ -37,6 +46,11 @@ A_Q first cleared asynchronously on RST_N. A reset asserted while a wordline ena
 
 Yosys writes the ports of lk_ctrl in its own order, which did not match the order the macro instantiates. ``scripts/ctrl_netlist.py`` now writes the subcircuit with the port order that the Makefile passes, and its test checks that order.
 
+Sequencer netlist at the other corners
+--------------------------------------
+
+The first whole sign-off run gave lk_ctrl its synthesised netlist under the ``netlist`` key only. signoff used it at tt, but stopped function_corners and read_access at every other corner with "lk_ctrl has no schematic". The same file is now the ``schematic`` of lk_ctrl, and the second whole run simulated it at all five corners.
+
 Macro bench started one cycle early
 -----------------------------------
 
@@ -45,7 +59,7 @@ CS and WE first rose 1.5 cycles ahead of the intended edge 0, so the sequencer t
 Macro bench CPU
 ---------------
 
-The slice is the longest run. At tt, pattern 0, with ``method=gear`` the CPU time was as follows.
+The slice is the longest run. With ``method=gear``, ``signoff sim macro`` at tt, pattern 0, took the following CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -61,9 +75,9 @@ The slice is the longest run. At tt, pattern 0, with ``method=gear`` the CPU tim
    * - reltol 1e-3, KLU, 100 ps input edges
      - 549
 
-KLU saved about 10% and the looser reltol more than half, while gentler edges gave almost nothing. The macro and access benches keep KLU and reltol 1e-3, and 50 ps edges. The run without KLU came from a copy of the deck that still had the early start above, and its bits are not comparable, so only its CPU time is used here.
+KLU saved about 10% and the looser reltol more than half, while gentler edges gave almost nothing. The macro and access benches keep KLU and reltol 1e-3, and 50 ps edges. The run without KLU came from a copy of the deck that still had the early start above, and its bits are not comparable, so only its CPU time is used here. In the whole sign-off run the longest macro run took 737 s.
 
 Pair critical charge
 --------------------
 
-The pair bench finds 6.2 fC at tt against the 20 fC stretch goal. When q1 and q2 are struck together, both nodes of the pair that hold the state are flipped at once, and the cell has no node left to restore them. The long, narrow pull-ups that let the write win also restore slowly. The stretch row is printed and gates nothing. A larger pair charge needs stronger pull-ups and wider node spacing in the drawn cell, which the write margin must then be checked against.
+The pair bench finds 6.235 fC at tt in the whole sign-off run, against the 20 fC stretch goal. When q1 and q2 are struck together, both nodes of the pair that hold the state are flipped at once, and the cell has no node left to restore them. The long, narrow pull-ups that let the write win also restore slowly. The stretch row is printed and gates nothing, and no attempt to raise it has been made. A larger pair charge needs stronger pull-ups and wider node spacing in the drawn cell, which the write margin must then be checked against.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed. Each finding below was worked as a concrete case against the plan, and the plan was fixed before the first circuit. The last column names the test or run that covers each fix now. A second reading of the plan and the specification added the case W1, which nothing had simulated at the time.
+The plan was reviewed before any circuit was designed. Each finding below was worked as a concrete case against the plan by reading and hand calculation, and the plan was fixed before the first circuit. The figures in the failing cases are those hand calculations, not simulation results. The last column names the test or run that covers each fix now, and the README gives their figures from the whole sign-off run. A second reading of the plan and the specification added the case W1, also by reading alone.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The plan was reviewed before any circuit was designed. Each finding below was wo
      - serious
      - ss_cold, first read after the operating point. A bit equal to the latch's old value has no crossing, so the measure voided the run, and a read whose SAE never fired looked right.
      - Latches start from .ic, each measured read follows the inverse word, DOUT is sampled at a fixed time after edge 2, and a bit counts only when its StrongARM output fell. Crossing measures are in may_fail.
-     - the macro and access benches, and the test of ``measure.bits`` with SAE held low, which counts all 76 expected bits wrong
+     - the macro and access benches, and the test of ``measure.bits`` with SAE held low, which counts all 76 expected bits wrong (tests/test_macro.py)
    * - DR4
      - serious
      - tt, N9 gated by q1. The read inverts but access time does not move, so the model's access row does not catch it.

@@ -26,6 +26,7 @@ Everything under build/ is generated and is never committed.
 | write | far cell of one tile with its write drivers and the rest of the bitline lumped | | write_pulse |
 | margin | one column with its precharge and latch, 15 more latches on VREF, trip point search | | the eight margin rows |
 | hold | two idle lk_column blocks of 64 cells with their precharge and write drivers, one storing 0 and one storing 1, every cell set by .ic | | hold_leakage |
+| hold_periphery | lk_decoder, 16 lk_sense with their precharge, and lk_ctrl, idle with the clock stopped, each on its own supply | | hold_periphery, and with hold_leakage the goal hold_macro_na |
 | logic | Icarus bench of lk_ctrl around a behavioural array, and a reset test | | logic_bench, logic_reset |
 
 ## Locked limits
