@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was built, with its cause and the fix. Every figure is from the schematic. Each names its run, either a ``signoff sim`` run of one bench or the whole sign-off run that CI made on commit ae8f993.
+Each entry is a failure met while the first cut was built, with its cause and the fix. Every figure is from the schematic. Each names its run, either a ``signoff sim`` run of one bench or the whole sign-off run that CI made on commit d746ec7.
 
 Bit cell leakage over budget
 ----------------------------
@@ -11,7 +11,7 @@ The first cell leaked 4.5 nA per bit at ff_hot (``signoff sim hold``), against a
 Macro hold leakage over the limit
 ---------------------------------
 
-The hold bench holds a column with its precharge and write drivers, as the plan budgets it. The decoder, the 16 sense latches and lk_ctrl are shared by all 256 bits and were left out of that budget. ``signoff sim hold_periphery`` at ff_hot gives 934 nA for lk_ctrl, 360 nA for the sense latches and 160 nA for the decoder, which is 5.68 nA per bit. With the column's 3.41 nA the macro leaks 9.09 nA per bit against the 4 nA of the specification. Most of it is the 26 standard-cell flip-flops of lk_ctrl at 1.32 V and 85 C. No fix has been tried yet, and the goal hold_macro_na stands on the pending list with this figure.
+The hold bench holds a column with its precharge and write drivers, as the plan budgets it. The decoder, the 16 sense latches and lk_ctrl are shared by all 256 bits and were left out of that budget. The hold_periphery bench at ff_hot gives, in ``signoff sim`` and in the whole sign-off run alike, 934 nA for lk_ctrl, 360 nA for the sense latches and 160 nA for the decoder, which is 5.68 nA per bit. With the column's 3.41 nA the macro leaks 9.09 nA per bit against the 4 nA of the specification. Most of it is the 26 standard-cell flip-flops of lk_ctrl at 1.32 V and 85 C. No fix has been tried yet, and the goal hold_macro_na stands on the pending list with this figure.
 
 Write driver leakage
 --------------------
@@ -75,7 +75,7 @@ The slice is the longest run. With ``method=gear``, ``signoff sim macro`` at tt,
    * - reltol 1e-3, KLU, 100 ps input edges
      - 549
 
-KLU saved about 10% and the looser reltol more than half, while gentler edges gave almost nothing. The macro and access benches keep KLU and reltol 1e-3, and 50 ps edges. The run without KLU came from a copy of the deck that still had the early start above, and its bits are not comparable, so only its CPU time is used here. In the whole sign-off run the longest macro run took 737 s.
+KLU saved about 10% and the looser reltol more than half, while gentler edges gave almost nothing. The macro and access benches keep KLU and reltol 1e-3, and 50 ps edges. The run without KLU came from a copy of the deck that still had the early start above, and its bits are not comparable, so only its CPU time is used here. In the whole sign-off run the longest macro run took 653 s.
 
 Pair critical charge
 --------------------

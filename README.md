@@ -34,7 +34,7 @@ An access takes four cycles of CLK and starts at a rising edge where CS is high 
 
 ## Results
 
-Every figure below comes from the schematic, because no block is drawn yet. They are from the whole sign-off run that CI made on 2026-12-22 on commit ae8f993 (`signoff run signoff/lilkeep.toml`, verdict SIGNOFF OPEN). Each is the worst over the corners named.
+Every figure below comes from the schematic, because no block is drawn yet. They are from the whole sign-off run that CI made on 2026-12-22 on commit d746ec7 (`signoff run signoff/lilkeep.toml`, verdict SIGNOFF OPEN). Each is the worst over the corners named.
 
 | Row | Limit | Figure | Corners |
 |---|---|---|---|
@@ -49,27 +49,30 @@ Every figure below comes from the schematic, because no block is drawn yet. They
 | write_pulse | 4 nodes | 4 in all 40 samples | all five |
 | margin, low, mean less 4 sigma | at least 50 mV | 620 mV at -20 C, 610 mV at 85 C | ss, 1.0 V |
 | margin, high, mean less 4 sigma | at least 50 mV | 372 mV at -20 C, 369 mV at 85 C | ss, 1.0 V |
-| hold_leakage | at most 4 nA per bit | 3.41 nA | ff_hot |
+| hold_leakage (column with its precharge and write drivers) | at most 4 nA per bit | 3.41 nA | ff_hot |
+| hold_periphery (decoder, sense latches, lk_ctrl, per bit of 256) | none | 5.68 nA | ff_hot |
+| hold_macro_na (goal, the sum of the two above) | at most 4 nA per bit | **9.09 nA, missed** | ff_hot |
 | qcrit_pair (stretch) | at least 20 fC | 6.2 fC, missed | tt |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | none |
 
-The sequencer takes 1.63 pJ of the read energy at tt, read from its own supply in the same run, which is more than the 1.2 pJ that was planned for it. The latch offset sigma is 8.4 mV at -20 C and 9.7 mV at 85 C. The model, the flow of lk_ctrl and the tile's layout are not built yet. They stand in signoff/pending with every other open item, and the model's agreement with the transistors (model_access) is therefore not measured.
+The sequencer takes 1.63 pJ of the read energy at tt, read from its own supply in the same run, which is more than the 1.2 pJ that was planned for it. The whole macro's hold leakage is more than twice the specification's 4 nA per bit, and most of it is lk_ctrl (934 nA of the 1454 nA of shared periphery), whose 26 standard-cell flip-flops leak heavily at 1.32 V and 85 C. No fix has been tried yet, and the goal stands on the pending list. The latch offset sigma is 8.4 mV at -20 C and 9.7 mV at 85 C. The model, the flow of lk_ctrl and the tile's layout are not built yet. They stand in signoff/pending with every other open item, and the model's agreement with the transistors (model_access) is therefore not measured.
 
 Both planted faults were caught in the same run: dice_cross_coupled upsets 15 of the 32 strike cases at every corner, and early_wordline fails 8 checks of the logic bench.
 
 ### Run time
 
-The whole CI run took 28 minutes on 8 cores. The time of each bench below is the sum of its runs, read from the times of each run's files, with one ngspice thread a run and eight runs at once.
+The whole CI run took 27 minutes on 8 cores. The time of each bench below is the sum of its runs, read from the times of each run's files, with one ngspice thread a run and eight runs at once.
 
 | Bench | Runs | Minutes in all | Longest run (s) |
 |---|---|---|---|
-| macro | 10 | 110 | 737 |
-| margin | 80 | 30 | 89 |
-| strike | 5 | 16 | 196 |
-| access | 6 | 11 | 125 |
-| write | 200 | 9 | 5 |
-| pair | 1 | 2 | 104 |
-| hold | 1 | 0.1 | 8 |
+| macro | 10 | 98 | 653 |
+| margin | 80 | 29 | 81 |
+| strike | 5 | 15 | 192 |
+| access | 6 | 11 | 112 |
+| write | 200 | 10 | 5 |
+| pair | 1 | 2 | 100 |
+| hold_periphery | 1 | 0.3 | 16 |
+| hold | 1 | 0.1 | 7 |
 | logic | 1 | under 0.1 | under 1 |
 
 The two planted faults took a further 6 minutes, most of it the strike bench at five corners.
