@@ -10,14 +10,14 @@ Vone vdd_one 0 {vdd}
 Vone_driver vdd_one_driver 0 {vdd}
 
 * Column holding 0 with its write drivers
-Xzero zero_wwl0 zero_wwl1 zero_wwl2 zero_wwl3 zero_wwl4 zero_wwl5 zero_wwl6 zero_wwl7 zero_wwl8 zero_wwl9 zero_wwl10 zero_wwl11 zero_wwl12 zero_wwl13 zero_wwl14 zero_wwl15 zero_rwl0 zero_rwl1 zero_rwl2 zero_rwl3 zero_rwl4 zero_rwl5 zero_rwl6 zero_rwl7 zero_rwl8 zero_rwl9 zero_rwl10 zero_rwl11 zero_rwl12 zero_rwl13 zero_rwl14 zero_rwl15 zero_bl0 zero_bl1 zero_bl2 zero_bl3 zero_blb0 zero_blb1 zero_blb2 zero_blb3 zero_rbl0 zero_rbl1 zero_rbl2 zero_rbl3 zero_pre_n vdd_zero 0 lk_column
+Xzero zero_wwl0 zero_wwl1 zero_wwl2 zero_wwl3 zero_wwl4 zero_wwl5 zero_wwl6 zero_wwl7 zero_wwl8 zero_wwl9 zero_wwl10 zero_wwl11 zero_wwl12 zero_wwl13 zero_wwl14 zero_wwl15 zero_rwl0 zero_rwl1 zero_rwl2 zero_rwl3 zero_rwl4 zero_rwl5 zero_rwl6 zero_rwl7 zero_rwl8 zero_rwl9 zero_rwl10 zero_rwl11 zero_rwl12 zero_rwl13 zero_rwl14 zero_rwl15 zero_bl0 zero_bl1 zero_bl2 zero_bl3 zero_blb0 zero_blb1 zero_blb2 zero_blb3 zero_rbl0 zero_rbl1 zero_rbl2 zero_rbl3 zero_pre_n vdd_zero vdd_zero 0 lk_column
 Xzero_driver0 zero_d0 zero_wde zero_bl0 zero_blb0 vdd_zero_driver 0 lk_write_driver
 Xzero_driver1 zero_d1 zero_wde zero_bl1 zero_blb1 vdd_zero_driver 0 lk_write_driver
 Xzero_driver2 zero_d2 zero_wde zero_bl2 zero_blb2 vdd_zero_driver 0 lk_write_driver
 Xzero_driver3 zero_d3 zero_wde zero_bl3 zero_blb3 vdd_zero_driver 0 lk_write_driver
 
 * Column holding 1 with its write drivers
-Xone one_wwl0 one_wwl1 one_wwl2 one_wwl3 one_wwl4 one_wwl5 one_wwl6 one_wwl7 one_wwl8 one_wwl9 one_wwl10 one_wwl11 one_wwl12 one_wwl13 one_wwl14 one_wwl15 one_rwl0 one_rwl1 one_rwl2 one_rwl3 one_rwl4 one_rwl5 one_rwl6 one_rwl7 one_rwl8 one_rwl9 one_rwl10 one_rwl11 one_rwl12 one_rwl13 one_rwl14 one_rwl15 one_bl0 one_bl1 one_bl2 one_bl3 one_blb0 one_blb1 one_blb2 one_blb3 one_rbl0 one_rbl1 one_rbl2 one_rbl3 one_pre_n vdd_one 0 lk_column
+Xone one_wwl0 one_wwl1 one_wwl2 one_wwl3 one_wwl4 one_wwl5 one_wwl6 one_wwl7 one_wwl8 one_wwl9 one_wwl10 one_wwl11 one_wwl12 one_wwl13 one_wwl14 one_wwl15 one_rwl0 one_rwl1 one_rwl2 one_rwl3 one_rwl4 one_rwl5 one_rwl6 one_rwl7 one_rwl8 one_rwl9 one_rwl10 one_rwl11 one_rwl12 one_rwl13 one_rwl14 one_rwl15 one_bl0 one_bl1 one_bl2 one_bl3 one_blb0 one_blb1 one_blb2 one_blb3 one_rbl0 one_rbl1 one_rbl2 one_rbl3 one_pre_n vdd_one vdd_one 0 lk_column
 Xone_driver0 one_d0 one_wde one_bl0 one_blb0 vdd_one_driver 0 lk_write_driver
 Xone_driver1 one_d1 one_wde one_bl1 one_blb1 vdd_one_driver 0 lk_write_driver
 Xone_driver2 one_d2 one_wde one_bl2 one_blb2 vdd_one_driver 0 lk_write_driver

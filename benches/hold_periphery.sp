@@ -16,52 +16,52 @@ Xdecoder a_q0 a_q1 a_q2 a_q3 wen ren
 Vref vref_source 0 {0.65*vdd}
 Rref vref_source vref 5k
 XCvref vref 0 cap_cmim w=14u l=14u
-Xpre0 pre_n rbl0 vdd_sense lk_precharge
+Xpre0 pre_n rbl0 vdd_sense vdd_sense lk_precharge
 Xsense0 rbl0 vref sae dout0 vdd_sense 0 lk_sense
 Cdout0 dout0 0 10f
-Xpre1 pre_n rbl1 vdd_sense lk_precharge
+Xpre1 pre_n rbl1 vdd_sense vdd_sense lk_precharge
 Xsense1 rbl1 vref sae dout1 vdd_sense 0 lk_sense
 Cdout1 dout1 0 10f
-Xpre2 pre_n rbl2 vdd_sense lk_precharge
+Xpre2 pre_n rbl2 vdd_sense vdd_sense lk_precharge
 Xsense2 rbl2 vref sae dout2 vdd_sense 0 lk_sense
 Cdout2 dout2 0 10f
-Xpre3 pre_n rbl3 vdd_sense lk_precharge
+Xpre3 pre_n rbl3 vdd_sense vdd_sense lk_precharge
 Xsense3 rbl3 vref sae dout3 vdd_sense 0 lk_sense
 Cdout3 dout3 0 10f
-Xpre4 pre_n rbl4 vdd_sense lk_precharge
+Xpre4 pre_n rbl4 vdd_sense vdd_sense lk_precharge
 Xsense4 rbl4 vref sae dout4 vdd_sense 0 lk_sense
 Cdout4 dout4 0 10f
-Xpre5 pre_n rbl5 vdd_sense lk_precharge
+Xpre5 pre_n rbl5 vdd_sense vdd_sense lk_precharge
 Xsense5 rbl5 vref sae dout5 vdd_sense 0 lk_sense
 Cdout5 dout5 0 10f
-Xpre6 pre_n rbl6 vdd_sense lk_precharge
+Xpre6 pre_n rbl6 vdd_sense vdd_sense lk_precharge
 Xsense6 rbl6 vref sae dout6 vdd_sense 0 lk_sense
 Cdout6 dout6 0 10f
-Xpre7 pre_n rbl7 vdd_sense lk_precharge
+Xpre7 pre_n rbl7 vdd_sense vdd_sense lk_precharge
 Xsense7 rbl7 vref sae dout7 vdd_sense 0 lk_sense
 Cdout7 dout7 0 10f
-Xpre8 pre_n rbl8 vdd_sense lk_precharge
+Xpre8 pre_n rbl8 vdd_sense vdd_sense lk_precharge
 Xsense8 rbl8 vref sae dout8 vdd_sense 0 lk_sense
 Cdout8 dout8 0 10f
-Xpre9 pre_n rbl9 vdd_sense lk_precharge
+Xpre9 pre_n rbl9 vdd_sense vdd_sense lk_precharge
 Xsense9 rbl9 vref sae dout9 vdd_sense 0 lk_sense
 Cdout9 dout9 0 10f
-Xpre10 pre_n rbl10 vdd_sense lk_precharge
+Xpre10 pre_n rbl10 vdd_sense vdd_sense lk_precharge
 Xsense10 rbl10 vref sae dout10 vdd_sense 0 lk_sense
 Cdout10 dout10 0 10f
-Xpre11 pre_n rbl11 vdd_sense lk_precharge
+Xpre11 pre_n rbl11 vdd_sense vdd_sense lk_precharge
 Xsense11 rbl11 vref sae dout11 vdd_sense 0 lk_sense
 Cdout11 dout11 0 10f
-Xpre12 pre_n rbl12 vdd_sense lk_precharge
+Xpre12 pre_n rbl12 vdd_sense vdd_sense lk_precharge
 Xsense12 rbl12 vref sae dout12 vdd_sense 0 lk_sense
 Cdout12 dout12 0 10f
-Xpre13 pre_n rbl13 vdd_sense lk_precharge
+Xpre13 pre_n rbl13 vdd_sense vdd_sense lk_precharge
 Xsense13 rbl13 vref sae dout13 vdd_sense 0 lk_sense
 Cdout13 dout13 0 10f
-Xpre14 pre_n rbl14 vdd_sense lk_precharge
+Xpre14 pre_n rbl14 vdd_sense vdd_sense lk_precharge
 Xsense14 rbl14 vref sae dout14 vdd_sense 0 lk_sense
 Cdout14 dout14 0 10f
-Xpre15 pre_n rbl15 vdd_sense lk_precharge
+Xpre15 pre_n rbl15 vdd_sense vdd_sense lk_precharge
 Xsense15 rbl15 vref sae dout15 vdd_sense 0 lk_sense
 Cdout15 dout15 0 10f
 

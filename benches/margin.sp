@@ -25,7 +25,7 @@ xvref_cap vref 0 cap_cmim w=14u l=14u
 
 * Tile, read in column 0
 xtile wwl0 wwl1 wwl2 wwl3 rwl0 rwl1 rwl2 rwl3 bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3
-+ rbl0 rbl1 rbl2 rbl3 pre_n vdd 0 lk_tile
++ rbl0 rbl1 rbl2 rbl3 pre_n vdd vdd 0 lk_tile
 xwires wwl0 wwl1 wwl2 wwl3 rwl0 rwl1 rwl2 rwl3 bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3
 + rbl0 rbl1 rbl2 rbl3 0 lk_tile_wires
 
@@ -36,18 +36,18 @@ xrest0 rbl0 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=12
 xrest1 rbl1 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=12
 xrest2 rbl2 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=12
 xrest3 rbl3 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=12
-xpre0a pre_n rbl0 vdd lk_precharge
-xpre0b pre_n rbl0 vdd lk_precharge
-xpre0c pre_n rbl0 vdd lk_precharge
-xpre1a pre_n rbl1 vdd lk_precharge
-xpre1b pre_n rbl1 vdd lk_precharge
-xpre1c pre_n rbl1 vdd lk_precharge
-xpre2a pre_n rbl2 vdd lk_precharge
-xpre2b pre_n rbl2 vdd lk_precharge
-xpre2c pre_n rbl2 vdd lk_precharge
-xpre3a pre_n rbl3 vdd lk_precharge
-xpre3b pre_n rbl3 vdd lk_precharge
-xpre3c pre_n rbl3 vdd lk_precharge
+xpre0a pre_n rbl0 vdd vdd lk_precharge
+xpre0b pre_n rbl0 vdd vdd lk_precharge
+xpre0c pre_n rbl0 vdd vdd lk_precharge
+xpre1a pre_n rbl1 vdd vdd lk_precharge
+xpre1b pre_n rbl1 vdd vdd lk_precharge
+xpre1c pre_n rbl1 vdd vdd lk_precharge
+xpre2a pre_n rbl2 vdd vdd lk_precharge
+xpre2b pre_n rbl2 vdd vdd lk_precharge
+xpre2c pre_n rbl2 vdd vdd lk_precharge
+xpre3a pre_n rbl3 vdd vdd lk_precharge
+xpre3b pre_n rbl3 vdd vdd lk_precharge
+xpre3c pre_n rbl3 vdd vdd lk_precharge
 crest0 rbl0 0 8.7f
 crest1 rbl1 0 8.7f
 crest2 rbl2 0 8.7f

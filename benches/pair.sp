@@ -5,25 +5,25 @@ Lilkeep sensitive pair strike bench
 .include $ROOT/circuits/lk_tile_wires.spice
 
 * Tile and its wire estimate
-Xtile wwl0 wwl1 wwl2 wwl3 rwl0 rwl1 rwl2 rwl3 bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 rbl0 rbl1 rbl2 rbl3 pre_n vdd 0 lk_tile
+Xtile wwl0 wwl1 wwl2 wwl3 rwl0 rwl1 rwl2 rwl3 bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 rbl0 rbl1 rbl2 rbl3 pre_n vdd vdd 0 lk_tile
 Xwires wwl0 wwl1 wwl2 wwl3 rwl0 rwl1 rwl2 rwl3 bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 rbl0 rbl1 rbl2 rbl3 0 lk_tile_wires
 
 * Column periphery: the rest of the precharge and the idle write drivers
-Xpre0_1 pre_n rbl0 vdd lk_precharge
-Xpre0_2 pre_n rbl0 vdd lk_precharge
-Xpre0_3 pre_n rbl0 vdd lk_precharge
+Xpre0_1 pre_n rbl0 vdd vdd lk_precharge
+Xpre0_2 pre_n rbl0 vdd vdd lk_precharge
+Xpre0_3 pre_n rbl0 vdd vdd lk_precharge
 Xdriver0 data wde bl0 blb0 vdd 0 lk_write_driver
-Xpre1_1 pre_n rbl1 vdd lk_precharge
-Xpre1_2 pre_n rbl1 vdd lk_precharge
-Xpre1_3 pre_n rbl1 vdd lk_precharge
+Xpre1_1 pre_n rbl1 vdd vdd lk_precharge
+Xpre1_2 pre_n rbl1 vdd vdd lk_precharge
+Xpre1_3 pre_n rbl1 vdd vdd lk_precharge
 Xdriver1 data wde bl1 blb1 vdd 0 lk_write_driver
-Xpre2_1 pre_n rbl2 vdd lk_precharge
-Xpre2_2 pre_n rbl2 vdd lk_precharge
-Xpre2_3 pre_n rbl2 vdd lk_precharge
+Xpre2_1 pre_n rbl2 vdd vdd lk_precharge
+Xpre2_2 pre_n rbl2 vdd vdd lk_precharge
+Xpre2_3 pre_n rbl2 vdd vdd lk_precharge
 Xdriver2 data wde bl2 blb2 vdd 0 lk_write_driver
-Xpre3_1 pre_n rbl3 vdd lk_precharge
-Xpre3_2 pre_n rbl3 vdd lk_precharge
-Xpre3_3 pre_n rbl3 vdd lk_precharge
+Xpre3_1 pre_n rbl3 vdd vdd lk_precharge
+Xpre3_2 pre_n rbl3 vdd vdd lk_precharge
+Xpre3_3 pre_n rbl3 vdd vdd lk_precharge
 Xdriver3 data wde bl3 blb3 vdd 0 lk_write_driver
 
 * Other 12 cells of each column and row

@@ -5,31 +5,31 @@ Lilkeep single-node strike bench
 .include $ROOT/build/strike/schedule.inc
 
 * Tile and its wire estimate
-Xtile wwl0 wwl1 wwl2 wwl3 rwl0 rwl1 rwl2 rwl3 bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 rbl0 rbl1 rbl2 rbl3 pre_n vdd 0 lk_tile
+Xtile wwl0 wwl1 wwl2 wwl3 rwl0 rwl1 rwl2 rwl3 bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 rbl0 rbl1 rbl2 rbl3 pre_n vdd vdd 0 lk_tile
 Xwires wwl0 wwl1 wwl2 wwl3 rwl0 rwl1 rwl2 rwl3 bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 rbl0 rbl1 rbl2 rbl3 0 lk_tile_wires
 
 * Column periphery: the rest of the precharge, driver held idle, latch
-Xpre0_1 pre_n rbl0 vdd lk_precharge
-Xpre0_2 pre_n rbl0 vdd lk_precharge
-Xpre0_3 pre_n rbl0 vdd lk_precharge
+Xpre0_1 pre_n rbl0 vdd vdd lk_precharge
+Xpre0_2 pre_n rbl0 vdd vdd lk_precharge
+Xpre0_3 pre_n rbl0 vdd vdd lk_precharge
 Xdriver0 data wde bl0 blb0 vdd 0 lk_write_driver
 Xsense0 rbl0 vref sae dout0 vdd 0 lk_sense
 Cdout0 dout0 0 10f
-Xpre1_1 pre_n rbl1 vdd lk_precharge
-Xpre1_2 pre_n rbl1 vdd lk_precharge
-Xpre1_3 pre_n rbl1 vdd lk_precharge
+Xpre1_1 pre_n rbl1 vdd vdd lk_precharge
+Xpre1_2 pre_n rbl1 vdd vdd lk_precharge
+Xpre1_3 pre_n rbl1 vdd vdd lk_precharge
 Xdriver1 data wde bl1 blb1 vdd 0 lk_write_driver
 Xsense1 rbl1 vref sae dout1 vdd 0 lk_sense
 Cdout1 dout1 0 10f
-Xpre2_1 pre_n rbl2 vdd lk_precharge
-Xpre2_2 pre_n rbl2 vdd lk_precharge
-Xpre2_3 pre_n rbl2 vdd lk_precharge
+Xpre2_1 pre_n rbl2 vdd vdd lk_precharge
+Xpre2_2 pre_n rbl2 vdd vdd lk_precharge
+Xpre2_3 pre_n rbl2 vdd vdd lk_precharge
 Xdriver2 data wde bl2 blb2 vdd 0 lk_write_driver
 Xsense2 rbl2 vref sae dout2 vdd 0 lk_sense
 Cdout2 dout2 0 10f
-Xpre3_1 pre_n rbl3 vdd lk_precharge
-Xpre3_2 pre_n rbl3 vdd lk_precharge
-Xpre3_3 pre_n rbl3 vdd lk_precharge
+Xpre3_1 pre_n rbl3 vdd vdd lk_precharge
+Xpre3_2 pre_n rbl3 vdd vdd lk_precharge
+Xpre3_3 pre_n rbl3 vdd vdd lk_precharge
 Xdriver3 data wde bl3 blb3 vdd 0 lk_write_driver
 Xsense3 rbl3 vref sae dout3 vdd 0 lk_sense
 Cdout3 dout3 0 10f

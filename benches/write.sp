@@ -8,7 +8,7 @@ Vdd vdd 0 {vdd}
 * Cell r3c3 is written because row 3 is the far end of the bitline from the driver
 * and column 3 the far end of the word line from its source, which matters once the
 * extracted tile stands in.
-Xtile wwl0 wwl1 wwl2 wwl3 rwl0 rwl1 rwl2 rwl3 bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 rbl0 rbl1 rbl2 rbl3 pre_n vdd 0 lk_tile
+Xtile wwl0 wwl1 wwl2 wwl3 rwl0 rwl1 rwl2 rwl3 bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 rbl0 rbl1 rbl2 rbl3 pre_n vdd vdd 0 lk_tile
 Xwires wwl0 wwl1 wwl2 wwl3 rwl0 rwl1 rwl2 rwl3 bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 rbl0 rbl1 rbl2 rbl3 0 lk_tile_wires
 
 * Rest of each column

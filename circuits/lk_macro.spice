@@ -19,7 +19,7 @@ Xdecoder A_Q0 A_Q1 A_Q2 A_Q3 WEN REN
 * Columns 12 to 15 in full, four tiles stacked
 Xcolumn WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ BL12 BL13 BL14 BL15 BLB12 BLB13 BLB14 BLB15 RBL12 RBL13 RBL14 RBL15 PRE_N VDD VSS lk_column
++ BL12 BL13 BL14 BL15 BLB12 BLB13 BLB14 BLB15 RBL12 RBL13 RBL14 RBL15 PRE_N VDD VDD VSS lk_column
 
 * Row 15 of columns 0 to 11 in full
 Xr15c0 WWL15 RWL15 BL0 BLB0 RBL0 VDD VSS lk_cell
@@ -36,54 +36,54 @@ Xr15c10 WWL15 RWL15 BL10 BLB10 RBL10 VDD VSS lk_cell
 Xr15c11 WWL15 RWL15 BL11 BLB11 RBL11 VDD VSS lk_cell
 
 * Precharge of columns 0 to 11, four quarters each
-Xpre0_0 PRE_N RBL0 VDD lk_precharge
-Xpre0_1 PRE_N RBL0 VDD lk_precharge
-Xpre0_2 PRE_N RBL0 VDD lk_precharge
-Xpre0_3 PRE_N RBL0 VDD lk_precharge
-Xpre1_0 PRE_N RBL1 VDD lk_precharge
-Xpre1_1 PRE_N RBL1 VDD lk_precharge
-Xpre1_2 PRE_N RBL1 VDD lk_precharge
-Xpre1_3 PRE_N RBL1 VDD lk_precharge
-Xpre2_0 PRE_N RBL2 VDD lk_precharge
-Xpre2_1 PRE_N RBL2 VDD lk_precharge
-Xpre2_2 PRE_N RBL2 VDD lk_precharge
-Xpre2_3 PRE_N RBL2 VDD lk_precharge
-Xpre3_0 PRE_N RBL3 VDD lk_precharge
-Xpre3_1 PRE_N RBL3 VDD lk_precharge
-Xpre3_2 PRE_N RBL3 VDD lk_precharge
-Xpre3_3 PRE_N RBL3 VDD lk_precharge
-Xpre4_0 PRE_N RBL4 VDD lk_precharge
-Xpre4_1 PRE_N RBL4 VDD lk_precharge
-Xpre4_2 PRE_N RBL4 VDD lk_precharge
-Xpre4_3 PRE_N RBL4 VDD lk_precharge
-Xpre5_0 PRE_N RBL5 VDD lk_precharge
-Xpre5_1 PRE_N RBL5 VDD lk_precharge
-Xpre5_2 PRE_N RBL5 VDD lk_precharge
-Xpre5_3 PRE_N RBL5 VDD lk_precharge
-Xpre6_0 PRE_N RBL6 VDD lk_precharge
-Xpre6_1 PRE_N RBL6 VDD lk_precharge
-Xpre6_2 PRE_N RBL6 VDD lk_precharge
-Xpre6_3 PRE_N RBL6 VDD lk_precharge
-Xpre7_0 PRE_N RBL7 VDD lk_precharge
-Xpre7_1 PRE_N RBL7 VDD lk_precharge
-Xpre7_2 PRE_N RBL7 VDD lk_precharge
-Xpre7_3 PRE_N RBL7 VDD lk_precharge
-Xpre8_0 PRE_N RBL8 VDD lk_precharge
-Xpre8_1 PRE_N RBL8 VDD lk_precharge
-Xpre8_2 PRE_N RBL8 VDD lk_precharge
-Xpre8_3 PRE_N RBL8 VDD lk_precharge
-Xpre9_0 PRE_N RBL9 VDD lk_precharge
-Xpre9_1 PRE_N RBL9 VDD lk_precharge
-Xpre9_2 PRE_N RBL9 VDD lk_precharge
-Xpre9_3 PRE_N RBL9 VDD lk_precharge
-Xpre10_0 PRE_N RBL10 VDD lk_precharge
-Xpre10_1 PRE_N RBL10 VDD lk_precharge
-Xpre10_2 PRE_N RBL10 VDD lk_precharge
-Xpre10_3 PRE_N RBL10 VDD lk_precharge
-Xpre11_0 PRE_N RBL11 VDD lk_precharge
-Xpre11_1 PRE_N RBL11 VDD lk_precharge
-Xpre11_2 PRE_N RBL11 VDD lk_precharge
-Xpre11_3 PRE_N RBL11 VDD lk_precharge
+Xpre0_0 PRE_N RBL0 VDD VDD lk_precharge
+Xpre0_1 PRE_N RBL0 VDD VDD lk_precharge
+Xpre0_2 PRE_N RBL0 VDD VDD lk_precharge
+Xpre0_3 PRE_N RBL0 VDD VDD lk_precharge
+Xpre1_0 PRE_N RBL1 VDD VDD lk_precharge
+Xpre1_1 PRE_N RBL1 VDD VDD lk_precharge
+Xpre1_2 PRE_N RBL1 VDD VDD lk_precharge
+Xpre1_3 PRE_N RBL1 VDD VDD lk_precharge
+Xpre2_0 PRE_N RBL2 VDD VDD lk_precharge
+Xpre2_1 PRE_N RBL2 VDD VDD lk_precharge
+Xpre2_2 PRE_N RBL2 VDD VDD lk_precharge
+Xpre2_3 PRE_N RBL2 VDD VDD lk_precharge
+Xpre3_0 PRE_N RBL3 VDD VDD lk_precharge
+Xpre3_1 PRE_N RBL3 VDD VDD lk_precharge
+Xpre3_2 PRE_N RBL3 VDD VDD lk_precharge
+Xpre3_3 PRE_N RBL3 VDD VDD lk_precharge
+Xpre4_0 PRE_N RBL4 VDD VDD lk_precharge
+Xpre4_1 PRE_N RBL4 VDD VDD lk_precharge
+Xpre4_2 PRE_N RBL4 VDD VDD lk_precharge
+Xpre4_3 PRE_N RBL4 VDD VDD lk_precharge
+Xpre5_0 PRE_N RBL5 VDD VDD lk_precharge
+Xpre5_1 PRE_N RBL5 VDD VDD lk_precharge
+Xpre5_2 PRE_N RBL5 VDD VDD lk_precharge
+Xpre5_3 PRE_N RBL5 VDD VDD lk_precharge
+Xpre6_0 PRE_N RBL6 VDD VDD lk_precharge
+Xpre6_1 PRE_N RBL6 VDD VDD lk_precharge
+Xpre6_2 PRE_N RBL6 VDD VDD lk_precharge
+Xpre6_3 PRE_N RBL6 VDD VDD lk_precharge
+Xpre7_0 PRE_N RBL7 VDD VDD lk_precharge
+Xpre7_1 PRE_N RBL7 VDD VDD lk_precharge
+Xpre7_2 PRE_N RBL7 VDD VDD lk_precharge
+Xpre7_3 PRE_N RBL7 VDD VDD lk_precharge
+Xpre8_0 PRE_N RBL8 VDD VDD lk_precharge
+Xpre8_1 PRE_N RBL8 VDD VDD lk_precharge
+Xpre8_2 PRE_N RBL8 VDD VDD lk_precharge
+Xpre8_3 PRE_N RBL8 VDD VDD lk_precharge
+Xpre9_0 PRE_N RBL9 VDD VDD lk_precharge
+Xpre9_1 PRE_N RBL9 VDD VDD lk_precharge
+Xpre9_2 PRE_N RBL9 VDD VDD lk_precharge
+Xpre9_3 PRE_N RBL9 VDD VDD lk_precharge
+Xpre10_0 PRE_N RBL10 VDD VDD lk_precharge
+Xpre10_1 PRE_N RBL10 VDD VDD lk_precharge
+Xpre10_2 PRE_N RBL10 VDD VDD lk_precharge
+Xpre10_3 PRE_N RBL10 VDD VDD lk_precharge
+Xpre11_0 PRE_N RBL11 VDD VDD lk_precharge
+Xpre11_1 PRE_N RBL11 VDD VDD lk_precharge
+Xpre11_2 PRE_N RBL11 VDD VDD lk_precharge
+Xpre11_3 PRE_N RBL11 VDD VDD lk_precharge
 
 * Rows 0 to 14 of columns 0 to 11 as loads
 * Kit devices with m stand for the access and read-port drains, their leakage included,
