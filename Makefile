@@ -7,8 +7,9 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: build macro-typical
 
 include mk/ctrl.mk
+include mk/layout.mk
 
-build: ctrl strike-schedule
+build: ctrl strike-schedule layout
 
 # Write the strike sources
 strike-schedule: build/strike/schedule.inc
