@@ -81,3 +81,15 @@ Pair critical charge
 --------------------
 
 The pair bench finds 6.235 fC at tt in the whole sign-off run, against the 20 fC stretch goal. When q1 and q2 are struck together, both nodes of the pair that hold the state are flipped at once, and the cell has no node left to restore them. The long, narrow pull-ups that let the write win also restore slowly. The stretch row is printed and gates nothing, and no attempt to raise it has been made. A larger pair charge needs stronger pull-ups and wider node spacing in the drawn cell, which the write margin must then be checked against.
+
+Word line coupling in the tile
+------------------------------
+
+In the first drawing of lk_tile, RWL and WWL ran on neighbouring Metal2 tracks along the whole row, and the wire that closes the ring from q1 to the pull-down of qn2 ran next to WWL. The extracted tile (``signoff extract signoff/lk_tile.toml lk_tile``) had 6.5 fF between RWL and WWL in each tile, 17.7 fF on each WWL and 12.3 fF on each RWL, and 1.6 fF from WWL to q1 in every cell. A rising read wordline would have kicked the write wordline of its own row, which holds the access devices of every cell in that row, and the write of cell r3c3 settled 2.18 ns after the wordline rose at tt (``signoff run signoff/lk_tile.toml``, extracted), against 0.19 ns on the schematic (``signoff sim signoff/lk_tile.toml tile_write --schematic``, tt). RWL now runs on the free track below the bitline contacts, and the short jumper from q2 sits between WWL and the two ring wires. The same extraction now gives 0.86 fF between RWL and WWL, 13.0 fF on a WWL, 6.1 to 6.9 fF on an RWL and 0.40 fF from WWL to q1. The write settles in 2.07 ns at tt, 2.09 ns at ss_cold and 2.07 ns at ff_hot (``signoff run signoff/lk_tile.toml``, extracted), which the next section explains.
+
+Unequal storage node loads in the tile
+--------------------------------------
+
+The four nodes of a drawn cell do not carry equal wire loads. The extracted wiring capacitance of cell r3c3 is 4.23 fF on q1, 3.49 fF on qn2, 2.89 fF on q2 and 2.44 fF on qn1, which also carries the gate of N9 (``signoff extract signoff/lk_tile.toml lk_tile``). With the nodes placed in the order q1, qn1, q2, qn2, the ring closes across the whole cell, from q1 to the pull-down of qn2 and from qn2 to the pull-up of q1. Each of the two nodes therefore carries a 6 um Metal2 wire, and the two wires are neighbours with 1.67 fF between them. They cannot be spaced further apart without a taller cell, because the four Metal2 tracks above the bitline contacts already set its height of 3.14 um. No further fix has been made.
+
+The extra load slows the high node of a write through the long pull-ups. At the end of the 2 ns pulse at ss_cold, q1 and q2 of cell r3c3 stand at 0.89 V and 0.83 V of 1.0 V on the extracted tile, against 0.93 V on the schematic, and they reach 90% of the rail 87 ps after the wordline falls (``signoff run signoff/lk_tile.toml``, extracted, and ``signoff sim signoff/lk_tile.toml tile_write --schematic``, ss_cold). Every node holds its value 4 ns after the pulse at tt, ss_cold and ff_hot, so tile_write_pulse is met. The coupling between q1 and qn2 joins two nodes that always hold opposite values, so a strike on either one pushes the other towards its own rail.

@@ -8,6 +8,19 @@ CELL_WIDTH = 6.8
 CELL_HEIGHT = 3.14
 NODE_X = (0.85, 1.97, 4.87, 5.99)
 READ_X = 3.42
+PMOS_Y = CELL_HEIGHT - 0.94
+NWELL_Y = PMOS_Y - 0.31
+
+# Metal2 track centres in the cell, um
+RWL_Y = 0.44
+BITLINE_Y = 1.02
+WWL_Y = 1.45
+JUMPER_Y = 1.86
+WRAP_Q1_Y = 2.27
+WRAP_QN2_Y = 2.695
+
+# Storage nodes
+# The label text is the schematic's instance path, which the extraction turns into xr3c3_q1.
 NODES = ("q1", "qn1", "q2", "qn2")
 SENSITIVE_PAIRS = (("q1", "q2"), ("qn1", "qn2"))
 MIN_PAIR_DISTANCE = 2.0
@@ -19,7 +32,6 @@ PRECHARGE_Y = -1.6
 TOP_STRAP_Y = (0.4, 0.81)
 
 # Layers (layer, datatype)
-ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
 METAL1 = (8, 0)
@@ -108,6 +120,7 @@ def make_devices(layout):
             sys.exit(f"lk_tile: the PDK has no PCell {name}; set KLAYOUT_PATH to its klayout folder")
         return cell
 
+    # Make the n-tap 1 um wide, because the nBuLay that its PCell draws must be (NBL.a).
     return {
         "pulldown": make("nmos", {"w": "0.3u", "l": "0.13u", "ng": 1}),
         "pullup": make("pmos", {"w": "0.15u", "l": "0.35u", "ng": 1}),
@@ -130,7 +143,7 @@ def node_diffusions():
         x = NODE_X[column]
         rects[node] = [
             (x - 0.15, 0.36, x + 0.15, 0.66),
-            (x - 0.15, CELL_HEIGHT - 0.94, x + 0.15, CELL_HEIGHT - 0.57),
+            (x - 0.15, PMOS_Y, x + 0.15, PMOS_Y + 0.37),
         ]
     return rects
 
@@ -139,52 +152,54 @@ def draw_cell(draw, devices):
     """Draw lk_cell with VSS on its lower edge and VDD on its upper edge."""
     height = CELL_HEIGHT
     width = CELL_WIDTH
-    pmos_y = height - 0.94
+    pmos_y = PMOS_Y
 
-    # Rails, wells and implant
+    # Draw the rails, the well and the implant
+    # Odd rows are mirrored, so each rail is shared with the neighbouring row.
     draw.box(METAL1, 0, -0.1, width, 0.1)
     draw.box(METAL1, 0, height - 0.1, width, height + 0.1)
-    draw.box(NWELL, 0, pmos_y - 0.31, width, height)
+    draw.box(NWELL, 0, NWELL_Y, width, height)
     draw.box(PSD, 0, pmos_y - 0.18, width, height)
 
-    # Storage node columns
+    # Place the four storage node columns
+    # Pull-down and access device share the node's diffusion, and the pull-up sits above.
     for column, x in enumerate(NODE_X):
         draw.place(devices["pulldown"], x, -0.15, 0.3)
         draw.place(devices["pulldown"], x, 0.36, 0.3)
         draw.place(devices["pullup"], x, pmos_y, 0.3)
 
-        # Pull-down gate contact, driven by the next node
+        # Contact the pull-down gate, driven by the next node
         draw.box(GATPOLY, x + 0.22, 0.19, x + 0.61, 0.51)
         draw.box(CONT, x + 0.38, 0.28, x + 0.54, 0.44)
         draw.box(METAL1, x + 0.33, 0.28, x + 0.59, 0.44)
 
-        # Pull-up gate contact, driven by the previous node
+        # Contact the pull-up gate, driven by the previous node
         draw.box(GATPOLY, x - 0.445, pmos_y + 0.37, x - 0.145, pmos_y + 0.72)
         draw.box(CONT, x - 0.375, pmos_y + 0.44, x - 0.215, pmos_y + 0.6)
         draw.box(METAL1, x - 0.375, pmos_y + 0.39, x - 0.215, pmos_y + 0.65)
 
-        # Bitline contact up to Metal3
-        draw.box(METAL1, x - 0.145, 0.86, x + 0.145, 1.18)
-        draw.via1(x, 1.02)
-        draw.box(METAL2, x - 0.37, 0.92, x + 0.37, 1.12)
-        draw.via2(x, 1.02)
+        # Stack the bitline contact up to Metal3
+        draw.box(METAL1, x - 0.145, BITLINE_Y - 0.16, x + 0.145, BITLINE_Y + 0.16)
+        draw.via1(x, BITLINE_Y)
+        draw.box(METAL2, x - 0.37, BITLINE_Y - 0.1, x + 0.37, BITLINE_Y + 0.1)
+        draw.via2(x, BITLINE_Y)
         draw.box(METAL3, x - 0.1, 0, x + 0.1, height)
 
-        # Node riser from the NMOS drain past the bitline contact to the PMOS drain
+        # Run the node past the bitline contact to the PMOS drain
         left, right = bypass_x(column)
-        bottom = 0.28 if column in (1, 2, 3) else 0.43
+        bottom = 0.28 if column in (1, 3) else 0.43
         draw.box(METAL1, left, bottom, right, pmos_y + 0.18)
         draw.box(METAL1, left, 0.43, x, 0.59)
         draw.box(METAL1, left, pmos_y + 0.02, x + 0.08, pmos_y + 0.18)
 
-        # Node strap over the PMOS to the next pull-up gate
+        # Strap the node over its PMOS to the next pull-up gate
+        # The strap is off centre to clear the pull-up gate contact of its own column.
         draw.box(METAL1, x - 0.03, pmos_y + 0.02, x + 0.13, pmos_y + 0.6)
-        if column in (0, 2):
+        if column < 3:
             draw.box(METAL1, x - 0.03, pmos_y + 0.44, NODE_X[column + 1] - 0.215, pmos_y + 0.6)
-        elif column == 1:
-            draw.box(METAL1, x - 0.03, pmos_y + 0.44, NODE_X[2] - 0.215, pmos_y + 0.6)
 
-    # Write wordline poly, jogged over the read port
+    # Join the access gates in poly and strap them to WWL
+    # The poly climbs over the read port, which would otherwise gate N10 with WWL.
     draw.box(GATPOLY, 0, 0.7, READ_X - 0.51, 0.83)
     draw.box(GATPOLY, READ_X - 0.64, 0.7, READ_X - 0.51, 1.68)
     draw.box(GATPOLY, READ_X - 0.64, 1.55, READ_X + 0.89, 1.68)
@@ -192,10 +207,11 @@ def draw_cell(draw, devices):
     draw.box(GATPOLY, READ_X + 0.76, 0.7, width, 0.83)
     draw.box(GATPOLY, READ_X - 0.15, 1.55, READ_X + 0.15, 1.85)
     draw.box(CONT, READ_X - 0.08, 1.62, READ_X + 0.08, 1.78)
-    draw.box(METAL1, READ_X - 0.145, 1.57, READ_X + 0.145, 1.965)
-    draw.via1(READ_X, 1.86)
+    draw.box(METAL1, READ_X - 0.145, WWL_Y - 0.105, READ_X + 0.145, 1.83)
+    draw.via1(READ_X, WWL_Y)
 
-    # Read port
+    # Place the read port
+    # The middle contact of N9 and N10 connects to nothing, so its metal is widened to the minimum area.
     draw.place(devices["pulldown"], READ_X, -0.15, 0.3)
     draw.place(devices["pulldown"], READ_X, 0.36, 0.3)
     draw.box(METAL1, READ_X - 0.15, 0.35, READ_X + 0.15, 0.67)
@@ -204,42 +220,43 @@ def draw_cell(draw, devices):
     draw.box(METAL1, READ_X - 0.6, 0.28, READ_X - 0.34, 0.44)
     draw.box(GATPOLY, READ_X + 0.28, 0.615, READ_X + 0.58, 0.915)
     draw.box(CONT, READ_X + 0.35, 0.685, READ_X + 0.51, 0.845)
-    draw.box(METAL1, READ_X + 0.35, 0.635, READ_X + 0.56, 1.595)
-    draw.via1(READ_X + 0.455, 1.45)
-    draw.box(METAL1, READ_X - 0.145, 0.86, READ_X + 0.145, 1.18)
-    draw.via1(READ_X, 1.02)
-    draw.box(METAL2, READ_X - 0.37, 0.92, READ_X + 0.37, 1.12)
+    draw.box(METAL1, READ_X + 0.35, RWL_Y - 0.145, READ_X + 0.56, 0.895)
+    draw.via1(READ_X + 0.455, RWL_Y)
+    draw.box(METAL1, READ_X - 0.145, BITLINE_Y - 0.16, READ_X + 0.145, BITLINE_Y + 0.145)
+    draw.via1(READ_X, BITLINE_Y)
+    draw.box(METAL2, READ_X - 0.37, BITLINE_Y - 0.1, READ_X + 0.37, BITLINE_Y + 0.1)
 
-    # Read port gate from qn1
+    # Drop qn1 to the read port gate
     draw.box(METAL1, READ_X - 0.6, 0.28, READ_X - 0.44, pmos_y + 0.6)
 
-    # Jumper from q2 to the pull-down gate of qn1 over the read port
+    # Jump from q2 over the read port to the pull-down gate of qn1
     x1, x2 = NODE_X[1], NODE_X[2]
-    draw.box(METAL1, x1 + 0.33, 0.28, x1 + 0.63, 0.6)
-    draw.via1(x1 + 0.48, 0.385)
-    draw.box(METAL1, x2 - 0.56, 0.28, x2 - 0.27, 0.49)
-    draw.via1(x2 - 0.415, 0.385)
-    draw.box(METAL2, x1 + 0.33, 0.285, x2 - 0.265, 0.485)
+    draw.box(METAL1, x1 + 0.38, 0.28, x1 + 0.54, JUMPER_Y + 0.105)
+    draw.box(METAL1, x1 + 0.315, JUMPER_Y - 0.105, x1 + 0.605, JUMPER_Y + 0.105)
+    draw.via1(x1 + 0.46, JUMPER_Y)
+    draw.box(METAL1, x2 - 0.56, JUMPER_Y - 0.105, x2 - 0.27, JUMPER_Y + 0.105)
+    draw.via1(x2 - 0.415, JUMPER_Y)
+    draw.box(METAL2, x1 + 0.315, JUMPER_Y - 0.1, x2 - 0.265, JUMPER_Y + 0.1)
 
-    # Wrap of q1 to the pull-down gate of qn2
+    # Close the ring from q1 to the pull-down gate of qn2
     x0, x3 = NODE_X[0], NODE_X[3]
-    draw.box(METAL1, x0 - 0.805, 2.165, x0 - 0.515, 2.38)
-    draw.via1(x0 - 0.66, 2.27)
-    draw.box(METAL1, x3 + 0.38, 0.28, x3 + 0.54, 2.375)
-    draw.box(METAL1, x3 + 0.315, 2.165, x3 + 0.605, 2.375)
-    draw.via1(x3 + 0.46, 2.27)
-    draw.box(METAL2, x0 - 0.81, 2.17, x3 + 0.605, 2.37)
+    draw.box(METAL1, x0 - 0.805, WRAP_Q1_Y - 0.105, x0 - 0.515, WRAP_Q1_Y + 0.105)
+    draw.via1(x0 - 0.66, WRAP_Q1_Y)
+    draw.box(METAL1, x3 + 0.38, 0.28, x3 + 0.54, WRAP_Q1_Y + 0.105)
+    draw.box(METAL1, x3 + 0.315, WRAP_Q1_Y - 0.105, x3 + 0.605, WRAP_Q1_Y + 0.105)
+    draw.via1(x3 + 0.46, WRAP_Q1_Y)
+    draw.box(METAL2, x0 - 0.81, WRAP_Q1_Y - 0.1, x3 + 0.605, WRAP_Q1_Y + 0.1)
 
-    # Wrap of qn2 to the pull-up gate of q1
+    # Close the ring from qn2 to the pull-up gate of q1
     draw.box(METAL1, x0 - 0.62, pmos_y + 0.39, x0 - 0.215, pmos_y + 0.65)
-    draw.via1(x0 - 0.365, 2.695)
+    draw.via1(x0 - 0.365, WRAP_QN2_Y)
     draw.box(METAL1, x3 - 0.03, pmos_y + 0.39, x3 + 0.59, pmos_y + 0.6)
-    draw.via1(x3 + 0.445, 2.695)
-    draw.box(METAL2, x0 - 0.51, 2.595, x3 + 0.59, 2.795)
+    draw.via1(x3 + 0.445, WRAP_QN2_Y)
+    draw.box(METAL2, x0 - 0.51, WRAP_QN2_Y - 0.1, x3 + 0.59, WRAP_QN2_Y + 0.1)
 
-    # Word line tracks
-    draw.box(METAL2, 0, 1.35, width, 1.55)
-    draw.box(METAL2, 0, 1.76, width, 1.96)
+    # Run the word lines
+    draw.box(METAL2, 0, WWL_Y - 0.1, width, WWL_Y + 0.1)
+    draw.box(METAL2, 0, RWL_Y - 0.1, width, RWL_Y + 0.1)
 
 
 def row_y(row, y):
@@ -268,7 +285,7 @@ def draw_frame(draw, devices):
     width = 4 * CELL_WIDTH
     height = 4 * CELL_HEIGHT
 
-    # Tap columns with the supply straps
+    # Draw the tap columns and the supply straps
     for side in (-1, 1):
         inner = 0.0 if side < 0 else width
         left, right = sorted((inner, inner + side * TAP_WIDTH))
@@ -282,19 +299,19 @@ def draw_frame(draw, devices):
                 draw.box(METAL1, vss_x - 0.15, y - 0.15, vss_x + 0.15, y + 0.15)
                 draw.via1(vss_x, y)
             else:
-                draw.box(NWELL, left, y - CELL_HEIGHT + 1.89, right, y + CELL_HEIGHT - 1.89)
+                draw.box(NWELL, left, y - CELL_HEIGHT + NWELL_Y, right, y + CELL_HEIGHT - NWELL_Y)
                 draw.place_tap(devices["ntap"], inner + side * 1.1 - 0.5, y - 0.3)
                 draw.box(METAL1, vdd_x - 0.15, y - 0.15, vdd_x + 0.15, y + 0.15)
                 draw.via1(vdd_x, y)
         draw.box(METAL2, vss_x - 0.15, -0.2, vss_x + 0.15, height + 0.2)
 
-        # Precharge well tie, strapped to the VDD rails
+        # Tie the precharge well to the VDD strap
         draw.place_tap(devices["ntap"], inner + side * 1.1 - 0.5, -1.99)
         draw.box(METAL1, vdd_x - 0.15, -1.84, vdd_x + 0.15, -1.54)
         draw.via1(vdd_x, -1.69)
         draw.box(METAL2, vdd_x - 0.15, -1.84, vdd_x + 0.15, 3 * CELL_HEIGHT + 0.2)
 
-    # Precharge row
+    # Draw the precharge row
     draw.box(NWELL, -TAP_WIDTH, -2.25, width + TAP_WIDTH, -0.48)
     draw.box(METAL1, 0, -1.8, width, -1.56)
     draw.box(METAL2, 0, -1.25, width, -1.05)
@@ -310,15 +327,15 @@ def draw_frame(draw, devices):
         draw.via1(x, -0.65)
         draw.box(METAL2, x - 0.37, -0.75, x + 0.37, -0.55)
 
-    # Read bitlines, with a Via2 landing each read port and the precharge drain
+    # Run the read bitlines and land each read port and precharge drain on them
     for column in range(4):
         x = column * CELL_WIDTH + READ_X
         draw.box(METAL3, x - 0.1, -0.8, x + 0.1, height + 0.96)
         draw.via2(x, -0.65)
         for row in range(4):
-            draw.via2(x, row_y(row, 1.02))
+            draw.via2(x, row_y(row, BITLINE_Y))
 
-    # Bitline straps and port ends above the top row
+    # Strap the two lines of each write bitline above the top row
     for column in range(4):
         offset = column * CELL_WIDTH
         x0, x1, x2, x3 = (offset + x for x in NODE_X)
@@ -332,15 +349,14 @@ def draw_frame(draw, devices):
 
 def draw_labels(draw):
     """Label every port on its metal, and the storage nodes for bench probes."""
-    width = 4 * CELL_WIDTH
     height = 4 * CELL_HEIGHT
     draw.label(METAL1, "VSS", -0.2, 0)
     draw.label(METAL1, "VDD", -0.2, CELL_HEIGHT)
     draw.label(METAL1, "VDDP", 0.2, -1.68)
     draw.label(METAL2, "PRE_N", 0.2, -1.15)
     for row in range(4):
-        draw.label(METAL2, f"RWL{row}", 0.2, row_y(row, 1.45))
-        draw.label(METAL2, f"WWL{row}", 0.2, row_y(row, 1.86))
+        draw.label(METAL2, f"RWL{row}", 0.2, row_y(row, RWL_Y))
+        draw.label(METAL2, f"WWL{row}", 0.2, row_y(row, WWL_Y))
     for column in range(4):
         offset = column * CELL_WIDTH
         draw.label(METAL3, f"BL{column}", offset + NODE_X[0], height + 0.9)
@@ -376,7 +392,7 @@ def main(output):
                 trans = pya.DTrans(pya.DTrans.M0, column * CELL_WIDTH, (row + 1) * CELL_HEIGHT)
             top.insert(pya.DCellInstArray(cell.cell_index(), trans))
 
-    # Frame and labels
+    # Draw the frame and the labels
     tile = Drawing(layout, top)
     draw_frame(tile, devices)
     draw_labels(tile)
@@ -389,7 +405,7 @@ def main(output):
         print(f"lk_tile: a sensitive pair is under {MIN_PAIR_DISTANCE} um apart", file=sys.stderr)
         sys.exit(1)
 
-    # Write
+    # Write the GDS
     box = top.dbbox()
     print(f"lk_tile: cell {CELL_WIDTH} x {CELL_HEIGHT} um, tile {box.width():.2f} x {box.height():.2f} um")
     layout.write(output)

@@ -9,9 +9,10 @@
 | benches/ | ngspice decks, one for each bench of signoff/lilkeep.toml, and the logic bench in benches/logic/ |
 | measure/ | the measurements that the benches' post scripts and command benches run |
 | scripts/ | synthesis of lk_ctrl, its transistor netlist and its logic bench |
+| layout/ | the KLayout script that draws lk_tile from the PDK's PCells, and the script of its figure |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest tests of the measurements and scripts, their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | the design review and the design notes |
+| doc/ | the design review, the design notes and the committed figures in doc/figures/ |
 
 Everything under build/ is generated and is never committed.
 
@@ -28,6 +29,7 @@ Everything under build/ is generated and is never committed.
 | hold | two idle lk_column blocks of 64 cells with their precharge and write drivers, one storing 0 and one storing 1, every cell set by .ic | | hold_leakage |
 | hold_periphery | lk_decoder, 16 lk_sense with their precharge, and lk_ctrl, idle with the clock stopped, each on its own supply | | hold_periphery, and with hold_leakage the goal hold_macro_na |
 | logic | Icarus bench of lk_ctrl around a behavioural array, and a reset test | | logic_bench, logic_reset |
+| tile_write (signoff/lk_tile.toml) | cell r3c3 of the extracted tile alone, its bitlines driven through 500 Ohm as the write driver drives them | | tile_write_pulse |
 
 ## Locked limits
 
@@ -47,6 +49,27 @@ Run one bench at one corner while you work on it:
 `signoff sim` prints every figure of the bench and leaves each run's deck and log under build/signoff. The deck parameter of a row (pattern, tclk, temp) is given with `--at`, for example `--at tclk=1e-9`.
 
 The benches in signoff/lilkeep.toml simulate the schematic of every block. The schematic of lk_ctrl is build/ctrl/lk_ctrl.spice, the transistor netlist that `make ctrl` writes from the synthesised gates. The wire loads in lk_tile_wires are plain capacitor estimates (3.8 fF per tile on a wordline, 2.9 fF on a bitline) until the tile is drawn.
+
+## Working on the tile layout
+
+lk_tile is drawn by layout/lk_tile.py from the PDK's PCells (nmos, pmos, ptap1 and ntap1 of SG13_dev). The script draws lk_cell once, places it 16 times with the odd rows mirrored so that neighbouring rows share their VDD and VSS rails, and adds the four precharge PMOS below row 0, a tap column at each end and the bitline straps above row 3. Build and check it with
+
+    make layout
+    signoff run signoff/lk_tile.toml
+
+`make layout` writes build/layout/lk_tile.gds and prints the least edge-to-edge distance between the diffusions of each sensitive pair (q1 with q2, qn1 with qn2) over the 16 cells. It stops without writing the GDS when a pair is closer than 2 um. signoff/lk_tile.toml checks DRC, LVS and extraction of the tile and holds the row tile_write_pulse. `make layout-png` redraws doc/figures/lk_tile.png from the GDS.
+
+`signoff extract signoff/lk_tile.toml lk_tile` writes the extracted netlist to build/extracted/lk_tile.spice. The storage nodes keep the schematic's names there (xr3c3_q1 for q1 of cell r3c3), because each one is also labelled on Metal1 in the top cell. A bench probes them as `v(xtile.xr3c3.q1)`, which signoff rewrites for the extracted tile, and the labels keep the names even when LVS fails under a layout fault.
+
+| Net | Layer | Label |
+|---|---|---|
+| WWL0 to WWL3 | Metal2, along each row | left end of the array |
+| RWL0 to RWL3 | Metal2, along each row | left end of the array |
+| BL0 to BL3, BLB0 to BLB3 | Metal3, two lines each per column, joined by a Metal2 strap above row 3 | top end |
+| RBL0 to RBL3 | Metal3, one line per column over the read ports | top end |
+| PRE_N | Metal2 along the precharge row | left end |
+| VDDP | Metal1 rail of the precharge sources | left end |
+| VDD, VSS | Metal1 rails, joined by Metal2 straps in the tap columns | left tap column |
 
 ## Pending list
 
