@@ -3,6 +3,7 @@
 module lk_ctrl (
     input  logic        CLK,
     input  logic        RST_N,
+    input  logic        VDDP_OK,
     input  logic        CS,
     input  logic        WE,
     input  logic [3:0]  A,
@@ -22,11 +23,19 @@ module lk_ctrl (
     // phase 3 code, since both drive the same outputs.
     localparam logic [1:0] PHASE3 = 2'b00;
 
+    logic       power_reset_n;
+    logic [1:0] release_q;
+    logic       reset_n;
+    logic       awake;
+    logic       ready;
+    logic       hold;
+    logic       clear;
     logic [1:0] phase;
     logic       run;
+    logic       request;
     logic       start;
-    logic       phase_next0;
     logic       capture;
+    logic       phase_next0;
     logic       write_q;
     logic       write_drive;
     logic       sense;
@@ -35,15 +44,41 @@ module lk_ctrl (
     (* keep *) logic read_ready;
     (* keep *) logic write_ready;
 
-    assign start = CS & ~run;
+    // Synchronise the reset
+    // A low RST_N or VDDP_OK resets at once, and the release waits for two edges,
+    // so every register leaves reset at the same edge with a whole cycle of recovery.
+    assign power_reset_n = RST_N & VDDP_OK;
+
+    always_ff @(posedge CLK or negedge power_reset_n)
+        if (!power_reset_n)
+            release_q <= 2'b00;
+        else
+            release_q <= {release_q[0], 1'b1};
+
+    assign reset_n = release_q[1];
+
+    // Track the edges around the reset
+    // awake follows reset_n by one edge. The first edge in reset therefore holds the
+    // registers that drive the array, and the second clears them, so the bitlines and
+    // the row address stay put for at least a cycle while the wordline closes.
+    // BUSY stays high until the edge after the release.
+    always_ff @(posedge CLK)
+        awake <= reset_n;
+
+    assign ready = reset_n & awake;
+    assign hold  = ~reset_n & awake;
+    assign clear = ~reset_n & ~awake;
+
+    assign request = CS & ready;
+    assign start   = request & ~run;
 
     // Step the counter
     // The counter holds at the phase 3 code unless a request or a running access
     // moves it, and run is set for exactly the phases whose next code is not phase 3.
-    assign phase_next0 = ~phase[1] & (CS | run);
+    assign phase_next0 = ~phase[1] & (request | run);
 
-    always_ff @(posedge CLK or negedge RST_N)
-        if (!RST_N) begin
+    always_ff @(posedge CLK or negedge reset_n)
+        if (!reset_n) begin
             phase <= PHASE3;
             run   <= 1'b0;
         end else begin
@@ -55,43 +90,41 @@ module lk_ctrl (
     // A decode of WDE from the counter and write_q would glitch at edge 0 of a read
     // after a write, where both change. SAE is REN one cycle later, which keeps the
     // inverter of the falling counter bit out of the clock-to-SAE path.
-    always_ff @(posedge CLK or negedge RST_N)
-        if (!RST_N) begin
-            write_drive <= 1'b0;
-            sense       <= 1'b0;
-        end else begin
-            write_drive <= (start & WE) | (write_drive & phase[0]);
-            sense       <= REN;
-        end
+    always_ff @(posedge CLK)
+        write_drive <= ~clear & ((start & WE) | (write_drive & (phase[0] | hold)));
+
+    always_ff @(posedge CLK or negedge reset_n)
+        if (!reset_n)
+            sense <= 1'b0;
+        else
+            sense <= REN;
 
     // Decode the wordline enables
-    // phase[1] is low at edge 0, when phase[0] and write_q both move, and the
+    // phase[1] is low at edge 0, when phase[0], write_q and write_drive move, and the
     // ready terms are steady when phase[1] moves at edges 1 and 3. Each enable
-    // therefore sees one changing input per edge.
+    // therefore sees one changing input per edge. WEN needs write_drive, so no write
+    // wordline can open while the write drivers hold both bitlines low.
     assign read_ready  = phase[0] & ~write_q;
-    assign write_ready = phase[0] & write_q;
+    assign write_ready = phase[0] & write_q & write_drive;
 
     // Capture the request
-    // A_Q and write_q clear on the clock while RST_N is low, never at once. An
-    // asynchronous clear would move the row address while a wordline enable is
-    // still falling, and could pulse another row.
-    assign capture = start | ~RST_N;
+    // A_Q and D_Q clear on the second edge in reset, never at once, for the reason above.
+    // The clear goes through the data and the enable, so that synthesis gates the clock.
+    assign capture = start | clear;
 
     always_ff @(posedge CLK)
         if (capture) begin
-            write_q <= WE & RST_N;
-            A_Q     <= A & {4{RST_N}};
+            write_q <= WE & ~clear;
+            A_Q     <= A & {4{~clear}};
         end
 
-    always_ff @(posedge CLK or negedge RST_N)
-        if (!RST_N)
-            D_Q <= '0;
-        else if (start & WE)
-            D_Q <= D;
+    always_ff @(posedge CLK)
+        if ((start & WE) | clear)
+            D_Q <= D & {16{~clear}};
 
     // Drive the outputs
     lk_output_driver   drive_pre_n (.A(run), .X(PRE_N));
-    lk_output_driver   drive_busy  (.A(run), .X(BUSY));
+    lk_output_driver   drive_busy  (.A(run | ~ready), .X(BUSY));
     lk_output_driver   drive_wde   (.A(write_drive), .X(WDE));
     lk_output_inverter drive_ren   (.A(~(phase[1] & read_ready)), .Y(REN));
     lk_output_inverter drive_wen   (.A(~(phase[1] & write_ready)), .Y(WEN));

@@ -53,8 +53,8 @@ def test_check_that_did_not_run_counts():
 
 
 def test_check_run_too_few_times_counts():
-    missed = logic_bench.protocol_failures(protocol_log({"phase_outputs": (287, 0), "reset_phase2": (0, 0)}))
-    assert missed == ["phase_outputs ran 287 times of 288", "reset_phase2 ran 0 times of 2"]
+    missed = logic_bench.protocol_failures(protocol_log({"phase_outputs": (303, 0), "reset_phase2": (0, 0)}))
+    assert missed == ["phase_outputs ran 303 times of 304", "reset_phase2 ran 0 times of 2"]
 
 
 def test_unplanned_or_repeated_check_fails():

@@ -25,6 +25,10 @@ module tb_lk_ctrl;
         RESET_PHASE1,
         RESET_PHASE2,
         RESET_PHASE3,
+        RESET_OUTPUTS,
+        WORDLINE_DRIVEN,
+        ISOLATED_REQUEST,
+        RELEASE_REQUEST,
         ARRAY_CLEAN,
         CHECK_COUNT
     } check_id;
@@ -45,6 +49,10 @@ module tb_lk_ctrl;
             RESET_PHASE1:              return "reset_phase1";
             RESET_PHASE2:              return "reset_phase2";
             RESET_PHASE3:              return "reset_phase3";
+            RESET_OUTPUTS:             return "reset_outputs";
+            WORDLINE_DRIVEN:           return "wordline_driven";
+            ISOLATED_REQUEST:          return "isolated_request";
+            RELEASE_REQUEST:           return "release_request";
             ARRAY_CLEAN:               return "array_clean";
             default:                   return "unknown";
         endcase
@@ -64,6 +72,7 @@ module tb_lk_ctrl;
     // Device and array
     logic        CLK = 1'b0;
     logic        RST_N = 1'bx;
+    logic        VDDP_OK = 1'b1;
     logic        CS = 1'b0;
     logic        WE = 1'b0;
     logic [3:0]  A = '0;
@@ -74,7 +83,7 @@ module tb_lk_ctrl;
     wire  [15:0] DOUT;
 
     lk_ctrl dut (
-        .CLK(CLK), .RST_N(RST_N), .CS(CS), .WE(WE), .A(A), .D(D),
+        .CLK(CLK), .RST_N(RST_N), .VDDP_OK(VDDP_OK), .CS(CS), .WE(WE), .A(A), .D(D),
         .PRE_N(PRE_N), .WEN(WEN), .REN(REN), .SAE(SAE), .WDE(WDE),
         .A_Q(A_Q), .D_Q(D_Q), .BUSY(BUSY)
     );
@@ -105,11 +114,28 @@ module tb_lk_ctrl;
     logic [15:0] read_expected;
     bit          read_known;
 
+    // Reference reset synchroniser
+    // The reset is asserted at once and released through two edges, and requests
+    // are taken from the edge after the release.
+    wire        power_ok = RST_N === 1'b1 && VDDP_OK === 1'b1;
+    logic [1:0] ref_release = '0;
+    logic       ref_awake = 1'b0;
+    wire        ref_ready = ref_release[1] && ref_awake;
+
+    always @(posedge CLK or negedge RST_N or negedge VDDP_OK)
+        if (RST_N !== 1'b1 || VDDP_OK !== 1'b1)
+            ref_release <= '0;
+        else
+            ref_release <= {ref_release[0], 1'b1};
+
     always @(posedge CLK)
-        if (RST_N === 1'b1) begin
+        ref_awake <= ref_release[1];
+
+    always @(posedge CLK)
+        if (ref_release[1] && power_ok) begin
             if (ref_phase >= 0 && ref_phase < 3)
                 ref_phase++;
-            else if (CS) begin
+            else if (CS && ref_ready) begin
                 ref_phase    = 0;
                 ref_we       = WE;
                 ref_addr     = A;
@@ -131,7 +157,7 @@ module tb_lk_ctrl;
 
     // Settle the scoreboard when reset cuts an access
     // A write cut in phase 0 never reached the row, one cut in phase 1 leaves it unknown.
-    always @(negedge RST_N) begin
+    always @(negedge RST_N or negedge VDDP_OK) begin
         if (ref_phase >= 0 && ref_we === 1'b1) begin
             if (ref_phase == 0) begin
                 expected[ref_addr] = old_expected;
@@ -148,10 +174,15 @@ module tb_lk_ctrl;
             && WDE === wde && BUSY === busy;
     endfunction
 
+    // WDE may hold for one edge in reset, and is checked by the reset tasks.
     always @(negedge CLK)
-        if (RST_N !== 1'b1 || ref_phase < 0)
-            check(IDLE_OUTPUTS, outputs_are(0, 0, 0, 0, 0, 0),
-                  $sformatf("PRE_N %b WEN %b REN %b SAE %b WDE %b BUSY %b", PRE_N, WEN, REN, SAE, WDE, BUSY));
+        if (!power_ok)
+            check(RESET_OUTPUTS, PRE_N === 1'b0 && WEN === 1'b0 && REN === 1'b0 && SAE === 1'b0 && BUSY === 1'b1,
+                  $sformatf("in reset: PRE_N %b WEN %b REN %b SAE %b BUSY %b", PRE_N, WEN, REN, SAE, BUSY));
+        else if (ref_phase < 0)
+            check(IDLE_OUTPUTS, outputs_are(0, 0, 0, 0, 0, !ref_ready),
+                  $sformatf("ready %b: PRE_N %b WEN %b REN %b SAE %b WDE %b BUSY %b",
+                            ref_ready, PRE_N, WEN, REN, SAE, WDE, BUSY));
         else begin
             bit ok;
             case (ref_phase)
@@ -192,7 +223,7 @@ module tb_lk_ctrl;
     always @(negedge WDE)   wde_fall = $realtime;
 
     always @(posedge BUSY)
-        if (RST_N === 1'b1 && busy_rises < 64) begin
+        if (power_ok && busy_rises < 64) begin
             busy_rise_edge[busy_rises] = edge_of($realtime);
             busy_rises++;
         end
@@ -203,7 +234,7 @@ module tb_lk_ctrl;
         real rise;
         rise = $realtime;
         #SETTLE;
-        if (RST_N === 1'b1)
+        if (power_ok)
             check(PRECHARGE_BEFORE_WORDLINE,
                   PRE_N === 1'b1 && pre_n_rise > pre_n_fall && rise - pre_n_rise >= PERIOD - SLACK,
                   $sformatf("wordline enable rose %0.3f ns after PRE_N", rise - pre_n_rise));
@@ -211,7 +242,7 @@ module tb_lk_ctrl;
 
     always @(negedge PRE_N) begin
         #SETTLE;
-        if (RST_N === 1'b1) begin
+        if (power_ok) begin
             real last_fall;
             last_fall = (ren_rise > wen_rise) ? ren_fall : wen_fall;
             check(PRECHARGE_AFTER_WORDLINE,
@@ -223,7 +254,7 @@ module tb_lk_ctrl;
 
     always @(posedge SAE) begin
         #SETTLE;
-        if (RST_N === 1'b1)
+        if (power_ok)
             check(SENSE_AFTER_WORDLINE,
                   REN === 1'b0 && ref_we === 1'b0 && ren_rise >= access_start
                   && ren_fall >= ren_rise && sae_rise >= ren_fall,
@@ -231,9 +262,13 @@ module tb_lk_ctrl;
                             REN, ref_we, sae_rise - ren_fall));
     end
 
+    // A write wordline enable must never rise without the write drivers, in reset or not
+    always @(posedge WEN)
+        check(WORDLINE_DRIVEN, WDE === 1'b1, $sformatf("WEN rose with WDE %b", WDE));
+
     always @(posedge WEN) begin
         #SETTLE;
-        if (RST_N === 1'b1)
+        if (power_ok)
             check(WRITE_DRIVE_COVER,
                   WDE === 1'b1 && wde_rise > wde_fall && wen_rise - wde_rise >= PERIOD - SLACK,
                   $sformatf("WEN rose %0.3f ns after WDE", wen_rise - wde_rise));
@@ -241,7 +276,7 @@ module tb_lk_ctrl;
 
     always @(negedge WDE) begin
         #SETTLE;
-        if (RST_N === 1'b1)
+        if (power_ok)
             check(WRITE_DRIVE_COVER,
                   WEN === 1'b0 && wen_rise >= access_start && wen_fall >= wen_rise
                   && wde_fall - wen_fall >= PERIOD - SLACK,
@@ -253,9 +288,9 @@ module tb_lk_ctrl;
               $sformatf("%s high for %0.3f ns", signal, fall - rise));
     endtask
 
-    always @(negedge REN) begin #SETTLE; if (RST_N === 1'b1) check_width(ren_rise, ren_fall, "REN"); end
-    always @(negedge WEN) begin #SETTLE; if (RST_N === 1'b1) check_width(wen_rise, wen_fall, "WEN"); end
-    always @(negedge SAE) begin #SETTLE; if (RST_N === 1'b1) check_width(sae_rise, sae_fall, "SAE"); end
+    always @(negedge REN) begin #SETTLE; if (power_ok) check_width(ren_rise, ren_fall, "REN"); end
+    always @(negedge WEN) begin #SETTLE; if (power_ok) check_width(wen_rise, wen_fall, "WEN"); end
+    always @(negedge SAE) begin #SETTLE; if (power_ok) check_width(sae_rise, sae_fall, "SAE"); end
 
     // Stimulus
     int data_seed = DATA_SEED;
@@ -334,34 +369,92 @@ module tb_lk_ctrl;
     endtask
 
     // Pull RST_N low in the middle of a phase and check that the outputs go idle
-    // The row address must hold until the next clock edge, so that no other row opens.
-    // A reset in phase 1 can turn the precharge on while the read wordline is still
-    // high, or drop WDE with the write wordline, so the array faults that the model
-    // counts in that instant are kept apart from those of normal operation.
+    // The wordline enables fall at once, while WDE, D_Q and the row address hold
+    // through the next edge and clear on the one after, so the open row closes on
+    // steady bitlines. A reset in phase 1 of a read can still turn the precharge on
+    // while the read wordline falls, so precharge fights in reset are kept apart
+    // from those of normal operation. An undriven write counts everywhere.
     int reset_fights = 0;
-    int reset_undriven = 0;
+    int power_undriven = 0;
 
     task automatic reset_in_phase(input int phase, input logic we, input logic [3:0] addr);
         bit ok;
-        int fights_before, undriven_before;
+        int fights_before;
+        logic [15:0] data_before;
+        logic wde_before;
         request(we, addr, random_word());
         CS = 1'b0;
         repeat (phase) @(negedge CLK);
         #(0.3 * PERIOD);
-        fights_before   = array.precharge_fights;
-        undriven_before = array.undriven_writes;
+        fights_before = array.precharge_fights;
+        data_before   = D_Q;
+        wde_before    = WDE;
         RST_N = 1'b0;
         #(0.05 * PERIOD);
-        reset_fights   += array.precharge_fights - fights_before;
-        reset_undriven += array.undriven_writes - undriven_before;
-        ok = outputs_are(0, 0, 0, 0, 0, 0) && A_Q === addr && D_Q === '0;
-        repeat (2) @(negedge CLK);
-        ok &= outputs_are(0, 0, 0, 0, 0, 0) && A_Q === '0;
+        reset_fights += array.precharge_fights - fights_before;
+        ok = PRE_N === 1'b0 && WEN === 1'b0 && REN === 1'b0 && SAE === 1'b0 && BUSY === 1'b1
+             && WDE === wde_before && A_Q === addr && D_Q === data_before;
+        @(negedge CLK);
+        ok &= WDE === wde_before && A_Q === addr && D_Q === data_before;
+        @(negedge CLK);
+        ok &= outputs_are(0, 0, 0, 0, 0, 1) && A_Q === '0 && D_Q === '0;
         check(check_id'(RESET_PHASE0 + phase), ok,
               $sformatf("write %b: PRE_N %b WEN %b REN %b SAE %b WDE %b BUSY %b A_Q %h D_Q %h",
                         we, PRE_N, WEN, REN, SAE, WDE, BUSY, A_Q, D_Q));
         RST_N = 1'b1;
-        idle(2);
+        idle(4);
+    endtask
+
+    // Release a reset just ahead of a clock edge with a write request held on the inputs
+    // The release edge sets the first synchroniser flop, the next edge releases the
+    // sequencer and the one after sets awake. BUSY must stay high until then, and the
+    // held request must start a whole access at the edge after BUSY falls.
+    int wen_rises = 0;
+    int ren_rises = 0;
+
+    always @(posedge WEN) wen_rises++;
+    always @(posedge REN) ren_rises++;
+
+    task automatic release_with_request(input bit by_detector, input logic [3:0] addr, input check_id id);
+        bit ok;
+        int enables_before, count_before, release_edge, fall_edge, start_edge;
+        if (by_detector)
+            VDDP_OK = 1'b0;
+        else
+            RST_N = 1'b0;
+        CS = 1'b1;
+        WE = 1'b1;
+        A  = addr;
+        D  = random_word();
+        enables_before = wen_rises + ren_rises;
+        count_before   = access_count;
+        ok = 1'b1;
+        repeat (4) begin
+            @(negedge CLK);
+            ok &= BUSY === 1'b1 && WEN === 1'b0 && REN === 1'b0 && PRE_N === 1'b0;
+        end
+        ok &= wen_rises + ren_rises == enables_before && access_count == count_before;
+
+        // Release 20 ps ahead of an edge
+        @(posedge CLK);
+        #(PERIOD - 0.02);
+        release_edge = edge_of($realtime + 0.02);
+        if (by_detector)
+            VDDP_OK = 1'b1;
+        else
+            RST_N = 1'b1;
+        @(negedge BUSY);
+        fall_edge = edge_of($realtime);
+        wait (access_count != count_before);
+        start_edge = edge_of($realtime);
+        @(negedge CLK);
+        CS = 1'b0;
+        WE = 1'bx;
+        ok &= BUSY === 1'b1 && WDE === 1'b1 && A_Q === addr;
+        repeat (4) @(negedge CLK);
+        check(id, ok && fall_edge == release_edge + 2 && start_edge == release_edge + 3,
+              $sformatf("BUSY fell %0d edges after the release and the access started %0d edges after it",
+                        fall_edge - release_edge, start_edge - release_edge));
     endtask
 
     initial begin
@@ -373,7 +466,7 @@ module tb_lk_ctrl;
 
         // Forget the array faults of power-up, when every input of the model was unknown
         reset_fights   = array.precharge_fights;
-        reset_undriven = array.undriven_writes;
+        power_undriven = array.undriven_writes;
 
         $display("tb_lk_ctrl: write and read every row");
         for (int row = 0; row < 16; row++)
@@ -397,6 +490,12 @@ module tb_lk_ctrl;
             reset_in_phase(phase, 1'b0, 12 + phase);
         end
 
+        $display("tb_lk_ctrl: requests while isolated and at the release of a reset");
+        release_with_request(1'b1, 4'd5, ISOLATED_REQUEST);
+        release_with_request(1'b0, 4'd6, RELEASE_REQUEST);
+        release_with_request(1'b1, 4'd7, ISOLATED_REQUEST);
+        release_with_request(1'b0, 4'd8, RELEASE_REQUEST);
+
         $display("tb_lk_ctrl: final read of every row");
         for (int row = 0; row < 16; row++)
             if (!known[row])
@@ -406,11 +505,11 @@ module tb_lk_ctrl;
         end
         idle(4);
 
-        $display("tb_lk_ctrl: array faults at power-up and reset: precharge fights %0d, undriven writes %0d",
-                 reset_fights, reset_undriven);
-        check(ARRAY_CLEAN, array.precharge_fights == reset_fights && array.undriven_writes == reset_undriven,
-              $sformatf("outside reset: precharge fights %0d, undriven writes %0d",
-                        array.precharge_fights - reset_fights, array.undriven_writes - reset_undriven));
+        $display("tb_lk_ctrl: array faults at power-up: undriven writes %0d, and in reset: precharge fights %0d",
+                 power_undriven, reset_fights);
+        check(ARRAY_CLEAN, array.precharge_fights == reset_fights && array.undriven_writes == power_undriven,
+              $sformatf("outside reset: precharge fights %0d, after power-up: undriven writes %0d",
+                        array.precharge_fights - reset_fights, array.undriven_writes - power_undriven));
 
         for (int id = 0; id < CHECK_COUNT; id++)
             $display("CHECK %s %0d %0d", check_name(check_id'(id)), evaluated[id], failed[id]);

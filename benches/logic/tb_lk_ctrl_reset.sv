@@ -9,6 +9,7 @@ module tb_lk_ctrl_reset;
 
     logic        CLK = 1'b0;
     logic        RST_N = 1'bx;
+    logic        VDDP_OK = 1'bx;
     logic        CS = 1'b0;
     logic        WE = 1'bx;
     logic [3:0]  A = 'x;
@@ -18,7 +19,7 @@ module tb_lk_ctrl_reset;
     wire  [15:0] D_Q;
 
     lk_ctrl dut (
-        .CLK(CLK), .RST_N(RST_N), .CS(CS), .WE(WE), .A(A), .D(D),
+        .CLK(CLK), .RST_N(RST_N), .VDDP_OK(VDDP_OK), .CS(CS), .WE(WE), .A(A), .D(D),
         .PRE_N(PRE_N), .WEN(WEN), .REN(REN), .SAE(SAE), .WDE(WDE),
         .A_Q(A_Q), .D_Q(D_Q), .BUSY(BUSY)
     );
@@ -56,16 +57,18 @@ module tb_lk_ctrl_reset;
             end
     endtask
 
-    // Reset from power-up with the data inputs unknown
-    // The clock runs, since A_Q clears on a clock edge while RST_N is low.
+    // Reset from power-up with RST_N and the data inputs unknown
+    // VDDP_OK falls, as the detector's output settles while VDDP rises, and holds the reset alone. The clock runs,
+    // since A_Q, D_Q and WDE clear on the second clock edge in reset.
     initial begin
-        $display("tb_lk_ctrl_reset: reset from power-up");
-        #(0.1 * PERIOD) RST_N = 1'b0;
+        $display("tb_lk_ctrl_reset: reset from power-up by VDDP_OK");
+        #(0.1 * PERIOD) VDDP_OK = 1'b0;
         repeat (2) @(negedge CLK);
         sample("in reset");
         @(negedge CLK);
         sample("in reset");
         RST_N = 1'b1;
+        VDDP_OK = 1'b1;
 
         $display("tb_lk_ctrl_reset: idle after reset");
         repeat (4) begin
