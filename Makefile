@@ -2,19 +2,25 @@
 
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build strike-schedule pytest signoff test macro-typical clean
+.PHONY: all build strike-schedule reset-schedule pytest signoff test macro-typical clean
 
 all: build macro-typical
 
 include mk/ctrl.mk
 
-build: ctrl strike-schedule
+build: ctrl strike-schedule reset-schedule
 
 # Write the strike sources
 strike-schedule: build/strike/schedule.inc
 
 build/strike/schedule.inc: measure/strike.py
 	python3 -m measure.strike sources $@
+
+# Write the reset bench's host inputs
+reset-schedule: build/reset/schedule.inc
+
+build/reset/schedule.inc: measure/reset.py
+	python3 -m measure.reset sources $@
 
 # Run the macro bench at typical
 macro-typical: build

@@ -3,13 +3,13 @@ Lilkeep access bench: read access time and read energy
 .include $ROOT/circuits/lk_macro.spice
 
 .param tclk=2n
-.param access={4*tclk} first_edge={3.5*tclk}
+.param access={4*tclk} first_edge={4.5*tclk}
 
 * Macro slice, DOUT loaded with 10 fF each
-Xmacro clk rst_n cs we a0 a1 a2 a3
+Xmacro clk rst_n sleep cs we a0 a1 a2 a3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + vref dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
-+ busy vdd vddctrl 0 lk_macro
++ busy vdd 0 lk_macro
 Cdout0 dout0 0 10f
 Cdout1 dout1 0 10f
 Cdout2 dout2 0 10f
@@ -28,9 +28,8 @@ Cdout14 dout14 0 10f
 Cdout15 dout15 0 10f
 Cbusy busy 0 10f
 
-* Supplies and reference, the sequencer on its own supply
+* Supply and reference
 Vdd vdd 0 {vdd}
-Vddctrl vddctrl 0 {vdd}
 Vref vref_source 0 {0.65*vdd}
 Rref vref_source vref 5k
 
@@ -38,7 +37,11 @@ Rref vref_source vref 5k
 Vclk clk_source 0 pulse(0 {vdd} {tclk/2} 50p 50p {tclk/2-50p} {tclk})
 Rclk clk_source clk 500
 
+* SLEEP held low
+Rsleep sleep 0 500
+
 * Reset, released on a falling clock edge
+* The sequencer leaves reset two edges later and takes requests from the third, edge 0.
 Vrst rst_source 0 pwl(0 0 {tclk} 0 {tclk+50p} {vdd})
 Rrst rst_source rst_n 500
 
@@ -181,13 +184,13 @@ Vfirst_edge_probe first_edge_probe 0 {first_edge}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(tclk_probe) v(first_edge_probe) v(clk) i(vdd) i(vddctrl) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+save v(tclk_probe) v(first_edge_probe) v(clk) i(vdd) @r.xmacro.rctrl_strap[i] v(xmacro.vddp) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 save v(xmacro.xsense0.set_n) v(xmacro.xsense0.reset_n) v(xmacro.xsense1.set_n) v(xmacro.xsense1.reset_n) v(xmacro.xsense2.set_n) v(xmacro.xsense2.reset_n) v(xmacro.xsense3.set_n) v(xmacro.xsense3.reset_n)
 save v(xmacro.xsense4.set_n) v(xmacro.xsense4.reset_n) v(xmacro.xsense5.set_n) v(xmacro.xsense5.reset_n) v(xmacro.xsense6.set_n) v(xmacro.xsense6.reset_n) v(xmacro.xsense7.set_n) v(xmacro.xsense7.reset_n)
 save v(xmacro.xsense8.set_n) v(xmacro.xsense8.reset_n) v(xmacro.xsense9.set_n) v(xmacro.xsense9.reset_n) v(xmacro.xsense10.set_n) v(xmacro.xsense10.reset_n) v(xmacro.xsense11.set_n) v(xmacro.xsense11.reset_n)
 save v(xmacro.xsense12.set_n) v(xmacro.xsense12.reset_n) v(xmacro.xsense13.set_n) v(xmacro.xsense13.reset_n) v(xmacro.xsense14.set_n) v(xmacro.xsense14.reset_n) v(xmacro.xsense15.set_n) v(xmacro.xsense15.reset_n)
 run
-wrdata access.txt v(tclk_probe) v(first_edge_probe) v(clk) i(vdd) i(vddctrl) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xmacro.xsense0.set_n) v(xmacro.xsense0.reset_n) v(xmacro.xsense1.set_n) v(xmacro.xsense1.reset_n) v(xmacro.xsense2.set_n) v(xmacro.xsense2.reset_n) v(xmacro.xsense3.set_n) v(xmacro.xsense3.reset_n) v(xmacro.xsense4.set_n) v(xmacro.xsense4.reset_n) v(xmacro.xsense5.set_n) v(xmacro.xsense5.reset_n) v(xmacro.xsense6.set_n) v(xmacro.xsense6.reset_n) v(xmacro.xsense7.set_n) v(xmacro.xsense7.reset_n) v(xmacro.xsense8.set_n) v(xmacro.xsense8.reset_n) v(xmacro.xsense9.set_n) v(xmacro.xsense9.reset_n) v(xmacro.xsense10.set_n) v(xmacro.xsense10.reset_n) v(xmacro.xsense11.set_n) v(xmacro.xsense11.reset_n) v(xmacro.xsense12.set_n) v(xmacro.xsense12.reset_n) v(xmacro.xsense13.set_n) v(xmacro.xsense13.reset_n) v(xmacro.xsense14.set_n) v(xmacro.xsense14.reset_n) v(xmacro.xsense15.set_n) v(xmacro.xsense15.reset_n)
+wrdata access.txt v(tclk_probe) v(first_edge_probe) v(clk) i(vdd) @r.xmacro.rctrl_strap[i] v(xmacro.vddp) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xmacro.xsense0.set_n) v(xmacro.xsense0.reset_n) v(xmacro.xsense1.set_n) v(xmacro.xsense1.reset_n) v(xmacro.xsense2.set_n) v(xmacro.xsense2.reset_n) v(xmacro.xsense3.set_n) v(xmacro.xsense3.reset_n) v(xmacro.xsense4.set_n) v(xmacro.xsense4.reset_n) v(xmacro.xsense5.set_n) v(xmacro.xsense5.reset_n) v(xmacro.xsense6.set_n) v(xmacro.xsense6.reset_n) v(xmacro.xsense7.set_n) v(xmacro.xsense7.reset_n) v(xmacro.xsense8.set_n) v(xmacro.xsense8.reset_n) v(xmacro.xsense9.set_n) v(xmacro.xsense9.reset_n) v(xmacro.xsense10.set_n) v(xmacro.xsense10.reset_n) v(xmacro.xsense11.set_n) v(xmacro.xsense11.reset_n) v(xmacro.xsense12.set_n) v(xmacro.xsense12.reset_n) v(xmacro.xsense13.set_n) v(xmacro.xsense13.reset_n) v(xmacro.xsense14.set_n) v(xmacro.xsense14.reset_n) v(xmacro.xsense15.set_n) v(xmacro.xsense15.reset_n)
 .endc
 
 .end

@@ -66,11 +66,14 @@ Xsense15 rbl15 vref sae dout15 vdd_sense 0 lk_sense
 Cdout15 dout15 0 10f
 
 * Sequencer, reset and then idle with the clock stopped low
-Xctrl clk rst_n cs we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
+* The clock gives four edges after the release, so the sequencer leaves its reset.
+Xctrl clk rst_n vddp_ok cs we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + pre_n wen ren sae wde a_q0 a_q1 a_q2 a_q3 d_q0 d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7 d_q8 d_q9 d_q10 d_q11 d_q12 d_q13 d_q14 d_q15 busy vdd_ctrl 0 lk_ctrl
 Vrst rst_source 0 pwl(0 0 2n 0 2.05n {vdd})
 Rrst rst_source rst_n 500
-Rclk clk 0 500
+Vclk clk_source 0 pulse(0 {vdd} 3n 50p 50p 0.95n 2n 4)
+Rclk clk_source clk 500
+Rvddp_ok vddp_ok vdd_ctrl 500
 Rcs cs 0 500
 Rwe we 0 500
 Ra0 a0 0 500

@@ -3,13 +3,13 @@ Lilkeep macro bench: checkerboard written to every row and read back
 .include $ROOT/circuits/lk_macro.spice
 
 .param tclk=2n pattern=0
-.param access={4*tclk} first_edge={3.5*tclk}
+.param access={4*tclk} first_edge={4.5*tclk}
 
 * Macro slice, DOUT loaded with 10 fF each
-Xmacro clk rst_n cs we a0 a1 a2 a3
+Xmacro clk rst_n sleep cs we a0 a1 a2 a3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + vref dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
-+ busy vdd vddctrl 0 lk_macro
++ busy vdd 0 lk_macro
 Cdout0 dout0 0 10f
 Cdout1 dout1 0 10f
 Cdout2 dout2 0 10f
@@ -28,9 +28,8 @@ Cdout14 dout14 0 10f
 Cdout15 dout15 0 10f
 Cbusy busy 0 10f
 
-* Supplies and reference
+* Supply and reference
 Vdd vdd 0 {vdd}
-Vddctrl vddctrl 0 {vdd}
 Vref vref_source 0 {0.65*vdd}
 Rref vref_source vref 5k
 
@@ -38,7 +37,11 @@ Rref vref_source vref 5k
 Vclk clk_source 0 pulse(0 {vdd} {tclk/2} 50p 50p {tclk/2-50p} {tclk})
 Rclk clk_source clk 500
 
+* SLEEP held low
+Rsleep sleep 0 500
+
 * Reset, released on a falling clock edge
+* The sequencer leaves reset two edges later and takes requests from the third, edge 0.
 Vrst rst_source 0 pwl(0 0 {tclk} 0 {tclk+50p} {vdd})
 Rrst rst_source rst_n 500
 

@@ -5,31 +5,31 @@ Lilkeep single-node strike bench
 .include $ROOT/build/strike/schedule.inc
 
 * Tile and its wire estimate
-Xtile wwl0 wwl1 wwl2 wwl3 rwl0 rwl1 rwl2 rwl3 bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 rbl0 rbl1 rbl2 rbl3 pre_n vdd vdd 0 lk_tile
+Xtile wwl0 wwl1 wwl2 wwl3 rwl0 rwl1 rwl2 rwl3 bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 rbl0 rbl1 rbl2 rbl3 pre_n vddp vdd 0 lk_tile
 Xwires wwl0 wwl1 wwl2 wwl3 rwl0 rwl1 rwl2 rwl3 bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 rbl0 rbl1 rbl2 rbl3 0 lk_tile_wires
 
 * Column periphery: the rest of the precharge, driver held idle, latch
-Xpre0_1 pre_n rbl0 vdd vdd lk_precharge
-Xpre0_2 pre_n rbl0 vdd vdd lk_precharge
-Xpre0_3 pre_n rbl0 vdd vdd lk_precharge
+Xpre0_1 pre_n rbl0 vddp vdd lk_precharge
+Xpre0_2 pre_n rbl0 vddp vdd lk_precharge
+Xpre0_3 pre_n rbl0 vddp vdd lk_precharge
 Xdriver0 data wde bl0 blb0 vdd 0 lk_write_driver
 Xsense0 rbl0 vref sae dout0 vdd 0 lk_sense
 Cdout0 dout0 0 10f
-Xpre1_1 pre_n rbl1 vdd vdd lk_precharge
-Xpre1_2 pre_n rbl1 vdd vdd lk_precharge
-Xpre1_3 pre_n rbl1 vdd vdd lk_precharge
+Xpre1_1 pre_n rbl1 vddp vdd lk_precharge
+Xpre1_2 pre_n rbl1 vddp vdd lk_precharge
+Xpre1_3 pre_n rbl1 vddp vdd lk_precharge
 Xdriver1 data wde bl1 blb1 vdd 0 lk_write_driver
 Xsense1 rbl1 vref sae dout1 vdd 0 lk_sense
 Cdout1 dout1 0 10f
-Xpre2_1 pre_n rbl2 vdd vdd lk_precharge
-Xpre2_2 pre_n rbl2 vdd vdd lk_precharge
-Xpre2_3 pre_n rbl2 vdd vdd lk_precharge
+Xpre2_1 pre_n rbl2 vddp vdd lk_precharge
+Xpre2_2 pre_n rbl2 vddp vdd lk_precharge
+Xpre2_3 pre_n rbl2 vddp vdd lk_precharge
 Xdriver2 data wde bl2 blb2 vdd 0 lk_write_driver
 Xsense2 rbl2 vref sae dout2 vdd 0 lk_sense
 Cdout2 dout2 0 10f
-Xpre3_1 pre_n rbl3 vdd vdd lk_precharge
-Xpre3_2 pre_n rbl3 vdd vdd lk_precharge
-Xpre3_3 pre_n rbl3 vdd vdd lk_precharge
+Xpre3_1 pre_n rbl3 vddp vdd lk_precharge
+Xpre3_2 pre_n rbl3 vddp vdd lk_precharge
+Xpre3_3 pre_n rbl3 vddp vdd lk_precharge
 Xdriver3 data wde bl3 blb3 vdd 0 lk_write_driver
 Xsense3 rbl3 vref sae dout3 vdd 0 lk_sense
 Cdout3 dout3 0 10f
@@ -80,6 +80,11 @@ Cwire_rwl3 rwl3 0 11.4f
 
 * Supply and reference
 Vdd vdd 0 {vdd}
+
+* Switched precharge rail, collapsed through the 16 slots of hold cases in retention
+* It falls and rises in the last nanoseconds of the slot before, well after that slot's strike.
+.param retain_start = {2n + 16*8n} retain_stop = {2n + 32*8n}
+Vvddp vddp 0 pwl(0 {vdd} {retain_start - 1.5n} {vdd} {retain_start - 0.5n} 0 {retain_stop - 1.5n} 0 {retain_stop - 0.5n} {vdd})
 Vref vref_source 0 {0.65*vdd}
 Rref vref_source vref 5k
 XCref vref 0 cap_cmim w=20u l=20u
@@ -97,7 +102,7 @@ Rdata data 0 500
 Rwde wde 0 500
 
 * Precharge and sense enable, every slot from the first read case on
-.param first_read = {2n + 16*8n}
+.param first_read = {2n + 32*8n}
 Vpre pre_source 0 pulse(0 {vdd} {first_read + 0.15n} 50p 50p {6n - 50p} 8n)
 Rpre pre_source pre_n 500
 Vsae sae_source 0 pulse(0 {vdd} {first_read + 4.35n} 50p 50p {2n - 50p} 8n)
@@ -121,7 +126,7 @@ Rsae sae_source sae 500
 .ic v(xtile.xr3c2.q1)={vdd} v(xtile.xr3c2.qn1)=0 v(xtile.xr3c2.q2)={vdd} v(xtile.xr3c2.qn2)=0
 .ic v(xtile.xr3c3.q1)=0 v(xtile.xr3c3.qn1)={vdd} v(xtile.xr3c3.q2)=0 v(xtile.xr3c3.qn2)={vdd}
 
-.tran 10p 290n 0 100p
+.tran 10p 420n 0 100p
 
 .control
 set wr_singlescale

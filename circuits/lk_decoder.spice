@@ -118,8 +118,8 @@ XNe wl_n EN   s1  VSS sg13_lv_nmos w=1.2u l=0.13u
 XNh s1   HIGH s2  VSS sg13_lv_nmos w=1.2u l=0.13u
 XNl s2   LOW  VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 * An RWL carries 16 read gates and 15 fF (about 26 fF), to reach VDD/2 within 0.15 ns
-* of REN at tt. This PMOS is the largest idle leak of the decoder. L = 0.15u cuts it
-* by a third for 10 ps, while L = 0.2u would cost 30 ps.
-XPd WL wl_n VDD VDD sg13_lv_pmos w=3u l=0.15u
+* of REN at tt. This PMOS is the largest leak of the decoder in retention, and L = 0.2u
+* leaks a third of L = 0.15u for about 30 ps.
+XPd WL wl_n VDD VDD sg13_lv_pmos w=3u l=0.2u
 XNd WL wl_n VSS VSS sg13_lv_nmos w=1u l=0.13u
 .ends lk_decoder_read_row

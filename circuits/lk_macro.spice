@@ -2,14 +2,38 @@
 
 .include lk_column.spice
 
-.subckt lk_macro CLK RST_N CS WE A0 A1 A2 A3
+.subckt lk_macro CLK RST_N SLEEP CS WE A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + VREF DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15
-+ BUSY VDD VDDCTRL VSS
++ BUSY VDD VSS
 
-* Sequencer and input registers, on their own supply so their energy can be read apart
-Xctrl CLK RST_N CS WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
-+ PRE_N WEN REN SAE WDE A_Q0 A_Q1 A_Q2 A_Q3 D_Q0 D_Q1 D_Q2 D_Q3 D_Q4 D_Q5 D_Q6 D_Q7 D_Q8 D_Q9 D_Q10 D_Q11 D_Q12 D_Q13 D_Q14 D_Q15 BUSY VDDCTRL VSS lk_ctrl
+* Header, VDDP detector, isolation and BUSY gate, always on
+Xswitch SLEEP busy_ctrl ISO_EARLY ISO_LATE VDDP_OK BUSY VDD VDDP VSS lk_power_switch
+* Isolation wires across the macro, plain C
+Ciso_early ISO_EARLY VSS 10f
+Ciso_late ISO_LATE VSS 40f
+
+* Sequencer and input registers on VDDP
+* Its supply strap is a wire of 0.1 Ohm whose current the access bench saves, so the
+* sequencer's share of the read energy can be read apart.
+Rctrl_strap VDDP vddp_ctrl 0.1
+Xctrl CLK RST_N VDDP_OK CS WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
++ PRE_N wen_ctrl ren_ctrl SAE wde_ctrl a_q_ctrl0 a_q_ctrl1 a_q_ctrl2 a_q_ctrl3
++ d_q_ctrl0 d_q_ctrl1 d_q_ctrl2 d_q_ctrl3 d_q_ctrl4 d_q_ctrl5 d_q_ctrl6 d_q_ctrl7
++ d_q_ctrl8 d_q_ctrl9 d_q_ctrl10 d_q_ctrl11 d_q_ctrl12 d_q_ctrl13 d_q_ctrl14 d_q_ctrl15 busy_ctrl vddp_ctrl VSS lk_ctrl
+
+* Clamps of the wordline enables, on the early isolation
+* Each drives 16 row gates and 20 fF of wire. REN is on the read path and gets more.
+Xclamp_wen wen_ctrl ISO_EARLY WEN VDD VSS lk_clamp wg=0.6u wn=1u wp=2u
+Xclamp_ren ren_ctrl ISO_EARLY REN VDD VSS lk_clamp wg=1u wn=2u wp=4u
+
+* Clamps of the address and the write data, on the late isolation
+* WDE drives 16 write drivers and 40 fF of wire. The others drive one gate group each.
+Xclamp_a0 a_q_ctrl0 ISO_LATE A_Q0 VDD VSS lk_clamp
+Xclamp_a1 a_q_ctrl1 ISO_LATE A_Q1 VDD VSS lk_clamp
+Xclamp_a2 a_q_ctrl2 ISO_LATE A_Q2 VDD VSS lk_clamp
+Xclamp_a3 a_q_ctrl3 ISO_LATE A_Q3 VDD VSS lk_clamp
+Xclamp_wde wde_ctrl ISO_LATE WDE VDD VSS lk_clamp wg=0.6u wn=1u wp=2u
 
 * Row decoder
 Xdecoder A_Q0 A_Q1 A_Q2 A_Q3 WEN REN
@@ -19,7 +43,7 @@ Xdecoder A_Q0 A_Q1 A_Q2 A_Q3 WEN REN
 * Columns 12 to 15 in full, four tiles stacked
 Xcolumn WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ BL12 BL13 BL14 BL15 BLB12 BLB13 BLB14 BLB15 RBL12 RBL13 RBL14 RBL15 PRE_N VDD VDD VSS lk_column
++ BL12 BL13 BL14 BL15 BLB12 BLB13 BLB14 BLB15 RBL12 RBL13 RBL14 RBL15 PRE_N VDDP VDD VSS lk_column
 
 * Row 15 of columns 0 to 11 in full
 Xr15c0 WWL15 RWL15 BL0 BLB0 RBL0 VDD VSS lk_cell
@@ -35,55 +59,55 @@ Xr15c9 WWL15 RWL15 BL9 BLB9 RBL9 VDD VSS lk_cell
 Xr15c10 WWL15 RWL15 BL10 BLB10 RBL10 VDD VSS lk_cell
 Xr15c11 WWL15 RWL15 BL11 BLB11 RBL11 VDD VSS lk_cell
 
-* Precharge of columns 0 to 11, four quarters each
-Xpre0_0 PRE_N RBL0 VDD VDD lk_precharge
-Xpre0_1 PRE_N RBL0 VDD VDD lk_precharge
-Xpre0_2 PRE_N RBL0 VDD VDD lk_precharge
-Xpre0_3 PRE_N RBL0 VDD VDD lk_precharge
-Xpre1_0 PRE_N RBL1 VDD VDD lk_precharge
-Xpre1_1 PRE_N RBL1 VDD VDD lk_precharge
-Xpre1_2 PRE_N RBL1 VDD VDD lk_precharge
-Xpre1_3 PRE_N RBL1 VDD VDD lk_precharge
-Xpre2_0 PRE_N RBL2 VDD VDD lk_precharge
-Xpre2_1 PRE_N RBL2 VDD VDD lk_precharge
-Xpre2_2 PRE_N RBL2 VDD VDD lk_precharge
-Xpre2_3 PRE_N RBL2 VDD VDD lk_precharge
-Xpre3_0 PRE_N RBL3 VDD VDD lk_precharge
-Xpre3_1 PRE_N RBL3 VDD VDD lk_precharge
-Xpre3_2 PRE_N RBL3 VDD VDD lk_precharge
-Xpre3_3 PRE_N RBL3 VDD VDD lk_precharge
-Xpre4_0 PRE_N RBL4 VDD VDD lk_precharge
-Xpre4_1 PRE_N RBL4 VDD VDD lk_precharge
-Xpre4_2 PRE_N RBL4 VDD VDD lk_precharge
-Xpre4_3 PRE_N RBL4 VDD VDD lk_precharge
-Xpre5_0 PRE_N RBL5 VDD VDD lk_precharge
-Xpre5_1 PRE_N RBL5 VDD VDD lk_precharge
-Xpre5_2 PRE_N RBL5 VDD VDD lk_precharge
-Xpre5_3 PRE_N RBL5 VDD VDD lk_precharge
-Xpre6_0 PRE_N RBL6 VDD VDD lk_precharge
-Xpre6_1 PRE_N RBL6 VDD VDD lk_precharge
-Xpre6_2 PRE_N RBL6 VDD VDD lk_precharge
-Xpre6_3 PRE_N RBL6 VDD VDD lk_precharge
-Xpre7_0 PRE_N RBL7 VDD VDD lk_precharge
-Xpre7_1 PRE_N RBL7 VDD VDD lk_precharge
-Xpre7_2 PRE_N RBL7 VDD VDD lk_precharge
-Xpre7_3 PRE_N RBL7 VDD VDD lk_precharge
-Xpre8_0 PRE_N RBL8 VDD VDD lk_precharge
-Xpre8_1 PRE_N RBL8 VDD VDD lk_precharge
-Xpre8_2 PRE_N RBL8 VDD VDD lk_precharge
-Xpre8_3 PRE_N RBL8 VDD VDD lk_precharge
-Xpre9_0 PRE_N RBL9 VDD VDD lk_precharge
-Xpre9_1 PRE_N RBL9 VDD VDD lk_precharge
-Xpre9_2 PRE_N RBL9 VDD VDD lk_precharge
-Xpre9_3 PRE_N RBL9 VDD VDD lk_precharge
-Xpre10_0 PRE_N RBL10 VDD VDD lk_precharge
-Xpre10_1 PRE_N RBL10 VDD VDD lk_precharge
-Xpre10_2 PRE_N RBL10 VDD VDD lk_precharge
-Xpre10_3 PRE_N RBL10 VDD VDD lk_precharge
-Xpre11_0 PRE_N RBL11 VDD VDD lk_precharge
-Xpre11_1 PRE_N RBL11 VDD VDD lk_precharge
-Xpre11_2 PRE_N RBL11 VDD VDD lk_precharge
-Xpre11_3 PRE_N RBL11 VDD VDD lk_precharge
+* Precharge of columns 0 to 11, four quarters each, on VDDP
+Xpre0_0 PRE_N RBL0 VDDP VDD lk_precharge
+Xpre0_1 PRE_N RBL0 VDDP VDD lk_precharge
+Xpre0_2 PRE_N RBL0 VDDP VDD lk_precharge
+Xpre0_3 PRE_N RBL0 VDDP VDD lk_precharge
+Xpre1_0 PRE_N RBL1 VDDP VDD lk_precharge
+Xpre1_1 PRE_N RBL1 VDDP VDD lk_precharge
+Xpre1_2 PRE_N RBL1 VDDP VDD lk_precharge
+Xpre1_3 PRE_N RBL1 VDDP VDD lk_precharge
+Xpre2_0 PRE_N RBL2 VDDP VDD lk_precharge
+Xpre2_1 PRE_N RBL2 VDDP VDD lk_precharge
+Xpre2_2 PRE_N RBL2 VDDP VDD lk_precharge
+Xpre2_3 PRE_N RBL2 VDDP VDD lk_precharge
+Xpre3_0 PRE_N RBL3 VDDP VDD lk_precharge
+Xpre3_1 PRE_N RBL3 VDDP VDD lk_precharge
+Xpre3_2 PRE_N RBL3 VDDP VDD lk_precharge
+Xpre3_3 PRE_N RBL3 VDDP VDD lk_precharge
+Xpre4_0 PRE_N RBL4 VDDP VDD lk_precharge
+Xpre4_1 PRE_N RBL4 VDDP VDD lk_precharge
+Xpre4_2 PRE_N RBL4 VDDP VDD lk_precharge
+Xpre4_3 PRE_N RBL4 VDDP VDD lk_precharge
+Xpre5_0 PRE_N RBL5 VDDP VDD lk_precharge
+Xpre5_1 PRE_N RBL5 VDDP VDD lk_precharge
+Xpre5_2 PRE_N RBL5 VDDP VDD lk_precharge
+Xpre5_3 PRE_N RBL5 VDDP VDD lk_precharge
+Xpre6_0 PRE_N RBL6 VDDP VDD lk_precharge
+Xpre6_1 PRE_N RBL6 VDDP VDD lk_precharge
+Xpre6_2 PRE_N RBL6 VDDP VDD lk_precharge
+Xpre6_3 PRE_N RBL6 VDDP VDD lk_precharge
+Xpre7_0 PRE_N RBL7 VDDP VDD lk_precharge
+Xpre7_1 PRE_N RBL7 VDDP VDD lk_precharge
+Xpre7_2 PRE_N RBL7 VDDP VDD lk_precharge
+Xpre7_3 PRE_N RBL7 VDDP VDD lk_precharge
+Xpre8_0 PRE_N RBL8 VDDP VDD lk_precharge
+Xpre8_1 PRE_N RBL8 VDDP VDD lk_precharge
+Xpre8_2 PRE_N RBL8 VDDP VDD lk_precharge
+Xpre8_3 PRE_N RBL8 VDDP VDD lk_precharge
+Xpre9_0 PRE_N RBL9 VDDP VDD lk_precharge
+Xpre9_1 PRE_N RBL9 VDDP VDD lk_precharge
+Xpre9_2 PRE_N RBL9 VDDP VDD lk_precharge
+Xpre9_3 PRE_N RBL9 VDDP VDD lk_precharge
+Xpre10_0 PRE_N RBL10 VDDP VDD lk_precharge
+Xpre10_1 PRE_N RBL10 VDDP VDD lk_precharge
+Xpre10_2 PRE_N RBL10 VDDP VDD lk_precharge
+Xpre10_3 PRE_N RBL10 VDDP VDD lk_precharge
+Xpre11_0 PRE_N RBL11 VDDP VDD lk_precharge
+Xpre11_1 PRE_N RBL11 VDDP VDD lk_precharge
+Xpre11_2 PRE_N RBL11 VDDP VDD lk_precharge
+Xpre11_3 PRE_N RBL11 VDDP VDD lk_precharge
 
 * Rows 0 to 14 of columns 0 to 11 as loads
 * Kit devices with m stand for the access and read-port drains, their leakage included,
@@ -264,38 +288,72 @@ Cwire_wwl15 WWL15 VSS 11.4f
 Cwire_rwl15 RWL15 VSS 11.4f
 
 * Column periphery
+* The write drivers stay on VDD and the sense latches are on VDDP. D_Q and DOUT are
+* clamped at the drivers and the outputs, so DOUT is held low in retention.
+Xclamp_d0 d_q_ctrl0 ISO_LATE D_Q0 VDD VSS lk_clamp
 Xdriver0 D_Q0 WDE BL0 BLB0 VDD VSS lk_write_driver
-Xsense0 RBL0 VREF SAE DOUT0 VDD VSS lk_sense
+Xsense0 RBL0 VREF SAE dout_sense0 VDDP VSS lk_sense
+Xclamp_dout0 dout_sense0 ISO_LATE DOUT0 VDD VSS lk_clamp wn=0.6u wp=1.2u
+Xclamp_d1 d_q_ctrl1 ISO_LATE D_Q1 VDD VSS lk_clamp
 Xdriver1 D_Q1 WDE BL1 BLB1 VDD VSS lk_write_driver
-Xsense1 RBL1 VREF SAE DOUT1 VDD VSS lk_sense
+Xsense1 RBL1 VREF SAE dout_sense1 VDDP VSS lk_sense
+Xclamp_dout1 dout_sense1 ISO_LATE DOUT1 VDD VSS lk_clamp wn=0.6u wp=1.2u
+Xclamp_d2 d_q_ctrl2 ISO_LATE D_Q2 VDD VSS lk_clamp
 Xdriver2 D_Q2 WDE BL2 BLB2 VDD VSS lk_write_driver
-Xsense2 RBL2 VREF SAE DOUT2 VDD VSS lk_sense
+Xsense2 RBL2 VREF SAE dout_sense2 VDDP VSS lk_sense
+Xclamp_dout2 dout_sense2 ISO_LATE DOUT2 VDD VSS lk_clamp wn=0.6u wp=1.2u
+Xclamp_d3 d_q_ctrl3 ISO_LATE D_Q3 VDD VSS lk_clamp
 Xdriver3 D_Q3 WDE BL3 BLB3 VDD VSS lk_write_driver
-Xsense3 RBL3 VREF SAE DOUT3 VDD VSS lk_sense
+Xsense3 RBL3 VREF SAE dout_sense3 VDDP VSS lk_sense
+Xclamp_dout3 dout_sense3 ISO_LATE DOUT3 VDD VSS lk_clamp wn=0.6u wp=1.2u
+Xclamp_d4 d_q_ctrl4 ISO_LATE D_Q4 VDD VSS lk_clamp
 Xdriver4 D_Q4 WDE BL4 BLB4 VDD VSS lk_write_driver
-Xsense4 RBL4 VREF SAE DOUT4 VDD VSS lk_sense
+Xsense4 RBL4 VREF SAE dout_sense4 VDDP VSS lk_sense
+Xclamp_dout4 dout_sense4 ISO_LATE DOUT4 VDD VSS lk_clamp wn=0.6u wp=1.2u
+Xclamp_d5 d_q_ctrl5 ISO_LATE D_Q5 VDD VSS lk_clamp
 Xdriver5 D_Q5 WDE BL5 BLB5 VDD VSS lk_write_driver
-Xsense5 RBL5 VREF SAE DOUT5 VDD VSS lk_sense
+Xsense5 RBL5 VREF SAE dout_sense5 VDDP VSS lk_sense
+Xclamp_dout5 dout_sense5 ISO_LATE DOUT5 VDD VSS lk_clamp wn=0.6u wp=1.2u
+Xclamp_d6 d_q_ctrl6 ISO_LATE D_Q6 VDD VSS lk_clamp
 Xdriver6 D_Q6 WDE BL6 BLB6 VDD VSS lk_write_driver
-Xsense6 RBL6 VREF SAE DOUT6 VDD VSS lk_sense
+Xsense6 RBL6 VREF SAE dout_sense6 VDDP VSS lk_sense
+Xclamp_dout6 dout_sense6 ISO_LATE DOUT6 VDD VSS lk_clamp wn=0.6u wp=1.2u
+Xclamp_d7 d_q_ctrl7 ISO_LATE D_Q7 VDD VSS lk_clamp
 Xdriver7 D_Q7 WDE BL7 BLB7 VDD VSS lk_write_driver
-Xsense7 RBL7 VREF SAE DOUT7 VDD VSS lk_sense
+Xsense7 RBL7 VREF SAE dout_sense7 VDDP VSS lk_sense
+Xclamp_dout7 dout_sense7 ISO_LATE DOUT7 VDD VSS lk_clamp wn=0.6u wp=1.2u
+Xclamp_d8 d_q_ctrl8 ISO_LATE D_Q8 VDD VSS lk_clamp
 Xdriver8 D_Q8 WDE BL8 BLB8 VDD VSS lk_write_driver
-Xsense8 RBL8 VREF SAE DOUT8 VDD VSS lk_sense
+Xsense8 RBL8 VREF SAE dout_sense8 VDDP VSS lk_sense
+Xclamp_dout8 dout_sense8 ISO_LATE DOUT8 VDD VSS lk_clamp wn=0.6u wp=1.2u
+Xclamp_d9 d_q_ctrl9 ISO_LATE D_Q9 VDD VSS lk_clamp
 Xdriver9 D_Q9 WDE BL9 BLB9 VDD VSS lk_write_driver
-Xsense9 RBL9 VREF SAE DOUT9 VDD VSS lk_sense
+Xsense9 RBL9 VREF SAE dout_sense9 VDDP VSS lk_sense
+Xclamp_dout9 dout_sense9 ISO_LATE DOUT9 VDD VSS lk_clamp wn=0.6u wp=1.2u
+Xclamp_d10 d_q_ctrl10 ISO_LATE D_Q10 VDD VSS lk_clamp
 Xdriver10 D_Q10 WDE BL10 BLB10 VDD VSS lk_write_driver
-Xsense10 RBL10 VREF SAE DOUT10 VDD VSS lk_sense
+Xsense10 RBL10 VREF SAE dout_sense10 VDDP VSS lk_sense
+Xclamp_dout10 dout_sense10 ISO_LATE DOUT10 VDD VSS lk_clamp wn=0.6u wp=1.2u
+Xclamp_d11 d_q_ctrl11 ISO_LATE D_Q11 VDD VSS lk_clamp
 Xdriver11 D_Q11 WDE BL11 BLB11 VDD VSS lk_write_driver
-Xsense11 RBL11 VREF SAE DOUT11 VDD VSS lk_sense
+Xsense11 RBL11 VREF SAE dout_sense11 VDDP VSS lk_sense
+Xclamp_dout11 dout_sense11 ISO_LATE DOUT11 VDD VSS lk_clamp wn=0.6u wp=1.2u
+Xclamp_d12 d_q_ctrl12 ISO_LATE D_Q12 VDD VSS lk_clamp
 Xdriver12 D_Q12 WDE BL12 BLB12 VDD VSS lk_write_driver
-Xsense12 RBL12 VREF SAE DOUT12 VDD VSS lk_sense
+Xsense12 RBL12 VREF SAE dout_sense12 VDDP VSS lk_sense
+Xclamp_dout12 dout_sense12 ISO_LATE DOUT12 VDD VSS lk_clamp wn=0.6u wp=1.2u
+Xclamp_d13 d_q_ctrl13 ISO_LATE D_Q13 VDD VSS lk_clamp
 Xdriver13 D_Q13 WDE BL13 BLB13 VDD VSS lk_write_driver
-Xsense13 RBL13 VREF SAE DOUT13 VDD VSS lk_sense
+Xsense13 RBL13 VREF SAE dout_sense13 VDDP VSS lk_sense
+Xclamp_dout13 dout_sense13 ISO_LATE DOUT13 VDD VSS lk_clamp wn=0.6u wp=1.2u
+Xclamp_d14 d_q_ctrl14 ISO_LATE D_Q14 VDD VSS lk_clamp
 Xdriver14 D_Q14 WDE BL14 BLB14 VDD VSS lk_write_driver
-Xsense14 RBL14 VREF SAE DOUT14 VDD VSS lk_sense
+Xsense14 RBL14 VREF SAE dout_sense14 VDDP VSS lk_sense
+Xclamp_dout14 dout_sense14 ISO_LATE DOUT14 VDD VSS lk_clamp wn=0.6u wp=1.2u
+Xclamp_d15 d_q_ctrl15 ISO_LATE D_Q15 VDD VSS lk_clamp
 Xdriver15 D_Q15 WDE BL15 BLB15 VDD VSS lk_write_driver
-Xsense15 RBL15 VREF SAE DOUT15 VDD VSS lk_sense
+Xsense15 RBL15 VREF SAE dout_sense15 VDDP VSS lk_sense
+Xclamp_dout15 dout_sense15 ISO_LATE DOUT15 VDD VSS lk_clamp wn=0.6u wp=1.2u
 
 * VREF decoupling, 0.30 pF or 16 RBL capacitances of about 20 fF, so the kick of 16 latches stays common mode
 XCvref VREF VSS cap_cmim w=14u l=14u

@@ -81,3 +81,75 @@ Pair critical charge
 --------------------
 
 The pair bench finds 6.235 fC at tt in the whole sign-off run, against the 20 fC stretch goal. When q1 and q2 are struck together, both nodes of the pair that hold the state are flipped at once, and the cell has no node left to restore them. The long, narrow pull-ups that let the write win also restore slowly. The stretch row is printed and gates nothing, and no attempt to raise it has been made. A larger pair charge needs stronger pull-ups and wider node spacing in the drawn cell, which the write margin must then be checked against.
+
+Reset inside a write
+--------------------
+
+The first cut cleared D_Q and WDE at once when RST_N fell. With a write wordline open, the write drivers dropped both bitlines before the wordline had closed, so the open row was written with BL and BLB both low, and a row rewritten with all ones could end holding all zeros. That case was found on the first cut's RTL and was not rerun here.
+
+lk_ctrl now takes its reset from RST_N and VDDP_OK through a two-flop synchroniser, asserted at once and released on the clock. The wordline enables fall at once, while WDE, D_Q, A_Q and the write flag hold through the first clock edge in reset and clear on the second, so the row closes on steady bitlines and its address does not move. WEN is gated by WDE, so no write wordline can open while the drivers hold both bitlines low. A register awake follows the release by one edge, and BUSY stays high until it is set, so requests are taken from the third edge after the release.
+
+The reset bench (``benches/reset.sp``) holds the sequencer behind the power switch, the clamps, the decoder, the write drivers of columns 12 to 15 and rows 0, 1, 14 and 15 of those columns as full cells. It cuts writes and reads at ten points and a write with SLEEP, and counts every bit that ends other than old or new. The logic bench checks that WDE, D_Q and A_Q hold through the first edge in reset, that WEN never rises without WDE, and that a request held through the release of RST_N or VDDP_OK starts a whole access at the edge after BUSY falls.
+
+Benches start one cycle later
+-----------------------------
+
+Because BUSY now stays high until the third edge after RST_N rises, the macro and access benches, which release RST_N at one clock period, missed their first request at edge 3.5 tclk and measured read access from the wrong edge (6.85 ns at tt in ``signoff sim access``). Their first edge 0 is now at 4.5 tclk.
+
+Hold leakage in retention
+-------------------------
+
+The hold bench holds the whole macro in retention: four lk_column blocks of 64 cells, 16 write drivers, the decoder, the clamps and the power switch on VDD, and lk_ctrl and the 16 sense latches on VDDP. VDDP starts at 0. Blocks 0 and 1 store 0 and blocks 2 and 3 store 1, each on its own supply with its write drivers, and ``measure.leakage`` counts every bit at the worse stored value. Every figure below is from ``signoff sim hold`` at ff_hot on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Shared blocks (nA)
+     - Macro per bit (nA)
+   * - 1
+     - run started without an operating point, so VDDP began near 0.1 V
+     - 340
+     - 4.25
+   * - 2
+     - RWL driver PMOS of the decoder at 0.2 um instead of 0.15 um, same start
+     - 291
+     - 4.06
+   * - 3
+     - operating point with VDDP held at 0 by .ic, found with KLU
+     - 207
+     - 3.68
+
+The third attempt meets the specification's 4 nA. The first two did not start from a collapsed VDDP, so they are not valid figures for the row. Without KLU the operating point of the collapsed domain did not converge within ten minutes. The cells with their write drivers take 2.87 nA per bit storing 0 and 2.82 nA storing 1. In a scratch run under the conditions of the first attempt the shared 340 nA split into 174 nA for the decoder, 67 nA for the 39 clamps and 98 nA for the power switch, whose header alone leaks about 50 nA.
+
+Note that the shared current rises with VDDP. In a 400 ns run that started with VDDP near 0.1 V it fell from 316 nA to 228 nA while VDDP decayed to 0.057 V, because the long NMOS of the VDDP detector and the clamp inputs conduct more as VDDP rises. A macro that rests with VDDP at its own balance of header and domain leakage may therefore draw more than the figure at VDDP = 0, and that balance has not been simulated.
+
+The idle figure of the same bench, out of retention with the clock stopped, is 10.43 nA per bit at ff_hot, of which 1,936 nA is shared.
+
+Power switch
+------------
+
+The header is 200 um of sg13_lv_pmos at 0.5 um, and VDDP is decoupled by a 36 um by 36 um MIM capacitor (about 2 pF). A run of the power switch alone (``signoff sim`` of a scratch bench, schematic) gave these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDDP_OK trip, share of VDD
+     - ISO_LATE after ISO_EARLY (ns)
+     - Leakage in retention (nA)
+   * - tt
+     - 0.74
+     - 1.32
+     - 1.2
+   * - ss_cold
+     - 0.65
+     - 2.45
+     - 0.05
+   * - ff_hot
+     - 0.85
+     - 0.99
+     - 57
+
+The detector is a ratioed inverter on VDD, so its trip point follows VDD less a PMOS threshold, and 0.8 VDD is reached only at ff_hot. A wider PMOS and a longer NMOS stack raised it by about 0.05 of VDD for each fourfold step in their strength ratio. The trip point must stay above the VDDP droop in use, which the access bench prints (8.2% at tt).

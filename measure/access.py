@@ -12,7 +12,10 @@ ACCESS_CYCLES = 4
 # Accesses of the bench: write ones, read, write zeros, read
 READS = ((1, 1), (3, 0))  # access number, value of every bit
 ENERGY_ACCESS = 3  # the all-zero read after the all-one word
-SUPPLIES = ("i(vdd)", "i(vddctrl)")
+SUPPLY = "i(vdd)"
+# The sequencer's supply strap, a resistor whose current flows from VDDP into lk_ctrl
+STRAP = "@r.xmacro.rctrl_strap[i]"
+VDDP = "v(xmacro.vddp)"
 
 
 def parameters(table):
@@ -49,19 +52,31 @@ def access_time(table, edge, value, tclk, vdd):
     return latest
 
 
-def supply_energy(table, name, start, stop, vdd):
-    """Energy drawn from a supply between two times (its source current is negative)."""
+def supply_energy(table, name, start, stop, vdd, sign=-1):
+    """Energy drawn through a current column between two times.
+
+    A source's current is negative while it delivers, so sign is -1 for a supply and
+    +1 for a strap resistor whose current flows toward the load.
+    """
     scale = table["_scale"]
     if start < scale[0] or stop > scale[-1] or stop <= start:
         raise TableError(f"energy window {start:g} to {stop:g} outside the table")
     current = table[name]
     time = np.concatenate([[start], scale[(scale > start) & (scale < stop)], [stop]])
     values = np.interp(time, scale, current)
-    return -vdd * float(np.trapezoid(values, time))
+    return sign * vdd * float(np.trapezoid(values, time))
+
+
+def vddp_droop(table, start, vdd):
+    """Largest fall of VDDP below VDD after start, as a share of VDD."""
+    scale = table["_scale"]
+    if start < scale[0] or start >= scale[-1]:
+        raise TableError(f"droop window from {start:g} outside the table")
+    return float(np.max(vdd - table[VDDP][scale >= start])) / vdd
 
 
 def judge(table, vdd):
-    """Slowest read access, read energy, the sequencer's share, and wrong bits."""
+    """Slowest read access, read energy, the sequencer's share, wrong bits and VDDP droop."""
     tclk, first_edge = parameters(table)
     access = ACCESS_CYCLES * tclk
     slowest = 0.0
@@ -74,21 +89,23 @@ def judge(table, vdd):
                             set_n="v(xmacro.xsense{bit}.set_n)",
                             reset_n="v(xmacro.xsense{bit}.reset_n)")[0]
     start = first_edge + ENERGY_ACCESS * access
-    energies = {name: supply_energy(table, name, start, start + access, vdd) for name in SUPPLIES}
-    return slowest, sum(energies.values()), energies["i(vddctrl)"], wrong
+    energy = supply_energy(table, SUPPLY, start, start + access, vdd)
+    control = supply_energy(table, STRAP, start, start + access, vdd, sign=1)
+    return slowest, energy, control, wrong, vddp_droop(table, first_edge, vdd)
 
 
 def main():
     folder, vdd = run_environment()
     try:
-        table = read_table(folder / "access.txt", ["v(clk)", *SUPPLIES])
-        slowest, energy, control, wrong = judge(table, vdd)
+        table = read_table(folder / "access.txt", ["v(clk)", SUPPLY, STRAP, VDDP])
+        slowest, energy, control, wrong, droop = judge(table, vdd)
     except (TableError, KeyError) as error:
         fail(str(error))
     print(f"read_ns = {slowest * 1e9:.4f}")
     print(f"energy_pj = {energy * 1e12:.4f}")
     print(f"ctrl_energy_pj = {control * 1e12:.4f}")
     print(f"bits_wrong = {wrong}")
+    print(f"vddp_droop_pct = {droop * 100:.3f}")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-"""Hold bench: idle supply current per bit and the storage node check."""
+"""Hold bench: supply current of the whole macro per bit and the storage node check."""
 
 import argparse
 import os
@@ -10,29 +10,30 @@ import numpy as np
 
 from measure.wrdata import TableError, fail, read_table
 
-DATA = {"zero": 0, "one": 1}
-NODE = re.compile(r"^v\(x(zero|one)\..*[._](q1|q2|qn1|qn2)\)$")
+# Blocks of the bench and the value that each stores
+BLOCKS = {0: 0, 1: 0, 2: 1, 3: 1}
+NODE = re.compile(r"^v\(xcolumn(\d)\..*[._](q1|q2|qn1|qn2)\)$")
 BAND = 0.1
 DRIFT = 0.1
 
 
 def node_columns(table):
-    """Storage node columns of the table, grouped by the stored value of their column."""
-    groups = {name: [] for name in DATA}
+    """Storage node columns of the table, grouped by block."""
+    groups = {block: [] for block in BLOCKS}
     for column in table:
         match = NODE.match(column)
-        if match:
-            groups[match.group(1)].append((column, match.group(2)))
+        if match and int(match.group(1)) in groups:
+            groups[int(match.group(1))].append((column, match.group(2)))
     return groups
 
 
 def check_nodes(table, groups, bits, vdd, band=BAND):
     """Messages for every storage node that ends away from the rail its data needs."""
     problems = []
-    for name, value in DATA.items():
-        nodes = groups[name]
+    for block, value in BLOCKS.items():
+        nodes = groups[block]
         if len(nodes) != 4 * bits:
-            problems.append(f"column {name} has {len(nodes)} storage nodes in the table, expected {4 * bits}")
+            problems.append(f"block {block} has {len(nodes)} storage nodes in the table, expected {4 * bits}")
         for column, node in nodes:
             final = float(table[column][-1])
             if abs(final) <= band * vdd:
@@ -67,21 +68,32 @@ def window_mean(table, name, start_share=0.5):
 
 
 def leakage(table, bits):
-    """Per-bit current of each stored value, split into array and drivers, in nA."""
-    result = {}
-    for name in DATA:
-        array = window_mean(table, f"{name}_array")
-        driver = window_mean(table, f"{name}_driver")
-        if array <= 0 or driver <= 0:
-            raise TableError(f"column {name} draws {array:.4g} A and its drivers {driver:.4g} A, not a supply current")
-        result[name] = {"array": array / bits * 1e9, "driver": driver / bits * 1e9}
-        result[name]["total"] = result[name]["array"] + result[name]["driver"]
-    return result
+    """Currents of the bench in nA: the shared periphery, each stored value per bit, and the macro per bit.
+
+    The macro figure holds every bit at the worse stored value: the shared periphery plus
+    the worse pair of blocks counted twice, over the bits of all four blocks.
+    """
+    currents = {}
+    for name in ["shared"] + [f"column{block}" for block in BLOCKS]:
+        currents[name] = window_mean(table, name)
+        if currents[name] <= 0:
+            raise TableError(f"{name} draws {currents[name]:.4g} A, not a supply current")
+    stored = {value: sum(currents[f"column{block}"] for block, held in BLOCKS.items() if held == value)
+              for value in (0, 1)}
+    pair_bits = 2 * bits
+    total_bits = len(BLOCKS) * bits
+    return {
+        "shared_na": currents["shared"] * 1e9,
+        "zero_na": stored[0] / pair_bits * 1e9,
+        "one_na": stored[1] / pair_bits * 1e9,
+        "mixed_na": (currents["shared"] + stored[0] + stored[1]) / total_bits * 1e9,
+        "leak_na": (currents["shared"] + 2 * max(stored.values())) / total_bits * 1e9,
+    }
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--bits", type=int, required=True, help="bits in each column")
+    parser.add_argument("--bits", type=int, required=True, help="bits in each of the four blocks")
     parser.add_argument("table", nargs="?", help="wrdata table (default: hold.txt in $SIGNOFF_DIR)")
     arguments = parser.parse_args(argv)
     if arguments.bits <= 0:
@@ -95,9 +107,9 @@ def main(argv=None):
 
     # Read the run
     print(f"reading {path}")
-    required = [f"{name}_{part}" for name in DATA for part in ("array", "driver")]
+    required = ["vdd", "v(vddp)", "shared"] + [f"column{block}" for block in BLOCKS]
     try:
-        table = read_table(path, required=["vdd"] + required)
+        table = read_table(path, required=required)
         vdd = float(np.median(table["vdd"]))
         if vdd <= 0:
             raise TableError(f"supply of {vdd:g} V")
@@ -108,21 +120,20 @@ def main(argv=None):
             for problem in problems[:20]:
                 print(problem, file=sys.stderr)
             raise TableError(f"{len(problems)} storage node problems, so the leakage is not that of held data")
-        print(f"every storage node of {2 * arguments.bits} bits ends within {BAND:.0%} of its rail")
+        print(f"every storage node of {len(BLOCKS) * arguments.bits} bits ends within {BAND:.0%} of its rail")
 
         # Average the currents
         result = leakage(table, arguments.bits)
     except TableError as error:
         fail(str(error))
 
-    # Report the split, then the worse data
-    for name, parts in result.items():
-        print(f"stored {DATA[name]}: array {parts['array']:.4f} nA, drivers {parts['driver']:.4f} nA per bit")
-    worst = max(result, key=lambda name: result[name]["total"])
-    print(f"leak_zero_na = {result['zero']['total']:.4f}")
-    print(f"leak_one_na = {result['one']['total']:.4f}")
-    print(f"driver_na = {result[worst]['driver']:.4f}")
-    print(f"leak_na = {result[worst]['total']:.4f}")
+    # Report the split, then the macro
+    print(f"VDDP ends at {table['v(vddp)'][-1]:.4f} V")
+    print(f"shared_na = {result['shared_na']:.3f}")
+    print(f"zero_na = {result['zero_na']:.4f}")
+    print(f"one_na = {result['one_na']:.4f}")
+    print(f"mixed_na = {result['mixed_na']:.4f}")
+    print(f"leak_na = {result['leak_na']:.4f}")
     return 0
 
 

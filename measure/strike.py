@@ -74,13 +74,18 @@ class Case:
         return f"vstrike_{self.cell.split('.')[-1]}_{self.node}_{self.direction}"
 
 
-def cases():
-    """The 32 cases: hold slots first, then read slots, so reads run back to back.
+MODES = ("hold", "retain", "read")
 
-    Four more slots follow, which read tile rows 0 to 3 to show every stored bit.
+
+def cases():
+    """The 48 cases: idle hold slots, then hold slots in retention, then read slots.
+
+    In retention VDDP is collapsed, so the precharge is off and RBL floats. Reads run
+    back to back, and four more slots follow, which read tile rows 0 to 3 to show every
+    stored bit.
     """
     result = []
-    for mode in ("hold", "read"):
+    for mode in MODES:
         for cell, column, stored in CELLS:
             for node in NODES:
                 for direction in DIRECTIONS:

@@ -14,14 +14,14 @@ TIME = np.array([0, 1e-12, 5e-12, 2e-11, 1e-10, 5e-10, 2e-9, 6e-9, 1e-8, 1.7e-8,
                  3.1e-8, 3.4e-8, 4e-8, 4.6e-8, 5.1e-8, 5.3e-8, 5.9e-8, 6e-8])
 
 
-def node_names(column, cells=BITS, separator="."):
-    return [f"v(x{column}.xtile0.xr0c{cell}{separator}{node})"
+def node_names(block, cells=BITS, separator="."):
+    return [f"v(xcolumn{block}.xtile0.xr0c{cell}{separator}{node})"
             for cell in range(cells) for node in ("q1", "q2", "qn1", "qn2")]
 
 
 def held(name):
     """Final voltage of a node of a cell that kept its data."""
-    stored = 0 if name.startswith("v(xzero") else 1
+    stored = leakage.BLOCKS[int(name[len("v(xcolumn")])]
     high = name.endswith("q1)") or name.endswith("q2)")
     return VDD if high == bool(stored) else 0.0
 
@@ -29,15 +29,17 @@ def held(name):
 def make_table(path, currents=None, nodes=None, drop=(), separator=".", cells=BITS):
     """Write a hold table with settled currents in A and held storage nodes.
 
-    currents maps a current column to a function of time; nodes maps node names to final voltages.
+    Blocks 0 and 1 store 0 and draw 64 nA each, blocks 2 and 3 store 1 and draw 32 nA each,
+    and the shared periphery draws 100 nA. currents maps a current column to a function of
+    time; nodes maps node names to final voltages.
     """
-    columns = {"vdd": np.full_like(TIME, VDD)}
-    defaults = {"zero_array": 64e-9, "zero_driver": 6.4e-9, "one_array": 32e-9, "one_driver": 3.2e-9}
+    columns = {"vdd": np.full_like(TIME, VDD), "v(vddp)": np.full_like(TIME, 0.01)}
+    defaults = {"column0": 64e-9, "column1": 64e-9, "column2": 32e-9, "column3": 32e-9, "shared": 100e-9}
     for name, value in defaults.items():
         function = (currents or {}).get(name)
         columns[name] = function(TIME) if function else np.full_like(TIME, value)
-    for column in ("zero", "one"):
-        for name in node_names(column, cells, separator):
+    for block in leakage.BLOCKS:
+        for name in node_names(block, cells, separator):
             final = (nodes or {}).get(name, held(name))
             columns[name] = final(TIME) if callable(final) else np.full_like(TIME, final)
     for name in drop:
@@ -55,70 +57,79 @@ def figures(capsys):
     return {name: float(value) for name, value in pairs}
 
 
-def test_current_per_bit_of_the_worse_data(tmp_path, capsys):
+def test_macro_per_bit_with_every_bit_at_the_worse_value(tmp_path, capsys):
     assert leakage.main(["--bits", str(BITS), str(make_table(tmp_path / "hold.txt"))]) == 0
     result = figures(capsys)
-    assert result["leak_zero_na"] == pytest.approx(17.6, rel=1e-4)
-    assert result["leak_one_na"] == pytest.approx(8.8, rel=1e-4)
-    assert result["driver_na"] == pytest.approx(1.6, rel=1e-4)
-    assert result["leak_na"] == pytest.approx(17.6, rel=1e-4)
+    # 4 blocks of 4 bits: the zero pair draws 128 nA over 8 bits, the one pair 64 nA
+    assert result["zero_na"] == pytest.approx(16.0, rel=1e-4)
+    assert result["one_na"] == pytest.approx(8.0, rel=1e-4)
+    assert result["shared_na"] == pytest.approx(100.0, rel=1e-4)
+    assert result["mixed_na"] == pytest.approx((100 + 128 + 64) / 16, rel=1e-4)
+    assert result["leak_na"] == pytest.approx((100 + 2 * 128) / 16, rel=1e-4)
 
 
-def test_worse_data_in_both_orders(tmp_path, capsys):
+def test_worse_value_in_both_orders(tmp_path, capsys):
     swapped = {
-        "zero_array": lambda time: np.full_like(time, 32e-9),
-        "zero_driver": lambda time: np.full_like(time, 3.2e-9),
-        "one_array": lambda time: np.full_like(time, 64e-9),
-        "one_driver": lambda time: np.full_like(time, 6.4e-9),
+        "column0": lambda time: np.full_like(time, 32e-9),
+        "column1": lambda time: np.full_like(time, 32e-9),
+        "column2": lambda time: np.full_like(time, 64e-9),
+        "column3": lambda time: np.full_like(time, 64e-9),
     }
     assert leakage.main(["--bits", str(BITS), str(make_table(tmp_path / "hold.txt", currents=swapped))]) == 0
     result = figures(capsys)
-    assert result["leak_one_na"] == pytest.approx(17.6, rel=1e-4)
-    assert result["leak_na"] == pytest.approx(17.6, rel=1e-4)
+    assert result["one_na"] == pytest.approx(16.0, rel=1e-4)
+    assert result["leak_na"] == pytest.approx((100 + 2 * 128) / 16, rel=1e-4)
 
 
-def test_driver_and_array_add_up(tmp_path, capsys):
-    heavy_driver = {"one_driver": lambda time: np.full_like(time, 60e-9)}
-    assert leakage.main(["--bits", str(BITS), str(make_table(tmp_path / "hold.txt", currents=heavy_driver))]) == 0
+def test_shared_periphery_counts_once_over_all_bits(tmp_path, capsys):
+    heavy = {"shared": lambda time: np.full_like(time, 900e-9)}
+    assert leakage.main(["--bits", str(BITS), str(make_table(tmp_path / "hold.txt", currents=heavy))]) == 0
     result = figures(capsys)
-    assert result["leak_one_na"] == pytest.approx(23.0, rel=1e-4)
-    assert result["leak_na"] == pytest.approx(23.0, rel=1e-4)
-    assert result["driver_na"] == pytest.approx(15.0, rel=1e-4)
+    assert result["leak_na"] == pytest.approx((900 + 256) / 16, rel=1e-4)
+    assert result["zero_na"] == pytest.approx(16.0, rel=1e-4)
+
+
+def test_each_block_of_a_pair_counts(tmp_path, capsys):
+    uneven = {"column1": lambda time: np.full_like(time, 160e-9)}
+    assert leakage.main(["--bits", str(BITS), str(make_table(tmp_path / "hold.txt", currents=uneven))]) == 0
+    result = figures(capsys)
+    assert result["zero_na"] == pytest.approx((64 + 160) / 8, rel=1e-4)
+    assert result["leak_na"] == pytest.approx((100 + 2 * 224) / 16, rel=1e-4)
 
 
 def test_start_transient_is_left_out(tmp_path):
-    spike = {"zero_array": lambda time: 64e-9 + 5e-6 * np.exp(-time / 1e-9)}
+    spike = {"column0": lambda time: 64e-9 + 5e-6 * np.exp(-time / 1e-9)}
     table = leakage.read_table(make_table(tmp_path / "hold.txt", currents=spike))
-    assert leakage.window_mean(table, "zero_array") == pytest.approx(64e-9, rel=1e-3)
+    assert leakage.window_mean(table, "column0") == pytest.approx(64e-9, rel=1e-3)
 
 
 def test_average_weights_uneven_steps(tmp_path):
     table = leakage.read_table(make_table(tmp_path / "hold.txt"))
-    table["zero_array"] = np.full_like(TIME, 30e-9)
-    assert leakage.window_mean(table, "zero_array") == pytest.approx(30e-9, rel=1e-9)
+    table["column0"] = np.full_like(TIME, 30e-9)
+    assert leakage.window_mean(table, "column0") == pytest.approx(30e-9, rel=1e-9)
 
     # A slow slope is averaged over the samples of the second half, 31 to 60 ns
-    table["zero_array"] = 30e-9 * (1 + 0.05 * (TIME - 3e-8) / 3e-8)
+    table["column0"] = 30e-9 * (1 + 0.05 * (TIME - 3e-8) / 3e-8)
     expected = 30e-9 * (1 + 0.05 * (4.55e-8 - 3e-8) / 3e-8)
-    assert leakage.window_mean(table, "zero_array") == pytest.approx(expected, rel=1e-9)
+    assert leakage.window_mean(table, "column0") == pytest.approx(expected, rel=1e-9)
 
 
 def test_extracted_node_names_are_read(tmp_path, capsys):
     path = make_table(tmp_path / "hold.txt", separator="_")
     assert leakage.main(["--bits", str(BITS), str(path)]) == 0
-    assert figures(capsys)["leak_na"] == pytest.approx(17.6, rel=1e-4)
+    assert figures(capsys)["leak_na"] == pytest.approx((100 + 2 * 128) / 16, rel=1e-4)
 
 
 @pytest.mark.parametrize("level", [0.5 * VDD, 0.15 * VDD, 0.8 * VDD])
 def test_node_away_from_the_rails_fails(tmp_path, level):
-    name = node_names("one")[5]
+    name = node_names(2)[5]
     with pytest.raises(SystemExit) as stop:
         leakage.main(["--bits", str(BITS), str(make_table(tmp_path / "hold.txt", nodes={name: level}))])
     assert stop.value.code != 0
 
 
 def test_node_is_judged_where_it_ends(tmp_path):
-    name = node_names("one")[0]
+    name = node_names(3)[0]
     drifting = make_table(tmp_path / "drift.txt", nodes={name: lambda time: np.where(time < 5e-8, VDD, 0.5 * VDD)})
     with pytest.raises(SystemExit) as stop:
         leakage.main(["--bits", str(BITS), str(drifting)])
@@ -129,20 +140,20 @@ def test_node_is_judged_where_it_ends(tmp_path):
 
 
 def test_node_on_the_wrong_rail_fails(tmp_path):
-    name = node_names("zero")[0]
+    name = node_names(0)[0]
     with pytest.raises(SystemExit) as stop:
         leakage.main(["--bits", str(BITS), str(make_table(tmp_path / "hold.txt", nodes={name: VDD}))])
     assert stop.value.code != 0
 
 
 def test_node_within_band_passes(tmp_path):
-    name = node_names("zero")[2]
+    name = node_names(1)[2]
     path = make_table(tmp_path / "hold.txt", nodes={name: 0.95 * VDD})
     assert leakage.main(["--bits", str(BITS), str(path)]) == 0
 
 
 def test_missing_storage_nodes_fail(tmp_path):
-    path = make_table(tmp_path / "hold.txt", drop=[node_names("one")[3]])
+    path = make_table(tmp_path / "hold.txt", drop=[node_names(2)[3]])
     with pytest.raises(SystemExit) as stop:
         leakage.main(["--bits", str(BITS), str(path)])
     assert stop.value.code != 0
@@ -155,14 +166,14 @@ def test_bit_count_must_match_the_table(tmp_path):
 
 
 def test_current_of_the_wrong_sign_fails(tmp_path):
-    negative = {"zero_array": lambda time: np.full_like(time, -64e-9)}
+    negative = {"column0": lambda time: np.full_like(time, -64e-9)}
     with pytest.raises(SystemExit) as stop:
         leakage.main(["--bits", str(BITS), str(make_table(tmp_path / "hold.txt", currents=negative))])
     assert stop.value.code != 0
 
 
 def test_unsettled_current_fails(tmp_path):
-    rising = {"one_array": lambda time: 32e-9 * (1 + time / 1e-8)}
+    rising = {"shared": lambda time: 100e-9 * (1 + time / 1e-8)}
     with pytest.raises(SystemExit) as stop:
         leakage.main(["--bits", str(BITS), str(make_table(tmp_path / "hold.txt", currents=rising))])
     assert stop.value.code != 0
@@ -170,7 +181,7 @@ def test_unsettled_current_fails(tmp_path):
 
 def test_missing_current_column_fails(tmp_path):
     with pytest.raises(SystemExit) as stop:
-        leakage.main(["--bits", str(BITS), str(make_table(tmp_path / "hold.txt", drop=["one_driver"]))])
+        leakage.main(["--bits", str(BITS), str(make_table(tmp_path / "hold.txt", drop=["column3"]))])
     assert stop.value.code != 0
 
 

@@ -29,11 +29,13 @@ def test_peak_near_86_ps():
     assert np.max(current) == pytest.approx(0.112e-3, rel=0.01)
 
 
-def test_32_cases_each_node_direction_mode_and_value():
+def test_48_cases_each_node_direction_mode_and_value():
     cases = strike.cases()
-    assert len(cases) == 32
+    assert len(cases) == 48
     keys = {(case.stored, case.node, case.direction, case.mode) for case in cases}
-    assert len(keys) == 32
+    assert len(keys) == 48
+    # The retention slots are 16 to 31, where the deck collapses VDDP
+    assert [case.number for case in cases if case.mode == "retain"] == list(range(16, 32))
     # Every strike has at least 2 ns of run before its check
     assert all(case.check_time - case.strike_time >= 2e-9 for case in cases)
 

@@ -21,12 +21,14 @@ Everything under build/ is generated and is never committed.
 |---|---|---|---|
 | macro | lk_macro slice, all 16 rows written and read back | pattern (0 checkerboard, 1 its inverse) | function_typical, function_corners |
 | access | lk_macro slice, all ones written and read, then all zeros | tclk | read_access, read_access_1ghz, read_energy |
-| strike | one tile on its column periphery, 32 strike cases | | seu_single_node, seu_charge, seu_read_errors |
+| retention | lk_macro slice woken from a collapsed VDDP, then a read of the word that row 15 held | | retention_read, wake_time |
+| reset | lk_ctrl behind the power switch and clamps, the decoder, four write drivers and rows 0, 1, 14 and 15 of four columns, cut by RST_N at ten points of accesses and by SLEEP in a write | | reset_access |
+| strike | one tile on its column periphery, 48 strike cases, 16 of them in hold with VDDP collapsed and RBL floating | | seu_single_node, seu_charge, seu_read_errors |
 | pair | one cell of a tile with its write drivers, search on the pair charge | | qcrit_pair |
 | write | far cell of one tile with its write drivers and the rest of the bitline lumped | | write_pulse |
 | margin | one column with its precharge and latch, 15 more latches on VREF, trip point search | | the eight margin rows |
-| hold | two idle lk_column blocks of 64 cells with their precharge and write drivers, one storing 0 and one storing 1, every cell set by .ic | | hold_leakage |
-| hold_periphery | lk_decoder, 16 lk_sense with their precharge, and lk_ctrl, idle with the clock stopped, each on its own supply | | hold_periphery, and with hold_leakage the goal hold_macro_na |
+| hold | the whole macro, four lk_column blocks of 64 cells storing 0 and 1, every cell set by .ic, in retention with VDDP started at 0 | retain (1 in retention, 0 idle with the clock stopped) | hold_leakage, hold_idle |
+| hold_periphery | lk_decoder, 16 lk_sense with their precharge, and lk_ctrl, idle with the clock stopped, each on its own supply | | none, it prints the idle split of the shared blocks |
 | logic | Icarus bench of lk_ctrl around a behavioural array, and a reset test | | logic_bench, logic_reset |
 
 ## Locked limits
@@ -46,7 +48,7 @@ Run one bench at one corner while you work on it:
 
 `signoff sim` prints every figure of the bench and leaves each run's deck and log under build/signoff. The deck parameter of a row (pattern, tclk, temp) is given with `--at`, for example `--at tclk=1e-9`.
 
-The benches in signoff/lilkeep.toml simulate the schematic of every block. The schematic of lk_ctrl is build/ctrl/lk_ctrl.spice, the transistor netlist that `make ctrl` writes from the synthesised gates. The wire loads in lk_tile_wires are plain capacitor estimates (3.8 fF per tile on a wordline, 2.9 fF on a bitline) until the tile is drawn.
+The benches in signoff/lilkeep.toml simulate the schematic of every block. The schematic of lk_ctrl is build/ctrl/lk_ctrl.spice, the transistor netlist that `make ctrl` writes from the synthesised gates. `make build` also writes the strike sources and the reset bench's host inputs under build/. The wire loads in lk_tile_wires are plain capacitor estimates (3.8 fF per tile on a wordline, 2.9 fF on a bitline) until the tile is drawn.
 
 ## Pending list
 
