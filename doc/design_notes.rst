@@ -153,3 +153,62 @@ The header is 200 um of sg13_lv_pmos at 0.5 um, and VDDP is decoupled by a 36 um
      - 57
 
 The detector is a ratioed inverter on VDD, so its trip point follows VDD less a PMOS threshold, and 0.8 VDD is reached only at ff_hot. A wider PMOS and a longer NMOS stack raised it by about 0.05 of VDD for each fourfold step in their strength ratio. The trip point must stay above the VDDP droop in use, which the access bench prints (8.2% at tt).
+
+Retention, reset and read with the clamps
+-----------------------------------------
+
+Every figure below is from the schematic, each from one ``signoff sim`` run of the named bench. The time is that of the run's folder, from its deck to its log, with one ngspice thread a run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Figures
+     - Run time (s)
+   * - retention
+     - tt
+     - 0 bits wrong, wake 13.50 ns
+     - 188
+   * - retention
+     - ss_cold
+     - 0 bits wrong, wake 18.04 ns
+     - 113
+   * - retention
+     - ff_hot
+     - 0 bits wrong, wake 13.37 ns
+     - 122
+   * - reset
+     - tt
+     - 0 of 176 bits wrong
+     - 347
+   * - reset
+     - ss_cold
+     - 0 of 176 bits wrong
+     - 334
+   * - hold
+     - ff_hot
+     - 3.68 nA per bit in retention
+     - 184
+   * - hold, retain = 0
+     - ff_hot
+     - 10.43 nA per bit idle
+     - 248
+   * - strike
+     - tt
+     - 0 upsets in 48 cases, least charge 30.74 fC, 0 read errors
+     - 260
+   * - access
+     - tt
+     - read 4.85 ns, 3.04 pJ, lk_ctrl 1.80 pJ, VDDP droop 8.2%
+     - 164
+   * - access, tclk = 1 ns
+     - tt
+     - read 2.87 ns
+     - 179
+
+The strike bench now runs its 16 hold cases twice, once idle with RBL held by the precharge and once in retention, with the precharge rail collapsed to 0 so that RBL floats. The bench does not save RBL, so its level in those slots was not looked at.
+
+The wake is two to three clock cycles of header turn-on and VDDP rise, the two edges of the reset release and the edge that sets awake. In the reset bench every write cut in phase 1 kept its old word or took its new one, the rewrite of all ones cut in mid-pulse kept all ones, and the write cut by SLEEP in phase 1 kept its old word while row 0 kept its own.
+
+The DOUT and REN clamps put a NAND2 and an inverter in the read path, and read access at tt rose from 4.69 ns to 4.85 ns (2.87 ns at 1 GHz against the 3 ns stretch row). The read energy rose from 2.64 pJ to 3.04 pJ. lk_ctrl's share, now read from the current of its 0.1 Ohm supply strap, is 1.80 pJ against 1.63 pJ, since it has three more flops. The remaining 0.23 pJ of the rise was not split further.
