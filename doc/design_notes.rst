@@ -194,6 +194,10 @@ Every figure below is from the schematic, each from one ``signoff sim`` run of t
      - ff_hot
      - 10.43 nA per bit idle
      - 248
+   * - hold
+     - ss_cold
+     - 0.0034 nA per bit in retention, every storage node on its rail
+     - 301
    * - strike
      - tt
      - 0 upsets in 48 cases, least charge 30.74 fC, 0 read errors
