@@ -201,7 +201,7 @@ Every figure below is from the schematic, each from one ``signoff sim`` run of t
    * - macro, pattern 0
      - tt
      - 0 of 76 bits wrong
-     - 1078
+     - 900
    * - strike
      - tt
      - 0 upsets in 48 cases, least charge 30.74 fC, 0 read errors
