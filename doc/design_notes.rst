@@ -93,3 +93,147 @@ Unequal storage node loads in the tile
 The four nodes of a drawn cell do not carry equal wire loads. The extracted wiring capacitance of cell r3c3 is 4.23 fF on q1, 3.49 fF on qn2, 2.89 fF on q2 and 2.44 fF on qn1, which also carries the gate of N9 (``signoff extract signoff/lk_tile.toml lk_tile``). With the nodes placed in the order q1, qn1, q2, qn2, the ring closes across the whole cell, from q1 to the pull-down of qn2 and from qn2 to the pull-up of q1. Each of the two nodes therefore carries a 6 um Metal2 wire, and the two wires are neighbours with 1.67 fF between them. They cannot be spaced further apart without a taller cell, because the four Metal2 tracks above the bitline contacts already set its height of 3.14 um. No further fix has been made.
 
 The extra load slows the high node of a write through the long pull-ups. At the end of the 2 ns pulse at ss_cold, q1 and q2 of cell r3c3 stand at 0.89 V and 0.83 V of 1.0 V on the extracted tile, against 0.93 V on the schematic, and they reach 90% of the rail 87 ps after the wordline falls (``signoff run signoff/lk_tile.toml``, extracted, and ``signoff sim signoff/lk_tile.toml tile_write --schematic``, ss_cold). Every node holds its value 4 ns after the pulse at tt, ss_cold and ff_hot, so tile_write_pulse is met. The coupling between q1 and qn2 joins two nodes that always hold opposite values, so a strike on either one pushes the other towards its own rail.
+
+Reset inside a write
+--------------------
+
+The first cut cleared D_Q and WDE at once when RST_N fell. With a write wordline open, the write drivers dropped both bitlines before the wordline had closed, so the open row was written with BL and BLB both low, and a row rewritten with all ones could end holding all zeros. That case was found on the first cut's RTL and was not rerun here.
+
+lk_ctrl now takes its reset from RST_N and VDDP_OK through a two-flop synchroniser, asserted at once and released on the clock. The wordline enables fall at once, while WDE, D_Q, A_Q and the write flag hold through the first clock edge in reset and clear on the second, so the row closes on steady bitlines and its address does not move. WEN is gated by WDE, so no write wordline can open while the drivers hold both bitlines low. A register awake follows the release by one edge, and BUSY stays high until it is set, so requests are taken from the third edge after the release.
+
+The reset bench (``benches/reset.sp``) holds the sequencer behind the power switch, the clamps, the decoder, the write drivers of columns 12 to 15 and rows 0, 1, 14 and 15 of those columns as full cells. It cuts writes and reads at ten points and a write with SLEEP, and counts every bit that ends other than old or new. The logic bench checks that WDE, D_Q and A_Q hold through the first edge in reset, that WEN never rises without WDE, and that a request held through the release of RST_N or VDDP_OK starts a whole access at the edge after BUSY falls.
+
+Benches start one cycle later
+-----------------------------
+
+Because BUSY now stays high until the third edge after RST_N rises, the macro and access benches, which release RST_N at one clock period, missed their first request at edge 3.5 tclk and measured read access from the wrong edge (6.85 ns at tt in ``signoff sim access``). Their first edge 0 is now at 4.5 tclk.
+
+Hold leakage in retention
+-------------------------
+
+The hold bench holds the whole macro in retention: four lk_column blocks of 64 cells, 16 write drivers, the decoder, the clamps and the power switch on VDD, and lk_ctrl and the 16 sense latches on VDDP. VDDP starts at 0. Blocks 0 and 1 store 0 and blocks 2 and 3 store 1, each on its own supply with its write drivers, and ``measure.leakage`` counts every bit at the worse stored value. Every figure below is from ``signoff sim hold`` at ff_hot on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Shared blocks (nA)
+     - Macro per bit (nA)
+   * - 1
+     - run started without an operating point, so VDDP began near 0.1 V
+     - 340
+     - 4.25
+   * - 2
+     - RWL driver PMOS of the decoder at 0.2 um instead of 0.15 um, same start
+     - 291
+     - 4.06
+   * - 3
+     - operating point with VDDP held at 0 by .ic, found with KLU
+     - 207
+     - 3.68
+
+The third attempt meets the specification's 4 nA. The first two did not start from a collapsed VDDP, so they are not valid figures for the row. Without KLU the operating point of the collapsed domain did not converge within ten minutes. The cells with their write drivers take 2.87 nA per bit storing 0 and 2.82 nA storing 1. In a scratch run under the conditions of the first attempt the shared 340 nA split into 174 nA for the decoder, 67 nA for the 39 clamps and 98 nA for the power switch, whose header alone leaks about 50 nA.
+
+Note that the shared current rises with VDDP. In a 400 ns run that started with VDDP near 0.1 V it fell from 316 nA to 228 nA while VDDP decayed to 0.057 V, because the long NMOS of the VDDP detector and the clamp inputs conduct more as VDDP rises. A macro that rests with VDDP at its own balance of header and domain leakage may therefore draw more than the figure at VDDP = 0, and that balance has not been simulated.
+
+The idle figure of the same bench, out of retention with the clock stopped, is 10.43 nA per bit at ff_hot, of which 1,936 nA is shared.
+
+Power switch
+------------
+
+The header is 200 um of sg13_lv_pmos at 0.5 um, and VDDP is decoupled by a 36 um by 36 um MIM capacitor (about 2 pF). A run of the power switch alone (``signoff sim`` of a scratch bench, schematic) gave these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDDP_OK trip, share of VDD
+     - ISO_LATE after ISO_EARLY (ns)
+     - Leakage in retention (nA)
+   * - tt
+     - 0.74
+     - 1.32
+     - 1.2
+   * - ss_cold
+     - 0.65
+     - 2.45
+     - 0.05
+   * - ff_hot
+     - 0.85
+     - 0.99
+     - 57
+
+The detector is a ratioed inverter on VDD, so its trip point follows VDD less a PMOS threshold, and 0.8 VDD is reached only at ff_hot. A wider PMOS and a longer NMOS stack raised it by about 0.05 of VDD for each fourfold step in their strength ratio. The trip point must stay above the VDDP droop in use, which the access bench prints (8.2% at tt).
+
+Retention, reset and read with the clamps
+-----------------------------------------
+
+Every figure below is from the schematic, each from one ``signoff sim`` run of the named bench. The time is that of the run's folder, from its deck to its log, with one ngspice thread a run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Figures
+     - Run time (s)
+   * - retention
+     - tt
+     - 0 bits wrong, wake 13.50 ns
+     - 188
+   * - retention
+     - ss_cold
+     - 0 bits wrong, wake 18.04 ns
+     - 113
+   * - retention
+     - ff_hot
+     - 0 bits wrong, wake 13.37 ns
+     - 122
+   * - reset
+     - tt
+     - 0 of 176 bits wrong
+     - 347
+   * - reset
+     - ss_cold
+     - 0 of 176 bits wrong
+     - 334
+   * - hold
+     - ff_hot
+     - 3.68 nA per bit in retention
+     - 184
+   * - hold, retain = 0
+     - ff_hot
+     - 10.43 nA per bit idle
+     - 248
+   * - hold
+     - ss_cold
+     - 0.0034 nA per bit in retention, every storage node on its rail
+     - 301
+   * - macro, pattern 0
+     - tt
+     - 0 of 76 bits wrong
+     - 900
+   * - strike
+     - tt
+     - 0 upsets in 48 cases, least charge 30.74 fC, 0 read errors
+     - 260
+   * - access
+     - tt
+     - read 4.85 ns, 3.04 pJ, lk_ctrl 1.80 pJ, VDDP droop 8.2%
+     - 164
+   * - access, tclk = 1 ns
+     - tt
+     - read 2.87 ns
+     - 179
+
+The strike bench now runs its 16 hold cases twice, once idle with RBL held by the precharge and once in retention, with the precharge rail collapsed to 0 so that RBL floats. The bench does not save RBL, so its level in those slots was not looked at.
+
+The wake is two to three clock cycles of header turn-on and VDDP rise, the two edges of the reset release and the edge that sets awake. In the reset bench every write cut in phase 1 kept its old word or took its new one, the rewrite of all ones cut in mid-pulse kept all ones, and the write cut by SLEEP in phase 1 kept its old word while row 0 kept its own.
+
+The DOUT and REN clamps put a NAND2 and an inverter in the read path, and read access at tt rose from 4.69 ns to 4.85 ns (2.87 ns at 1 GHz against the 3 ns stretch row). The read energy rose from 2.64 pJ to 3.04 pJ. lk_ctrl's share, now read from the current of its 0.1 Ohm supply strap, is 1.80 pJ against 1.63 pJ, since it has three more flops. The remaining 0.23 pJ of the rise was not split further.
+
+Idle current at ss_cold does not settle
+---------------------------------------
+
+The hold bench with retain = 0 at ss_cold failed its settling check (``signoff sim hold --corner ss_cold``, schematic): the shared current fell from 30.4 nA to 20.9 nA between the two quarters of its averaging window, so the 60 ns run is too short for the idle sequencer and latches to settle at -20 C. The idle row is printed at ff_hot only, where it settles, so no row fails. A longer run at ss_cold was not tried.
