@@ -89,71 +89,38 @@ Vfirst_edge_probe first_edge_probe 0 {first_edge}
 Vpattern_probe pattern_probe 0 {pattern}
 
 * Start states: every cell holds the inverse of what it will be written
-* Full cells are columns 12 to 15 of every row and every column of row 15.
-.ic v(xmacro.xcolumn.xtile0.xr0c0.q1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile0.xr0c0.q2)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile0.xr0c0.qn1)={vdd*pattern} v(xmacro.xcolumn.xtile0.xr0c0.qn2)={vdd*pattern}
-.ic v(xmacro.xcolumn.xtile0.xr0c1.q1)={vdd*pattern} v(xmacro.xcolumn.xtile0.xr0c1.q2)={vdd*pattern} v(xmacro.xcolumn.xtile0.xr0c1.qn1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile0.xr0c1.qn2)={vdd*(1-pattern)}
-.ic v(xmacro.xcolumn.xtile0.xr0c2.q1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile0.xr0c2.q2)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile0.xr0c2.qn1)={vdd*pattern} v(xmacro.xcolumn.xtile0.xr0c2.qn2)={vdd*pattern}
-.ic v(xmacro.xcolumn.xtile0.xr0c3.q1)={vdd*pattern} v(xmacro.xcolumn.xtile0.xr0c3.q2)={vdd*pattern} v(xmacro.xcolumn.xtile0.xr0c3.qn1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile0.xr0c3.qn2)={vdd*(1-pattern)}
-.ic v(xmacro.xcolumn.xtile0.xr1c0.q1)={vdd*pattern} v(xmacro.xcolumn.xtile0.xr1c0.q2)={vdd*pattern} v(xmacro.xcolumn.xtile0.xr1c0.qn1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile0.xr1c0.qn2)={vdd*(1-pattern)}
-.ic v(xmacro.xcolumn.xtile0.xr1c1.q1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile0.xr1c1.q2)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile0.xr1c1.qn1)={vdd*pattern} v(xmacro.xcolumn.xtile0.xr1c1.qn2)={vdd*pattern}
-.ic v(xmacro.xcolumn.xtile0.xr1c2.q1)={vdd*pattern} v(xmacro.xcolumn.xtile0.xr1c2.q2)={vdd*pattern} v(xmacro.xcolumn.xtile0.xr1c2.qn1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile0.xr1c2.qn2)={vdd*(1-pattern)}
-.ic v(xmacro.xcolumn.xtile0.xr1c3.q1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile0.xr1c3.q2)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile0.xr1c3.qn1)={vdd*pattern} v(xmacro.xcolumn.xtile0.xr1c3.qn2)={vdd*pattern}
-.ic v(xmacro.xcolumn.xtile0.xr2c0.q1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile0.xr2c0.q2)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile0.xr2c0.qn1)={vdd*pattern} v(xmacro.xcolumn.xtile0.xr2c0.qn2)={vdd*pattern}
-.ic v(xmacro.xcolumn.xtile0.xr2c1.q1)={vdd*pattern} v(xmacro.xcolumn.xtile0.xr2c1.q2)={vdd*pattern} v(xmacro.xcolumn.xtile0.xr2c1.qn1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile0.xr2c1.qn2)={vdd*(1-pattern)}
-.ic v(xmacro.xcolumn.xtile0.xr2c2.q1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile0.xr2c2.q2)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile0.xr2c2.qn1)={vdd*pattern} v(xmacro.xcolumn.xtile0.xr2c2.qn2)={vdd*pattern}
-.ic v(xmacro.xcolumn.xtile0.xr2c3.q1)={vdd*pattern} v(xmacro.xcolumn.xtile0.xr2c3.q2)={vdd*pattern} v(xmacro.xcolumn.xtile0.xr2c3.qn1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile0.xr2c3.qn2)={vdd*(1-pattern)}
-.ic v(xmacro.xcolumn.xtile0.xr3c0.q1)={vdd*pattern} v(xmacro.xcolumn.xtile0.xr3c0.q2)={vdd*pattern} v(xmacro.xcolumn.xtile0.xr3c0.qn1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile0.xr3c0.qn2)={vdd*(1-pattern)}
-.ic v(xmacro.xcolumn.xtile0.xr3c1.q1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile0.xr3c1.q2)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile0.xr3c1.qn1)={vdd*pattern} v(xmacro.xcolumn.xtile0.xr3c1.qn2)={vdd*pattern}
-.ic v(xmacro.xcolumn.xtile0.xr3c2.q1)={vdd*pattern} v(xmacro.xcolumn.xtile0.xr3c2.q2)={vdd*pattern} v(xmacro.xcolumn.xtile0.xr3c2.qn1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile0.xr3c2.qn2)={vdd*(1-pattern)}
-.ic v(xmacro.xcolumn.xtile0.xr3c3.q1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile0.xr3c3.q2)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile0.xr3c3.qn1)={vdd*pattern} v(xmacro.xcolumn.xtile0.xr3c3.qn2)={vdd*pattern}
-.ic v(xmacro.xcolumn.xtile1.xr0c0.q1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile1.xr0c0.q2)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile1.xr0c0.qn1)={vdd*pattern} v(xmacro.xcolumn.xtile1.xr0c0.qn2)={vdd*pattern}
-.ic v(xmacro.xcolumn.xtile1.xr0c1.q1)={vdd*pattern} v(xmacro.xcolumn.xtile1.xr0c1.q2)={vdd*pattern} v(xmacro.xcolumn.xtile1.xr0c1.qn1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile1.xr0c1.qn2)={vdd*(1-pattern)}
-.ic v(xmacro.xcolumn.xtile1.xr0c2.q1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile1.xr0c2.q2)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile1.xr0c2.qn1)={vdd*pattern} v(xmacro.xcolumn.xtile1.xr0c2.qn2)={vdd*pattern}
-.ic v(xmacro.xcolumn.xtile1.xr0c3.q1)={vdd*pattern} v(xmacro.xcolumn.xtile1.xr0c3.q2)={vdd*pattern} v(xmacro.xcolumn.xtile1.xr0c3.qn1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile1.xr0c3.qn2)={vdd*(1-pattern)}
-.ic v(xmacro.xcolumn.xtile1.xr1c0.q1)={vdd*pattern} v(xmacro.xcolumn.xtile1.xr1c0.q2)={vdd*pattern} v(xmacro.xcolumn.xtile1.xr1c0.qn1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile1.xr1c0.qn2)={vdd*(1-pattern)}
-.ic v(xmacro.xcolumn.xtile1.xr1c1.q1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile1.xr1c1.q2)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile1.xr1c1.qn1)={vdd*pattern} v(xmacro.xcolumn.xtile1.xr1c1.qn2)={vdd*pattern}
-.ic v(xmacro.xcolumn.xtile1.xr1c2.q1)={vdd*pattern} v(xmacro.xcolumn.xtile1.xr1c2.q2)={vdd*pattern} v(xmacro.xcolumn.xtile1.xr1c2.qn1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile1.xr1c2.qn2)={vdd*(1-pattern)}
-.ic v(xmacro.xcolumn.xtile1.xr1c3.q1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile1.xr1c3.q2)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile1.xr1c3.qn1)={vdd*pattern} v(xmacro.xcolumn.xtile1.xr1c3.qn2)={vdd*pattern}
-.ic v(xmacro.xcolumn.xtile1.xr2c0.q1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile1.xr2c0.q2)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile1.xr2c0.qn1)={vdd*pattern} v(xmacro.xcolumn.xtile1.xr2c0.qn2)={vdd*pattern}
-.ic v(xmacro.xcolumn.xtile1.xr2c1.q1)={vdd*pattern} v(xmacro.xcolumn.xtile1.xr2c1.q2)={vdd*pattern} v(xmacro.xcolumn.xtile1.xr2c1.qn1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile1.xr2c1.qn2)={vdd*(1-pattern)}
-.ic v(xmacro.xcolumn.xtile1.xr2c2.q1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile1.xr2c2.q2)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile1.xr2c2.qn1)={vdd*pattern} v(xmacro.xcolumn.xtile1.xr2c2.qn2)={vdd*pattern}
-.ic v(xmacro.xcolumn.xtile1.xr2c3.q1)={vdd*pattern} v(xmacro.xcolumn.xtile1.xr2c3.q2)={vdd*pattern} v(xmacro.xcolumn.xtile1.xr2c3.qn1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile1.xr2c3.qn2)={vdd*(1-pattern)}
-.ic v(xmacro.xcolumn.xtile1.xr3c0.q1)={vdd*pattern} v(xmacro.xcolumn.xtile1.xr3c0.q2)={vdd*pattern} v(xmacro.xcolumn.xtile1.xr3c0.qn1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile1.xr3c0.qn2)={vdd*(1-pattern)}
-.ic v(xmacro.xcolumn.xtile1.xr3c1.q1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile1.xr3c1.q2)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile1.xr3c1.qn1)={vdd*pattern} v(xmacro.xcolumn.xtile1.xr3c1.qn2)={vdd*pattern}
-.ic v(xmacro.xcolumn.xtile1.xr3c2.q1)={vdd*pattern} v(xmacro.xcolumn.xtile1.xr3c2.q2)={vdd*pattern} v(xmacro.xcolumn.xtile1.xr3c2.qn1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile1.xr3c2.qn2)={vdd*(1-pattern)}
-.ic v(xmacro.xcolumn.xtile1.xr3c3.q1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile1.xr3c3.q2)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile1.xr3c3.qn1)={vdd*pattern} v(xmacro.xcolumn.xtile1.xr3c3.qn2)={vdd*pattern}
-.ic v(xmacro.xcolumn.xtile2.xr0c0.q1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile2.xr0c0.q2)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile2.xr0c0.qn1)={vdd*pattern} v(xmacro.xcolumn.xtile2.xr0c0.qn2)={vdd*pattern}
-.ic v(xmacro.xcolumn.xtile2.xr0c1.q1)={vdd*pattern} v(xmacro.xcolumn.xtile2.xr0c1.q2)={vdd*pattern} v(xmacro.xcolumn.xtile2.xr0c1.qn1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile2.xr0c1.qn2)={vdd*(1-pattern)}
-.ic v(xmacro.xcolumn.xtile2.xr0c2.q1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile2.xr0c2.q2)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile2.xr0c2.qn1)={vdd*pattern} v(xmacro.xcolumn.xtile2.xr0c2.qn2)={vdd*pattern}
-.ic v(xmacro.xcolumn.xtile2.xr0c3.q1)={vdd*pattern} v(xmacro.xcolumn.xtile2.xr0c3.q2)={vdd*pattern} v(xmacro.xcolumn.xtile2.xr0c3.qn1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile2.xr0c3.qn2)={vdd*(1-pattern)}
-.ic v(xmacro.xcolumn.xtile2.xr1c0.q1)={vdd*pattern} v(xmacro.xcolumn.xtile2.xr1c0.q2)={vdd*pattern} v(xmacro.xcolumn.xtile2.xr1c0.qn1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile2.xr1c0.qn2)={vdd*(1-pattern)}
-.ic v(xmacro.xcolumn.xtile2.xr1c1.q1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile2.xr1c1.q2)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile2.xr1c1.qn1)={vdd*pattern} v(xmacro.xcolumn.xtile2.xr1c1.qn2)={vdd*pattern}
-.ic v(xmacro.xcolumn.xtile2.xr1c2.q1)={vdd*pattern} v(xmacro.xcolumn.xtile2.xr1c2.q2)={vdd*pattern} v(xmacro.xcolumn.xtile2.xr1c2.qn1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile2.xr1c2.qn2)={vdd*(1-pattern)}
-.ic v(xmacro.xcolumn.xtile2.xr1c3.q1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile2.xr1c3.q2)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile2.xr1c3.qn1)={vdd*pattern} v(xmacro.xcolumn.xtile2.xr1c3.qn2)={vdd*pattern}
-.ic v(xmacro.xcolumn.xtile2.xr2c0.q1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile2.xr2c0.q2)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile2.xr2c0.qn1)={vdd*pattern} v(xmacro.xcolumn.xtile2.xr2c0.qn2)={vdd*pattern}
-.ic v(xmacro.xcolumn.xtile2.xr2c1.q1)={vdd*pattern} v(xmacro.xcolumn.xtile2.xr2c1.q2)={vdd*pattern} v(xmacro.xcolumn.xtile2.xr2c1.qn1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile2.xr2c1.qn2)={vdd*(1-pattern)}
-.ic v(xmacro.xcolumn.xtile2.xr2c2.q1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile2.xr2c2.q2)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile2.xr2c2.qn1)={vdd*pattern} v(xmacro.xcolumn.xtile2.xr2c2.qn2)={vdd*pattern}
-.ic v(xmacro.xcolumn.xtile2.xr2c3.q1)={vdd*pattern} v(xmacro.xcolumn.xtile2.xr2c3.q2)={vdd*pattern} v(xmacro.xcolumn.xtile2.xr2c3.qn1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile2.xr2c3.qn2)={vdd*(1-pattern)}
-.ic v(xmacro.xcolumn.xtile2.xr3c0.q1)={vdd*pattern} v(xmacro.xcolumn.xtile2.xr3c0.q2)={vdd*pattern} v(xmacro.xcolumn.xtile2.xr3c0.qn1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile2.xr3c0.qn2)={vdd*(1-pattern)}
-.ic v(xmacro.xcolumn.xtile2.xr3c1.q1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile2.xr3c1.q2)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile2.xr3c1.qn1)={vdd*pattern} v(xmacro.xcolumn.xtile2.xr3c1.qn2)={vdd*pattern}
-.ic v(xmacro.xcolumn.xtile2.xr3c2.q1)={vdd*pattern} v(xmacro.xcolumn.xtile2.xr3c2.q2)={vdd*pattern} v(xmacro.xcolumn.xtile2.xr3c2.qn1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile2.xr3c2.qn2)={vdd*(1-pattern)}
-.ic v(xmacro.xcolumn.xtile2.xr3c3.q1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile2.xr3c3.q2)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile2.xr3c3.qn1)={vdd*pattern} v(xmacro.xcolumn.xtile2.xr3c3.qn2)={vdd*pattern}
-.ic v(xmacro.xcolumn.xtile3.xr0c0.q1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile3.xr0c0.q2)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile3.xr0c0.qn1)={vdd*pattern} v(xmacro.xcolumn.xtile3.xr0c0.qn2)={vdd*pattern}
-.ic v(xmacro.xcolumn.xtile3.xr0c1.q1)={vdd*pattern} v(xmacro.xcolumn.xtile3.xr0c1.q2)={vdd*pattern} v(xmacro.xcolumn.xtile3.xr0c1.qn1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile3.xr0c1.qn2)={vdd*(1-pattern)}
-.ic v(xmacro.xcolumn.xtile3.xr0c2.q1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile3.xr0c2.q2)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile3.xr0c2.qn1)={vdd*pattern} v(xmacro.xcolumn.xtile3.xr0c2.qn2)={vdd*pattern}
-.ic v(xmacro.xcolumn.xtile3.xr0c3.q1)={vdd*pattern} v(xmacro.xcolumn.xtile3.xr0c3.q2)={vdd*pattern} v(xmacro.xcolumn.xtile3.xr0c3.qn1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile3.xr0c3.qn2)={vdd*(1-pattern)}
-.ic v(xmacro.xcolumn.xtile3.xr1c0.q1)={vdd*pattern} v(xmacro.xcolumn.xtile3.xr1c0.q2)={vdd*pattern} v(xmacro.xcolumn.xtile3.xr1c0.qn1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile3.xr1c0.qn2)={vdd*(1-pattern)}
-.ic v(xmacro.xcolumn.xtile3.xr1c1.q1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile3.xr1c1.q2)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile3.xr1c1.qn1)={vdd*pattern} v(xmacro.xcolumn.xtile3.xr1c1.qn2)={vdd*pattern}
-.ic v(xmacro.xcolumn.xtile3.xr1c2.q1)={vdd*pattern} v(xmacro.xcolumn.xtile3.xr1c2.q2)={vdd*pattern} v(xmacro.xcolumn.xtile3.xr1c2.qn1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile3.xr1c2.qn2)={vdd*(1-pattern)}
-.ic v(xmacro.xcolumn.xtile3.xr1c3.q1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile3.xr1c3.q2)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile3.xr1c3.qn1)={vdd*pattern} v(xmacro.xcolumn.xtile3.xr1c3.qn2)={vdd*pattern}
-.ic v(xmacro.xcolumn.xtile3.xr2c0.q1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile3.xr2c0.q2)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile3.xr2c0.qn1)={vdd*pattern} v(xmacro.xcolumn.xtile3.xr2c0.qn2)={vdd*pattern}
-.ic v(xmacro.xcolumn.xtile3.xr2c1.q1)={vdd*pattern} v(xmacro.xcolumn.xtile3.xr2c1.q2)={vdd*pattern} v(xmacro.xcolumn.xtile3.xr2c1.qn1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile3.xr2c1.qn2)={vdd*(1-pattern)}
-.ic v(xmacro.xcolumn.xtile3.xr2c2.q1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile3.xr2c2.q2)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile3.xr2c2.qn1)={vdd*pattern} v(xmacro.xcolumn.xtile3.xr2c2.qn2)={vdd*pattern}
-.ic v(xmacro.xcolumn.xtile3.xr2c3.q1)={vdd*pattern} v(xmacro.xcolumn.xtile3.xr2c3.q2)={vdd*pattern} v(xmacro.xcolumn.xtile3.xr2c3.qn1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile3.xr2c3.qn2)={vdd*(1-pattern)}
-.ic v(xmacro.xcolumn.xtile3.xr3c0.q1)={vdd*pattern} v(xmacro.xcolumn.xtile3.xr3c0.q2)={vdd*pattern} v(xmacro.xcolumn.xtile3.xr3c0.qn1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile3.xr3c0.qn2)={vdd*(1-pattern)}
-.ic v(xmacro.xcolumn.xtile3.xr3c1.q1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile3.xr3c1.q2)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile3.xr3c1.qn1)={vdd*pattern} v(xmacro.xcolumn.xtile3.xr3c1.qn2)={vdd*pattern}
-.ic v(xmacro.xcolumn.xtile3.xr3c2.q1)={vdd*pattern} v(xmacro.xcolumn.xtile3.xr3c2.q2)={vdd*pattern} v(xmacro.xcolumn.xtile3.xr3c2.qn1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile3.xr3c2.qn2)={vdd*(1-pattern)}
-.ic v(xmacro.xcolumn.xtile3.xr3c3.q1)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile3.xr3c3.q2)={vdd*(1-pattern)} v(xmacro.xcolumn.xtile3.xr3c3.qn1)={vdd*pattern} v(xmacro.xcolumn.xtile3.xr3c3.qn2)={vdd*pattern}
+* The tile inside the slice is reached by the names that its extraction gives its nodes
+* (xr0c0_q1), since signoff renames the nodes of a tile placed in the deck itself only.
+* Full cells are column 15 of every row, columns 12 to 15 of rows 12 to 15 in the tile, and every
+* column of row 15.
+.ic v(xmacro.xr0c15.q1)={vdd*pattern} v(xmacro.xr0c15.q2)={vdd*pattern} v(xmacro.xr0c15.qn1)={vdd*(1-pattern)} v(xmacro.xr0c15.qn2)={vdd*(1-pattern)}
+.ic v(xmacro.xr1c15.q1)={vdd*(1-pattern)} v(xmacro.xr1c15.q2)={vdd*(1-pattern)} v(xmacro.xr1c15.qn1)={vdd*pattern} v(xmacro.xr1c15.qn2)={vdd*pattern}
+.ic v(xmacro.xr2c15.q1)={vdd*pattern} v(xmacro.xr2c15.q2)={vdd*pattern} v(xmacro.xr2c15.qn1)={vdd*(1-pattern)} v(xmacro.xr2c15.qn2)={vdd*(1-pattern)}
+.ic v(xmacro.xr3c15.q1)={vdd*(1-pattern)} v(xmacro.xr3c15.q2)={vdd*(1-pattern)} v(xmacro.xr3c15.qn1)={vdd*pattern} v(xmacro.xr3c15.qn2)={vdd*pattern}
+.ic v(xmacro.xr4c15.q1)={vdd*pattern} v(xmacro.xr4c15.q2)={vdd*pattern} v(xmacro.xr4c15.qn1)={vdd*(1-pattern)} v(xmacro.xr4c15.qn2)={vdd*(1-pattern)}
+.ic v(xmacro.xr5c15.q1)={vdd*(1-pattern)} v(xmacro.xr5c15.q2)={vdd*(1-pattern)} v(xmacro.xr5c15.qn1)={vdd*pattern} v(xmacro.xr5c15.qn2)={vdd*pattern}
+.ic v(xmacro.xr6c15.q1)={vdd*pattern} v(xmacro.xr6c15.q2)={vdd*pattern} v(xmacro.xr6c15.qn1)={vdd*(1-pattern)} v(xmacro.xr6c15.qn2)={vdd*(1-pattern)}
+.ic v(xmacro.xr7c15.q1)={vdd*(1-pattern)} v(xmacro.xr7c15.q2)={vdd*(1-pattern)} v(xmacro.xr7c15.qn1)={vdd*pattern} v(xmacro.xr7c15.qn2)={vdd*pattern}
+.ic v(xmacro.xr8c15.q1)={vdd*pattern} v(xmacro.xr8c15.q2)={vdd*pattern} v(xmacro.xr8c15.qn1)={vdd*(1-pattern)} v(xmacro.xr8c15.qn2)={vdd*(1-pattern)}
+.ic v(xmacro.xr9c15.q1)={vdd*(1-pattern)} v(xmacro.xr9c15.q2)={vdd*(1-pattern)} v(xmacro.xr9c15.qn1)={vdd*pattern} v(xmacro.xr9c15.qn2)={vdd*pattern}
+.ic v(xmacro.xr10c15.q1)={vdd*pattern} v(xmacro.xr10c15.q2)={vdd*pattern} v(xmacro.xr10c15.qn1)={vdd*(1-pattern)} v(xmacro.xr10c15.qn2)={vdd*(1-pattern)}
+.ic v(xmacro.xr11c15.q1)={vdd*(1-pattern)} v(xmacro.xr11c15.q2)={vdd*(1-pattern)} v(xmacro.xr11c15.qn1)={vdd*pattern} v(xmacro.xr11c15.qn2)={vdd*pattern}
+.ic v(xmacro.xtile.xr0c0_q1)={vdd*(1-pattern)} v(xmacro.xtile.xr0c0_q2)={vdd*(1-pattern)} v(xmacro.xtile.xr0c0_qn1)={vdd*pattern} v(xmacro.xtile.xr0c0_qn2)={vdd*pattern}
+.ic v(xmacro.xtile.xr0c1_q1)={vdd*pattern} v(xmacro.xtile.xr0c1_q2)={vdd*pattern} v(xmacro.xtile.xr0c1_qn1)={vdd*(1-pattern)} v(xmacro.xtile.xr0c1_qn2)={vdd*(1-pattern)}
+.ic v(xmacro.xtile.xr0c2_q1)={vdd*(1-pattern)} v(xmacro.xtile.xr0c2_q2)={vdd*(1-pattern)} v(xmacro.xtile.xr0c2_qn1)={vdd*pattern} v(xmacro.xtile.xr0c2_qn2)={vdd*pattern}
+.ic v(xmacro.xtile.xr0c3_q1)={vdd*pattern} v(xmacro.xtile.xr0c3_q2)={vdd*pattern} v(xmacro.xtile.xr0c3_qn1)={vdd*(1-pattern)} v(xmacro.xtile.xr0c3_qn2)={vdd*(1-pattern)}
+.ic v(xmacro.xtile.xr1c0_q1)={vdd*pattern} v(xmacro.xtile.xr1c0_q2)={vdd*pattern} v(xmacro.xtile.xr1c0_qn1)={vdd*(1-pattern)} v(xmacro.xtile.xr1c0_qn2)={vdd*(1-pattern)}
+.ic v(xmacro.xtile.xr1c1_q1)={vdd*(1-pattern)} v(xmacro.xtile.xr1c1_q2)={vdd*(1-pattern)} v(xmacro.xtile.xr1c1_qn1)={vdd*pattern} v(xmacro.xtile.xr1c1_qn2)={vdd*pattern}
+.ic v(xmacro.xtile.xr1c2_q1)={vdd*pattern} v(xmacro.xtile.xr1c2_q2)={vdd*pattern} v(xmacro.xtile.xr1c2_qn1)={vdd*(1-pattern)} v(xmacro.xtile.xr1c2_qn2)={vdd*(1-pattern)}
+.ic v(xmacro.xtile.xr1c3_q1)={vdd*(1-pattern)} v(xmacro.xtile.xr1c3_q2)={vdd*(1-pattern)} v(xmacro.xtile.xr1c3_qn1)={vdd*pattern} v(xmacro.xtile.xr1c3_qn2)={vdd*pattern}
+.ic v(xmacro.xtile.xr2c0_q1)={vdd*(1-pattern)} v(xmacro.xtile.xr2c0_q2)={vdd*(1-pattern)} v(xmacro.xtile.xr2c0_qn1)={vdd*pattern} v(xmacro.xtile.xr2c0_qn2)={vdd*pattern}
+.ic v(xmacro.xtile.xr2c1_q1)={vdd*pattern} v(xmacro.xtile.xr2c1_q2)={vdd*pattern} v(xmacro.xtile.xr2c1_qn1)={vdd*(1-pattern)} v(xmacro.xtile.xr2c1_qn2)={vdd*(1-pattern)}
+.ic v(xmacro.xtile.xr2c2_q1)={vdd*(1-pattern)} v(xmacro.xtile.xr2c2_q2)={vdd*(1-pattern)} v(xmacro.xtile.xr2c2_qn1)={vdd*pattern} v(xmacro.xtile.xr2c2_qn2)={vdd*pattern}
+.ic v(xmacro.xtile.xr2c3_q1)={vdd*pattern} v(xmacro.xtile.xr2c3_q2)={vdd*pattern} v(xmacro.xtile.xr2c3_qn1)={vdd*(1-pattern)} v(xmacro.xtile.xr2c3_qn2)={vdd*(1-pattern)}
+.ic v(xmacro.xtile.xr3c0_q1)={vdd*pattern} v(xmacro.xtile.xr3c0_q2)={vdd*pattern} v(xmacro.xtile.xr3c0_qn1)={vdd*(1-pattern)} v(xmacro.xtile.xr3c0_qn2)={vdd*(1-pattern)}
+.ic v(xmacro.xtile.xr3c1_q1)={vdd*(1-pattern)} v(xmacro.xtile.xr3c1_q2)={vdd*(1-pattern)} v(xmacro.xtile.xr3c1_qn1)={vdd*pattern} v(xmacro.xtile.xr3c1_qn2)={vdd*pattern}
+.ic v(xmacro.xtile.xr3c2_q1)={vdd*pattern} v(xmacro.xtile.xr3c2_q2)={vdd*pattern} v(xmacro.xtile.xr3c2_qn1)={vdd*(1-pattern)} v(xmacro.xtile.xr3c2_qn2)={vdd*(1-pattern)}
+.ic v(xmacro.xtile.xr3c3_q1)={vdd*(1-pattern)} v(xmacro.xtile.xr3c3_q2)={vdd*(1-pattern)} v(xmacro.xtile.xr3c3_qn1)={vdd*pattern} v(xmacro.xtile.xr3c3_qn2)={vdd*pattern}
 .ic v(xmacro.xr15c0.q1)={vdd*pattern} v(xmacro.xr15c0.q2)={vdd*pattern} v(xmacro.xr15c0.qn1)={vdd*(1-pattern)} v(xmacro.xr15c0.qn2)={vdd*(1-pattern)}
 .ic v(xmacro.xr15c1.q1)={vdd*(1-pattern)} v(xmacro.xr15c1.q2)={vdd*(1-pattern)} v(xmacro.xr15c1.qn1)={vdd*pattern} v(xmacro.xr15c1.qn2)={vdd*pattern}
 .ic v(xmacro.xr15c2.q1)={vdd*pattern} v(xmacro.xr15c2.q2)={vdd*pattern} v(xmacro.xr15c2.qn1)={vdd*(1-pattern)} v(xmacro.xr15c2.qn2)={vdd*(1-pattern)}
@@ -185,8 +152,11 @@ Vpattern_probe pattern_probe 0 {pattern}
 .ic v(xmacro.xsense14.q)={vdd*(1-pattern)} v(xmacro.xsense14.qb)={vdd*pattern} v(dout14)={vdd*(1-pattern)}
 .ic v(xmacro.xsense15.q)={vdd*pattern} v(xmacro.xsense15.qb)={vdd*(1-pattern)} v(dout15)={vdd*pattern}
 
-* KLU and the default reltol cut this deck's CPU by more than half against reltol=1e-4.
-.option klu reltol=1e-3
+* Solver settings
+* KLU and reltol 1e-3 cut the slice's CPU by more than half against reltol 1e-4.
+* The bench only counts bits, so the time step follows a looser truncation error (trtol 40),
+* which moved DOUT crossings by at most 40 ps against the default in a macro run at tt.
+.option klu reltol=1e-3 trtol=40
 .tran 10p {first_edge+32*access+2*tclk} 0 100p
 
 .control

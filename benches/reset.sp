@@ -93,97 +93,98 @@ Xr15c14 wwl15 rwl15 bl14 blb14 rbl14 vdd 0 lk_cell
 Xr15c15 wwl15 rwl15 bl15 blb15 rbl15 vdd 0 lk_cell
 
 * Wordline loads: access and read-port gates of the cells that are not full, and 16 cells
-* of wire (0.95 fF a cell)
+* of wire at the extracted tile's figures (3.24 fF a cell on WWL, 1.62 fF on RWL)
 Xload_wwl0 0 wwl0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=48
 Xload_rwl0 0 rwl0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=12
-Cwire_wwl0 wwl0 0 15.2f
-Cwire_rwl0 rwl0 0 15.2f
+Cwire_wwl0 wwl0 0 51.8f
+Cwire_rwl0 rwl0 0 25.9f
 Xload_wwl1 0 wwl1 0 0 sg13_lv_nmos w=0.3u l=0.13u m=48
 Xload_rwl1 0 rwl1 0 0 sg13_lv_nmos w=0.3u l=0.13u m=12
-Cwire_wwl1 wwl1 0 15.2f
-Cwire_rwl1 rwl1 0 15.2f
+Cwire_wwl1 wwl1 0 51.8f
+Cwire_rwl1 rwl1 0 25.9f
 Xload_wwl2 0 wwl2 0 0 sg13_lv_nmos w=0.3u l=0.13u m=64
 Xload_rwl2 0 rwl2 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-Cwire_wwl2 wwl2 0 15.2f
-Cwire_rwl2 rwl2 0 15.2f
+Cwire_wwl2 wwl2 0 51.8f
+Cwire_rwl2 rwl2 0 25.9f
 Xload_wwl3 0 wwl3 0 0 sg13_lv_nmos w=0.3u l=0.13u m=64
 Xload_rwl3 0 rwl3 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-Cwire_wwl3 wwl3 0 15.2f
-Cwire_rwl3 rwl3 0 15.2f
+Cwire_wwl3 wwl3 0 51.8f
+Cwire_rwl3 rwl3 0 25.9f
 Xload_wwl4 0 wwl4 0 0 sg13_lv_nmos w=0.3u l=0.13u m=64
 Xload_rwl4 0 rwl4 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-Cwire_wwl4 wwl4 0 15.2f
-Cwire_rwl4 rwl4 0 15.2f
+Cwire_wwl4 wwl4 0 51.8f
+Cwire_rwl4 rwl4 0 25.9f
 Xload_wwl5 0 wwl5 0 0 sg13_lv_nmos w=0.3u l=0.13u m=64
 Xload_rwl5 0 rwl5 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-Cwire_wwl5 wwl5 0 15.2f
-Cwire_rwl5 rwl5 0 15.2f
+Cwire_wwl5 wwl5 0 51.8f
+Cwire_rwl5 rwl5 0 25.9f
 Xload_wwl6 0 wwl6 0 0 sg13_lv_nmos w=0.3u l=0.13u m=64
 Xload_rwl6 0 rwl6 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-Cwire_wwl6 wwl6 0 15.2f
-Cwire_rwl6 rwl6 0 15.2f
+Cwire_wwl6 wwl6 0 51.8f
+Cwire_rwl6 rwl6 0 25.9f
 Xload_wwl7 0 wwl7 0 0 sg13_lv_nmos w=0.3u l=0.13u m=64
 Xload_rwl7 0 rwl7 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-Cwire_wwl7 wwl7 0 15.2f
-Cwire_rwl7 rwl7 0 15.2f
+Cwire_wwl7 wwl7 0 51.8f
+Cwire_rwl7 rwl7 0 25.9f
 Xload_wwl8 0 wwl8 0 0 sg13_lv_nmos w=0.3u l=0.13u m=64
 Xload_rwl8 0 rwl8 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-Cwire_wwl8 wwl8 0 15.2f
-Cwire_rwl8 rwl8 0 15.2f
+Cwire_wwl8 wwl8 0 51.8f
+Cwire_rwl8 rwl8 0 25.9f
 Xload_wwl9 0 wwl9 0 0 sg13_lv_nmos w=0.3u l=0.13u m=64
 Xload_rwl9 0 rwl9 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-Cwire_wwl9 wwl9 0 15.2f
-Cwire_rwl9 rwl9 0 15.2f
+Cwire_wwl9 wwl9 0 51.8f
+Cwire_rwl9 rwl9 0 25.9f
 Xload_wwl10 0 wwl10 0 0 sg13_lv_nmos w=0.3u l=0.13u m=64
 Xload_rwl10 0 rwl10 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-Cwire_wwl10 wwl10 0 15.2f
-Cwire_rwl10 rwl10 0 15.2f
+Cwire_wwl10 wwl10 0 51.8f
+Cwire_rwl10 rwl10 0 25.9f
 Xload_wwl11 0 wwl11 0 0 sg13_lv_nmos w=0.3u l=0.13u m=64
 Xload_rwl11 0 rwl11 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-Cwire_wwl11 wwl11 0 15.2f
-Cwire_rwl11 rwl11 0 15.2f
+Cwire_wwl11 wwl11 0 51.8f
+Cwire_rwl11 rwl11 0 25.9f
 Xload_wwl12 0 wwl12 0 0 sg13_lv_nmos w=0.3u l=0.13u m=64
 Xload_rwl12 0 rwl12 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-Cwire_wwl12 wwl12 0 15.2f
-Cwire_rwl12 rwl12 0 15.2f
+Cwire_wwl12 wwl12 0 51.8f
+Cwire_rwl12 rwl12 0 25.9f
 Xload_wwl13 0 wwl13 0 0 sg13_lv_nmos w=0.3u l=0.13u m=64
 Xload_rwl13 0 rwl13 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-Cwire_wwl13 wwl13 0 15.2f
-Cwire_rwl13 rwl13 0 15.2f
+Cwire_wwl13 wwl13 0 51.8f
+Cwire_rwl13 rwl13 0 25.9f
 Xload_wwl14 0 wwl14 0 0 sg13_lv_nmos w=0.3u l=0.13u m=48
 Xload_rwl14 0 rwl14 0 0 sg13_lv_nmos w=0.3u l=0.13u m=12
-Cwire_wwl14 wwl14 0 15.2f
-Cwire_rwl14 rwl14 0 15.2f
+Cwire_wwl14 wwl14 0 51.8f
+Cwire_rwl14 rwl14 0 25.9f
 Xload_wwl15 0 wwl15 0 0 sg13_lv_nmos w=0.3u l=0.13u m=48
 Xload_rwl15 0 rwl15 0 0 sg13_lv_nmos w=0.3u l=0.13u m=12
-Cwire_wwl15 wwl15 0 15.2f
-Cwire_rwl15 rwl15 0 15.2f
+Cwire_wwl15 wwl15 0 51.8f
+Cwire_rwl15 rwl15 0 25.9f
 
-* Bitline loads: drains of the other 12 rows, and 16 cells of wire (0.72 fF a cell)
+* Bitline loads: drains of the other 12 rows, and 16 cells of wire at the extracted tile's
+* figures (1.95 fF a cell on BL, 1.87 fF on BLB, 0.94 fF on RBL)
 Xload_bl12 bl12 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=24
 Xload_blb12 blb12 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=24
 Xload_rbl12 rbl12 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=12
-Cwire_bl12 bl12 0 11.5f
-Cwire_blb12 blb12 0 11.5f
-Cwire_rbl12 rbl12 0 11.5f
+Cwire_bl12 bl12 0 31.2f
+Cwire_blb12 blb12 0 29.9f
+Cwire_rbl12 rbl12 0 15.0f
 Xload_bl13 bl13 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=24
 Xload_blb13 blb13 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=24
 Xload_rbl13 rbl13 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=12
-Cwire_bl13 bl13 0 11.5f
-Cwire_blb13 blb13 0 11.5f
-Cwire_rbl13 rbl13 0 11.5f
+Cwire_bl13 bl13 0 31.2f
+Cwire_blb13 blb13 0 29.9f
+Cwire_rbl13 rbl13 0 15.0f
 Xload_bl14 bl14 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=24
 Xload_blb14 blb14 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=24
 Xload_rbl14 rbl14 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=12
-Cwire_bl14 bl14 0 11.5f
-Cwire_blb14 blb14 0 11.5f
-Cwire_rbl14 rbl14 0 11.5f
+Cwire_bl14 bl14 0 31.2f
+Cwire_blb14 blb14 0 29.9f
+Cwire_rbl14 rbl14 0 15.0f
 Xload_bl15 bl15 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=24
 Xload_blb15 blb15 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=24
 Xload_rbl15 rbl15 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=12
-Cwire_bl15 bl15 0 11.5f
-Cwire_blb15 blb15 0 11.5f
-Cwire_rbl15 rbl15 0 11.5f
+Cwire_bl15 bl15 0 31.2f
+Cwire_blb15 blb15 0 29.9f
+Cwire_rbl15 rbl15 0 15.0f
 
 * Start states, bit k of each word in column 12 + k
 .ic v(xr0c12.q1)={vdd} v(xr0c12.q2)={vdd} v(xr0c12.qn1)=0 v(xr0c12.qn2)=0

@@ -81,70 +81,36 @@ Vword_probe word_probe 0 {word}
 .ic v(xmacro.xsense8.q)=0 v(xmacro.xsense8.qb)=0 v(xmacro.xsense9.q)=0 v(xmacro.xsense9.qb)=0 v(xmacro.xsense10.q)=0 v(xmacro.xsense10.qb)=0 v(xmacro.xsense11.q)=0 v(xmacro.xsense11.qb)=0 v(xmacro.xsense12.q)=0 v(xmacro.xsense12.qb)=0 v(xmacro.xsense13.q)=0 v(xmacro.xsense13.qb)=0 v(xmacro.xsense14.q)=0 v(xmacro.xsense14.qb)=0 v(xmacro.xsense15.q)=0 v(xmacro.xsense15.qb)=0
 
 * Held data: row 15 holds the word 0x3CA5 and every other full cell holds 0
-.ic v(xmacro.xcolumn.xtile0.xr0c0.q1)=0 v(xmacro.xcolumn.xtile0.xr0c0.q2)=0 v(xmacro.xcolumn.xtile0.xr0c0.qn1)={vdd} v(xmacro.xcolumn.xtile0.xr0c0.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile0.xr0c1.q1)=0 v(xmacro.xcolumn.xtile0.xr0c1.q2)=0 v(xmacro.xcolumn.xtile0.xr0c1.qn1)={vdd} v(xmacro.xcolumn.xtile0.xr0c1.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile0.xr0c2.q1)=0 v(xmacro.xcolumn.xtile0.xr0c2.q2)=0 v(xmacro.xcolumn.xtile0.xr0c2.qn1)={vdd} v(xmacro.xcolumn.xtile0.xr0c2.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile0.xr0c3.q1)=0 v(xmacro.xcolumn.xtile0.xr0c3.q2)=0 v(xmacro.xcolumn.xtile0.xr0c3.qn1)={vdd} v(xmacro.xcolumn.xtile0.xr0c3.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile0.xr1c0.q1)=0 v(xmacro.xcolumn.xtile0.xr1c0.q2)=0 v(xmacro.xcolumn.xtile0.xr1c0.qn1)={vdd} v(xmacro.xcolumn.xtile0.xr1c0.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile0.xr1c1.q1)=0 v(xmacro.xcolumn.xtile0.xr1c1.q2)=0 v(xmacro.xcolumn.xtile0.xr1c1.qn1)={vdd} v(xmacro.xcolumn.xtile0.xr1c1.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile0.xr1c2.q1)=0 v(xmacro.xcolumn.xtile0.xr1c2.q2)=0 v(xmacro.xcolumn.xtile0.xr1c2.qn1)={vdd} v(xmacro.xcolumn.xtile0.xr1c2.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile0.xr1c3.q1)=0 v(xmacro.xcolumn.xtile0.xr1c3.q2)=0 v(xmacro.xcolumn.xtile0.xr1c3.qn1)={vdd} v(xmacro.xcolumn.xtile0.xr1c3.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile0.xr2c0.q1)=0 v(xmacro.xcolumn.xtile0.xr2c0.q2)=0 v(xmacro.xcolumn.xtile0.xr2c0.qn1)={vdd} v(xmacro.xcolumn.xtile0.xr2c0.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile0.xr2c1.q1)=0 v(xmacro.xcolumn.xtile0.xr2c1.q2)=0 v(xmacro.xcolumn.xtile0.xr2c1.qn1)={vdd} v(xmacro.xcolumn.xtile0.xr2c1.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile0.xr2c2.q1)=0 v(xmacro.xcolumn.xtile0.xr2c2.q2)=0 v(xmacro.xcolumn.xtile0.xr2c2.qn1)={vdd} v(xmacro.xcolumn.xtile0.xr2c2.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile0.xr2c3.q1)=0 v(xmacro.xcolumn.xtile0.xr2c3.q2)=0 v(xmacro.xcolumn.xtile0.xr2c3.qn1)={vdd} v(xmacro.xcolumn.xtile0.xr2c3.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile0.xr3c0.q1)=0 v(xmacro.xcolumn.xtile0.xr3c0.q2)=0 v(xmacro.xcolumn.xtile0.xr3c0.qn1)={vdd} v(xmacro.xcolumn.xtile0.xr3c0.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile0.xr3c1.q1)=0 v(xmacro.xcolumn.xtile0.xr3c1.q2)=0 v(xmacro.xcolumn.xtile0.xr3c1.qn1)={vdd} v(xmacro.xcolumn.xtile0.xr3c1.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile0.xr3c2.q1)=0 v(xmacro.xcolumn.xtile0.xr3c2.q2)=0 v(xmacro.xcolumn.xtile0.xr3c2.qn1)={vdd} v(xmacro.xcolumn.xtile0.xr3c2.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile0.xr3c3.q1)=0 v(xmacro.xcolumn.xtile0.xr3c3.q2)=0 v(xmacro.xcolumn.xtile0.xr3c3.qn1)={vdd} v(xmacro.xcolumn.xtile0.xr3c3.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile1.xr0c0.q1)=0 v(xmacro.xcolumn.xtile1.xr0c0.q2)=0 v(xmacro.xcolumn.xtile1.xr0c0.qn1)={vdd} v(xmacro.xcolumn.xtile1.xr0c0.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile1.xr0c1.q1)=0 v(xmacro.xcolumn.xtile1.xr0c1.q2)=0 v(xmacro.xcolumn.xtile1.xr0c1.qn1)={vdd} v(xmacro.xcolumn.xtile1.xr0c1.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile1.xr0c2.q1)=0 v(xmacro.xcolumn.xtile1.xr0c2.q2)=0 v(xmacro.xcolumn.xtile1.xr0c2.qn1)={vdd} v(xmacro.xcolumn.xtile1.xr0c2.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile1.xr0c3.q1)=0 v(xmacro.xcolumn.xtile1.xr0c3.q2)=0 v(xmacro.xcolumn.xtile1.xr0c3.qn1)={vdd} v(xmacro.xcolumn.xtile1.xr0c3.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile1.xr1c0.q1)=0 v(xmacro.xcolumn.xtile1.xr1c0.q2)=0 v(xmacro.xcolumn.xtile1.xr1c0.qn1)={vdd} v(xmacro.xcolumn.xtile1.xr1c0.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile1.xr1c1.q1)=0 v(xmacro.xcolumn.xtile1.xr1c1.q2)=0 v(xmacro.xcolumn.xtile1.xr1c1.qn1)={vdd} v(xmacro.xcolumn.xtile1.xr1c1.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile1.xr1c2.q1)=0 v(xmacro.xcolumn.xtile1.xr1c2.q2)=0 v(xmacro.xcolumn.xtile1.xr1c2.qn1)={vdd} v(xmacro.xcolumn.xtile1.xr1c2.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile1.xr1c3.q1)=0 v(xmacro.xcolumn.xtile1.xr1c3.q2)=0 v(xmacro.xcolumn.xtile1.xr1c3.qn1)={vdd} v(xmacro.xcolumn.xtile1.xr1c3.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile1.xr2c0.q1)=0 v(xmacro.xcolumn.xtile1.xr2c0.q2)=0 v(xmacro.xcolumn.xtile1.xr2c0.qn1)={vdd} v(xmacro.xcolumn.xtile1.xr2c0.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile1.xr2c1.q1)=0 v(xmacro.xcolumn.xtile1.xr2c1.q2)=0 v(xmacro.xcolumn.xtile1.xr2c1.qn1)={vdd} v(xmacro.xcolumn.xtile1.xr2c1.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile1.xr2c2.q1)=0 v(xmacro.xcolumn.xtile1.xr2c2.q2)=0 v(xmacro.xcolumn.xtile1.xr2c2.qn1)={vdd} v(xmacro.xcolumn.xtile1.xr2c2.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile1.xr2c3.q1)=0 v(xmacro.xcolumn.xtile1.xr2c3.q2)=0 v(xmacro.xcolumn.xtile1.xr2c3.qn1)={vdd} v(xmacro.xcolumn.xtile1.xr2c3.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile1.xr3c0.q1)=0 v(xmacro.xcolumn.xtile1.xr3c0.q2)=0 v(xmacro.xcolumn.xtile1.xr3c0.qn1)={vdd} v(xmacro.xcolumn.xtile1.xr3c0.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile1.xr3c1.q1)=0 v(xmacro.xcolumn.xtile1.xr3c1.q2)=0 v(xmacro.xcolumn.xtile1.xr3c1.qn1)={vdd} v(xmacro.xcolumn.xtile1.xr3c1.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile1.xr3c2.q1)=0 v(xmacro.xcolumn.xtile1.xr3c2.q2)=0 v(xmacro.xcolumn.xtile1.xr3c2.qn1)={vdd} v(xmacro.xcolumn.xtile1.xr3c2.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile1.xr3c3.q1)=0 v(xmacro.xcolumn.xtile1.xr3c3.q2)=0 v(xmacro.xcolumn.xtile1.xr3c3.qn1)={vdd} v(xmacro.xcolumn.xtile1.xr3c3.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile2.xr0c0.q1)=0 v(xmacro.xcolumn.xtile2.xr0c0.q2)=0 v(xmacro.xcolumn.xtile2.xr0c0.qn1)={vdd} v(xmacro.xcolumn.xtile2.xr0c0.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile2.xr0c1.q1)=0 v(xmacro.xcolumn.xtile2.xr0c1.q2)=0 v(xmacro.xcolumn.xtile2.xr0c1.qn1)={vdd} v(xmacro.xcolumn.xtile2.xr0c1.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile2.xr0c2.q1)=0 v(xmacro.xcolumn.xtile2.xr0c2.q2)=0 v(xmacro.xcolumn.xtile2.xr0c2.qn1)={vdd} v(xmacro.xcolumn.xtile2.xr0c2.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile2.xr0c3.q1)=0 v(xmacro.xcolumn.xtile2.xr0c3.q2)=0 v(xmacro.xcolumn.xtile2.xr0c3.qn1)={vdd} v(xmacro.xcolumn.xtile2.xr0c3.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile2.xr1c0.q1)=0 v(xmacro.xcolumn.xtile2.xr1c0.q2)=0 v(xmacro.xcolumn.xtile2.xr1c0.qn1)={vdd} v(xmacro.xcolumn.xtile2.xr1c0.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile2.xr1c1.q1)=0 v(xmacro.xcolumn.xtile2.xr1c1.q2)=0 v(xmacro.xcolumn.xtile2.xr1c1.qn1)={vdd} v(xmacro.xcolumn.xtile2.xr1c1.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile2.xr1c2.q1)=0 v(xmacro.xcolumn.xtile2.xr1c2.q2)=0 v(xmacro.xcolumn.xtile2.xr1c2.qn1)={vdd} v(xmacro.xcolumn.xtile2.xr1c2.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile2.xr1c3.q1)=0 v(xmacro.xcolumn.xtile2.xr1c3.q2)=0 v(xmacro.xcolumn.xtile2.xr1c3.qn1)={vdd} v(xmacro.xcolumn.xtile2.xr1c3.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile2.xr2c0.q1)=0 v(xmacro.xcolumn.xtile2.xr2c0.q2)=0 v(xmacro.xcolumn.xtile2.xr2c0.qn1)={vdd} v(xmacro.xcolumn.xtile2.xr2c0.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile2.xr2c1.q1)=0 v(xmacro.xcolumn.xtile2.xr2c1.q2)=0 v(xmacro.xcolumn.xtile2.xr2c1.qn1)={vdd} v(xmacro.xcolumn.xtile2.xr2c1.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile2.xr2c2.q1)=0 v(xmacro.xcolumn.xtile2.xr2c2.q2)=0 v(xmacro.xcolumn.xtile2.xr2c2.qn1)={vdd} v(xmacro.xcolumn.xtile2.xr2c2.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile2.xr2c3.q1)=0 v(xmacro.xcolumn.xtile2.xr2c3.q2)=0 v(xmacro.xcolumn.xtile2.xr2c3.qn1)={vdd} v(xmacro.xcolumn.xtile2.xr2c3.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile2.xr3c0.q1)=0 v(xmacro.xcolumn.xtile2.xr3c0.q2)=0 v(xmacro.xcolumn.xtile2.xr3c0.qn1)={vdd} v(xmacro.xcolumn.xtile2.xr3c0.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile2.xr3c1.q1)=0 v(xmacro.xcolumn.xtile2.xr3c1.q2)=0 v(xmacro.xcolumn.xtile2.xr3c1.qn1)={vdd} v(xmacro.xcolumn.xtile2.xr3c1.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile2.xr3c2.q1)=0 v(xmacro.xcolumn.xtile2.xr3c2.q2)=0 v(xmacro.xcolumn.xtile2.xr3c2.qn1)={vdd} v(xmacro.xcolumn.xtile2.xr3c2.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile2.xr3c3.q1)=0 v(xmacro.xcolumn.xtile2.xr3c3.q2)=0 v(xmacro.xcolumn.xtile2.xr3c3.qn1)={vdd} v(xmacro.xcolumn.xtile2.xr3c3.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile3.xr0c0.q1)=0 v(xmacro.xcolumn.xtile3.xr0c0.q2)=0 v(xmacro.xcolumn.xtile3.xr0c0.qn1)={vdd} v(xmacro.xcolumn.xtile3.xr0c0.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile3.xr0c1.q1)=0 v(xmacro.xcolumn.xtile3.xr0c1.q2)=0 v(xmacro.xcolumn.xtile3.xr0c1.qn1)={vdd} v(xmacro.xcolumn.xtile3.xr0c1.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile3.xr0c2.q1)=0 v(xmacro.xcolumn.xtile3.xr0c2.q2)=0 v(xmacro.xcolumn.xtile3.xr0c2.qn1)={vdd} v(xmacro.xcolumn.xtile3.xr0c2.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile3.xr0c3.q1)=0 v(xmacro.xcolumn.xtile3.xr0c3.q2)=0 v(xmacro.xcolumn.xtile3.xr0c3.qn1)={vdd} v(xmacro.xcolumn.xtile3.xr0c3.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile3.xr1c0.q1)=0 v(xmacro.xcolumn.xtile3.xr1c0.q2)=0 v(xmacro.xcolumn.xtile3.xr1c0.qn1)={vdd} v(xmacro.xcolumn.xtile3.xr1c0.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile3.xr1c1.q1)=0 v(xmacro.xcolumn.xtile3.xr1c1.q2)=0 v(xmacro.xcolumn.xtile3.xr1c1.qn1)={vdd} v(xmacro.xcolumn.xtile3.xr1c1.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile3.xr1c2.q1)=0 v(xmacro.xcolumn.xtile3.xr1c2.q2)=0 v(xmacro.xcolumn.xtile3.xr1c2.qn1)={vdd} v(xmacro.xcolumn.xtile3.xr1c2.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile3.xr1c3.q1)=0 v(xmacro.xcolumn.xtile3.xr1c3.q2)=0 v(xmacro.xcolumn.xtile3.xr1c3.qn1)={vdd} v(xmacro.xcolumn.xtile3.xr1c3.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile3.xr2c0.q1)=0 v(xmacro.xcolumn.xtile3.xr2c0.q2)=0 v(xmacro.xcolumn.xtile3.xr2c0.qn1)={vdd} v(xmacro.xcolumn.xtile3.xr2c0.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile3.xr2c1.q1)=0 v(xmacro.xcolumn.xtile3.xr2c1.q2)=0 v(xmacro.xcolumn.xtile3.xr2c1.qn1)={vdd} v(xmacro.xcolumn.xtile3.xr2c1.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile3.xr2c2.q1)=0 v(xmacro.xcolumn.xtile3.xr2c2.q2)=0 v(xmacro.xcolumn.xtile3.xr2c2.qn1)={vdd} v(xmacro.xcolumn.xtile3.xr2c2.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile3.xr2c3.q1)=0 v(xmacro.xcolumn.xtile3.xr2c3.q2)=0 v(xmacro.xcolumn.xtile3.xr2c3.qn1)={vdd} v(xmacro.xcolumn.xtile3.xr2c3.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile3.xr3c0.q1)={vdd} v(xmacro.xcolumn.xtile3.xr3c0.q2)={vdd} v(xmacro.xcolumn.xtile3.xr3c0.qn1)=0 v(xmacro.xcolumn.xtile3.xr3c0.qn2)=0
-.ic v(xmacro.xcolumn.xtile3.xr3c1.q1)={vdd} v(xmacro.xcolumn.xtile3.xr3c1.q2)={vdd} v(xmacro.xcolumn.xtile3.xr3c1.qn1)=0 v(xmacro.xcolumn.xtile3.xr3c1.qn2)=0
-.ic v(xmacro.xcolumn.xtile3.xr3c2.q1)=0 v(xmacro.xcolumn.xtile3.xr3c2.q2)=0 v(xmacro.xcolumn.xtile3.xr3c2.qn1)={vdd} v(xmacro.xcolumn.xtile3.xr3c2.qn2)={vdd}
-.ic v(xmacro.xcolumn.xtile3.xr3c3.q1)=0 v(xmacro.xcolumn.xtile3.xr3c3.q2)=0 v(xmacro.xcolumn.xtile3.xr3c3.qn1)={vdd} v(xmacro.xcolumn.xtile3.xr3c3.qn2)={vdd}
+* The tile inside the slice is reached by the names that its extraction gives its nodes
+* (xr0c0_q1), since signoff renames the nodes of a tile placed in the deck itself only.
+.ic v(xmacro.xr0c15.q1)=0 v(xmacro.xr0c15.q2)=0 v(xmacro.xr0c15.qn1)={vdd} v(xmacro.xr0c15.qn2)={vdd}
+.ic v(xmacro.xr1c15.q1)=0 v(xmacro.xr1c15.q2)=0 v(xmacro.xr1c15.qn1)={vdd} v(xmacro.xr1c15.qn2)={vdd}
+.ic v(xmacro.xr2c15.q1)=0 v(xmacro.xr2c15.q2)=0 v(xmacro.xr2c15.qn1)={vdd} v(xmacro.xr2c15.qn2)={vdd}
+.ic v(xmacro.xr3c15.q1)=0 v(xmacro.xr3c15.q2)=0 v(xmacro.xr3c15.qn1)={vdd} v(xmacro.xr3c15.qn2)={vdd}
+.ic v(xmacro.xr4c15.q1)=0 v(xmacro.xr4c15.q2)=0 v(xmacro.xr4c15.qn1)={vdd} v(xmacro.xr4c15.qn2)={vdd}
+.ic v(xmacro.xr5c15.q1)=0 v(xmacro.xr5c15.q2)=0 v(xmacro.xr5c15.qn1)={vdd} v(xmacro.xr5c15.qn2)={vdd}
+.ic v(xmacro.xr6c15.q1)=0 v(xmacro.xr6c15.q2)=0 v(xmacro.xr6c15.qn1)={vdd} v(xmacro.xr6c15.qn2)={vdd}
+.ic v(xmacro.xr7c15.q1)=0 v(xmacro.xr7c15.q2)=0 v(xmacro.xr7c15.qn1)={vdd} v(xmacro.xr7c15.qn2)={vdd}
+.ic v(xmacro.xr8c15.q1)=0 v(xmacro.xr8c15.q2)=0 v(xmacro.xr8c15.qn1)={vdd} v(xmacro.xr8c15.qn2)={vdd}
+.ic v(xmacro.xr9c15.q1)=0 v(xmacro.xr9c15.q2)=0 v(xmacro.xr9c15.qn1)={vdd} v(xmacro.xr9c15.qn2)={vdd}
+.ic v(xmacro.xr10c15.q1)=0 v(xmacro.xr10c15.q2)=0 v(xmacro.xr10c15.qn1)={vdd} v(xmacro.xr10c15.qn2)={vdd}
+.ic v(xmacro.xr11c15.q1)=0 v(xmacro.xr11c15.q2)=0 v(xmacro.xr11c15.qn1)={vdd} v(xmacro.xr11c15.qn2)={vdd}
+.ic v(xmacro.xtile.xr0c0_q1)=0 v(xmacro.xtile.xr0c0_q2)=0 v(xmacro.xtile.xr0c0_qn1)={vdd} v(xmacro.xtile.xr0c0_qn2)={vdd}
+.ic v(xmacro.xtile.xr0c1_q1)=0 v(xmacro.xtile.xr0c1_q2)=0 v(xmacro.xtile.xr0c1_qn1)={vdd} v(xmacro.xtile.xr0c1_qn2)={vdd}
+.ic v(xmacro.xtile.xr0c2_q1)=0 v(xmacro.xtile.xr0c2_q2)=0 v(xmacro.xtile.xr0c2_qn1)={vdd} v(xmacro.xtile.xr0c2_qn2)={vdd}
+.ic v(xmacro.xtile.xr0c3_q1)=0 v(xmacro.xtile.xr0c3_q2)=0 v(xmacro.xtile.xr0c3_qn1)={vdd} v(xmacro.xtile.xr0c3_qn2)={vdd}
+.ic v(xmacro.xtile.xr1c0_q1)=0 v(xmacro.xtile.xr1c0_q2)=0 v(xmacro.xtile.xr1c0_qn1)={vdd} v(xmacro.xtile.xr1c0_qn2)={vdd}
+.ic v(xmacro.xtile.xr1c1_q1)=0 v(xmacro.xtile.xr1c1_q2)=0 v(xmacro.xtile.xr1c1_qn1)={vdd} v(xmacro.xtile.xr1c1_qn2)={vdd}
+.ic v(xmacro.xtile.xr1c2_q1)=0 v(xmacro.xtile.xr1c2_q2)=0 v(xmacro.xtile.xr1c2_qn1)={vdd} v(xmacro.xtile.xr1c2_qn2)={vdd}
+.ic v(xmacro.xtile.xr1c3_q1)=0 v(xmacro.xtile.xr1c3_q2)=0 v(xmacro.xtile.xr1c3_qn1)={vdd} v(xmacro.xtile.xr1c3_qn2)={vdd}
+.ic v(xmacro.xtile.xr2c0_q1)=0 v(xmacro.xtile.xr2c0_q2)=0 v(xmacro.xtile.xr2c0_qn1)={vdd} v(xmacro.xtile.xr2c0_qn2)={vdd}
+.ic v(xmacro.xtile.xr2c1_q1)=0 v(xmacro.xtile.xr2c1_q2)=0 v(xmacro.xtile.xr2c1_qn1)={vdd} v(xmacro.xtile.xr2c1_qn2)={vdd}
+.ic v(xmacro.xtile.xr2c2_q1)=0 v(xmacro.xtile.xr2c2_q2)=0 v(xmacro.xtile.xr2c2_qn1)={vdd} v(xmacro.xtile.xr2c2_qn2)={vdd}
+.ic v(xmacro.xtile.xr2c3_q1)=0 v(xmacro.xtile.xr2c3_q2)=0 v(xmacro.xtile.xr2c3_qn1)={vdd} v(xmacro.xtile.xr2c3_qn2)={vdd}
+.ic v(xmacro.xtile.xr3c0_q1)={vdd} v(xmacro.xtile.xr3c0_q2)={vdd} v(xmacro.xtile.xr3c0_qn1)=0 v(xmacro.xtile.xr3c0_qn2)=0
+.ic v(xmacro.xtile.xr3c1_q1)={vdd} v(xmacro.xtile.xr3c1_q2)={vdd} v(xmacro.xtile.xr3c1_qn1)=0 v(xmacro.xtile.xr3c1_qn2)=0
+.ic v(xmacro.xtile.xr3c2_q1)=0 v(xmacro.xtile.xr3c2_q2)=0 v(xmacro.xtile.xr3c2_qn1)={vdd} v(xmacro.xtile.xr3c2_qn2)={vdd}
+.ic v(xmacro.xtile.xr3c3_q1)=0 v(xmacro.xtile.xr3c3_q2)=0 v(xmacro.xtile.xr3c3_qn1)={vdd} v(xmacro.xtile.xr3c3_qn2)={vdd}
 .ic v(xmacro.xr15c0.q1)={vdd} v(xmacro.xr15c0.q2)={vdd} v(xmacro.xr15c0.qn1)=0 v(xmacro.xr15c0.qn2)=0
 .ic v(xmacro.xr15c1.q1)=0 v(xmacro.xr15c1.q2)=0 v(xmacro.xr15c1.qn1)={vdd} v(xmacro.xr15c1.qn2)={vdd}
 .ic v(xmacro.xr15c2.q1)={vdd} v(xmacro.xr15c2.q2)={vdd} v(xmacro.xr15c2.qn1)=0 v(xmacro.xr15c2.qn2)=0
@@ -158,8 +124,11 @@ Vword_probe word_probe 0 {word}
 .ic v(xmacro.xr15c10.q1)={vdd} v(xmacro.xr15c10.q2)={vdd} v(xmacro.xr15c10.qn1)=0 v(xmacro.xr15c10.qn2)=0
 .ic v(xmacro.xr15c11.q1)={vdd} v(xmacro.xr15c11.q2)={vdd} v(xmacro.xr15c11.qn1)=0 v(xmacro.xr15c11.qn2)=0
 
-* KLU and the default reltol, as in the macro bench
-.option klu reltol=1e-3
+* Solver settings
+* KLU and reltol 1e-3 cut the slice's CPU by more than half against reltol 1e-4.
+* The bench only counts bits, so the time step follows a looser truncation error (trtol 40),
+* which moved DOUT crossings by at most 40 ps against the default in a macro run at tt.
+.option klu reltol=1e-3 trtol=40
 .tran 10p {wake+16*tclk} 0 100p
 
 .control

@@ -1,12 +1,10 @@
 Lilkeep single-node strike bench
 
 * One tile on its column periphery, with the other 12 rows and columns as loads
-.include $ROOT/circuits/lk_tile_wires.spice
 .include $ROOT/build/strike/schedule.inc
 
-* Tile and its wire estimate
+* Tile
 Xtile wwl0 wwl1 wwl2 wwl3 rwl0 rwl1 rwl2 rwl3 bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 rbl0 rbl1 rbl2 rbl3 pre_n vddp vdd 0 lk_tile
-Xwires wwl0 wwl1 wwl2 wwl3 rwl0 rwl1 rwl2 rwl3 bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 rbl0 rbl1 rbl2 rbl3 0 lk_tile_wires
 
 * Column periphery: the rest of the precharge, driver held idle, latch
 Xpre0_1 pre_n rbl0 vddp vdd lk_precharge
@@ -34,56 +32,58 @@ Xdriver3 data wde bl3 blb3 vdd 0 lk_write_driver
 Xsense3 rbl3 vref sae dout3 vdd 0 lk_sense
 Cdout3 dout3 0 10f
 
-* Other 12 cells of each column: access and read-port drains, and three tiles of wire
+* Other 12 cells of each column: access and read-port drains, and their wire at the extracted
+* tile's figures per cell (1.95 fF on BL, 1.87 fF on BLB, 0.94 fF on RBL)
 Xload_bl0 bl0 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=24
 Xload_blb0 blb0 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=24
 Xload_rbl0 rbl0 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=12
-Cwire_bl0 bl0 0 8.7f
-Cwire_blb0 blb0 0 8.7f
-Cwire_rbl0 rbl0 0 8.7f
+Cwire_bl0 bl0 0 23.4f
+Cwire_blb0 blb0 0 22.4f
+Cwire_rbl0 rbl0 0 11.3f
 Xload_bl1 bl1 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=24
 Xload_blb1 blb1 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=24
 Xload_rbl1 rbl1 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=12
-Cwire_bl1 bl1 0 8.7f
-Cwire_blb1 blb1 0 8.7f
-Cwire_rbl1 rbl1 0 8.7f
+Cwire_bl1 bl1 0 23.4f
+Cwire_blb1 blb1 0 22.4f
+Cwire_rbl1 rbl1 0 11.3f
 Xload_bl2 bl2 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=24
 Xload_blb2 blb2 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=24
 Xload_rbl2 rbl2 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=12
-Cwire_bl2 bl2 0 8.7f
-Cwire_blb2 blb2 0 8.7f
-Cwire_rbl2 rbl2 0 8.7f
+Cwire_bl2 bl2 0 23.4f
+Cwire_blb2 blb2 0 22.4f
+Cwire_rbl2 rbl2 0 11.3f
 Xload_bl3 bl3 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=24
 Xload_blb3 blb3 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=24
 Xload_rbl3 rbl3 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=12
-Cwire_bl3 bl3 0 8.7f
-Cwire_blb3 blb3 0 8.7f
-Cwire_rbl3 rbl3 0 8.7f
+Cwire_bl3 bl3 0 23.4f
+Cwire_blb3 blb3 0 22.4f
+Cwire_rbl3 rbl3 0 11.3f
 
-* Other 12 cells of each row: access and read-port gates, and three tiles of wire
+* Other 12 cells of each row: access and read-port gates, and their wire at the extracted
+* tile's figures per cell (3.24 fF on WWL, 1.62 fF on RWL)
 Xload_wwl0 0 wwl0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=48
 Xload_rwl0 0 rwl0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=12
-Cwire_wwl0 wwl0 0 11.4f
-Cwire_rwl0 rwl0 0 11.4f
+Cwire_wwl0 wwl0 0 38.9f
+Cwire_rwl0 rwl0 0 19.4f
 Xload_wwl1 0 wwl1 0 0 sg13_lv_nmos w=0.3u l=0.13u m=48
 Xload_rwl1 0 rwl1 0 0 sg13_lv_nmos w=0.3u l=0.13u m=12
-Cwire_wwl1 wwl1 0 11.4f
-Cwire_rwl1 rwl1 0 11.4f
+Cwire_wwl1 wwl1 0 38.9f
+Cwire_rwl1 rwl1 0 19.4f
 Xload_wwl2 0 wwl2 0 0 sg13_lv_nmos w=0.3u l=0.13u m=48
 Xload_rwl2 0 rwl2 0 0 sg13_lv_nmos w=0.3u l=0.13u m=12
-Cwire_wwl2 wwl2 0 11.4f
-Cwire_rwl2 rwl2 0 11.4f
+Cwire_wwl2 wwl2 0 38.9f
+Cwire_rwl2 rwl2 0 19.4f
 Xload_wwl3 0 wwl3 0 0 sg13_lv_nmos w=0.3u l=0.13u m=48
 Xload_rwl3 0 rwl3 0 0 sg13_lv_nmos w=0.3u l=0.13u m=12
-Cwire_wwl3 wwl3 0 11.4f
-Cwire_rwl3 rwl3 0 11.4f
+Cwire_wwl3 wwl3 0 38.9f
+Cwire_rwl3 rwl3 0 19.4f
 
 * Supply and reference
 Vdd vdd 0 {vdd}
 
 * Switched precharge rail, collapsed through the 16 slots of hold cases in retention
-* It falls and rises in the last nanoseconds of the slot before, well after that slot's strike.
-.param retain_start = {2n + 16*8n} retain_stop = {2n + 32*8n}
+* It falls and rises in the last 1.5 ns of the slot before, after that slot's strike current has ended.
+.param retain_start = {2n + 16*4n} retain_stop = {2n + 32*4n}
 Vvddp vddp 0 pwl(0 {vdd} {retain_start - 1.5n} {vdd} {retain_start - 0.5n} 0 {retain_stop - 1.5n} 0 {retain_stop - 0.5n} {vdd})
 Vref vref_source 0 {0.65*vdd}
 Rref vref_source vref 5k
@@ -102,7 +102,7 @@ Rdata data 0 500
 Rwde wde 0 500
 
 * Precharge and sense enable, every slot from the first read case on
-.param first_read = {2n + 32*8n}
+.param first_read = {2n + 32*4n}
 Vpre pre_source 0 pulse(0 {vdd} {first_read + 0.15n} 50p 50p {6n - 50p} 8n)
 Rpre pre_source pre_n 500
 Vsae sae_source 0 pulse(0 {vdd} {first_read + 4.35n} 50p 50p {2n - 50p} 8n)
@@ -126,7 +126,7 @@ Rsae sae_source sae 500
 .ic v(xtile.xr3c2.q1)={vdd} v(xtile.xr3c2.qn1)=0 v(xtile.xr3c2.q2)={vdd} v(xtile.xr3c2.qn2)=0
 .ic v(xtile.xr3c3.q1)=0 v(xtile.xr3c3.qn1)={vdd} v(xtile.xr3c3.q2)=0 v(xtile.xr3c3.qn2)={vdd}
 
-.tran 10p 420n 0 100p
+.tran 10p 290n 0 100p
 
 .control
 set wr_singlescale

@@ -1,19 +1,16 @@
 Lilkeep write of the far tile cell
 
-.include $ROOT/circuits/lk_tile_wires.spice
-
 Vdd vdd 0 {vdd}
 
 * Tile under test
-* Cell r3c3 is written because row 3 is the far end of the bitline from the driver
-* and column 3 the far end of the word line from its source, which matters once the
-* extracted tile stands in.
+* Cell r3c3 is written, the cell of the tile farthest from the write driver and from the
+* wordline's source.
 Xtile wwl0 wwl1 wwl2 wwl3 rwl0 rwl1 rwl2 rwl3 bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 rbl0 rbl1 rbl2 rbl3 pre_n vdd vdd 0 lk_tile
-Xwires wwl0 wwl1 wwl2 wwl3 rwl0 rwl1 rwl2 rwl3 bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 rbl0 rbl1 rbl2 rbl3 0 lk_tile_wires
 
 * Rest of each column
 * Twelve more cells put 24 access drains on each bitline, since every cell has two
-* per line. The lumped wire is 12 cell heights (three tile heights of 2.9 fF).
+* per line. The lumped wire is that of 12 cells at the extracted tile's figures per cell
+* (1.95 fF on BL, 1.87 fF on BLB).
 Xbl0 bl0 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=24
 Xbl1 bl1 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=24
 Xbl2 bl2 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=24
@@ -23,19 +20,19 @@ Xblb1 blb1 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=24
 Xblb2 blb2 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=24
 Xblb3 blb3 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=24
 * Wire estimate, plain C
-Cbl0 bl0 0 8.7f
-Cbl1 bl1 0 8.7f
-Cbl2 bl2 0 8.7f
-Cbl3 bl3 0 8.7f
-Cblb0 blb0 0 8.7f
-Cblb1 blb1 0 8.7f
-Cblb2 blb2 0 8.7f
-Cblb3 blb3 0 8.7f
+Cbl0 bl0 0 23.4f
+Cbl1 bl1 0 23.4f
+Cbl2 bl2 0 23.4f
+Cbl3 bl3 0 23.4f
+Cblb0 blb0 0 22.4f
+Cblb1 blb1 0 22.4f
+Cblb2 blb2 0 22.4f
+Cblb3 blb3 0 22.4f
 
 * Rest of the written row
-* Twelve more cells of four access gates each, and 12 cell widths of wire (plain C)
+* Twelve more cells of four access gates each, and their wire at 3.24 fF a cell (plain C)
 Xwwl 0 wwl3 0 0 sg13_lv_nmos w=0.3u l=0.13u m=48
-Cwwl wwl3 0 11.4f
+Cwwl wwl3 0 38.9f
 
 * Write drivers
 Xdrv0 d0 wde bl0 blb0 vdd 0 lk_write_driver

@@ -1,7 +1,5 @@
 * Lilkeep simulated slice of the macro
 
-.include lk_column.spice
-
 .subckt lk_macro CLK RST_N SLEEP CS WE A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + VREF DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15
@@ -40,10 +38,23 @@ Xdecoder A_Q0 A_Q1 A_Q2 A_Q3 WEN REN
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 VDD VSS lk_decoder
 
-* Columns 12 to 15 in full, four tiles stacked
-Xcolumn WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
-+ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ BL12 BL13 BL14 BL15 BLB12 BLB13 BLB14 BLB15 RBL12 RBL13 RBL14 RBL15 PRE_N VDDP VDD VSS lk_column
+* Rows 12 to 15 of columns 12 to 15, the drawn tile, which holds the far cell r15c15
+Xtile WWL12 WWL13 WWL14 WWL15 RWL12 RWL13 RWL14 RWL15
++ BL12 BL13 BL14 BL15 BLB12 BLB13 BLB14 BLB15 RBL12 RBL13 RBL14 RBL15 PRE_N VDDP VDD VSS lk_tile
+
+* Rows 0 to 11 of column 15 in full
+Xr0c15 WWL0 RWL0 BL15 BLB15 RBL15 VDD VSS lk_cell
+Xr1c15 WWL1 RWL1 BL15 BLB15 RBL15 VDD VSS lk_cell
+Xr2c15 WWL2 RWL2 BL15 BLB15 RBL15 VDD VSS lk_cell
+Xr3c15 WWL3 RWL3 BL15 BLB15 RBL15 VDD VSS lk_cell
+Xr4c15 WWL4 RWL4 BL15 BLB15 RBL15 VDD VSS lk_cell
+Xr5c15 WWL5 RWL5 BL15 BLB15 RBL15 VDD VSS lk_cell
+Xr6c15 WWL6 RWL6 BL15 BLB15 RBL15 VDD VSS lk_cell
+Xr7c15 WWL7 RWL7 BL15 BLB15 RBL15 VDD VSS lk_cell
+Xr8c15 WWL8 RWL8 BL15 BLB15 RBL15 VDD VSS lk_cell
+Xr9c15 WWL9 RWL9 BL15 BLB15 RBL15 VDD VSS lk_cell
+Xr10c15 WWL10 RWL10 BL15 BLB15 RBL15 VDD VSS lk_cell
+Xr11c15 WWL11 RWL11 BL15 BLB15 RBL15 VDD VSS lk_cell
 
 * Row 15 of columns 0 to 11 in full
 Xr15c0 WWL15 RWL15 BL0 BLB0 RBL0 VDD VSS lk_cell
@@ -59,7 +70,9 @@ Xr15c9 WWL15 RWL15 BL9 BLB9 RBL9 VDD VSS lk_cell
 Xr15c10 WWL15 RWL15 BL10 BLB10 RBL10 VDD VSS lk_cell
 Xr15c11 WWL15 RWL15 BL11 BLB11 RBL11 VDD VSS lk_cell
 
-* Precharge of columns 0 to 11, four quarters each, on VDDP
+* Precharge on VDDP
+* Four quarters for each of columns 0 to 11, and for columns 12 to 15 the three that the
+* tile does not hold
 Xpre0_0 PRE_N RBL0 VDDP VDD lk_precharge
 Xpre0_1 PRE_N RBL0 VDDP VDD lk_precharge
 Xpre0_2 PRE_N RBL0 VDDP VDD lk_precharge
@@ -108,184 +121,191 @@ Xpre11_0 PRE_N RBL11 VDDP VDD lk_precharge
 Xpre11_1 PRE_N RBL11 VDDP VDD lk_precharge
 Xpre11_2 PRE_N RBL11 VDDP VDD lk_precharge
 Xpre11_3 PRE_N RBL11 VDDP VDD lk_precharge
+Xpre12_1 PRE_N RBL12 VDDP VDD lk_precharge
+Xpre12_2 PRE_N RBL12 VDDP VDD lk_precharge
+Xpre12_3 PRE_N RBL12 VDDP VDD lk_precharge
+Xpre13_1 PRE_N RBL13 VDDP VDD lk_precharge
+Xpre13_2 PRE_N RBL13 VDDP VDD lk_precharge
+Xpre13_3 PRE_N RBL13 VDDP VDD lk_precharge
+Xpre14_1 PRE_N RBL14 VDDP VDD lk_precharge
+Xpre14_2 PRE_N RBL14 VDDP VDD lk_precharge
+Xpre14_3 PRE_N RBL14 VDDP VDD lk_precharge
+Xpre15_1 PRE_N RBL15 VDDP VDD lk_precharge
+Xpre15_2 PRE_N RBL15 VDDP VDD lk_precharge
+Xpre15_3 PRE_N RBL15 VDDP VDD lk_precharge
 
-* Rows 0 to 14 of columns 0 to 11 as loads
-* Kit devices with m stand for the access and read-port drains, their leakage included,
-* and plain C for 15 cells of bitline wire (0.72 fF a cell).
+* Cells that stand as loads
+* Kit devices with m stand for the access and read-port drains and gates of the cells that are
+* not simulated, their leakage included. Plain C stands for the wire of every cell that is not in
+* the tile, at the extracted tile's figures per cell: 3.24 fF on WWL, 1.62 fF on RWL, 1.95 fF
+* on BL, 1.87 fF on BLB and 0.94 fF on RBL.
+
+* Columns 0 to 11: rows 0 to 14 as loads, wire of 16 cells
 Xload_bl0 BL0 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=30
 Xload_blb0 BLB0 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=30
 Xload_rbl0 RBL0 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=15
-Cwire_bl0 BL0 VSS 10.9f
-Cwire_blb0 BLB0 VSS 10.9f
-Cwire_rbl0 RBL0 VSS 10.9f
+Cwire_bl0 BL0 VSS 31.2f
+Cwire_blb0 BLB0 VSS 29.9f
+Cwire_rbl0 RBL0 VSS 15.0f
 Xload_bl1 BL1 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=30
 Xload_blb1 BLB1 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=30
 Xload_rbl1 RBL1 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=15
-Cwire_bl1 BL1 VSS 10.9f
-Cwire_blb1 BLB1 VSS 10.9f
-Cwire_rbl1 RBL1 VSS 10.9f
+Cwire_bl1 BL1 VSS 31.2f
+Cwire_blb1 BLB1 VSS 29.9f
+Cwire_rbl1 RBL1 VSS 15.0f
 Xload_bl2 BL2 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=30
 Xload_blb2 BLB2 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=30
 Xload_rbl2 RBL2 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=15
-Cwire_bl2 BL2 VSS 10.9f
-Cwire_blb2 BLB2 VSS 10.9f
-Cwire_rbl2 RBL2 VSS 10.9f
+Cwire_bl2 BL2 VSS 31.2f
+Cwire_blb2 BLB2 VSS 29.9f
+Cwire_rbl2 RBL2 VSS 15.0f
 Xload_bl3 BL3 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=30
 Xload_blb3 BLB3 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=30
 Xload_rbl3 RBL3 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=15
-Cwire_bl3 BL3 VSS 10.9f
-Cwire_blb3 BLB3 VSS 10.9f
-Cwire_rbl3 RBL3 VSS 10.9f
+Cwire_bl3 BL3 VSS 31.2f
+Cwire_blb3 BLB3 VSS 29.9f
+Cwire_rbl3 RBL3 VSS 15.0f
 Xload_bl4 BL4 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=30
 Xload_blb4 BLB4 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=30
 Xload_rbl4 RBL4 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=15
-Cwire_bl4 BL4 VSS 10.9f
-Cwire_blb4 BLB4 VSS 10.9f
-Cwire_rbl4 RBL4 VSS 10.9f
+Cwire_bl4 BL4 VSS 31.2f
+Cwire_blb4 BLB4 VSS 29.9f
+Cwire_rbl4 RBL4 VSS 15.0f
 Xload_bl5 BL5 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=30
 Xload_blb5 BLB5 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=30
 Xload_rbl5 RBL5 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=15
-Cwire_bl5 BL5 VSS 10.9f
-Cwire_blb5 BLB5 VSS 10.9f
-Cwire_rbl5 RBL5 VSS 10.9f
+Cwire_bl5 BL5 VSS 31.2f
+Cwire_blb5 BLB5 VSS 29.9f
+Cwire_rbl5 RBL5 VSS 15.0f
 Xload_bl6 BL6 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=30
 Xload_blb6 BLB6 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=30
 Xload_rbl6 RBL6 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=15
-Cwire_bl6 BL6 VSS 10.9f
-Cwire_blb6 BLB6 VSS 10.9f
-Cwire_rbl6 RBL6 VSS 10.9f
+Cwire_bl6 BL6 VSS 31.2f
+Cwire_blb6 BLB6 VSS 29.9f
+Cwire_rbl6 RBL6 VSS 15.0f
 Xload_bl7 BL7 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=30
 Xload_blb7 BLB7 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=30
 Xload_rbl7 RBL7 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=15
-Cwire_bl7 BL7 VSS 10.9f
-Cwire_blb7 BLB7 VSS 10.9f
-Cwire_rbl7 RBL7 VSS 10.9f
+Cwire_bl7 BL7 VSS 31.2f
+Cwire_blb7 BLB7 VSS 29.9f
+Cwire_rbl7 RBL7 VSS 15.0f
 Xload_bl8 BL8 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=30
 Xload_blb8 BLB8 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=30
 Xload_rbl8 RBL8 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=15
-Cwire_bl8 BL8 VSS 10.9f
-Cwire_blb8 BLB8 VSS 10.9f
-Cwire_rbl8 RBL8 VSS 10.9f
+Cwire_bl8 BL8 VSS 31.2f
+Cwire_blb8 BLB8 VSS 29.9f
+Cwire_rbl8 RBL8 VSS 15.0f
 Xload_bl9 BL9 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=30
 Xload_blb9 BLB9 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=30
 Xload_rbl9 RBL9 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=15
-Cwire_bl9 BL9 VSS 10.9f
-Cwire_blb9 BLB9 VSS 10.9f
-Cwire_rbl9 RBL9 VSS 10.9f
+Cwire_bl9 BL9 VSS 31.2f
+Cwire_blb9 BLB9 VSS 29.9f
+Cwire_rbl9 RBL9 VSS 15.0f
 Xload_bl10 BL10 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=30
 Xload_blb10 BLB10 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=30
 Xload_rbl10 RBL10 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=15
-Cwire_bl10 BL10 VSS 10.9f
-Cwire_blb10 BLB10 VSS 10.9f
-Cwire_rbl10 RBL10 VSS 10.9f
+Cwire_bl10 BL10 VSS 31.2f
+Cwire_blb10 BLB10 VSS 29.9f
+Cwire_rbl10 RBL10 VSS 15.0f
 Xload_bl11 BL11 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=30
 Xload_blb11 BLB11 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=30
 Xload_rbl11 RBL11 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=15
-Cwire_bl11 BL11 VSS 10.9f
-Cwire_blb11 BLB11 VSS 10.9f
-Cwire_rbl11 RBL11 VSS 10.9f
-* Bitline wire of the one full cell of row 15
-Cwire15_bl0 BL0 VSS 0.72f
-Cwire15_blb0 BLB0 VSS 0.72f
-Cwire15_rbl0 RBL0 VSS 0.72f
-Cwire15_bl1 BL1 VSS 0.72f
-Cwire15_blb1 BLB1 VSS 0.72f
-Cwire15_rbl1 RBL1 VSS 0.72f
-Cwire15_bl2 BL2 VSS 0.72f
-Cwire15_blb2 BLB2 VSS 0.72f
-Cwire15_rbl2 RBL2 VSS 0.72f
-Cwire15_bl3 BL3 VSS 0.72f
-Cwire15_blb3 BLB3 VSS 0.72f
-Cwire15_rbl3 RBL3 VSS 0.72f
-Cwire15_bl4 BL4 VSS 0.72f
-Cwire15_blb4 BLB4 VSS 0.72f
-Cwire15_rbl4 RBL4 VSS 0.72f
-Cwire15_bl5 BL5 VSS 0.72f
-Cwire15_blb5 BLB5 VSS 0.72f
-Cwire15_rbl5 RBL5 VSS 0.72f
-Cwire15_bl6 BL6 VSS 0.72f
-Cwire15_blb6 BLB6 VSS 0.72f
-Cwire15_rbl6 RBL6 VSS 0.72f
-Cwire15_bl7 BL7 VSS 0.72f
-Cwire15_blb7 BLB7 VSS 0.72f
-Cwire15_rbl7 RBL7 VSS 0.72f
-Cwire15_bl8 BL8 VSS 0.72f
-Cwire15_blb8 BLB8 VSS 0.72f
-Cwire15_rbl8 RBL8 VSS 0.72f
-Cwire15_bl9 BL9 VSS 0.72f
-Cwire15_blb9 BLB9 VSS 0.72f
-Cwire15_rbl9 RBL9 VSS 0.72f
-Cwire15_bl10 BL10 VSS 0.72f
-Cwire15_blb10 BLB10 VSS 0.72f
-Cwire15_rbl10 RBL10 VSS 0.72f
-Cwire15_bl11 BL11 VSS 0.72f
-Cwire15_blb11 BLB11 VSS 0.72f
-Cwire15_rbl11 RBL11 VSS 0.72f
+Cwire_bl11 BL11 VSS 31.2f
+Cwire_blb11 BLB11 VSS 29.9f
+Cwire_rbl11 RBL11 VSS 15.0f
 
-* Columns 0 to 11 of rows 0 to 14 as loads: 48 access and 12 read-port gates, and 12 cells of
-* wordline wire (0.95 fF a cell). The full cells of row 15 get the same wire.
-Xload_wwl0 VSS WWL0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=48
-Xload_rwl0 VSS RWL0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=12
-Cwire_wwl0 WWL0 VSS 11.4f
-Cwire_rwl0 RWL0 VSS 11.4f
-Xload_wwl1 VSS WWL1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=48
-Xload_rwl1 VSS RWL1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=12
-Cwire_wwl1 WWL1 VSS 11.4f
-Cwire_rwl1 RWL1 VSS 11.4f
-Xload_wwl2 VSS WWL2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=48
-Xload_rwl2 VSS RWL2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=12
-Cwire_wwl2 WWL2 VSS 11.4f
-Cwire_rwl2 RWL2 VSS 11.4f
-Xload_wwl3 VSS WWL3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=48
-Xload_rwl3 VSS RWL3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=12
-Cwire_wwl3 WWL3 VSS 11.4f
-Cwire_rwl3 RWL3 VSS 11.4f
-Xload_wwl4 VSS WWL4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=48
-Xload_rwl4 VSS RWL4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=12
-Cwire_wwl4 WWL4 VSS 11.4f
-Cwire_rwl4 RWL4 VSS 11.4f
-Xload_wwl5 VSS WWL5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=48
-Xload_rwl5 VSS RWL5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=12
-Cwire_wwl5 WWL5 VSS 11.4f
-Cwire_rwl5 RWL5 VSS 11.4f
-Xload_wwl6 VSS WWL6 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=48
-Xload_rwl6 VSS RWL6 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=12
-Cwire_wwl6 WWL6 VSS 11.4f
-Cwire_rwl6 RWL6 VSS 11.4f
-Xload_wwl7 VSS WWL7 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=48
-Xload_rwl7 VSS RWL7 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=12
-Cwire_wwl7 WWL7 VSS 11.4f
-Cwire_rwl7 RWL7 VSS 11.4f
-Xload_wwl8 VSS WWL8 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=48
-Xload_rwl8 VSS RWL8 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=12
-Cwire_wwl8 WWL8 VSS 11.4f
-Cwire_rwl8 RWL8 VSS 11.4f
-Xload_wwl9 VSS WWL9 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=48
-Xload_rwl9 VSS RWL9 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=12
-Cwire_wwl9 WWL9 VSS 11.4f
-Cwire_rwl9 RWL9 VSS 11.4f
-Xload_wwl10 VSS WWL10 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=48
-Xload_rwl10 VSS RWL10 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=12
-Cwire_wwl10 WWL10 VSS 11.4f
-Cwire_rwl10 RWL10 VSS 11.4f
-Xload_wwl11 VSS WWL11 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=48
-Xload_rwl11 VSS RWL11 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=12
-Cwire_wwl11 WWL11 VSS 11.4f
-Cwire_rwl11 RWL11 VSS 11.4f
+* Columns 12 to 14: rows 0 to 11 as loads, wire of 12 cells
+Xload_bl12 BL12 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=24
+Xload_blb12 BLB12 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=24
+Xload_rbl12 RBL12 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=12
+Cwire_bl12 BL12 VSS 23.4f
+Cwire_blb12 BLB12 VSS 22.4f
+Cwire_rbl12 RBL12 VSS 11.3f
+Xload_bl13 BL13 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=24
+Xload_blb13 BLB13 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=24
+Xload_rbl13 RBL13 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=12
+Cwire_bl13 BL13 VSS 23.4f
+Cwire_blb13 BLB13 VSS 22.4f
+Cwire_rbl13 RBL13 VSS 11.3f
+Xload_bl14 BL14 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=24
+Xload_blb14 BLB14 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=24
+Xload_rbl14 RBL14 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=12
+Cwire_bl14 BL14 VSS 23.4f
+Cwire_blb14 BLB14 VSS 22.4f
+Cwire_rbl14 RBL14 VSS 11.3f
+
+* Column 15: wire of its 12 full cells outside the tile
+Cwire_bl15 BL15 VSS 23.4f
+Cwire_blb15 BLB15 VSS 22.4f
+Cwire_rbl15 RBL15 VSS 11.3f
+
+* Rows 0 to 11: columns 0 to 14 as loads, wire of 16 cells
+Xload_wwl0 VSS WWL0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=60
+Xload_rwl0 VSS RWL0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=15
+Cwire_wwl0 WWL0 VSS 51.8f
+Cwire_rwl0 RWL0 VSS 25.9f
+Xload_wwl1 VSS WWL1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=60
+Xload_rwl1 VSS RWL1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=15
+Cwire_wwl1 WWL1 VSS 51.8f
+Cwire_rwl1 RWL1 VSS 25.9f
+Xload_wwl2 VSS WWL2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=60
+Xload_rwl2 VSS RWL2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=15
+Cwire_wwl2 WWL2 VSS 51.8f
+Cwire_rwl2 RWL2 VSS 25.9f
+Xload_wwl3 VSS WWL3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=60
+Xload_rwl3 VSS RWL3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=15
+Cwire_wwl3 WWL3 VSS 51.8f
+Cwire_rwl3 RWL3 VSS 25.9f
+Xload_wwl4 VSS WWL4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=60
+Xload_rwl4 VSS RWL4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=15
+Cwire_wwl4 WWL4 VSS 51.8f
+Cwire_rwl4 RWL4 VSS 25.9f
+Xload_wwl5 VSS WWL5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=60
+Xload_rwl5 VSS RWL5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=15
+Cwire_wwl5 WWL5 VSS 51.8f
+Cwire_rwl5 RWL5 VSS 25.9f
+Xload_wwl6 VSS WWL6 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=60
+Xload_rwl6 VSS RWL6 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=15
+Cwire_wwl6 WWL6 VSS 51.8f
+Cwire_rwl6 RWL6 VSS 25.9f
+Xload_wwl7 VSS WWL7 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=60
+Xload_rwl7 VSS RWL7 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=15
+Cwire_wwl7 WWL7 VSS 51.8f
+Cwire_rwl7 RWL7 VSS 25.9f
+Xload_wwl8 VSS WWL8 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=60
+Xload_rwl8 VSS RWL8 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=15
+Cwire_wwl8 WWL8 VSS 51.8f
+Cwire_rwl8 RWL8 VSS 25.9f
+Xload_wwl9 VSS WWL9 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=60
+Xload_rwl9 VSS RWL9 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=15
+Cwire_wwl9 WWL9 VSS 51.8f
+Cwire_rwl9 RWL9 VSS 25.9f
+Xload_wwl10 VSS WWL10 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=60
+Xload_rwl10 VSS RWL10 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=15
+Cwire_wwl10 WWL10 VSS 51.8f
+Cwire_rwl10 RWL10 VSS 25.9f
+Xload_wwl11 VSS WWL11 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=60
+Xload_rwl11 VSS RWL11 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=15
+Cwire_wwl11 WWL11 VSS 51.8f
+Cwire_rwl11 RWL11 VSS 25.9f
+
+* Rows 12 to 14: columns 0 to 11 as loads, wire of 12 cells
 Xload_wwl12 VSS WWL12 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=48
 Xload_rwl12 VSS RWL12 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=12
-Cwire_wwl12 WWL12 VSS 11.4f
-Cwire_rwl12 RWL12 VSS 11.4f
+Cwire_wwl12 WWL12 VSS 38.9f
+Cwire_rwl12 RWL12 VSS 19.4f
 Xload_wwl13 VSS WWL13 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=48
 Xload_rwl13 VSS RWL13 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=12
-Cwire_wwl13 WWL13 VSS 11.4f
-Cwire_rwl13 RWL13 VSS 11.4f
+Cwire_wwl13 WWL13 VSS 38.9f
+Cwire_rwl13 RWL13 VSS 19.4f
 Xload_wwl14 VSS WWL14 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=48
 Xload_rwl14 VSS RWL14 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=12
-Cwire_wwl14 WWL14 VSS 11.4f
-Cwire_rwl14 RWL14 VSS 11.4f
-Cwire_wwl15 WWL15 VSS 11.4f
-Cwire_rwl15 RWL15 VSS 11.4f
+Cwire_wwl14 WWL14 VSS 38.9f
+Cwire_rwl14 RWL14 VSS 19.4f
+
+* Row 15: wire of its 12 full cells outside the tile
+Cwire_wwl15 WWL15 VSS 38.9f
+Cwire_rwl15 RWL15 VSS 19.4f
 
 * Column periphery
 * The write drivers stay on VDD and the sense latches are on VDDP. D_Q and DOUT are

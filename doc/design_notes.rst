@@ -85,14 +85,14 @@ The pair bench finds 6.235 fC at tt in the whole sign-off run, against the 20 fC
 Word line coupling in the tile
 ------------------------------
 
-In the first drawing of lk_tile, RWL and WWL ran on neighbouring Metal2 tracks along the whole row, and the wire that closes the ring from q1 to the pull-down of qn2 ran next to WWL. The extracted tile (``signoff extract signoff/lk_tile.toml lk_tile``) had 6.5 fF between RWL and WWL in each tile, 17.7 fF on each WWL and 12.3 fF on each RWL, and 1.6 fF from WWL to q1 in every cell. A rising read wordline would have kicked the write wordline of its own row, which holds the access devices of every cell in that row, and the write of cell r3c3 settled 2.18 ns after the wordline rose at tt (``signoff run signoff/lk_tile.toml``, extracted), against 0.19 ns on the schematic (``signoff sim signoff/lk_tile.toml tile_write --schematic``, tt). RWL now runs on the free track below the bitline contacts, and the short jumper from q2 sits between WWL and the two ring wires. The same extraction now gives 0.86 fF between RWL and WWL, 13.0 fF on a WWL, 6.1 to 6.9 fF on an RWL and 0.40 fF from WWL to q1. The write settles in 2.07 ns at tt, 2.09 ns at ss_cold and 2.07 ns at ff_hot (``signoff run signoff/lk_tile.toml``, extracted), which the next section explains.
+In the first drawing of lk_tile, RWL and WWL ran on neighbouring Metal2 tracks along the whole row, and the wire that closes the ring from q1 to the pull-down of qn2 ran next to WWL. The extracted tile (``signoff extract signoff/lk_tile.toml lk_tile``) had 6.5 fF between RWL and WWL in each tile, 17.7 fF on each WWL and 12.3 fF on each RWL, and 1.6 fF from WWL to q1 in every cell. A rising read wordline would have kicked the write wordline of its own row, which holds the access devices of every cell in that row, and the write of cell r3c3 settled 2.18 ns after the wordline rose at tt (``signoff run signoff/lk_tile.toml``, extracted), against 0.19 ns on the schematic (``signoff sim signoff/lk_tile.toml tile_write --schematic``, tt). RWL now runs on the free track below the bitline contacts, and the short jumper from q2 sits between WWL and the two ring wires. The same extraction now gives 0.86 fF between RWL and WWL, 13.0 fF on a WWL, 6.1 to 6.9 fF on an RWL and 0.40 fF from WWL to q1. The write measure's settling time is then 2.07 ns at tt, 2.09 ns at ss_cold and 2.07 ns at ff_hot (``signoff run signoff/lk_tile.toml``, extracted), which the next section explains.
 
 Unequal storage node loads in the tile
 --------------------------------------
 
 The four nodes of a drawn cell do not carry equal wire loads. The extracted wiring capacitance of cell r3c3 is 4.23 fF on q1, 3.49 fF on qn2, 2.89 fF on q2 and 2.44 fF on qn1, which also carries the gate of N9 (``signoff extract signoff/lk_tile.toml lk_tile``). With the nodes placed in the order q1, qn1, q2, qn2, the ring closes across the whole cell, from q1 to the pull-down of qn2 and from qn2 to the pull-up of q1. Each of the two nodes therefore carries a 6 um Metal2 wire, and the two wires are neighbours with 1.67 fF between them. They cannot be spaced further apart without a taller cell, because the four Metal2 tracks above the bitline contacts already set its height of 3.14 um. No further fix has been made.
 
-The extra load slows the high node of a write through the long pull-ups. At the end of the 2 ns pulse at ss_cold, q1 and q2 of cell r3c3 stand at 0.89 V and 0.83 V of 1.0 V on the extracted tile, against 0.93 V on the schematic, and they reach 90% of the rail 87 ps after the wordline falls (``signoff run signoff/lk_tile.toml``, extracted, and ``signoff sim signoff/lk_tile.toml tile_write --schematic``, ss_cold). Every node holds its value 4 ns after the pulse at tt, ss_cold and ff_hot, so tile_write_pulse is met. The coupling between q1 and qn2 joins two nodes that always hold opposite values, so a strike on either one pushes the other towards its own rail.
+On the extracted tile the write itself is not slower. In ``signoff sim signoff/lilkeep.toml write`` at every corner (extracted tile, 40 mismatch runs each), the four nodes of cell r3c3 cross VDD/2 within 0.6 ns of the wordline's rise at tt and at ss_cold, and stand within 3% of their rails 1 ns after it, well before the 2 ns pulse ends (read from the first sample of each corner). The settling time that the write measure prints (2.05 to 2.13 ns on the extracted tile, 0.19 ns on the schematic) is set by the falling wordline instead. Its edge couples into the high nodes of the cell and pulls q2 down by about 0.13 V at tt and 0.12 V at ss_cold for some 100 ps, just outside the measure's band of 10% of VDD, so the nodes enter the band for good only after the pulse. Every node holds its value 4 ns after the pulse, and write_pulse and tile_write_pulse are met. The coupling between q1 and qn2 joins two nodes that always hold opposite values, so a strike on either one pushes the other towards its own rail.
 
 Reset inside a write
 --------------------
@@ -237,3 +237,54 @@ Idle current at ss_cold does not settle
 ---------------------------------------
 
 The hold bench with retain = 0 at ss_cold failed its settling check (``signoff sim hold --corner ss_cold``, schematic): the shared current fell from 30.4 nA to 20.9 nA between the two quarters of its averaging window, so the 60 ns run is too short for the idle sequencer and latches to settle at -20 C. The idle row is printed at ff_hot only, where it settles, so no row fails. A longer run at ss_cold was not tried.
+
+Hold leakage at a resting VDDP
+------------------------------
+
+The hold bench starts retention with VDDP at 0. The shared current rises with VDDP, because the long NMOS stack of the VDDP detector and the clamp inputs conduct more, so a macro that rests with VDDP above 0 would draw more than the bench shows. Two runs of ``signoff sim hold --corner ff_hot`` on the schematic tile bound the resting level and its current. Started at 0, VDDP stays within 1 mV of 0 through the 60 ns run, because the header's off-current is sunk by the periphery on VDDP. Started at 0.132 V (0.1 VDD), VDDP falls to 116 mV by the end of the run. The macro draws 3.68 nA per bit from the start at 0 and 3.85 nA per bit from the start at 0.132 V, so the limit holds for any resting level up to 0.1 VDD. The deck parameter vddp_start of the hold bench sets that start. A detector whose stack is cut while SLEEP is high lowered the figure at 0.132 V to 3.80 nA per bit and left it unchanged at 0, and was not kept, because the resting level lies at 0.
+
+On the extracted tile, the whole macro draws 3.66 nA per bit in retention and 10.41 nA per bit idle with the clock stopped (``signoff sim hold --corner ff_hot``, extracted tile).
+
+Wire loads from the extracted tile
+----------------------------------
+
+Before the tile was drawn, every bench carried the estimates of lk_tile_wires (3.8 fF per tile on a wordline, 2.9 fF per tile on a bitline) and the same figures per cell for the lumped cells. The extracted tile (``signoff extract signoff/lk_tile.toml lk_tile``) carries 12.9 fF on each WWL, 6.1 to 6.9 fF on each RWL, 7.8 fF on each BL, 7.5 fF on each BLB and 3.8 fF on each RBL, which is up to three times the estimate. lk_tile_wires is gone, since every bench that holds the tile simulates its extraction. The cells that stand as loads now carry the extracted figures per cell (3.24 fF on WWL, 1.62 fF on RWL, 1.95 fF on BL, 1.87 fF on BLB, 0.94 fF on RBL), in the slice, the strike, pair, write and margin benches, and the reset bench.
+
+Tile nodes inside the slice
+---------------------------
+
+The first run of the macro bench on the extracted tile stopped at once with an .ic syntax error on ``v(xmacro.xtile.xr0c0.q1)`` (``signoff sim macro``, tt). signoff renames the nodes of an extracted cell from xtile.xr0c0.q1 to xtile.xr0c0_q1 only where the tile is placed in the deck itself. Inside lk_macro or lk_column the deck's names are passed as written, and the flat extracted tile has no instance xr0c0. The macro, access, retention and hold benches now name the storage nodes of their nested tiles as the extraction does (xmacro.xtile.xr0c0_q1), and ``measure.wrdata`` reads every such column under its schematic name, so the measures serve both forms. These four benches therefore run on the extracted tile only, and ``--schematic`` stops them at their .ic lines.
+
+Macro bench CPU, second round
+-----------------------------
+
+The slice holds fewer full cells now. Column 15 is full in every row and row 15 in every column, as before, and the tile stands for rows 12 to 15 of columns 12 to 15. Rows 0 to 11 of columns 12 to 14 became loads. The bench checks 40 bits a pattern instead of 76. Each run below is ``signoff sim`` of the macro bench at tt, pattern 0, one ngspice thread, on the slice before the clamps and the power switch were added, with up to four runs sharing the machine, so the times are wall times of the run and not exact CPU.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slice and options
+     - Time points
+     - Run time (s)
+   * - four tiles, reltol 1e-3, KLU, step cap 100 ps
+     - 6527
+     - 699
+   * - four tiles, step cap 200 ps
+     - 6156
+     - 678
+   * - one tile and single cells, step cap 200 ps
+     - 6160
+     - 570
+   * - the same with abstol 1e-10 and vntol 1e-5
+     - 6160
+     - 657
+   * - the same with trtol 20
+     - 4785
+     - 567
+   * - the same with trtol 40, or with reltol 2e-3 and trtol 20
+     - 4175
+     - 457 to 465
+
+The smaller slice saved about 16%, and a looser truncation error cut the time points by a third. The time step cap and abstol and vntol gave nothing. Against the run with the default trtol, trtol 20 moved the DOUT crossings of bits 3, 14 and 15 by at most 11 ps and trtol 40 by at most 26 ps. The macro and retention benches, which only count bits, take trtol 40, and the access bench, which times the read, takes trtol 20.
+
+On the slice with the power switch and the clamps, a first step of 100 ps with a cap of 200 ps stopped the run with "timestep too small" at VDDP at tt, with trtol 40 at 30 ns and with trtol 20 at 138 ns (``signoff sim macro``, tt, extracted tile). Both settings were returned to a first step of 10 ps and a cap of 100 ps. With these, trtol 40 read all 40 bits right at tt in 4853 time points and 734 s, against 6788 time points and 1025 s with the default trtol, and moved the DOUT crossings by at most 40 ps (``signoff sim`` of copies of the macro bench, tt, pattern 0, extracted tile, three runs sharing the machine).

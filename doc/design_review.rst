@@ -26,7 +26,7 @@ The plan was reviewed before any circuit was designed. Each finding below was wo
      - serious
      - ss_cold, first read after the operating point. A bit equal to the latch's old value has no crossing, so the measure voided the run, and a read whose SAE never fired looked right.
      - Latches start from .ic, each measured read follows the inverse word, DOUT is sampled at a fixed time after edge 2, and a bit counts only when its StrongARM output fell. Crossing measures are in may_fail.
-     - the macro and access benches, and the test of ``measure.bits`` with SAE held low, which counts all 76 expected bits wrong (tests/test_macro.py)
+     - the macro and access benches, and the test of ``measure.bits`` with SAE held low, which counts all 40 expected bits of the slice wrong (tests/test_macro.py)
    * - DR4
      - serious
      - tt, N9 gated by q1. The read inverts but access time does not move, so the model's access row does not catch it.
@@ -41,7 +41,7 @@ The plan was reviewed before any circuit was designed. Each finding below was wo
      - serious
      - tt, read of an all-zero word. Eight flops clocked for four cycles plus D_Q on every access cost about 2.3 pJ in the sequencer.
      - Two-flop Johnson counter and a run flop with decoded phases, A_Q and WE clocked once per access, D_Q only on writes, and a quarter of the precharge in each tile.
-     - read_energy on an all-zero word after an all-one word, with lk_ctrl's share printed from its own supply
+     - read_energy on an all-zero word after an all-one word, with lk_ctrl's share printed from the current of its supply strap
    * - DR7
      - minor
      - ss, 1.0 V, read of a stored 1. Firing the latch pulls about 110 mV from the floating RBL while a large VREF capacitor moves only 20 to 35 mV.
@@ -61,4 +61,54 @@ The plan was reviewed before any circuit was designed. Each finding below was wo
      - serious
      - write_pulse at sf_cold on the drawn cell. The binding rows are extracted, but a write bench of one schematic cell with lumped loads never sees the drawn storage nodes, their cross-wiring, coupling and contact resistance.
      - The write bench holds lk_tile and writes its far cell r3c3 with the rest of the bitline and wordline lumped, over 40 mismatch runs at every corner. Once the tile is drawn, the same bench runs on its extraction.
-     - write_pulse on the schematic tile. The extracted run waits for the tile's layout (lk_tile on the pending list).
+     - write_pulse on the extracted tile at every corner, 40 mismatch runs each, and tile_write_pulse of signoff/lk_tile.toml on the tile alone
+
+Review of the retention mode and the tile's layout
+--------------------------------------------------
+
+The retention mode, the hold and retention benches, the tile's layout and the flow were added to the plan later, and that part was reviewed again in the same way, by hand calculation and short runs of single devices. The plan was fixed before the circuits were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - RST_N falls in phase 1 of a write to row 15 while the isolation follows RST_N. Every clamp closes at once, A_Q reaches 0000 before the heavier WEN net falls, and WWL0 pulses with both bitlines clamped low, so row 0 loses its data.
+     - RST_N is not part of the isolation. ISO_EARLY clamps WEN and REN first and ISO_LATE clamps A_Q, WDE and D_Q about 1 ns later, so every wordline closes before the address or the data moves.
+     - the reset bench's case with SLEEP raised in phase 1 of a write to row 15, which checks rows 0 and 15 (reset_access at tt and ss_cold)
+   * - R2
+     - serious
+     - CS and WE high when RST_N is released inside the recovery time of a clock edge. The counter leaves reset but the write flag does not, so WEN rises with WDE low and the open row is written with both bitlines low. BUSY also read low through retention.
+     - lk_ctrl's reset is asserted at once and released through two flops, BUSY is forced high while isolated and until one cycle after the release, and WEN is gated by WDE.
+     - the logic bench checks release_request, isolated_request, wordline_driven and reset_outputs, and the retention bench
+   * - R3
+     - serious
+     - The host releases RST_N before VDDP is up, so lk_ctrl powers up out of reset in a random state and may pulse a random write wordline.
+     - A VDDP detector in lk_power_switch holds the isolation and the sequencer's reset until VDDP is good.
+     - retention_read at every corner, woken from VDDP at 0
+   * - R4
+     - serious
+     - The hold bench held 128 cells and divided by 256 bits, which would pass a macro leaking far more than 4 nA per bit.
+     - The hold bench holds all 256 cells and 16 write drivers with every shared block, and counts every bit at the worse stored value.
+     - hold_leakage at ff_hot, and the known-answer test of the sum in tests/test_leakage.py
+   * - R5
+     - serious
+     - VDDP decays through the periphery's leakage for microseconds, so a retention bench of about 100 ns would wake from a rail that never fell.
+     - The retention bench starts from the collapsed state by .ic and fails unless VDDP is under 0.1 VDD when the wake starts. The hold bench starts in retention with VDDP at 0.
+     - the start check of ``measure.retention``, and a hold run started at 0.1 VDD (design notes)
+   * - R6
+     - minor
+     - The bench table summed to about 290 CPU-minutes plus about 30 for the faults.
+     - The slice keeps only the critical row and column in full, the faults aim at one corner, and the CPU of each bench is recorded.
+     - the README's run-time table from the whole run
+   * - R7
+     - minor
+     - All four PMOS sit in one NWell strip, so both sensitive pairs cannot sit at opposite ends of the cell.
+     - The nodes are placed q1, qn1, q2, qn2 along the cell, and the layout script prints the least distance between the diffusions of each pair, at least 2 um.
+     - ``make layout``, which prints 3.72 um and stops under 2 um, and its test in tests/test_lk_tile.py

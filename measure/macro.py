@@ -7,8 +7,10 @@ from measure.wrdata import TableError, fail, read_table, run_environment
 
 ROWS = 16
 BITS = 16
-FULL_COLUMNS = (12, 13, 14, 15)  # the critical column's tile column, full in every row
-FULL_ROW = 15  # the critical row, full in every column
+CRITICAL_COLUMN = 15  # full in every row
+CRITICAL_ROW = 15  # full in every column
+TILE_ROWS = range(12, 16)  # the drawn tile holds columns 12 to 15 of these rows
+TILE_COLUMNS = (12, 13, 14, 15)
 ACCESS_CYCLES = 4
 SAMPLE_AFTER_EDGE0 = 6e-9  # the read access limit
 
@@ -21,7 +23,11 @@ def checkerboard(row, pattern):
 
 def checked_bits(row):
     """Bits that have a full cell behind them in the slice."""
-    return range(BITS) if row == FULL_ROW else FULL_COLUMNS
+    if row == CRITICAL_ROW:
+        return range(BITS)
+    if row in TILE_ROWS:
+        return TILE_COLUMNS
+    return (CRITICAL_COLUMN,)
 
 
 def parameters(table):

@@ -1,6 +1,7 @@
 """Critical charge of a sensitive node pair struck together."""
 
 import os
+import re
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -9,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from measure.strike import NODES, SPAN, STEP, node_value
-from measure.wrdata import TableError, fail, read_table, value_at
+from measure.wrdata import TableError, extracted_name, fail, read_table, value_at
 
 STRIKE_TIME = 0.5e-9
 CHECK_TIME = 3.0e-9
@@ -123,11 +124,23 @@ def search(trial, halvings=HALVINGS, highest=HIGHEST):
     return least, trials
 
 
-def run_trial(folder, body, case, peak_factor, vdd, number):
+def is_extracted(netlist):
+    """True when the netlist holds lk_tile flat, as its extraction does."""
+    if not netlist.is_file():
+        raise RuntimeError(f"{netlist}: no such netlist")
+    text = netlist.read_text().lower()
+    if ".subckt lk_tile " not in text:
+        raise RuntimeError(f"{netlist}: no lk_tile subcircuit")
+    return re.search(r"\bxr\d+c\d+_q1\b", text) is not None
+
+
+def run_trial(folder, body, case, peak_factor, vdd, number, extracted=False):
     """Simulate one trial and judge it."""
     table = f"pair_{case.name}_{number}.txt"
     path = folder / f"pair_{case.name}_{number}.sp"
-    path.write_text(deck(body, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], case, peak_factor, table))
+    text = deck(body, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], case, peak_factor, table)
+    # Reach the struck cell's nodes by the names that the extraction gives them
+    path.write_text(extracted_name(text) if extracted else text)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     (folder / f"{path.stem}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
@@ -145,12 +158,14 @@ def main():
     folder = Path(folder)
     lines = (root / "benches" / "pair.sp").read_text().splitlines()
     body = "\n".join(line.replace("$ROOT", str(root)) for line in lines[1:] if line.strip().lower() != ".end")
+    extracted = is_extracted(Path(os.environ["SIGNOFF_NETLIST"]))
 
     least = None
     for case in CASES:
         counter = iter(range(HALVINGS + 1))
         try:
-            charge, trials = search(lambda peak: run_trial(folder, body, case, peak, float(vdd), next(counter)))
+            charge, trials = search(lambda peak: run_trial(folder, body, case, peak, float(vdd), next(counter),
+                                                           extracted))
         except (RuntimeError, TableError) as error:
             fail(str(error))
         for peak, upsets, delivered in trials:

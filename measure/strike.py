@@ -18,10 +18,13 @@ PEAK_FACTOR = 0.27e-3
 STEP = 5e-12
 SPAN = 1.2e-9
 
-# Schedule of the single-node bench, one access of four 2 ns cycles a slot
+# Schedule of the single-node bench
+# A read slot is one access of four 2 ns cycles. A hold slot needs only its strike and the
+# 2 ns of run after it, so it is half as long.
 START = 2e-9
 CYCLE = 2e-9
 SLOT = 4 * CYCLE
+HOLD_SLOT = 2 * CYCLE
 HOLD_STRIKE = 1.0e-9
 READ_STRIKE = 3.5e-9
 RWL_DELAY = 0.3e-9
@@ -59,7 +62,7 @@ class Case:
 
     @property
     def slot_start(self):
-        return START + self.number * SLOT
+        return slot_start(self.number)
 
     @property
     def strike_time(self):
@@ -67,7 +70,7 @@ class Case:
 
     @property
     def check_time(self):
-        return self.slot_start + SLOT - 10e-12
+        return self.slot_start + (SLOT if self.mode == "read" else HOLD_SLOT) - 10e-12
 
     @property
     def meter(self):
@@ -75,6 +78,14 @@ class Case:
 
 
 MODES = ("hold", "retain", "read")
+HOLD_SLOTS = 32  # the idle and retention hold cases come first
+
+
+def slot_start(number):
+    """Start of a slot: the hold slots, then the read slots, then the final reads."""
+    if number <= HOLD_SLOTS:
+        return START + number * HOLD_SLOT
+    return START + HOLD_SLOTS * HOLD_SLOT + (number - HOLD_SLOTS) * SLOT
 
 
 def cases():
@@ -134,12 +145,12 @@ def sources(peak_factor=PEAK_FACTOR):
 def final_reads():
     """(row, edge 2 time) of the reads of every tile row after the last case."""
     first = len(cases())
-    return [(row, START + (first + row) * SLOT + 2 * CYCLE) for row in ROWS]
+    return [(row, slot_start(first + row) + 2 * CYCLE) for row in ROWS]
 
 
 def end_time():
     """Time at which the run must end."""
-    return START + (len(cases()) + len(ROWS)) * SLOT
+    return slot_start(len(cases()) + len(ROWS))
 
 
 def read_slots(row):
@@ -156,7 +167,7 @@ def wordline_sources(vdd="{vdd}"):
     for row in ROWS:
         points = ["0 0"]
         for slot in read_slots(row):
-            rise = START + slot * SLOT + CYCLE + RWL_DELAY
+            rise = slot_start(slot) + CYCLE + RWL_DELAY
             fall = rise + CYCLE
             points += [f"{rise:.7e} 0", f"{rise + edge:.7e} {vdd}", f"{fall:.7e} {vdd}", f"{fall + edge:.7e} 0"]
         lines.append(f"vrwl{row} rwl{row}_source 0 pwl(")

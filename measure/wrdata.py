@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -10,6 +11,20 @@ import numpy as np
 
 class TableError(ValueError):
     """A table that is missing, empty or garbled."""
+
+
+# A storage node of a cell inside an extracted tile, such as xtile.xr1c1_q1
+EXTRACTED_NODE = re.compile(r"(xr\d+c\d+)_(qn?[12])\b")
+
+
+def schematic_name(name):
+    """Column name with an extracted tile's cell nodes written as in the schematic."""
+    return EXTRACTED_NODE.sub(r"\1.\2", name)
+
+
+def extracted_name(text):
+    """Text with the tile's cell nodes written as an extracted netlist names them."""
+    return re.sub(r"(xr\d+c\d+)\.(qn?[12])\b", r"\1_\2", text)
 
 
 def read_table(path, required=()):
@@ -25,7 +40,9 @@ def read_table(path, required=()):
     if len(lines) < 2:
         raise TableError(f"{path}: no data rows")
 
-    header = [name.lower() for name in lines[0]]
+    header = [schematic_name(name.lower()) for name in lines[0]]
+    if len(set(header)) != len(header):
+        raise TableError(f"{path}: repeated column names")
     rows = []
     for number, fields in enumerate(lines[1:], start=2):
         if len(fields) != len(header):

@@ -46,25 +46,25 @@ def test_checkerboard_words():
 
 def test_checked_bits_are_the_full_cells():
     schedule = macro.reads(TCLK, FIRST, 0)
-    assert sum(len(read.expected) for read in schedule) == 15 * 4 + 16
+    assert sum(len(read.expected) for read in schedule) == 12 + 3 * 4 + 16
 
 
 @pytest.mark.parametrize("pattern", [0, 1])
 def test_working_slice_counts_nothing(pattern):
-    assert macro.judge(macro_table(pattern), VDD) == (0, 76)
+    assert macro.judge(macro_table(pattern), VDD) == (0, 40)
 
 
 def test_sae_held_low_counts_every_expected_bit():
     # DOUT still toggles as expected, but no StrongARM output ever falls
-    assert macro.judge(macro_table(0, sae_held_low=True), VDD) == (76, 76)
+    assert macro.judge(macro_table(0, sae_held_low=True), VDD) == (40, 40)
 
 
 def test_one_wrong_bit_counts_once():
-    assert macro.judge(macro_table(1, wrong_bit=(15, 3)), VDD) == (1, 76)
+    assert macro.judge(macro_table(1, wrong_bit=(15, 3)), VDD) == (1, 40)
 
 
 def test_bit_of_a_lumped_column_is_not_checked():
-    assert macro.judge(macro_table(0, wrong_bit=(4, 3)), VDD) == (0, 76)
+    assert macro.judge(macro_table(0, wrong_bit=(4, 3)), VDD) == (0, 40)
 
 
 def test_missing_probe_fails():

@@ -80,3 +80,21 @@ def test_sources_push_the_right_way():
     up = "\n".join(pair.strike_lines(pair.CASES[2], 1e-4))
     assert "ipair_q1 xtile.xr1c2.q1 m_q1 exp(" in down
     assert "ipair_q1 m_q1 xtile.xr1c1.q1 exp(" in up
+
+
+def test_extracted_netlist_is_told_from_the_schematic(tmp_path):
+    flat = tmp_path / "flat.spice"
+    flat.write_text(".subckt lk_tile WWL0 VDD VSS\nX0 xr0c0_q1 xr0c0_qn2 VDD VDD sg13_lv_pmos\n.ends\n")
+    nested = tmp_path / "nested.spice"
+    nested.write_text(".subckt lk_tile WWL0 VDD VSS\nXr0c0 WWL0 VDD VSS lk_cell\n.ends\n")
+    assert pair.is_extracted(flat)
+    assert not pair.is_extracted(nested)
+
+
+def test_netlist_without_the_tile_fails(tmp_path):
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt lk_cell WWL VDD VSS\n.ends\n")
+    with pytest.raises(RuntimeError):
+        pair.is_extracted(other)
+    with pytest.raises(RuntimeError):
+        pair.is_extracted(tmp_path / "none.spice")

@@ -45,3 +45,22 @@ def test_time_outside_the_table_fails(tmp_path):
     table = read_table(write(tmp_path / "t.txt", "time v(a)\n0 0\n1 1\n"))
     with pytest.raises(TableError):
         value_at(table, "v(a)", 2.0)
+
+
+def test_extracted_cell_nodes_read_as_schematic_names(tmp_path):
+    text = "time v(xtile.xr1c1_q1) v(xmacro.xtile.xr3c3_qn2) v(xtile.rbl0)\n0 0 1 1\n1e-9 0.1 1.1 1.2\n"
+    table = read_table(write(tmp_path / "t.txt", text), ["v(xtile.xr1c1.q1)", "v(xmacro.xtile.xr3c3.qn2)"])
+    assert value_at(table, "v(xtile.xr1c1.q1)", 1e-9) == pytest.approx(0.1)
+    assert "v(xtile.rbl0)" in table
+
+
+def test_schematic_and_extracted_forms_of_one_node_fail(tmp_path):
+    with pytest.raises(TableError):
+        read_table(write(tmp_path / "t.txt", "time v(xtile.xr1c1.q1) v(xtile.xr1c1_q1)\n0 0 0\n1 1 1\n"))
+
+
+def test_extracted_name_rewrites_only_cell_nodes():
+    from measure.wrdata import extracted_name, schematic_name
+    line = ".ic v(xtile.xr0c3.qn1)=0 v(xtile.xr0c3.q1)={vdd} v(xtile.rbl0)=1"
+    assert extracted_name(line) == ".ic v(xtile.xr0c3_qn1)=0 v(xtile.xr0c3_q1)={vdd} v(xtile.rbl0)=1"
+    assert schematic_name(extracted_name(line)) == line

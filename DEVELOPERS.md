@@ -4,7 +4,7 @@
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one SPICE subcircuit for each leaf block, and the .include levels lk_tile_wires, lk_column and lk_macro |
+| circuits/ | one SPICE subcircuit for each leaf block, and the .include levels lk_column and lk_macro |
 | rtl/ | lk_ctrl, the sequencer and input registers, in SystemVerilog |
 | benches/ | ngspice decks, one for each bench of signoff/lilkeep.toml, and the logic bench in benches/logic/ |
 | measure/ | the measurements that the benches' post scripts and command benches run |
@@ -20,16 +20,15 @@ Everything under build/ is generated and is never committed.
 
 | Bench | Circuit | Deck parameters | Rows |
 |---|---|---|---|
-| macro | lk_macro slice, all 16 rows written and read back | pattern (0 checkerboard, 1 its inverse) | function_typical, function_corners |
+| macro | lk_macro slice, all 16 rows written and read back, 40 bits checked (column 15 in every row, the tile's four columns in rows 12 to 15, and all of row 15) | pattern (0 checkerboard, 1 its inverse) | function_typical, function_corners |
 | access | lk_macro slice, all ones written and read, then all zeros | tclk | read_access, read_access_1ghz, read_energy |
 | retention | lk_macro slice woken from a collapsed VDDP, then a read of the word that row 15 held | | retention_read, wake_time |
 | reset | lk_ctrl behind the power switch and clamps, the decoder, four write drivers and rows 0, 1, 14 and 15 of four columns, cut by RST_N at ten points of accesses and by SLEEP in a write | | reset_access |
-| strike | one tile on its column periphery, 48 strike cases, 16 of them in hold with VDDP collapsed and RBL floating | | seu_single_node, seu_charge, seu_read_errors |
+| strike | one tile on its column periphery, 48 strike cases, 16 of them in hold with VDDP collapsed and RBL floating | | seu_single_node, seu_single_node_typical, seu_charge, seu_read_errors |
 | pair | one cell of a tile with its write drivers, search on the pair charge | | qcrit_pair |
 | write | far cell of one tile with its write drivers and the rest of the bitline lumped | | write_pulse |
 | margin | one column with its precharge and latch, 15 more latches on VREF, trip point search | | the eight margin rows |
-| hold | the whole macro, four lk_column blocks of 64 cells storing 0 and 1, every cell set by .ic, in retention with VDDP started at 0 | retain (1 in retention, 0 idle with the clock stopped) | hold_leakage, hold_idle |
-| hold_periphery | lk_decoder, 16 lk_sense with their precharge, and lk_ctrl, idle with the clock stopped, each on its own supply | | none, it prints the idle split of the shared blocks |
+| hold | the whole macro, four lk_column blocks of 64 cells storing 0 and 1, every cell set by .ic, in retention with VDDP started at vddp_start | retain (1 in retention, 0 idle with the clock stopped), vddp_start (0 by default) | hold_leakage, hold_idle |
 | logic | Icarus bench of lk_ctrl around a behavioural array, and a reset test | | logic_bench, logic_reset |
 | tile_write (signoff/lk_tile.toml) | cell r3c3 of the extracted tile alone, its bitlines driven through 500 Ohm as the write driver drives them | | tile_write_pulse |
 
@@ -50,7 +49,9 @@ Run one bench at one corner while you work on it:
 
 `signoff sim` prints every figure of the bench and leaves each run's deck and log under build/signoff. The deck parameter of a row (pattern, tclk, temp) is given with `--at`, for example `--at tclk=1e-9`.
 
-The benches in signoff/lilkeep.toml simulate the schematic of every block. The schematic of lk_ctrl is build/ctrl/lk_ctrl.spice, the transistor netlist that `make ctrl` writes from the synthesised gates. `make build` also writes the strike sources and the reset bench's host inputs under build/. The wire loads in lk_tile_wires are plain capacitor estimates (3.8 fF per tile on a wordline, 2.9 fF on a bitline) until the tile is drawn.
+Every bench that holds lk_tile simulates its extracted netlist, and the other blocks are simulated as schematics. Add `--schematic` to simulate the schematic tile instead, which then carries no wire load. The schematic of lk_ctrl is build/ctrl/lk_ctrl.spice, the transistor netlist that `make ctrl` writes from the synthesised gates. `make build` also draws the tile and writes the strike sources and the reset bench's host inputs under build/.
+
+Cells outside the tile stand as kit devices for their drains and gates and as plain capacitors for their wire. The wire is taken from the extracted tile, per cell: 3.24 fF on WWL, 1.62 fF on RWL, 1.95 fF on BL, 1.87 fF on BLB and 0.94 fF on RBL. The measurements read the storage nodes of an extracted tile (xtile.xr1c1_q1) under their schematic names (xtile.xr1c1.q1).
 
 ## Working on the tile layout
 
