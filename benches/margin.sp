@@ -3,17 +3,24 @@ Lilkeep read margin of one column against its sense latch trip point
 .include $ROOT/circuits/lk_tile_wires.spice
 
 * Access timing
-* RWL and SAE follow the slow budgets (decoder 0.8 ns, SAE 0.8 ns after edge 2) at 1.0 V and
-* the typical ones (0.3 ns, 0.35 ns) above it.
-.param t_dec = {vdd < 1.1 ? 0.8n : 0.3n}
-.param t_sae = {vdd < 1.1 ? 0.8n : 0.35n}
+* lk_ctrl and lk_decoder time the read of row 0 from a 500 MHz clock, edge 0 at 1 ns. The
+* operating point holds the sequencer in reset, so RST_N is released at once.
+.param tclk = 2n
 .param edge = 50p
-.param t0 = 0.2n
-.param t_read0 = {t0 + 4n + t_sae}
-.param t_read1 = {t0 + 12n + t_sae}
+.param first_edge = {0.5*tclk}
+.param t_stop = {first_edge + 2*tclk + 1.5n}
+
+* Solver settings
+* KLU and the looser reltol of the macro bench cut the CPU of the read, which carries the
+* sequencer and decoder, by more than half.
+.option klu reltol=1e-3
 
 * Trip point search
+* Setting search to 1 reparses the deck without the sequencer and decoder for the trials.
+.param search = 0
 .param v_trial = {0.65*vdd}
+.param t_pass_off = 1.3n
+.param t_search_sae = 1.6n
 
 * Supply and reference
 * The MIM capacitor (0.30 pF) is 16 times one RBL of this netlist (about 20.7 fF by an AC
@@ -23,7 +30,7 @@ vref vref_src 0 {0.65*vdd}
 rref vref_src vref 5k
 xvref_cap vref 0 cap_cmim w=14u l=14u
 
-* Tile, read in column 0
+* Tile, read in columns 0 and 1
 xtile wwl0 wwl1 wwl2 wwl3 rwl0 rwl1 rwl2 rwl3 bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3
 + rbl0 rbl1 rbl2 rbl3 pre_n vdd vdd 0 lk_tile
 xwires wwl0 wwl1 wwl2 wwl3 rwl0 rwl1 rwl2 rwl3 bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3
@@ -135,36 +142,10 @@ vtrial trial_src 0 {v_trial}
 rtrial trial_src trial 500
 xpass_n trial pass   rbl0 0   sg13_lv_nmos w=0.5u l=0.13u
 xpass_p trial pass_n rbl0 vdd sg13_lv_pmos w=0.5u l=0.13u
-vpass pass_src 0 pwl(0 0 1n 0)
-vpass_n pass_n_src 0 pwl(0 {vdd} 1n {vdd})
 rpass pass_src pass 500
 rpass_n pass_n_src pass_n 500
 
-* Precharge released for two read accesses
-vpre pre_src 0 pwl(0 0 {t0} 0 {t0 + edge} {vdd} {t0 + 6n} {vdd} {t0 + 6n + edge} 0
-+ {t0 + 8n} 0 {t0 + 8n + edge} {vdd} {t0 + 14n} {vdd} {t0 + 14n + edge} 0)
-rpre pre_src pre_n 500
-
-* Sense enable
-vsae sae_src 0 pwl(0 0 {t_read0} 0 {t_read0 + edge} {vdd} {t0 + 6n} {vdd} {t0 + 6n + edge} 0
-+ {t_read1} 0 {t_read1 + edge} {vdd} {t0 + 14n} {vdd} {t0 + 14n + edge} 0)
-rsae sae_src sae 500
-
-* Read wordlines, row 0 (stored 0) in the first access and row 1 (stored 1) in the second
-vrwl0 rwl0_src 0 pwl(0 0 {t0 + 2n + t_dec} 0 {t0 + 2n + t_dec + edge} {vdd}
-+ {t0 + 4n + t_dec} {vdd} {t0 + 4n + t_dec + edge} 0)
-vrwl1 rwl1_src 0 pwl(0 0 {t0 + 10n + t_dec} 0 {t0 + 10n + t_dec + edge} {vdd}
-+ {t0 + 12n + t_dec} {vdd} {t0 + 12n + t_dec + edge} 0)
-rrwl0 rwl0_src rwl0 500
-rrwl1 rwl1_src rwl1 500
-rrwl2 0 rwl2 500
-rrwl3 0 rwl3 500
-
-* Idle write lines, held low as by the write driver and decoder
-rhold_wwl0 0 wwl0 500
-rhold_wwl1 0 wwl1 500
-rhold_wwl2 0 wwl2 500
-rhold_wwl3 0 wwl3 500
+* Idle bitlines, held low as by the write driver
 rhold_bl0 0 bl0 500
 rhold_bl1 0 bl1 500
 rhold_bl2 0 bl2 500
@@ -174,27 +155,202 @@ rhold_blb1 0 blb1 500
 rhold_blb2 0 blb2 500
 rhold_blb3 0 blb3 500
 
+* Read timed by the transistors
+* Every kit device of the column and latches stands above this point. The trials reparse
+* the deck without this branch and with the same seed, so the shared devices keep their
+* mismatch only while they draw first.
+.if (search == 0)
+
+* Clock and reset
+vclk clk_src 0 pulse(0 {vdd} {tclk/2} {edge} {edge} {tclk/2 - edge} {tclk})
+rclk clk_src clk 500
+vrst rst_src 0 pwl(0 0 {edge} {vdd})
+rrst rst_src rst_n 500
+
+* Read request for row 0
+* CS rises at once, half a cycle ahead of edge 0, and the address and data stay low.
+vcs cs_src 0 pwl(0 0 {edge} {vdd})
+rcs cs_src cs 500
+rwe 0 we 500
+ra0 0 a0 500
+ra1 0 a1 500
+ra2 0 a2 500
+ra3 0 a3 500
+rd0 0 d0 500
+rd1 0 d1 500
+rd2 0 d2 500
+rd3 0 d3 500
+rd4 0 d4 500
+rd5 0 d5 500
+rd6 0 d6 500
+rd7 0 d7 500
+rd8 0 d8 500
+rd9 0 d9 500
+rd10 0 d10 500
+rd11 0 d11 500
+rd12 0 d12 500
+rd13 0 d13 500
+rd14 0 d14 500
+rd15 0 d15 500
+
+* Pass gate off
+vpass pass_src 0 0
+vpass_n pass_n_src 0 {vdd}
+
+* Latch 1 starts reset
+.ic v(xsense1.q)=0 v(xsense1.qb)={vdd}
+
+* Sequencer
+xctrl clk rst_n cs we a0 a1 a2 a3
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ pre_n wen ren sae wde a_q0 a_q1 a_q2 a_q3
++ d_q0 d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7 d_q8 d_q9 d_q10 d_q11 d_q12 d_q13 d_q14 d_q15 busy vdd 0 lk_ctrl
+
+* Write driver inputs and BUSY
+* These never move in a read, so plain C stands for the 16 write drivers and the host.
+cwde wde 0 40f
+cd_q0 d_q0 0 2f
+cd_q1 d_q1 0 2f
+cd_q2 d_q2 0 2f
+cd_q3 d_q3 0 2f
+cd_q4 d_q4 0 2f
+cd_q5 d_q5 0 2f
+cd_q6 d_q6 0 2f
+cd_q7 d_q7 0 2f
+cd_q8 d_q8 0 2f
+cd_q9 d_q9 0 2f
+cd_q10 d_q10 0 2f
+cd_q11 d_q11 0 2f
+cd_q12 d_q12 0 2f
+cd_q13 d_q13 0 2f
+cd_q14 d_q14 0 2f
+cd_q15 d_q15 0 2f
+cbusy busy 0 10f
+
+* Row decoder
+xdecoder a_q0 a_q1 a_q2 a_q3 wen ren
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 vdd 0 lk_decoder
+
+* Rest of rows 0 to 3
+* Columns 4 to 15 as 48 access and 12 read-port gates, and 12 cell widths of wire
+xload_wwl0 0 wwl0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=48
+xload_rwl0 0 rwl0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=12
+cwire_wwl0 wwl0 0 11.4f
+cwire_rwl0 rwl0 0 11.4f
+xload_wwl1 0 wwl1 0 0 sg13_lv_nmos w=0.3u l=0.13u m=48
+xload_rwl1 0 rwl1 0 0 sg13_lv_nmos w=0.3u l=0.13u m=12
+cwire_wwl1 wwl1 0 11.4f
+cwire_rwl1 rwl1 0 11.4f
+xload_wwl2 0 wwl2 0 0 sg13_lv_nmos w=0.3u l=0.13u m=48
+xload_rwl2 0 rwl2 0 0 sg13_lv_nmos w=0.3u l=0.13u m=12
+cwire_wwl2 wwl2 0 11.4f
+cwire_rwl2 rwl2 0 11.4f
+xload_wwl3 0 wwl3 0 0 sg13_lv_nmos w=0.3u l=0.13u m=48
+xload_rwl3 0 rwl3 0 0 sg13_lv_nmos w=0.3u l=0.13u m=12
+cwire_wwl3 wwl3 0 11.4f
+cwire_rwl3 rwl3 0 11.4f
+
+* Rows 4 to 15
+* Whole rows of 64 access and 16 read-port gates, and 16 cell widths of wire
+xload_wwl4 0 wwl4 0 0 sg13_lv_nmos w=0.3u l=0.13u m=64
+xload_rwl4 0 rwl4 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
+cwire_wwl4 wwl4 0 15.2f
+cwire_rwl4 rwl4 0 15.2f
+xload_wwl5 0 wwl5 0 0 sg13_lv_nmos w=0.3u l=0.13u m=64
+xload_rwl5 0 rwl5 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
+cwire_wwl5 wwl5 0 15.2f
+cwire_rwl5 rwl5 0 15.2f
+xload_wwl6 0 wwl6 0 0 sg13_lv_nmos w=0.3u l=0.13u m=64
+xload_rwl6 0 rwl6 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
+cwire_wwl6 wwl6 0 15.2f
+cwire_rwl6 rwl6 0 15.2f
+xload_wwl7 0 wwl7 0 0 sg13_lv_nmos w=0.3u l=0.13u m=64
+xload_rwl7 0 rwl7 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
+cwire_wwl7 wwl7 0 15.2f
+cwire_rwl7 rwl7 0 15.2f
+xload_wwl8 0 wwl8 0 0 sg13_lv_nmos w=0.3u l=0.13u m=64
+xload_rwl8 0 rwl8 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
+cwire_wwl8 wwl8 0 15.2f
+cwire_rwl8 rwl8 0 15.2f
+xload_wwl9 0 wwl9 0 0 sg13_lv_nmos w=0.3u l=0.13u m=64
+xload_rwl9 0 rwl9 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
+cwire_wwl9 wwl9 0 15.2f
+cwire_rwl9 rwl9 0 15.2f
+xload_wwl10 0 wwl10 0 0 sg13_lv_nmos w=0.3u l=0.13u m=64
+xload_rwl10 0 rwl10 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
+cwire_wwl10 wwl10 0 15.2f
+cwire_rwl10 rwl10 0 15.2f
+xload_wwl11 0 wwl11 0 0 sg13_lv_nmos w=0.3u l=0.13u m=64
+xload_rwl11 0 rwl11 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
+cwire_wwl11 wwl11 0 15.2f
+cwire_rwl11 rwl11 0 15.2f
+xload_wwl12 0 wwl12 0 0 sg13_lv_nmos w=0.3u l=0.13u m=64
+xload_rwl12 0 rwl12 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
+cwire_wwl12 wwl12 0 15.2f
+cwire_rwl12 rwl12 0 15.2f
+xload_wwl13 0 wwl13 0 0 sg13_lv_nmos w=0.3u l=0.13u m=64
+xload_rwl13 0 rwl13 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
+cwire_wwl13 wwl13 0 15.2f
+cwire_rwl13 rwl13 0 15.2f
+xload_wwl14 0 wwl14 0 0 sg13_lv_nmos w=0.3u l=0.13u m=64
+xload_rwl14 0 rwl14 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
+cwire_wwl14 wwl14 0 15.2f
+cwire_rwl14 rwl14 0 15.2f
+xload_wwl15 0 wwl15 0 0 sg13_lv_nmos w=0.3u l=0.13u m=64
+xload_rwl15 0 rwl15 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
+cwire_wwl15 wwl15 0 15.2f
+cwire_rwl15 rwl15 0 15.2f
+
+.else
+
+* Search access
+* Precharge releases at 0.1 ns, the pass gate opens at 1.3 ns and SAE rises at 1.6 ns,
+* with every wordline held low.
+vpre pre_src 0 pwl(0 0 0.1n 0 {0.1n + edge} {vdd})
+rpre pre_src pre_n 500
+vsae sae_src 0 pwl(0 0 {t_search_sae} 0 {t_search_sae + edge} {vdd})
+rsae sae_src sae 500
+vpass pass_src 0 pwl(0 1.5 {t_pass_off} 1.5 {t_pass_off + edge} 0)
+vpass_n pass_n_src 0 pwl(0 {vdd - 1.5} {t_pass_off} {vdd - 1.5} {t_pass_off + edge} {vdd})
+rhold_wwl0 0 wwl0 500
+rhold_wwl1 0 wwl1 500
+rhold_wwl2 0 wwl2 500
+rhold_wwl3 0 wwl3 500
+rhold_rwl0 0 rwl0 500
+rhold_rwl1 0 rwl1 500
+rhold_rwl2 0 rwl2 500
+rhold_rwl3 0 rwl3 500
+
+* Latch 1 starts set, as every other latch does
+.ic v(xsense1.q)={vdd} v(xsense1.qb)=0
+
+.endif
+
 * Stored data
-* Column 0 holds 0 in rows 0, 2 and 3 (read port leaking) and 1 in row 1. Columns 1 to 3 hold 1.
+* Row 0 holds 0 in column 0 and 1 in column 1, so one access reads both values. Column 0
+* holds 1 in row 1 and 0 in rows 2 and 3. Column 1 holds 0 below row 0, so three idle read
+* ports leak against the stored 1. Columns 2 and 3 hold 1.
 .ic v(xtile.xr0c0.q1)=0 v(xtile.xr0c0.q2)=0 v(xtile.xr0c0.qn1)={vdd} v(xtile.xr0c0.qn2)={vdd}
 + v(xtile.xr0c1.q1)={vdd} v(xtile.xr0c1.q2)={vdd} v(xtile.xr0c1.qn1)=0 v(xtile.xr0c1.qn2)=0
 + v(xtile.xr0c2.q1)={vdd} v(xtile.xr0c2.q2)={vdd} v(xtile.xr0c2.qn1)=0 v(xtile.xr0c2.qn2)=0
 + v(xtile.xr0c3.q1)={vdd} v(xtile.xr0c3.q2)={vdd} v(xtile.xr0c3.qn1)=0 v(xtile.xr0c3.qn2)=0
 + v(xtile.xr1c0.q1)={vdd} v(xtile.xr1c0.q2)={vdd} v(xtile.xr1c0.qn1)=0 v(xtile.xr1c0.qn2)=0
-+ v(xtile.xr1c1.q1)={vdd} v(xtile.xr1c1.q2)={vdd} v(xtile.xr1c1.qn1)=0 v(xtile.xr1c1.qn2)=0
++ v(xtile.xr1c1.q1)=0 v(xtile.xr1c1.q2)=0 v(xtile.xr1c1.qn1)={vdd} v(xtile.xr1c1.qn2)={vdd}
 + v(xtile.xr1c2.q1)={vdd} v(xtile.xr1c2.q2)={vdd} v(xtile.xr1c2.qn1)=0 v(xtile.xr1c2.qn2)=0
 + v(xtile.xr1c3.q1)={vdd} v(xtile.xr1c3.q2)={vdd} v(xtile.xr1c3.qn1)=0 v(xtile.xr1c3.qn2)=0
 + v(xtile.xr2c0.q1)=0 v(xtile.xr2c0.q2)=0 v(xtile.xr2c0.qn1)={vdd} v(xtile.xr2c0.qn2)={vdd}
-+ v(xtile.xr2c1.q1)={vdd} v(xtile.xr2c1.q2)={vdd} v(xtile.xr2c1.qn1)=0 v(xtile.xr2c1.qn2)=0
++ v(xtile.xr2c1.q1)=0 v(xtile.xr2c1.q2)=0 v(xtile.xr2c1.qn1)={vdd} v(xtile.xr2c1.qn2)={vdd}
 + v(xtile.xr2c2.q1)={vdd} v(xtile.xr2c2.q2)={vdd} v(xtile.xr2c2.qn1)=0 v(xtile.xr2c2.qn2)=0
 + v(xtile.xr2c3.q1)={vdd} v(xtile.xr2c3.q2)={vdd} v(xtile.xr2c3.qn1)=0 v(xtile.xr2c3.qn2)=0
 + v(xtile.xr3c0.q1)=0 v(xtile.xr3c0.q2)=0 v(xtile.xr3c0.qn1)={vdd} v(xtile.xr3c0.qn2)={vdd}
-+ v(xtile.xr3c1.q1)={vdd} v(xtile.xr3c1.q2)={vdd} v(xtile.xr3c1.qn1)=0 v(xtile.xr3c1.qn2)=0
++ v(xtile.xr3c1.q1)=0 v(xtile.xr3c1.q2)=0 v(xtile.xr3c1.qn1)={vdd} v(xtile.xr3c1.qn2)={vdd}
 + v(xtile.xr3c2.q1)={vdd} v(xtile.xr3c2.q2)={vdd} v(xtile.xr3c2.qn1)=0 v(xtile.xr3c2.qn2)=0
 + v(xtile.xr3c3.q1)={vdd} v(xtile.xr3c3.q2)={vdd} v(xtile.xr3c3.qn1)=0 v(xtile.xr3c3.qn2)=0
 
 * Latches start set
-.ic v(xsense0.q)={vdd} v(xsense0.qb)=0 v(xsense1.q)={vdd} v(xsense1.qb)=0
+* Latch 1 is set apart, so that it starts reset in the read and flips as latch 0 does.
+.ic v(xsense0.q)={vdd} v(xsense0.qb)=0
 + v(xsense2.q)={vdd} v(xsense2.qb)=0 v(xsense3.q)={vdd} v(xsense3.qb)=0
 + v(xsense4.q)={vdd} v(xsense4.qb)=0 v(xsense5.q)={vdd} v(xsense5.qb)=0
 + v(xsense6.q)={vdd} v(xsense6.qb)=0 v(xsense7.q)={vdd} v(xsense7.qb)=0
@@ -205,53 +361,68 @@ rhold_blb3 0 blb3 500
 
 * Figures for the control section
 .csparam supply = {vdd}
-.csparam t_read0 = {t_read0}
-.csparam t_read1 = {t_read1}
+.csparam t_stop = {t_stop}
+.csparam t_search_sae = {t_search_sae}
+.csparam edge1_from = {first_edge + 0.75*tclk}
+.csparam edge2_from = {first_edge + 1.75*tclk}
 
 .control
-save v(rbl0) v(vref) v(sae) v(xsense0.set_n) v(xsense0.reset_n) v(dout0)
+save v(clk) v(rwl0) v(sae) v(vref) v(rbl0) v(rbl1) v(xsense0.set_n) v(xsense0.reset_n)
+save v(xsense1.set_n) v(dout0) v(dout1)
 let half = 0.5*supply
-let t_stop = t_read1 + 1.2n
-let t_kick = t_read1 + 0.5n
+let tenth = 0.1*supply
 
-* Read a stored 0, then a stored 1
+* Read row 0, a stored 0 on RBL0 and a stored 1 on RBL1
+* The sequencer's operating point never converges by plain Newton steps, so the read goes
+* straight to gmin stepping. The reset before the trials clears this option.
+option noopiter
 tran 10p $&t_stop 0 250p
 set read_plot = $curplot
 let reset_fall = -1
 let set_fall = -1
 let dout_fall = -1
 let dout_rise = -1
-meas tran rbl_low find v(rbl0) at=$&t_read0
-meas tran rbl_high find v(rbl0) at=$&t_read1
-meas tran vref_low find v(vref) at=$&t_read0
-meas tran vref_high find v(vref) at=$&t_read1
-meas tran sae_low when v(sae)=$&half rise=1
-meas tran sae_high when v(sae)=$&half rise=2
-meas tran reset_fall when v(xsense0.reset_n)=$&half fall=1
-meas tran set_fall when v(xsense0.set_n)=$&half fall=1 from=$&t_read1
-meas tran dout_fall when v(dout0)=$&half fall=1
-meas tran dout_rise when v(dout0)=$&half rise=1
-meas tran rbl_kick min v(rbl0) from=$&t_read1 to=$&t_kick
-meas tran vref_kick min v(vref) from=$&t_read1 to=$&t_kick
 
-* Switch to the search access
-* Precharge releases at 0.1 ns, the pass gate opens at 1.3 ns and SAE rises at 1.6 ns, with
-* both wordlines low. The sources are altered, not reparsed, so no reset is needed.
+* Time RWL and SAE from the clock pin
+meas tran clk_rwl when v(clk)=$&half rise=1 from=$&edge1_from
+meas tran clk_sae when v(clk)=$&half rise=1 from=$&edge2_from
+meas tran rwl_rise when v(rwl0)=$&half rise=1
+meas tran sae_rise when v(sae)=$&half rise=1
+meas tran sae_start when v(sae)=$&tenth rise=1
+let rwl_delay_ns = (rwl_rise - clk_rwl)/1n
+let sae_delay_ns = (sae_rise - clk_sae)/1n
+print rwl_delay_ns
+print sae_delay_ns
+
+* Sample RBL and VREF as SAE starts to rise
+* The trials also sample as SAE starts, before the tail turns on and kicks either input.
+meas tran rbl_low find v(rbl0) at=$&sae_start
+meas tran rbl_high find v(rbl1) at=$&sae_start
+meas tran vref_sense find v(vref) at=$&sae_start
+
+* Latch decisions and kick
+let t_kick = sae_rise + 0.5n
+meas tran reset_fall when v(xsense0.reset_n)=$&half fall=1
+meas tran set_fall when v(xsense1.set_n)=$&half fall=1
+meas tran dout_fall when v(dout0)=$&half fall=1
+meas tran dout_rise when v(dout1)=$&half rise=1
+meas tran rbl_kick min v(rbl1) from=$&sae_rise to=$&t_kick
+meas tran vref_kick min v(vref) from=$&sae_rise to=$&t_kick
+
+* Note the mismatch of the latch inputs and of the last shared device
 setplot const
-let t_pass_off = 1.3n
-let t_pass_end = t_pass_off + 50p
-let t_search_sae = 1.6n
-let t_search_end = t_search_sae + 50p
+let draw_set = @n.xsense0.xm1.nsg13_lv_nmos[delvto]
+let draw_reset = @n.xsense0.xm2.nsg13_lv_nmos[delvto]
+let draw_pass = @n.xpass_p.nsg13_lv_pmos[delvto]
+
+* Switch to the search circuit
+alterparam search = 1
+reset
+let drift = abs(@n.xsense0.xm1.nsg13_lv_nmos[delvto] - draw_set)
+let drift = drift + abs(@n.xsense0.xm2.nsg13_lv_nmos[delvto] - draw_reset)
+let drift = drift + abs(@n.xpass_p.nsg13_lv_pmos[delvto] - draw_pass)
 let t_judge = t_search_sae + 1.2n
 let t_search_stop = t_judge + 20p
-alter vpre pwl = [ 0 0 0.1n 0 0.15n $&supply ]
-alter vsae pwl = [ 0 0 $&t_search_sae 0 $&t_search_end $&supply ]
-alter vrwl0 pwl = [ 0 0 1n 0 ]
-alter vrwl1 pwl = [ 0 0 1n 0 ]
-let pass_on = 1.5
-let pass_n_on = supply - 1.5
-alter vpass pwl = [ 0 $&pass_on $&t_pass_off $&pass_on $&t_pass_end 0 ]
-alter vpass_n pwl = [ 0 $&pass_n_on $&t_pass_off $&pass_n_on $&t_pass_end $&supply ]
 
 * Bracket the trip point around the reference
 let lo = 0.65*supply - 0.1
@@ -307,18 +478,25 @@ repeat 10
   echo trial $&trial rbl $level decided_high $high fired $full
 end
 
-* Check that both decisions were seen
+* Check the search
 * A trial near the trip point may still be resolving at the judging time, so only one
-* fully fired decision of each kind is required.
+* fully fired decision of each kind is required. The trials must also have drawn the
+* same mismatch as the read.
 setplot const
 let trip = (below + above)/2
 let offset = trip - (vref_below + vref_above)/2
 set found = 1
 if fired_below < 1
   set found = 0
+  echo error: the trip point search did not see the latch fire both ways
 end
 if fired_above < 1
   set found = 0
+  echo error: the trip point search did not see the latch fire both ways
+end
+if drift > 0
+  set found = 0
+  echo error: the search circuit drew other mismatch than the read
 end
 set offset_level = $&offset
 set trip_level = $&trip
@@ -327,15 +505,13 @@ set trip_level = $&trip
 setplot $read_plot
 let vos_v = $offset_level
 let vtrip_v = $trip_level
-let low_v = vref_low + vos_v - rbl_low
-let high_v = rbl_high - vref_high - vos_v
+let low_v = vref_sense + vos_v - rbl_low
+let high_v = rbl_high - vref_sense - vos_v
 let kick_rbl_v = rbl_high - rbl_kick
-let kick_vref_v = vref_high - vref_kick
+let kick_vref_v = vref_sense - vref_kick
 if $found
   print low_v
   print high_v
-else
-  echo error: the trip point search did not see the latch fire both ways
 end
 print vos_v
 print vtrip_v
@@ -344,22 +520,25 @@ print kick_vref_v
 
 * Sense delays
 if reset_fall > 0
-  let decide_low_ns = (reset_fall - sae_low)/1n
+  let decide_low_ns = (reset_fall - sae_rise)/1n
   print decide_low_ns
 end
 if set_fall > 0
-  let decide_high_ns = (set_fall - sae_high)/1n
+  let decide_high_ns = (set_fall - sae_rise)/1n
   print decide_high_ns
 end
 if dout_fall > 0
-  let out_low_ns = (dout_fall - sae_low)/1n
+  let out_low_ns = (dout_fall - sae_rise)/1n
   print out_low_ns
 end
 if dout_rise > 0
-  let out_high_ns = (dout_rise - sae_high)/1n
+  let out_high_ns = (dout_rise - sae_rise)/1n
   print out_high_ns
 end
-rusage cputime
+
+* Report the run's time
+* rusage cputime prints nothing in this ngspice, so the elapsed time of the whole run is given.
+rusage elapsed
 .endc
 
 .end

@@ -35,8 +35,6 @@ The margin bench sets RBL to a trial level through a transmission gate and float
 
 A trial close to the trip point can still be resolving when the bench judges it, so the search failed on a decision that was merely slow. The search now needs one fully fired decision of each kind, and keeps the RBL level of the closest decision of each kind.
 
-The margin bench takes RWL and SAE from the plan's budgets (0.8 ns after the edge at 1.0 V), not from the transistor sequencer.
-
 Sequencer glitches
 ------------------
 
@@ -81,3 +79,57 @@ Pair critical charge
 --------------------
 
 The pair bench finds 6.235 fC at tt in the whole sign-off run, against the 20 fC stretch goal. When q1 and q2 are struck together, both nodes of the pair that hold the state are flipped at once, and the cell has no node left to restore them. The long, narrow pull-ups that let the write win also restore slowly. The stretch row is printed and gates nothing, and no attempt to raise it has been made. A larger pair charge needs stronger pull-ups and wider node spacing in the drawn cell, which the write margin must then be checked against.
+
+Margin bench timed by the sequencer
+-----------------------------------
+
+The margin bench first raised RWL and SAE from fixed budgets (0.8 ns after the clock edge at 1.0 V), so its margins did not follow the transistors' own timing. The read is now driven by lk_ctrl and lk_decoder from a 500 MHz clock through 500 Ohm, and PRE_N comes from lk_ctrl too. Row 0 is read in one access, with a stored 0 on column 0 and a stored 1 on column 1, and RBL0, RBL1 and VREF are sampled as SAE starts to rise. The high margin therefore pairs RBL1 with the trip point of latch 0. Both latches are the same circuit and draw their mismatch apart from the cells, so the figure has the distribution it had when one column was read twice.
+
+The trip point search runs on the same deck reparsed with ``search = 1``, which drops the sequencer, the decoder and their loads. ngspice keeps the seed across the reparse, and every kit device of the column and latches stands ahead of the dropped branch, so they draw the same mismatch in both circuits. The bench compares the threshold shift of both latch inputs and of the last shared device before and after the reparse, and fails the run if they differ. If you add a kit device to this deck, place it above the ``.if`` branch for this reason.
+
+The whole deck runs at reltol 1e-3 with KLU, as the macro bench does. Against the same deck at reltol 1e-4, the trip point of four samples moved by at most 1.6 mV. The sequencer's operating point never converges by plain Newton steps, so the read skips them and goes straight to gmin stepping.
+
+The figures below are from ``signoff sim signoff/lilkeep.toml margin --corner ss_cold -j 2`` on the schematic, 40 samples at each temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - -20 C
+     - 85 C
+   * - low margin, mean
+     - 637.1 mV
+     - 634.1 mV
+   * - low margin, sigma
+     - 17.0 mV
+     - 13.6 mV
+   * - low margin, mean less 4 sigma
+     - 568.9 mV
+     - 579.6 mV
+   * - high margin, mean
+     - 406.6 mV
+     - 407.4 mV
+   * - high margin, sigma
+     - 8.7 mV
+     - 9.9 mV
+   * - high margin, mean less 4 sigma
+     - 371.6 mV
+     - 367.9 mV
+   * - latch offset, sigma
+     - 8.7 mV
+     - 9.9 mV
+   * - RWL0 from the CLK pin edge 1, mean
+     - 1.06 ns
+     - 0.99 ns
+   * - SAE from the CLK pin edge 2, mean
+     - 0.58 ns
+     - 0.55 ns
+   * - RBL0 at sense enable, mean (largest)
+     - 16 mV (93 mV)
+     - 14 mV (57 mV)
+
+With the fixed budgets, the whole sign-off run on commit d746ec7 gave 620 mV and 610 mV of low margin and 372 mV and 369 mV of high margin, mean less 4 sigma. The low margin's sigma has doubled because RBL0 is no longer fully discharged when SAE rises, so the read stack's own mismatch now shows. Every goal still holds with more than 300 mV to spare.
+
+RWL rises 0.26 ns later than the plan's 0.8 ns at ss_cold. In one run, CLK to REN inside lk_ctrl took 0.82 ns and REN to RWL0 in the decoder 0.25 ns. SAE comes 0.22 ns early, so RBL still develops for about 1.5 ns, more than the 1.2 ns the plan requires.
+
+The bench now costs about 1.5 times its earlier CPU. Run two at a time beside the earlier deck, one run took 23.3 s and 25.4 s against 16.1 s and 16.2 s. Most of the increase is the parse and the operating point of about 1,900 devices, which together take about 7 s before the read starts. The 80 runs took 2,968 CPU-seconds in ``signoff sim`` on this machine, which had other jobs, so about 44 CPU-minutes are expected in CI against 29 before.

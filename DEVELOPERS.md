@@ -24,7 +24,7 @@ Everything under build/ is generated and is never committed.
 | strike | one tile on its column periphery, 32 strike cases | | seu_single_node, seu_charge, seu_read_errors |
 | pair | one cell of a tile with its write drivers, search on the pair charge | | qcrit_pair |
 | write | far cell of one tile with its write drivers and the rest of the bitline lumped | | write_pulse |
-| margin | one column with its precharge and latch, 15 more latches on VREF, trip point search | | the eight margin rows |
+| margin | one column with its precharge and latch, 15 more latches on VREF, one read of row 0 timed by lk_ctrl and lk_decoder (stored 0 on column 0, stored 1 on column 1), then a trip point search on the deck reparsed without them | | the eight margin rows |
 | hold | two idle lk_column blocks of 64 cells with their precharge and write drivers, one storing 0 and one storing 1, every cell set by .ic | | hold_leakage |
 | hold_periphery | lk_decoder, 16 lk_sense with their precharge, and lk_ctrl, idle with the clock stopped, each on its own supply | | hold_periphery, and with hold_leakage the goal hold_macro_na |
 | logic | Icarus bench of lk_ctrl around a behavioural array, and a reset test | | logic_bench, logic_reset |
