@@ -10,10 +10,8 @@ Lilkeep read margin of one column against its sense latch trip point
 .param first_edge = {0.5*tclk}
 .param t_stop = {first_edge + 2*tclk + 1.5n}
 
-* Solver settings
-* KLU and the looser reltol of the macro bench cut the CPU of the read, which carries the
-* sequencer and decoder, by more than half.
-.option klu reltol=1e-3
+* KLU cuts the CPU of the read, which carries the sequencer and decoder, by about a sixth.
+.option klu
 
 * Trip point search
 * Setting search to 1 reparses the deck without the sequencer and decoder for the trials.
@@ -374,9 +372,12 @@ let tenth = 0.1*supply
 
 * Read row 0, a stored 0 on RBL0 and a stored 1 on RBL1
 * The sequencer's operating point never converges by plain Newton steps, so the read goes
-* straight to gmin stepping. The reset before the trials clears this option.
-option noopiter
+* straight to gmin stepping. The read also takes the macro bench's reltol of 1e-3, which
+* halves its CPU. The trials must not, because a decision near the trip point then stops
+* with a time step too small (sf, 1.32 V, 85 C). The reset before the trials clears both.
+option noopiter reltol=1e-3
 tran 10p $&t_stop 0 250p
+rusage time
 set read_plot = $curplot
 let reset_fall = -1
 let set_fall = -1
@@ -536,9 +537,8 @@ if dout_rise > 0
   print out_high_ns
 end
 
-* Report the run's time
-* rusage cputime prints nothing in this ngspice, so the elapsed time of the whole run is given.
-rusage elapsed
+* Report the analysis time of the trials
+rusage time
 .endc
 
 .end

@@ -87,7 +87,7 @@ The margin bench first raised RWL and SAE from fixed budgets (0.8 ns after the c
 
 The trip point search runs on the same deck reparsed with ``search = 1``, which drops the sequencer, the decoder and their loads. ngspice keeps the seed across the reparse, and every kit device of the column and latches stands ahead of the dropped branch, so they draw the same mismatch in both circuits. The bench compares the threshold shift of both latch inputs and of the last shared device before and after the reparse, and fails the run if they differ. If you add a kit device to this deck, place it above the ``.if`` branch for this reason.
 
-The whole deck runs at reltol 1e-3 with KLU, as the macro bench does. Against the same deck at reltol 1e-4, the trip point of four samples moved by at most 1.6 mV. The sequencer's operating point never converges by plain Newton steps, so the read skips them and goes straight to gmin stepping.
+The read runs at reltol 1e-3 and goes straight to gmin stepping, because the sequencer's operating point never converges by plain Newton steps. The trials keep the configured reltol of 1e-4. At 1e-3, a trial close to the trip point stopped with a time step too small at sf, 1.32 V, 85 C (sample 2 of ``signoff sim margin --samples 4`` at that crossing), and the same sample passed at 1e-4.
 
 The figures below are from ``signoff sim signoff/lilkeep.toml margin --corner ss_cold -j 2`` on the schematic, 40 samples at each temperature.
 
@@ -98,26 +98,26 @@ The figures below are from ``signoff sim signoff/lilkeep.toml margin --corner ss
      - -20 C
      - 85 C
    * - low margin, mean
-     - 637.1 mV
-     - 634.1 mV
+     - 638.0 mV
+     - 634.2 mV
    * - low margin, sigma
      - 17.0 mV
-     - 13.6 mV
+     - 13.5 mV
    * - low margin, mean less 4 sigma
-     - 568.9 mV
-     - 579.6 mV
+     - 570.1 mV
+     - 580.2 mV
    * - high margin, mean
-     - 406.6 mV
-     - 407.4 mV
+     - 405.7 mV
+     - 407.3 mV
    * - high margin, sigma
-     - 8.7 mV
-     - 9.9 mV
+     - 8.6 mV
+     - 9.7 mV
    * - high margin, mean less 4 sigma
-     - 371.6 mV
-     - 367.9 mV
+     - 371.3 mV
+     - 368.5 mV
    * - latch offset, sigma
-     - 8.7 mV
-     - 9.9 mV
+     - 8.6 mV
+     - 9.8 mV
    * - RWL0 from the CLK pin edge 1, mean
      - 1.06 ns
      - 0.99 ns
@@ -132,4 +132,195 @@ With the fixed budgets, the whole sign-off run on commit d746ec7 gave 620 mV and
 
 RWL rises 0.26 ns later than the plan's 0.8 ns at ss_cold. In one run, CLK to REN inside lk_ctrl took 0.82 ns and REN to RWL0 in the decoder 0.25 ns. SAE comes 0.22 ns early, so RBL still develops for about 1.5 ns, more than the 1.2 ns the plan requires.
 
-The bench now costs about 1.5 times its earlier CPU. Run two at a time beside the earlier deck, one run took 23.3 s and 25.4 s against 16.1 s and 16.2 s. Most of the increase is the parse and the operating point of about 1,900 devices, which together take about 7 s before the read starts. The 80 runs took 2,968 CPU-seconds in ``signoff sim`` on this machine, which had other jobs, so about 44 CPU-minutes are expected in CI against 29 before.
+The bench costs about 1.5 times its earlier CPU. Run two at a time beside the earlier deck on the same sample, one run took 38.6 s and 37.3 s against 27.0 s and 23.2 s, and 23.3 s and 25.4 s against 16.1 s and 16.2 s with trials at reltol 1e-3. Most of the increase is the parse and the operating point of about 1,900 devices, which take about 7 s before the read starts, and the read itself, about 7 s. The 80 runs took 4,198 CPU-seconds in ``signoff sim`` on a machine shared with other jobs. About 44 CPU-minutes are therefore expected in CI against 29 before, which is more than the 35 that were allowed for this bench.
+
+Crossings of supply, temperature, process and passives
+-------------------------------------------------------
+
+The CI corners pair slow with cold and fast with hot. Each block's shortest bench was also run once, outside CI, at the crossings that the specification's ranges allow. The runs use a scratch configuration that is not committed. You can rebuild it as ``build/crossings.toml``:
+
+.. code-block:: toml
+
+   include = "signoff/lilkeep.toml"
+
+   [[corner]]
+   name = "ss_cold_bcs"
+   process = "ss"
+   vdd = 1.0
+   temp = -20
+   res = "bcs"
+   cap = "bcs"
+   hbt = "bcs"
+
+   [[corner]]
+   name = "ff_hot_wcs"
+   process = "ff"
+   vdd = 1.32
+   temp = 85
+   res = "wcs"
+   cap = "wcs"
+   hbt = "wcs"
+
+Each crossing is a corner of that file with its supply and temperature moved by ``--at``, for example ``signoff sim build/crossings.toml strike --corner sf_cold --at vdd=1.32 --at temp=85 -j 2``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Corner and ``--at``
+     - Passives
+   * - ss, 1.0 V, 85 C
+     - ss_cold, temp=85
+     - wcs
+   * - ff, 1.0 V, 85 C
+     - ff_hot, vdd=1.0
+     - bcs
+   * - ff, 1.32 V, -20 C
+     - ff_hot, temp=-20
+     - bcs
+   * - sf, 1.32 V, 85 C
+     - sf_cold, vdd=1.32, temp=85
+     - nominal
+   * - fs, 1.32 V, -20 C
+     - fs_hot, vdd=1.32, temp=-20
+     - nominal
+   * - ss, 1.0 V, -20 C
+     - ss_cold_bcs
+     - bcs
+   * - ff, 1.32 V, 85 C
+     - ff_hot_wcs
+     - wcs
+
+The write bench ran its 40 samples, the margin bench 4 samples (``--samples 4``) and the strike and access benches one run each. The access bench ran with ``--at tclk=2e-9`` at the two crossings where the slice is slowest. At ss, 1.0 V, 85 C the margin figures are the 40 samples of the locked hot rows, which run at that crossing. Every figure is from the schematic, and every row that these benches judge was met. signoff also printed the stretch row read_access_1ghz for the access runs, which ran with a 2 ns clock, so that row is left out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Bench
+     - Figures
+     - Result
+   * - ss, 1.0 V, 85 C
+     - write
+     - 4 nodes set in 40 of 40 samples, settled within 0.42 ns
+     - met
+   * - ss, 1.0 V, 85 C
+     - strike
+     - 0 upsets in 32 cases, 30.74 fC, 0 read errors
+     - met
+   * - ss, 1.0 V, 85 C
+     - margin
+     - low 634.2 mV (sigma 13.5 mV), high 407.3 mV (sigma 9.7 mV)
+     - met
+   * - ss, 1.0 V, 85 C
+     - access
+     - read access 5.37 ns, 0 bits wrong
+     - met
+   * - ff, 1.0 V, 85 C
+     - write
+     - 4 nodes set in 40 of 40 samples, settled within 0.29 ns
+     - met
+   * - ff, 1.0 V, 85 C
+     - strike
+     - 0 upsets in 32 cases, 30.74 fC, 0 read errors
+     - met
+   * - ff, 1.0 V, 85 C
+     - margin
+     - low 628.1 mV (sigma 9.6 mV), high 423.1 mV (sigma 9.3 mV)
+     - met
+   * - ff, 1.32 V, -20 C
+     - write
+     - 4 nodes set in 40 of 40 samples, settled within 0.17 ns
+     - met
+   * - ff, 1.32 V, -20 C
+     - strike
+     - 0 upsets in 32 cases, 30.74 fC, 0 read errors
+     - met
+   * - ff, 1.32 V, -20 C
+     - margin
+     - low 844.5 mV (sigma 8.8 mV), high 550.2 mV (sigma 8.5 mV)
+     - met
+   * - sf, 1.32 V, 85 C
+     - write
+     - 4 nodes set in 40 of 40 samples, settled within 0.22 ns
+     - met
+   * - sf, 1.32 V, 85 C
+     - strike
+     - 0 upsets in 32 cases, 30.74 fC, 0 read errors
+     - met
+   * - sf, 1.32 V, 85 C
+     - margin
+     - low 844.4 mV (sigma 9.8 mV), high 542.8 mV (sigma 9.2 mV)
+     - met
+   * - fs, 1.32 V, -20 C
+     - write
+     - 4 nodes set in 40 of 40 samples, settled within 0.18 ns
+     - met
+   * - fs, 1.32 V, -20 C
+     - strike
+     - 0 upsets in 32 cases, 30.74 fC, 0 read errors
+     - met
+   * - fs, 1.32 V, -20 C
+     - margin
+     - low 851.5 mV (sigma 8.0 mV), high 542.7 mV (sigma 6.7 mV)
+     - met
+   * - ss, 1.0 V, -20 C, bcs
+     - write
+     - 4 nodes set in 40 of 40 samples, settled within 0.37 ns
+     - met
+   * - ss, 1.0 V, -20 C, bcs
+     - strike
+     - 0 upsets in 32 cases, 30.74 fC, 0 read errors
+     - met
+   * - ss, 1.0 V, -20 C, bcs
+     - margin
+     - low 623.8 mV (sigma 5.9 mV), high 421.4 mV (sigma 9.7 mV)
+     - met
+   * - ss, 1.0 V, -20 C, bcs
+     - access
+     - read access 5.40 ns, 0 bits wrong
+     - met
+   * - ff, 1.32 V, 85 C, wcs
+     - write
+     - 4 nodes set in 40 of 40 samples, settled within 0.20 ns
+     - met
+   * - ff, 1.32 V, 85 C, wcs
+     - strike
+     - 0 upsets in 32 cases, 30.74 fC, 0 read errors
+     - met
+   * - ff, 1.32 V, 85 C, wcs
+     - margin
+     - low 851.1 mV (sigma 11.5 mV), high 533.1 mV (sigma 10.9 mV)
+     - met
+
+The margin figures are the means of the margin rows, judged against their 50 mV. With 4 samples the sigma is only a rough guide, but mean less 4 sigma stays above 360 mV at every crossing. The sequencer's timing at the crossings follows from the same margin runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - RWL0 from CLK edge 1 (ns)
+     - SAE from CLK edge 2 (ns)
+   * - ss, 1.0 V, 85 C
+     - 0.99
+     - 0.55
+   * - ff, 1.0 V, 85 C
+     - 0.63
+     - 0.34
+   * - ff, 1.32 V, -20 C
+     - 0.36
+     - 0.20
+   * - sf, 1.32 V, 85 C
+     - 0.44
+     - 0.25
+   * - fs, 1.32 V, -20 C
+     - 0.43
+     - 0.25
+   * - ss, 1.0 V, -20 C, bcs
+     - 1.07
+     - 0.58
+   * - ff, 1.32 V, 85 C, wcs
+     - 0.38
+     - 0.21
+
+The slice is slowest at the two ss crossings, so the access bench ran there. No block stopped working or missed a row at any crossing, so no row was added to signoff/lilkeep.toml. The only failure met was the margin bench's own, a trial that stopped with a time step too small at sf, 1.32 V, 85 C while the trials ran at reltol 1e-3, as described under the margin bench above.
