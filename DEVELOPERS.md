@@ -27,7 +27,7 @@ Everything under build/ is generated and is never committed.
 | strike | one tile on its column periphery, 48 strike cases, 16 of them in hold with VDDP collapsed and RBL floating | | seu_single_node, seu_single_node_typical, seu_charge, seu_read_errors |
 | pair | one cell of a tile with its write drivers, search on the pair charge | | qcrit_pair |
 | write | far cell of one tile with its write drivers and the rest of the bitline lumped | | write_pulse |
-| margin | one column with its precharge and latch, 15 more latches on VREF, trip point search | | the eight margin rows |
+| margin | one column with its precharge and latch, 15 more latches on VREF, one read of row 0 timed by lk_ctrl and lk_decoder (stored 0 on column 0, stored 1 on column 1), then a trip point search on the deck reparsed without them | | the eight margin rows |
 | hold | the whole macro, four lk_column blocks of 64 cells storing 0 and 1, every cell set by .ic, in retention with VDDP started at vddp_start | retain (1 in retention, 0 idle with the clock stopped), vddp_start (0 by default) | hold_leakage, hold_idle |
 | logic | Icarus bench of lk_ctrl around a behavioural array, and a reset test | | logic_bench, logic_reset |
 | tile_write (signoff/lk_tile.toml) | cell r3c3 of the extracted tile alone, its bitlines driven through 500 Ohm as the write driver drives them | | tile_write_pulse |
