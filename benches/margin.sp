@@ -1,13 +1,12 @@
 Lilkeep read margin of one column against its sense latch trip point
 
-.include $ROOT/circuits/lk_tile_wires.spice
-
 * Access timing
-* lk_ctrl and lk_decoder time the read of row 0 from a 500 MHz clock, edge 0 at 1 ns. The
-* operating point holds the sequencer in reset, so RST_N is released at once.
+* lk_ctrl and lk_decoder time the read of row 0 from a 500 MHz clock. The operating point
+* holds the sequencer in reset, so RST_N is released at once, and the request held on CS is
+* taken at edge 0 at 7 ns, the first edge after BUSY falls.
 .param tclk = 2n
 .param edge = 50p
-.param first_edge = {0.5*tclk}
+.param first_edge = {3.5*tclk}
 .param t_stop = {first_edge + 2*tclk + 1.5n}
 
 * KLU cuts the CPU of the read, which carries the sequencer and decoder, by about a sixth.
@@ -31,12 +30,10 @@ xvref_cap vref 0 cap_cmim w=14u l=14u
 * Tile, read in columns 0 and 1
 xtile wwl0 wwl1 wwl2 wwl3 rwl0 rwl1 rwl2 rwl3 bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3
 + rbl0 rbl1 rbl2 rbl3 pre_n vdd vdd 0 lk_tile
-xwires wwl0 wwl1 wwl2 wwl3 rwl0 rwl1 rwl2 rwl3 bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3
-+ rbl0 rbl1 rbl2 rbl3 0 lk_tile_wires
 
 * Rest of each tile column
 * 12 more read port drains with their leakage (stored 0, so N9 on), three more precharge
-* quarters and an estimated 8.7 fF of wire for three more tile heights
+* quarters and the wire of 12 cells at the extracted tile's 0.94 fF a cell
 xrest0 rbl0 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=12
 xrest1 rbl1 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=12
 xrest2 rbl2 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=12
@@ -53,13 +50,13 @@ xpre2c pre_n rbl2 vdd vdd lk_precharge
 xpre3a pre_n rbl3 vdd vdd lk_precharge
 xpre3b pre_n rbl3 vdd vdd lk_precharge
 xpre3c pre_n rbl3 vdd vdd lk_precharge
-crest0 rbl0 0 8.7f
-crest1 rbl1 0 8.7f
-crest2 rbl2 0 8.7f
-crest3 rbl3 0 8.7f
+crest0 rbl0 0 11.3f
+crest1 rbl1 0 11.3f
+crest2 rbl2 0 11.3f
+crest3 rbl3 0 11.3f
 
 * Twelve more columns, lumped
-* Each has 16 read port drains, its whole precharge and an estimated 11.6 fF of wire.
+* Each has 16 read port drains, its whole precharge and 16 cells of wire at 0.94 fF a cell.
 xcol4  rbl4  0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
 xcol5  rbl5  0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
 xcol6  rbl6  0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
@@ -84,18 +81,18 @@ xpcol12 rbl12 pre_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u m=4
 xpcol13 rbl13 pre_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u m=4
 xpcol14 rbl14 pre_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u m=4
 xpcol15 rbl15 pre_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u m=4
-ccol4  rbl4  0 11.6f
-ccol5  rbl5  0 11.6f
-ccol6  rbl6  0 11.6f
-ccol7  rbl7  0 11.6f
-ccol8  rbl8  0 11.6f
-ccol9  rbl9  0 11.6f
-ccol10 rbl10 0 11.6f
-ccol11 rbl11 0 11.6f
-ccol12 rbl12 0 11.6f
-ccol13 rbl13 0 11.6f
-ccol14 rbl14 0 11.6f
-ccol15 rbl15 0 11.6f
+ccol4  rbl4  0 15.0f
+ccol5  rbl5  0 15.0f
+ccol6  rbl6  0 15.0f
+ccol7  rbl7  0 15.0f
+ccol8  rbl8  0 15.0f
+ccol9  rbl9  0 15.0f
+ccol10 rbl10 0 15.0f
+ccol11 rbl11 0 15.0f
+ccol12 rbl12 0 15.0f
+ccol13 rbl13 0 15.0f
+ccol14 rbl14 0 15.0f
+ccol15 rbl15 0 15.0f
 
 * Sense latches on the common reference
 xsense0  rbl0  vref sae dout0  vdd 0 lk_sense
@@ -199,9 +196,10 @@ vpass_n pass_n_src 0 {vdd}
 .ic v(xsense1.q)=0 v(xsense1.qb)={vdd}
 
 * Sequencer
-xctrl clk rst_n cs we a0 a1 a2 a3
+* VDDP is taken as good, and REN reaches the decoder through its clamp, as in the macro.
+xctrl clk rst_n vdd cs we a0 a1 a2 a3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ pre_n wen ren sae wde a_q0 a_q1 a_q2 a_q3
++ pre_n wen ren_ctrl sae wde a_q0 a_q1 a_q2 a_q3
 + d_q0 d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7 d_q8 d_q9 d_q10 d_q11 d_q12 d_q13 d_q14 d_q15 busy vdd 0 lk_ctrl
 
 * Write driver inputs and BUSY
@@ -224,6 +222,7 @@ cd_q13 d_q13 0 2f
 cd_q14 d_q14 0 2f
 cd_q15 d_q15 0 2f
 cbusy busy 0 10f
+xclamp_ren ren_ctrl 0 ren vdd 0 lk_clamp wg=1u wn=2u wp=4u
 
 * Row decoder
 xdecoder a_q0 a_q1 a_q2 a_q3 wen ren
@@ -231,74 +230,75 @@ xdecoder a_q0 a_q1 a_q2 a_q3 wen ren
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 vdd 0 lk_decoder
 
 * Rest of rows 0 to 3
-* Columns 4 to 15 as 48 access and 12 read-port gates, and 12 cell widths of wire
+* Columns 4 to 15 as 48 access and 12 read-port gates, and 12 cells of wire at the extracted
+* tile's 3.24 fF a cell on WWL and 1.62 fF on RWL
 xload_wwl0 0 wwl0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=48
 xload_rwl0 0 rwl0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=12
-cwire_wwl0 wwl0 0 11.4f
-cwire_rwl0 rwl0 0 11.4f
+cwire_wwl0 wwl0 0 38.9f
+cwire_rwl0 rwl0 0 19.4f
 xload_wwl1 0 wwl1 0 0 sg13_lv_nmos w=0.3u l=0.13u m=48
 xload_rwl1 0 rwl1 0 0 sg13_lv_nmos w=0.3u l=0.13u m=12
-cwire_wwl1 wwl1 0 11.4f
-cwire_rwl1 rwl1 0 11.4f
+cwire_wwl1 wwl1 0 38.9f
+cwire_rwl1 rwl1 0 19.4f
 xload_wwl2 0 wwl2 0 0 sg13_lv_nmos w=0.3u l=0.13u m=48
 xload_rwl2 0 rwl2 0 0 sg13_lv_nmos w=0.3u l=0.13u m=12
-cwire_wwl2 wwl2 0 11.4f
-cwire_rwl2 rwl2 0 11.4f
+cwire_wwl2 wwl2 0 38.9f
+cwire_rwl2 rwl2 0 19.4f
 xload_wwl3 0 wwl3 0 0 sg13_lv_nmos w=0.3u l=0.13u m=48
 xload_rwl3 0 rwl3 0 0 sg13_lv_nmos w=0.3u l=0.13u m=12
-cwire_wwl3 wwl3 0 11.4f
-cwire_rwl3 rwl3 0 11.4f
+cwire_wwl3 wwl3 0 38.9f
+cwire_rwl3 rwl3 0 19.4f
 
 * Rows 4 to 15
-* Whole rows of 64 access and 16 read-port gates, and 16 cell widths of wire
+* Whole rows of 64 access and 16 read-port gates, and 16 cells of wire at the same figures
 xload_wwl4 0 wwl4 0 0 sg13_lv_nmos w=0.3u l=0.13u m=64
 xload_rwl4 0 rwl4 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-cwire_wwl4 wwl4 0 15.2f
-cwire_rwl4 rwl4 0 15.2f
+cwire_wwl4 wwl4 0 51.8f
+cwire_rwl4 rwl4 0 25.9f
 xload_wwl5 0 wwl5 0 0 sg13_lv_nmos w=0.3u l=0.13u m=64
 xload_rwl5 0 rwl5 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-cwire_wwl5 wwl5 0 15.2f
-cwire_rwl5 rwl5 0 15.2f
+cwire_wwl5 wwl5 0 51.8f
+cwire_rwl5 rwl5 0 25.9f
 xload_wwl6 0 wwl6 0 0 sg13_lv_nmos w=0.3u l=0.13u m=64
 xload_rwl6 0 rwl6 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-cwire_wwl6 wwl6 0 15.2f
-cwire_rwl6 rwl6 0 15.2f
+cwire_wwl6 wwl6 0 51.8f
+cwire_rwl6 rwl6 0 25.9f
 xload_wwl7 0 wwl7 0 0 sg13_lv_nmos w=0.3u l=0.13u m=64
 xload_rwl7 0 rwl7 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-cwire_wwl7 wwl7 0 15.2f
-cwire_rwl7 rwl7 0 15.2f
+cwire_wwl7 wwl7 0 51.8f
+cwire_rwl7 rwl7 0 25.9f
 xload_wwl8 0 wwl8 0 0 sg13_lv_nmos w=0.3u l=0.13u m=64
 xload_rwl8 0 rwl8 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-cwire_wwl8 wwl8 0 15.2f
-cwire_rwl8 rwl8 0 15.2f
+cwire_wwl8 wwl8 0 51.8f
+cwire_rwl8 rwl8 0 25.9f
 xload_wwl9 0 wwl9 0 0 sg13_lv_nmos w=0.3u l=0.13u m=64
 xload_rwl9 0 rwl9 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-cwire_wwl9 wwl9 0 15.2f
-cwire_rwl9 rwl9 0 15.2f
+cwire_wwl9 wwl9 0 51.8f
+cwire_rwl9 rwl9 0 25.9f
 xload_wwl10 0 wwl10 0 0 sg13_lv_nmos w=0.3u l=0.13u m=64
 xload_rwl10 0 rwl10 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-cwire_wwl10 wwl10 0 15.2f
-cwire_rwl10 rwl10 0 15.2f
+cwire_wwl10 wwl10 0 51.8f
+cwire_rwl10 rwl10 0 25.9f
 xload_wwl11 0 wwl11 0 0 sg13_lv_nmos w=0.3u l=0.13u m=64
 xload_rwl11 0 rwl11 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-cwire_wwl11 wwl11 0 15.2f
-cwire_rwl11 rwl11 0 15.2f
+cwire_wwl11 wwl11 0 51.8f
+cwire_rwl11 rwl11 0 25.9f
 xload_wwl12 0 wwl12 0 0 sg13_lv_nmos w=0.3u l=0.13u m=64
 xload_rwl12 0 rwl12 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-cwire_wwl12 wwl12 0 15.2f
-cwire_rwl12 rwl12 0 15.2f
+cwire_wwl12 wwl12 0 51.8f
+cwire_rwl12 rwl12 0 25.9f
 xload_wwl13 0 wwl13 0 0 sg13_lv_nmos w=0.3u l=0.13u m=64
 xload_rwl13 0 rwl13 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-cwire_wwl13 wwl13 0 15.2f
-cwire_rwl13 rwl13 0 15.2f
+cwire_wwl13 wwl13 0 51.8f
+cwire_rwl13 rwl13 0 25.9f
 xload_wwl14 0 wwl14 0 0 sg13_lv_nmos w=0.3u l=0.13u m=64
 xload_rwl14 0 rwl14 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-cwire_wwl14 wwl14 0 15.2f
-cwire_rwl14 rwl14 0 15.2f
+cwire_wwl14 wwl14 0 51.8f
+cwire_rwl14 rwl14 0 25.9f
 xload_wwl15 0 wwl15 0 0 sg13_lv_nmos w=0.3u l=0.13u m=64
 xload_rwl15 0 rwl15 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-cwire_wwl15 wwl15 0 15.2f
-cwire_rwl15 rwl15 0 15.2f
+cwire_wwl15 wwl15 0 51.8f
+cwire_rwl15 rwl15 0 25.9f
 
 .else
 

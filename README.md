@@ -3,18 +3,23 @@
 Lilkeep is a 16-word by 16-bit static memory macro on IHP SG13G2 whose bit cell keeps its data when a particle strike of 30 fC hits any one storage node. It is made for an implantable cardiac monitor, where it holds sensing thresholds and therapy settings through radiotherapy. The cell has 14 transistors: a DICE quad of four interlocked nodes (q1, qn1, q2, qn2), four NMOS write access devices that drive all four nodes at once, and a read port of two series NMOS onto one read bitline, so a read never disturbs the quad. The macro runs from one regulated rail of 1.0 to 1.32 V (1.2 V nominal) over -20 to 85 C. Every device is sg13_lv.
 
 ```
- CLK RST_N CS WE A[3:0] D[15:0]                       VREF
-      |                                                 |
- +---------+ A_Q[3:0] WEN REN +------------+ WWL[15:0] RWL[15:0] +----------------------+
- | lk_ctrl |----------------->| lk_decoder |-------------------->| 16 x 16 lk_cell,     |
- |         |---- PRE_N ------------------------------------------>| as 4 x 4 lk_tile     |
- |         |---- WDE D_Q[15:0] --> 16 x lk_write_driver - BL BLB ->| with lk_precharge    |
- |         |---- SAE ------------> 16 x lk_sense <-------- RBL ----+----------------------+
- +---------+                             |
-   BUSY                              DOUT[15:0]
+ CLK RST_N SLEEP CS WE A[3:0] D[15:0]                      VREF
+      |                                                      |
+ +-----------------+ A_Q WEN REN  +------------+ WWL RWL  +----------------------+
+ | lk_ctrl on VDDP |--- clamps -->| lk_decoder |--------->| 16 x 16 lk_cell,     |
+ |                 |---- PRE_N ---------------------------->| as 4 x 4 lk_tile     |
+ |                 |---- WDE D_Q -- clamps --> 16 x lk_write_driver - BL BLB ->|
+ |                 |---- SAE --------> 16 x lk_sense on VDDP <--- RBL -------+
+ +-----------------+                          | DOUT clamps
+        | BUSY_CTRL                       DOUT[15:0]
+ +-----------------+
+ | lk_power_switch |-- VDDP, ISO_EARLY, ISO_LATE, VDDP_OK
+ +-----------------+-- BUSY
 ```
 
 An access takes four cycles of CLK and starts at a rising edge where CS is high and BUSY is low. A read precharges the read bitlines, raises the selected read wordline for one cycle, and fires a StrongARM latch in each column against VREF. A write drives BL and BLB from the write driver and pulses the write wordline for one cycle (2 ns at 500 MHz). BUSY falls in the last cycle, so a request held high starts an access every four cycles. DOUT holds its value until the next read.
+
+SLEEP high puts the macro in retention. lk_power_switch turns off the PMOS header of VDDP, the rail of lk_ctrl, the sense latches and the precharge, after clamping the wordline enables and then the address, the write data and DOUT. The array, the decoder and the write drivers stay on VDD and keep every word. When SLEEP falls, VDDP rises, the detector releases the clamps and the sequencer's reset, and BUSY falls about 13 ns later at tt. Raise SLEEP while BUSY is low, and wait for BUSY to fall before the next request. RST_N returns the sequencer to idle from any phase. A reset or SLEEP in the middle of an access may lose the word in flight, which then keeps its old value or takes its new one, and every other word keeps its value.
 
 ## Ports
 
@@ -22,15 +27,15 @@ An access takes four cycles of CLK and starts at a rising edge where CS is high 
 |---|---|---|
 | CLK | in | clock, 500 MHz nominal |
 | RST_N | in | asynchronous reset, low active; returns the macro to idle from any phase |
+| SLEEP | in | retention while high; raise it while BUSY is low |
 | CS | in | access request, sampled at a rising CLK edge while BUSY is low |
 | WE | in | high for a write, sampled with CS |
 | A0 to A3 | in | word address, sampled with CS |
 | D0 to D15 | in | write data, sampled with CS on a write |
 | VREF | in | sense reference, 0.65 VDD through 5 kOhm, decoupled inside by a 0.30 pF MIM capacitor |
-| DOUT0 to DOUT15 | out | read data, valid 6 ns after the CLK edge that starts the read |
-| BUSY | out | high in the first three cycles of an access |
-| VDD, VSS | supply | array, decoder and column periphery |
-| VDDCTRL | supply | sequencer, tied to VDD in use; apart in the benches so that its energy can be read |
+| DOUT0 to DOUT15 | out | read data, valid 6 ns after the CLK edge that starts the read, held low in retention |
+| BUSY | out | high in the first three cycles of an access, in reset until one cycle after its release, and in retention until the wake ends |
+| VDD, VSS | supply | the only supply; VDDP is switched from VDD inside the macro |
 
 ## Results
 
