@@ -344,7 +344,7 @@ The bench costs about 1.5 times its earlier CPU. Run two at a time beside the ea
 Crossings of supply, temperature, process and passives
 -------------------------------------------------------
 
-The CI corners pair slow with cold and fast with hot. Each block's shortest bench was also run once, outside CI, at the crossings that the specification's ranges allow. The runs use a scratch configuration that is not committed. You can rebuild it as ``build/crossings.toml``:
+The CI corners pair slow with cold and fast with hot. Each block's shortest bench was also run once, outside CI, at the crossings that the specification's ranges allow. These runs were made on the schematic tile with the estimated wire loads, on the design before the retention mode, its clamps and the VDDP rail were added, so the figures of the write, strike and margin benches stand for the cell, the write driver, the latch and the precharge as they still are, while the sequencer, the decoder's timing and the read path changed afterwards. The runs that were repeated on the final design are listed after the table. The runs use a scratch configuration that is not committed. You can rebuild it as ``build/crossings.toml``:
 
 .. code-block:: toml
 

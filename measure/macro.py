@@ -3,7 +3,7 @@
 import sys
 
 from measure.bits import Read, bit_errors
-from measure.wrdata import TableError, fail, read_table, run_environment
+from measure.wrdata import TableError, judge_run
 
 ROWS = 16
 BITS = 16
@@ -69,12 +69,7 @@ def judge(table, vdd):
 
 
 def main():
-    folder, vdd = run_environment()
-    try:
-        table = read_table(folder / "macro.txt")
-        wrong, checked = judge(table, vdd)
-    except (TableError, KeyError) as error:
-        fail(str(error))
+    wrong, checked = judge_run("macro.txt", judge)
     print(f"bits_checked = {checked}")
     print(f"bits_wrong = {wrong}")
 

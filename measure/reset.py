@@ -5,7 +5,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from measure.wrdata import TableError, fail, read_table, run_environment, value_at
+from measure.wrdata import TableError, judge_run, value_at
 
 CYCLE = 2e-9
 EDGE = 50e-12
@@ -178,12 +178,7 @@ def main(argv=None):
         print(f"wrote {len(CASES)} reset cases to {arguments.output}")
         return
 
-    folder, vdd = run_environment()
-    try:
-        table = read_table(folder / "reset.txt")
-        wrong, checked = judge(table, vdd)
-    except (TableError, KeyError) as error:
-        fail(str(error))
+    wrong, checked = judge_run("reset.txt", judge)
     print(f"bits_checked = {checked}")
     print(f"bits_wrong = {wrong}")
 

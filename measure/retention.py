@@ -3,7 +3,7 @@
 import sys
 
 from measure.bits import Read, bit_errors
-from measure.wrdata import TableError, crossings, fail, read_table, run_environment, value_at
+from measure.wrdata import TableError, crossings, judge_run, value_at
 
 BITS = 16
 COLLAPSED = 0.1  # VDDP at the start of the wake, as a share of VDD
@@ -69,12 +69,7 @@ def judge(table, vdd):
 
 
 def main():
-    folder, vdd = run_environment()
-    try:
-        table = read_table(folder / "retention.txt", COLUMNS)
-        wake_time, wrong, vddp = judge(table, vdd)
-    except (TableError, KeyError) as error:
-        fail(str(error))
+    wake_time, wrong, vddp = judge_run("retention.txt", judge, COLUMNS)
     print(f"VDDP at the start of the wake: {vddp:.4f} V")
     print(f"wake_ns = {wake_time * 1e9:.4f}")
     print(f"bits_wrong = {wrong}")

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from measure.bits import Read, bit_errors
-from measure.wrdata import TableError, fail, read_table, run_environment, value_at
+from measure.wrdata import TableError, judge_run, value_at
 
 # Strike current I0 (exp(-t/TAU_FALL) - exp(-t/TAU_RISE))
 TAU_RISE = 50e-12
@@ -268,12 +268,7 @@ def main(argv=None):
         print(f"wrote {len(cases())} strike cases to {arguments.output}")
         return
 
-    folder, vdd = run_environment()
-    try:
-        table = read_table(folder / "strike.txt")
-        upsets, charge, read_errors = judge(table, vdd)
-    except (TableError, KeyError) as error:
-        fail(str(error))
+    upsets, charge, read_errors = judge_run("strike.txt", judge)
     print(f"cases = {len(cases())}")
     print(f"upsets = {upsets}")
     print(f"charge_fc = {charge * 1e15:.3f}")

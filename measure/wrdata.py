@@ -100,3 +100,12 @@ def run_environment():
     if not folder or not vdd:
         fail("SIGNOFF_DIR and SIGNOFF_VDD must be set")
     return Path(folder), float(vdd)
+
+
+def judge_run(table_name, judge, required=()):
+    """Read a run's table from its folder and judge it, failing the run on a bad table."""
+    folder, vdd = run_environment()
+    try:
+        return judge(read_table(folder / table_name, required), vdd)
+    except (TableError, KeyError) as error:
+        fail(str(error))

@@ -64,3 +64,19 @@ def test_extracted_name_rewrites_only_cell_nodes():
     line = ".ic v(xtile.xr0c3.qn1)=0 v(xtile.xr0c3.q1)={vdd} v(xtile.rbl0)=1"
     assert extracted_name(line) == ".ic v(xtile.xr0c3_qn1)=0 v(xtile.xr0c3_q1)={vdd} v(xtile.rbl0)=1"
     assert schematic_name(extracted_name(line)) == line
+
+
+def test_judge_run_passes_the_table_and_supply(tmp_path, monkeypatch):
+    from measure.wrdata import judge_run
+    write(tmp_path / "t.txt", "time v(a)\n0 0.2\n1e-9 0.4\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert judge_run("t.txt", lambda table, vdd: (value_at(table, "v(a)", 1e-9), vdd)) == (pytest.approx(0.4), 1.2)
+
+
+def test_judge_run_fails_on_a_missing_table(tmp_path, monkeypatch):
+    from measure.wrdata import judge_run
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    with pytest.raises(SystemExit):
+        judge_run("none.txt", lambda table, vdd: 0)
