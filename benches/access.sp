@@ -144,10 +144,12 @@ Vfirst_edge_probe first_edge_probe 0 {first_edge}
 .ic v(xmacro.xsense15.q)=0 v(xmacro.xsense15.qb)={vdd} v(dout15)=0
 
 * Solver settings
-* KLU and reltol 1e-3 cut the slice's CPU by more than half against reltol 1e-4.
+* KLU and reltol 1e-3 cut the slice's CPU by more than half against reltol 1e-4. The
+* operating point goes straight to gmin stepping (noopiter), since plain Newton steps never
+* converge on the sequencer's flops.
 * trtol 20 moved DOUT crossings by at most 11 ps against the default in a macro run at tt,
 * made before the clamps were added.
-.option klu reltol=1e-3 trtol=20
+.option klu reltol=1e-3 trtol=20 noopiter
 .tran 10p {first_edge+4*access+2*tclk} 0 100p
 
 .control

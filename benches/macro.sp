@@ -153,10 +153,12 @@ Vpattern_probe pattern_probe 0 {pattern}
 .ic v(xmacro.xsense15.q)={vdd*pattern} v(xmacro.xsense15.qb)={vdd*(1-pattern)} v(dout15)={vdd*pattern}
 
 * Solver settings
-* KLU and reltol 1e-3 cut the slice's CPU by more than half against reltol 1e-4.
+* KLU and reltol 1e-3 cut the slice's CPU by more than half against reltol 1e-4. The
+* operating point goes straight to gmin stepping (noopiter), since plain Newton steps never
+* converge on the sequencer's flops.
 * The bench only counts bits, so the time step follows a looser truncation error (trtol 40),
 * which moved DOUT crossings by at most 40 ps against the default in a macro run at tt.
-.option klu reltol=1e-3 trtol=40
+.option klu reltol=1e-3 trtol=40 noopiter
 .tran 10p {first_edge+32*access+2*tclk} 0 100p
 
 .control

@@ -10,14 +10,17 @@ Lilkeep read margin of one column against its sense latch trip point
 .param t_stop = {first_edge + 2*tclk + 1.5n}
 
 * KLU cuts the CPU of the read, which carries the sequencer and decoder, by about a sixth.
-.option klu
+* A shunt of 1 TOhm on every node lets the read's operating point converge, where sample 20
+* at ss, 1.0 V, 85 C failed gmin stepping, source stepping and the transient operating point
+* without it. At 1 pA it moves a floating RBL of 25 fF by about 12 uV in the 0.3 ns before SAE.
+.option klu rshunt=1e12
 
 * Trip point search
 * Setting search to 1 reparses the deck without the sequencer and decoder for the trials.
 .param search = 0
 .param v_trial = {0.65*vdd}
-.param t_pass_off = 1.3n
-.param t_search_sae = 1.6n
+.param t_pass_off = 0.8n
+.param t_search_sae = 1.1n
 
 * Supply and reference
 * The MIM capacitor (0.30 pF) is 16 times one RBL of this netlist (about 20.7 fF by an AC
@@ -303,7 +306,7 @@ cwire_rwl15 rwl15 0 25.9f
 .else
 
 * Search access
-* Precharge releases at 0.1 ns, the pass gate opens at 1.3 ns and SAE rises at 1.6 ns,
+* Precharge releases at 0.1 ns, the pass gate opens at 0.8 ns and SAE rises at 1.1 ns,
 * with every wordline held low.
 vpre pre_src 0 pwl(0 0 0.1n 0 {0.1n + edge} {vdd})
 rpre pre_src pre_n 500
@@ -425,9 +428,11 @@ let drift = drift + abs(@n.xpass_p.nsg13_lv_pmos[delvto] - draw_pass)
 let t_judge = t_search_sae + 1.2n
 let t_search_stop = t_judge + 20p
 
-* Bracket the trip point around the reference
-let lo = 0.65*supply - 0.1
-let hi = 0.65*supply + 0.1
+* Bracket the trip point within 60 mV of the reference
+* The offset has a mean near -15 mV and a sigma under 10 mV, so the bracket holds every
+* trip point more than four sigmas off the mean. A trip point outside it fails the run.
+let lo = 0.65*supply - 0.06
+let hi = 0.65*supply + 0.06
 let below = -1
 let above = 2*supply
 let vref_below = 0
@@ -435,10 +440,10 @@ let vref_above = 0
 let fired_below = 0
 let fired_above = 0
 
-* Try both ends, then halve the bracket eight times
+* Try both ends, then halve the bracket six times, to 1.9 mV
 * Each trial keeps the measured RBL level of the closest decision of each kind.
 let count = 0
-repeat 10
+repeat 8
   setplot const
   let trial = (lo + hi)/2
   if count = 0

@@ -204,7 +204,11 @@ Cwire_rbl15 rbl15 0 15.0f
 .ic v(xr15c14.q1)={vdd} v(xr15c14.q2)={vdd} v(xr15c14.qn1)=0 v(xr15c14.qn2)=0
 .ic v(xr15c15.q1)={vdd} v(xr15c15.q2)={vdd} v(xr15c15.qn1)=0 v(xr15c15.qn2)=0
 
-.option klu reltol=1e-3
+* Solver settings
+* With gear integration the run at tt stopped with a time step too small 3.7 ns after a reset
+* was released, once the wire loads of the extracted tile were in. Trapezoidal integration
+* runs through it at tt and ss_cold, in less time than gear with a smaller step cap.
+.option klu reltol=1e-3 method=trap
 .tran 10p {stop} 0 100p
 
 .control

@@ -125,10 +125,12 @@ Vword_probe word_probe 0 {word}
 .ic v(xmacro.xr15c11.q1)={vdd} v(xmacro.xr15c11.q2)={vdd} v(xmacro.xr15c11.qn1)=0 v(xmacro.xr15c11.qn2)=0
 
 * Solver settings
-* KLU and reltol 1e-3 cut the slice's CPU by more than half against reltol 1e-4.
+* KLU and reltol 1e-3 cut the slice's CPU by more than half against reltol 1e-4. The
+* operating point goes straight to gmin stepping (noopiter), since plain Newton steps never
+* converge on the sequencer's flops.
 * The bench only counts bits, so the time step follows a looser truncation error (trtol 40),
 * which moved DOUT crossings by at most 40 ps against the default in a macro run at tt.
-.option klu reltol=1e-3 trtol=40
+.option klu reltol=1e-3 trtol=40 noopiter
 .tran 10p {wake+16*tclk} 0 100p
 
 .control

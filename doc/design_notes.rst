@@ -531,3 +531,22 @@ The margin figures are the means of the margin rows, judged against their 50 mV.
      - 0.21
 
 The slice is slowest at the two ss crossings, so the access bench ran there. No block stopped working or missed a row at any crossing, so no row was added to signoff/lilkeep.toml. The only failure met was the margin bench's own, a trial that stopped with a time step too small at sf, 1.32 V, 85 C while the trials ran at reltol 1e-3, as described under the margin bench above.
+
+First whole run with the extracted tile
+---------------------------------------
+
+The first whole sign-off run with the extracted tile in every bench (CI on commit 611d100, SIGNOFF FAIL) failed four items, none of them a design fault.
+
+- The reset bench stopped at tt with a time step too small at 23.7 ns, 3.7 ns after a reset was released, once the heavier wire loads of the extracted tile were in. reltol 1e-4, abstol 1e-11, trtol 20 and a shunt on every node did not help (runs of the saved deck). A step cap of 50 ps or 75 ps ran through, and so did trapezoidal integration with the 100 ps cap, which was fastest (353 s at tt and 313 s at ss_cold against 406 s and 361 s with the 75 ps cap). The bench now integrates with the trapezoidal rule.
+- Sample 20 of the margin bench at ss, 1.0 V, 85 C found no operating point for its read: gmin stepping, source stepping and the transient operating point all stopped at VREF. A shunt of 1 TOhm on every node (``.option rshunt``) lets it converge, and the four samples rerun at ss_cold with it moved no margin by more than 1.5 mV.
+- The planted fault dice_cross_coupled changed only lk_cell's schematic, so the strike bench, which now simulates the extracted tile, never saw it and kept all 48 cases. A designer who misreads the loop order draws the slip into the cell as well, so the patch now makes the same slip in layout/lk_tile.py, where the ring that should reach the pull-up gate of q1 from qn2 lands on qn1. LVS still matches, and the strike bench at tt upsets 23 of the 48 cases (``signoff sim`` on a patched copy, extracted tile).
+- The pair bench stopped with an unknown subcircuit lk_precharge, because the extracted tile no longer brings its precharge quarters into the netlist. The bench now lists lk_precharge among its cells. Its row is a stretch row, so the run still ended with the fault and spec items above as the only failures.
+
+That run took 43.5 minutes on 8 cores and 249 CPU-minutes, over the 200 that a machine of 2 cores allows within its limit. The sum of its run times per bench was 85 minutes for the macro bench, 79 for the margin bench, 27 for the strike bench, 18 for the hold bench, 10 for the access bench, 9 for the write bench and 7 each for the retention and reset benches. These changes followed:
+
+- The strike sources place a PWL vertex every 10 ps instead of every 5 ps. The solver takes about four time points per vertex, and 92% of the strike bench's time points lay inside the strikes. The strike delivers 30.72 fC instead of 30.74 fC.
+- The hold bench's operating point goes straight to gmin stepping (noopiter). The operating point of the whole macro in retention took 525 s with plain Newton steps first and 243 s without them (runs of the saved deck at ff_hot, sharing the machine), and it is almost the whole run.
+- The margin bench's trip point search starts from a bracket of 60 mV instead of 100 mV about the reference and makes eight trials instead of ten, to a resolution of 1.9 mV, and each trial floats RBL 0.8 ns after the start instead of 1.3 ns. On four samples at ss_cold the margins and offsets moved by at most 3 mV (``signoff sim margin --samples 4``).
+- The slice benches go straight to gmin stepping too, which saved 6 s of the 32 s operating point of the macro bench.
+
+Two other savings were tried on the margin bench and dropped. A clock of 1 GHz for the three edges of the sequencer's wake before the read saved under 3% of the run. Starting the read from the initial conditions without an operating point (uic) saved a fifth of the run, but at ss_cold the sequencer then took its request one edge late, and the read was measured from the wrong edge.

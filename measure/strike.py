@@ -15,7 +15,9 @@ from measure.wrdata import TableError, judge_run, value_at
 TAU_RISE = 50e-12
 TAU_FALL = 164e-12
 PEAK_FACTOR = 0.27e-3
-STEP = 5e-12
+# A PWL vertex every STEP caps the time step across each strike. 10 ps delivers 30.72 fC,
+# 0.02 fC less than 5 ps, for half the time points of the single-node bench.
+STEP = 10e-12
 SPAN = 1.2e-9
 
 # Schedule of the single-node bench
