@@ -126,6 +126,11 @@ Rsae sae_source sae 500
 .ic v(xtile.xr3c2.q1)={vdd} v(xtile.xr3c2.qn1)=0 v(xtile.xr3c2.q2)={vdd} v(xtile.xr3c2.qn2)=0
 .ic v(xtile.xr3c3.q1)=0 v(xtile.xr3c3.qn1)={vdd} v(xtile.xr3c3.q2)=0 v(xtile.xr3c3.qn2)={vdd}
 
+* Solver settings
+* The run counts upsets and meters each strike's charge, so it takes the slice benches'
+* reltol of 1e-3 with KLU, and its operating point goes straight to gmin stepping. With the
+* graded strike sources this took 89 s at tt against 120 s at reltol 1e-4 without KLU.
+.option klu reltol=1e-3 noopiter
 .tran 10p 290n 0 100p
 
 .control

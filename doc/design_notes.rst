@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was built, with its cause and the fix. Every figure is from the schematic. Each names its run, either a ``signoff sim`` run of one bench or the whole sign-off run that CI made on commit d746ec7.
+Each entry is a failure met while the first cut was built, with its cause and the fix. Each figure names its run, either a ``signoff sim`` run of one bench or a whole sign-off run that CI made on a named commit, and says whether the tile in it was the schematic or the extracted layout. The entries written before the tile was drawn are from the schematic.
 
 Bit cell leakage over budget
 ----------------------------
@@ -532,6 +532,38 @@ The margin figures are the means of the margin rows, judged against their 50 mV.
 
 The slice is slowest at the two ss crossings, so the access bench ran there. No block stopped working or missed a row at any crossing, so no row was added to signoff/lilkeep.toml. The only failure met was the margin bench's own, a trial that stopped with a time step too small at sf, 1.32 V, 85 C while the trials ran at reltol 1e-3, as described under the margin bench above.
 
+Five of these runs were repeated on the final design, with the retention mode, the clamps, the VDDP rail and the extracted tile, each once with ``signoff sim`` outside CI (extracted tile, every other block its schematic, one ngspice thread a run). Every row that they judge was met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Bench and command
+     - Figures
+     - Result
+   * - ss, 1.0 V, 85 C
+     - access, ``--corner ss_cold --at temp=85 --at tclk=2e-9``
+     - read access 5.69 ns, 0 bits wrong, 2.11 pJ, VDDP droop 7.0%
+     - met
+   * - ss, 1.0 V, 85 C
+     - retention, ``--corner ss_cold --at temp=85``
+     - 0 bits wrong, wake 21.97 ns
+     - met
+   * - ff, 1.0 V, 85 C
+     - strike, ``--corner ff_hot --at vdd=1.0``
+     - 0 upsets in 48 cases, 30.72 fC, 0 read errors
+     - met
+   * - sf, 1.32 V, 85 C
+     - write, ``--corner sf_cold --at vdd=1.32 --at temp=85``
+     - 4 nodes set in 40 of 40 samples
+     - met
+   * - ss, 1.0 V, -20 C, bcs
+     - margin, ``build/crossings.toml --corner ss_cold_bcs --samples 4``
+     - low 392 mV (sigma 74 mV) at -20 C and 416 mV (sigma 60 mV) at 85 C, high 429 mV and 435 mV (sigma 7 mV)
+     - met
+
+The access time at ss, 1.0 V, 85 C is 0.31 ns inside the 6 ns limit, about as close as at ss_cold. The wake at ss, 1.0 V, 85 C is about 4 ns longer than at ss_cold; the wake has no limit. In the margin run on the final design, RWL0 rose 1.43 ns after CLK edge 1 at -20 C and 1.39 ns at 85 C, against 1.07 ns and 0.99 ns before the clamps, and SAE rose 0.58 ns and 0.55 ns after CLK edge 2 as before. RBL0 therefore develops for about 1.15 ns at -20 C before SAE rises, less than the 1.2 ns that the plan requires, and had fallen only to 0.18 V to 0.34 V when SAE rose, so the low margin is smaller than before and its sigma, from four samples only, is larger. Mean less 4 sigma is still 97 mV at -20 C and 177 mV at 85 C on these four samples, above the 50 mV of the margin rows. The other crossings were not repeated on the final design.
+
 First whole run with the extracted tile
 ---------------------------------------
 
@@ -550,3 +582,14 @@ That run took 43.5 minutes on 8 cores and 249 CPU-minutes, over the 200 that a m
 - The slice benches go straight to gmin stepping too, which saved 6 s of the 32 s operating point of the macro bench.
 
 Two other savings were tried on the margin bench and dropped. A clock of 1 GHz for the three edges of the sequencer's wake before the read saved under 3% of the run. Starting the read from the initial conditions without an operating point (uic) saved a fifth of the run, but at ss_cold the sequencer then took its request one edge late, and the read was measured from the wrong edge.
+
+Second whole run with the extracted tile
+----------------------------------------
+
+The whole sign-off run on commit 268e3b5, made as CI makes it in a fresh clone with an empty HOME, ended SIGNOFF OPEN for signoff/lilkeep.toml, with only the pending rows open, and SIGNOFF PASS for signoff/lk_tile.toml. It took 30.0 minutes on 8 cores and 199.4 CPU-minutes of user time and 1.0 of system time, so 200.4 in all, just over the 200 that a machine of 2 cores allows. Summed from the times of each run's files, the macro bench took 85.4 minutes, the margin bench 56.9, the strike bench 14.6, the write bench 10.0, the reset bench 9.5, the access bench 9.3, the retention bench 5.8, the hold bench 4.6 and the pair bench 1.2, and the planted fault dice_cross_coupled 2.7.
+
+Three more savings were tried, each with ``signoff sim`` at one corner on the extracted tile, several runs sharing the machine, and two were dropped.
+
+- Trapezoidal integration on the macro bench, which had served the reset bench, stopped with a time step too small at VDDP at 165 ns at tt, pattern 1. It ran through at ss_cold.
+- trtol 40 on the margin bench's read moved SAE by about 50 ps and the low margin by up to 66 mV, on two samples at each temperature at ss_cold against the default trtol of 7 on the same samples. It saved about a sixth of the read's analysis time, in runs that shared a busy machine.
+- The strike sources kept a PWL vertex every 10 ps over the first 0.3 ns of each strike, where the struck node moves, and spread the tail's vertices by 1.2 times each, from 121 vertices a strike to 47. The strike bench at tt took 120 s against 187 s with the even vertices, and with KLU, reltol 1e-3 and gmin stepping first it took 89 s. The run then holds half as many time points. Every case still kept its data at tt, ss_cold and ff_hot, and the strike delivers 30.77 fC instead of 30.72 fC, because the straight segments of the tail lie above the exponential. This was kept.

@@ -15,9 +15,12 @@ from measure.wrdata import TableError, judge_run, value_at
 TAU_RISE = 50e-12
 TAU_FALL = 164e-12
 PEAK_FACTOR = 0.27e-3
-# A PWL vertex every STEP caps the time step across each strike. 10 ps delivers 30.72 fC,
-# 0.02 fC less than 5 ps, for half the time points of the single-node bench.
+# A PWL vertex every STEP over the rise, the peak and the first fall (FINE) caps the time
+# step where the struck node moves. The tail then decays with TAU_FALL alone, and its
+# vertices spread by GROWTH each, since the solver takes about four time points a vertex.
 STEP = 10e-12
+FINE = 0.3e-9
+GROWTH = 1.2
 SPAN = 1.2e-9
 
 # Schedule of the single-node bench
@@ -111,9 +114,19 @@ def node_value(stored, node):
     return stored if node in ("q1", "q2") else 1 - stored
 
 
+def pwl_offsets():
+    """Vertex times after a strike's start: every STEP to FINE, then growing by GROWTH to SPAN."""
+    offsets = list(np.arange(0, FINE + STEP / 2, STEP))
+    step = STEP
+    while offsets[-1] < SPAN - STEP / 2:
+        step *= GROWTH
+        offsets.append(min(offsets[-1] + step, SPAN))
+    return np.array(offsets)
+
+
 def pwl_points(starts, peak_factor=PEAK_FACTOR):
-    """PWL vertices for strikes starting at the given times, one every STEP."""
-    offsets = np.arange(0, SPAN + STEP / 2, STEP)
+    """PWL vertices for strikes starting at the given times."""
+    offsets = pwl_offsets()
     points = [(0.0, 0.0)]
     for start in sorted(starts):
         points.append((start - STEP, 0.0))

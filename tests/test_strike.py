@@ -19,7 +19,11 @@ def test_pwl_vertices_carry_at_least_30_fc():
     points = np.array(strike.pwl_points([1e-9]))
     charge = np.trapezoid(points[:, 1], points[:, 0])
     assert 30e-15 <= charge <= 30.8e-15
-    assert np.max(np.diff(points[2:-1, 0])) <= strike.STEP * 1.0001
+    offsets = points[2:-1, 0] - 1e-9
+    steps = np.diff(offsets)
+    assert np.max(steps[offsets[1:] <= strike.FINE + 1e-15]) <= strike.STEP * 1.0001
+    assert np.all(steps[1:] <= steps[:-1] * strike.GROWTH * 1.0001)
+    assert offsets[-1] == pytest.approx(strike.SPAN)
 
 
 def test_peak_near_86_ps():
