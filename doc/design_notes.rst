@@ -11,7 +11,7 @@ The first cell leaked 4.5 nA per bit at ff_hot (``signoff sim hold``), against a
 Macro hold leakage over the limit
 ---------------------------------
 
-The hold bench holds a column with its precharge and write drivers, as the plan budgets it. The decoder, the 16 sense latches and lk_ctrl are shared by all 256 bits and were left out of that budget. The hold_periphery bench at ff_hot gives, in ``signoff sim`` and in the whole sign-off run alike, 934 nA for lk_ctrl, 360 nA for the sense latches and 160 nA for the decoder, which is 5.68 nA per bit. With the column's 3.41 nA the macro leaks 9.09 nA per bit against the 4 nA of the specification. Most of it is the 26 standard-cell flip-flops of lk_ctrl at 1.32 V and 85 C. No fix has been tried yet, and the goal hold_macro_na stands on the pending list with this figure.
+The hold bench holds a column with its precharge and write drivers, as the plan budgets it. The decoder, the 16 sense latches and lk_ctrl are shared by all 256 bits and were left out of that budget. The hold_periphery bench at ff_hot gives, in ``signoff sim`` and in the whole sign-off run alike, 934 nA for lk_ctrl, 360 nA for the sense latches and 160 nA for the decoder, which is 5.68 nA per bit. With the column's 3.41 nA the macro leaks 9.09 nA per bit against the 4 nA of the specification. Most of it is the 26 standard-cell flip-flops of lk_ctrl at 1.32 V and 85 C. The fix is the retention mode, under Hold leakage in retention below, and the hold bench now holds the whole macro, so the hold_periphery bench and the goal hold_macro_na are gone.
 
 Write driver leakage
 --------------------
@@ -593,3 +593,13 @@ Three more savings were tried, each with ``signoff sim`` at one corner on the ex
 - Trapezoidal integration on the macro bench, which had served the reset bench, stopped with a time step too small at VDDP at 165 ns at tt, pattern 1. It ran through at ss_cold.
 - trtol 40 on the margin bench's read moved SAE by about 50 ps and the low margin by up to 66 mV, on two samples at each temperature at ss_cold against the default trtol of 7 on the same samples. It saved about a sixth of the read's analysis time, in runs that shared a busy machine.
 - The strike sources kept a PWL vertex every 10 ps over the first 0.3 ns of each strike, where the struck node moves, and spread the tail's vertices by 1.2 times each, from 121 vertices a strike to 47. The strike bench at tt took 120 s against 187 s with the even vertices, and with KLU, reltol 1e-3 and gmin stepping first it took 89 s. The run then holds half as many time points. Every case still kept its data at tt, ss_cold and ff_hot, and the strike delivers 30.77 fC instead of 30.72 fC, because the straight segments of the tail lie above the exponential. This was kept.
+
+The whole sign-off run on commit 006b684, which has the graded strike sources, took 30.5 minutes on 8 cores and 211.2 CPU-minutes (210.2 user, 1.0 system), over the 200 allowed. The strike bench fell from 14.6 to 6.9 minutes, but every other bench took longer than in the run on 268e3b5 with the same deck: the macro bench 94.2 minutes against 85.4, the margin bench 62.2 against 56.9, the access bench 12.7 against 9.3 and the write bench 11.9 against 10.0. The machine's own load therefore moves the total by about 5% between runs, and the whole run lies at the limit of 200 CPU-minutes rather than safely within it.
+
+Three more savings were tried on the macro bench, at every CI corner and both patterns (``signoff sim macro -j 8``, extracted tile), and all failed.
+
+- A time step cap of 200 ps stopped 8 of the 10 runs with a time step too small at VDDP, between 14 ns and 84 ns. About a third of the macro bench's time points lie at the 100 ps cap, so this would have saved up to a sixth of its CPU.
+- With the 200 ps cap, an ideal 1.94 pF capacitor in place of the MIM device on VDDP, an ideal ammeter in place of the 0.1 Ohm supply strap of lk_ctrl, and a shunt of 1 TOhm on every node each still stopped at sf_cold and fs_hot, pattern 1. The cause of the failure at VDDP has not been found.
+- trtol 80 with the 100 ps cap stopped 5 of the 10 runs in the same way.
+
+A cap of 200 ps on the access, reset and retention benches ran through at one corner each (tt, tt and ss_cold) and cut their time points by 10%, 10% and 21%, with read access within 0.4 ps and the wake within 4 ps. It was not kept, because the failure at VDDP could strike those benches at the other corners too. In the margin bench's read, the operating point takes about 8 s of the read's 23 to 30 s (a copy of one run's deck, one thread), and it was not made faster: with gminsteps=3 in place of dynamic gmin stepping, ngspice fell back to source stepping and then a transient operating point, which failed after 594 s.

@@ -39,56 +39,80 @@ SLEEP high puts the macro in retention. lk_power_switch turns off the PMOS heade
 
 ## Results
 
-Every figure below comes from the schematic, because no block is drawn yet. They are from the whole sign-off run that CI made on 2026-12-22 on commit d746ec7 (`signoff run signoff/lilkeep.toml`, verdict SIGNOFF OPEN). Each is the worst over the corners named.
+The figures below are from a whole CI run on commit 006b684, made on 2026-12-23 as CI makes it: `bash .ci/run` in a fresh clone with an empty HOME, which calls `make test`. `signoff run signoff/lilkeep.toml` ended SIGNOFF OPEN, with only the rows of signoff/pending open, and `signoff run signoff/lk_tile.toml` ended SIGNOFF PASS. Each figure is the worst over the corners named.
 
-| Row | Limit | Figure | Corners |
-|---|---|---|---|
-| function_typical | 0 bits wrong | 0 of 76, both patterns | tt |
-| function_corners | 0 bits wrong | 0 of 76, both patterns | all five |
-| seu_single_node | 0 upsets | 0 of 32 cases | all five |
-| seu_charge | at least 30 fC | 30.74 fC | all five |
-| seu_read_errors (recorded) | none | 0 reads | all five |
-| read_access | at most 6 ns | 5.37 ns at ss_cold, 4.69 ns at tt | all five |
-| read_access_1ghz (stretch) | at most 3 ns | 2.70 ns | tt |
-| read_energy | at most 4 pJ | 2.64 pJ | tt |
-| write_pulse | 4 nodes | 4 in all 40 samples | all five |
-| margin, low, mean less 4 sigma | at least 50 mV | 620 mV at -20 C, 610 mV at 85 C | ss, 1.0 V |
-| margin, high, mean less 4 sigma | at least 50 mV | 372 mV at -20 C, 369 mV at 85 C | ss, 1.0 V |
-| hold_leakage (column with its precharge and write drivers) | at most 4 nA per bit | 3.41 nA | ff_hot |
-| hold_periphery (decoder, sense latches, lk_ctrl, per bit of 256) | none | 5.68 nA | ff_hot |
-| hold_macro_na (goal, the sum of the two above) | at most 4 nA per bit | **9.09 nA, missed** | ff_hot |
-| qcrit_pair (stretch) | at least 20 fC | 6.2 fC, missed | tt |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | none |
+Every bench that holds lk_tile simulates its extracted layout: the Magic extraction of build/layout/lk_tile.gds, with its devices and the capacitance of its wires, and no wire resistance. The column "Tile" says which rows that covers. Every other block (lk_ctrl, lk_decoder, lk_write_driver, lk_sense, lk_precharge outside the tile, lk_clamp, lk_power_switch, and the cells of the slice outside the tile) is simulated from its schematic, and the cells that stand as loads carry the extracted tile's wire per cell. signoff's own table therefore labels the rows of signoff/lilkeep.toml "on the schematic". The logic rows are a digital simulation of the RTL.
 
-The sequencer takes 1.63 pJ of the read energy at tt, read from its own supply in the same run, which is more than the 1.2 pJ that was planned for it. The whole macro's hold leakage is more than twice the specification's 4 nA per bit, and most of it is lk_ctrl (934 nA of the 1454 nA of shared periphery), whose 26 standard-cell flip-flops leak heavily at 1.32 V and 85 C. No fix has been tried yet, and the goal stands on the pending list. The latch offset sigma is 8.4 mV at -20 C and 9.7 mV at 85 C. The model, the flow of lk_ctrl and the tile's layout are not built yet. They stand in signoff/pending with every other open item, and the model's agreement with the transistors (model_access) is therefore not measured.
+| Row | Limit | Figure | Corners | Tile |
+|---|---|---|---|---|
+| function_typical | 0 bits wrong | 0 of 40, both patterns | tt | extracted |
+| function_corners | 0 bits wrong | 0 of 40, both patterns | all five | extracted |
+| seu_single_node | 0 upsets | 0 of 48 cases | all five | extracted |
+| seu_single_node_typical (the same cases, for the planted fault) | 0 upsets | 0 of 48 cases | tt | extracted |
+| seu_charge | at least 30 fC | 30.77 fC | all five | extracted |
+| seu_read_errors (recorded) | none | 0 reads | all five | extracted |
+| read_access | at most 6 ns | 5.71 ns at ss_cold, 4.86 ns at tt | all five | extracted |
+| read_access_1ghz (stretch) | at most 3 ns | 2.89 ns | tt | extracted |
+| read_energy | at most 4 pJ | 3.15 pJ, of which lk_ctrl 1.79 pJ | tt | extracted |
+| write_pulse (cell r3c3, 40 mismatch samples) | 4 nodes | 4 in all 40 samples | all five | extracted |
+| tile_write_pulse (signoff/lk_tile.toml, the tile alone) | 4 nodes | 4 | tt, ss_cold, ff_hot | extracted |
+| margin_low_mean_cold, margin_low_mean_hot | at least 50 mV | 434 mV at -20 C, 451 mV at 85 C | ss, 1.0 V | extracted |
+| margin_high_mean_cold, margin_high_mean_hot | at least 50 mV | 416 mV at -20 C, 419 mV at 85 C | ss, 1.0 V | extracted |
+| margin, low, mean less 4 sigma (goal) | at least 50 mV | 229 mV at -20 C, 292 mV at 85 C | ss, 1.0 V | extracted |
+| margin, high, mean less 4 sigma (goal) | at least 50 mV | 381 mV at -20 C, 381 mV at 85 C | ss, 1.0 V | extracted |
+| hold_leakage (whole macro in retention) | at most 4 nA per bit | 3.66 nA | ff_hot | extracted |
+| hold_idle (whole macro, clock stopped, VDDP on) | none | 10.41 nA per bit | ff_hot | extracted |
+| retention_read | 0 bits wrong | 0 | all five | extracted |
+| wake_time (stretch, no limit) | none | 13.48 ns at tt, 18.05 ns at ss_cold | all five | extracted |
+| reset_access | 0 bits other than old or new | 0 of 176 | tt, ss_cold | schematic cells |
+| qcrit_pair (stretch) | at least 20 fC | 10.69 fC, missed | tt | extracted |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | none | none |
+| lk_tile DRC, LVS | 0 errors, match | 0 errors, match | none | layout |
 
-Both planted faults were caught in the same run: dice_cross_coupled upsets 15 of the 32 strike cases at every corner, and early_wordline fails 8 checks of the logic bench.
+The margin rows are over 40 mismatch samples at each temperature; their sigmas are 51 mV (low) and 8.8 mV (high) at -20 C, and 40 mV and 9.6 mV at 85 C. In the margin bench the sequencer and the decoder time the read: RWL0 rises 1.44 ns after CLK edge 1 at -20 C and 1.38 ns at 85 C (means of the 40 samples), and SAE 0.59 ns and 0.56 ns after edge 2. RBL therefore develops for about 1.15 ns, less than the 1.2 ns of the plan, and the low margin's sigma is larger than when RBL0 had fully fallen, as doc/design_notes.rst describes. The reset bench holds rows 0, 1, 14 and 15 of columns 12 to 15 as full cells of the schematic, not the tile.
+
+The tile is 31.20 um by 15.77 um (492 um2), with cells of 6.8 um by 3.14 um. The least distance between the diffusions of a sensitive pair (q1 and q2, qn1 and qn2) is 3.72 um, from `make layout`. Its extraction carries 12.9 fF on each WWL, 6.1 to 6.9 fF on each RWL, 7.8 fF on each BL, 7.5 fF on each BLB and 3.8 fF on each RBL.
+
+The whole macro draws 3.66 nA per bit in retention at ff_hot, within the 4 nA of the specification, from a retention that starts with VDDP collapsed to 0. Started from 0.132 V, the run on the schematic tile drew 3.85 nA per bit. doc/design_notes.rst records the three attempts at this limit. The qcrit_pair stretch row is missed: when q1 and q2 are struck together, no node is left to restore the cell. It gates nothing.
+
+The planted faults were caught in the same run: dice_cross_coupled upsets 23 of the 48 cases of seu_single_node_typical at tt, early_wordline fails 8 checks of logic_bench, and tile_rbl_swap fails the LVS of lk_tile. narrow_read_stack, the model and model_access, and the four flow rows are not built yet and stand in signoff/pending, with the CPU of the whole run (ci_cpu_minutes).
+
+Each block's shortest bench was also run once outside CI at the crossings of supply, temperature, process and passives. Those runs and their figures are in doc/design_notes.rst. Most were made before the retention mode and the extracted tile, and five were repeated on the final design.
 
 ### Run time
 
-The whole CI run took 27 minutes on 8 cores. The time of each bench below is the sum of its runs, read from the times of each run's files, with one ngspice thread a run and eight runs at once.
+The whole CI run took 30.5 minutes on 8 cores and 211.2 CPU-minutes of user and system time in all, read from `time bash .ci/run` (210.2 user, 1.0 system). That is over the 200 CPU-minutes that let the run land within its 120 minutes on a machine of 2 cores, where it would need about 106 minutes. The figure stands in signoff/pending as ci_cpu_minutes. The run on commit 268e3b5, before the strike sources were graded, took 200.4 CPU-minutes, and the benches that both runs share took up to a third longer in the later one, so the machine's load moves the total by several percent.
 
-| Bench | Runs | Minutes in all | Longest run (s) |
-|---|---|---|---|
-| macro | 10 | 98 | 653 |
-| margin | 80 | 29 | 81 |
-| strike | 5 | 15 | 192 |
-| access | 6 | 11 | 112 |
-| write | 200 | 10 | 5 |
-| pair | 1 | 2 | 100 |
-| hold_periphery | 1 | 0.3 | 16 |
-| hold | 1 | 0.1 | 7 |
-| logic | 1 | under 0.1 | under 1 |
+The minutes of each bench below are the sum of its runs, read from the times of each run's files, with one ngspice thread a run and eight runs at once.
 
-The two planted faults took a further 6 minutes, most of it the strike bench at five corners.
+| Bench | Runs | Minutes in all | Share | Longest run (s) |
+|---|---|---|---|---|
+| macro | 10 | 94.2 | 45% | 581 |
+| margin | 80 | 62.2 | 30% | 63 |
+| access | 6 | 12.7 | 6% | 145 |
+| write | 200 | 11.9 | 6% | 6 |
+| reset | 2 | 9.8 | 5% | 309 |
+| strike | 5 | 6.9 | 3% | 92 |
+| retention | 5 | 5.7 | 3% | 77 |
+| hold | 2 | 4.8 | 2% | 200 |
+| pair | 1 | 1.4 | 1% | 84 |
+| planted faults (dice_cross_coupled on the strike bench, early_wordline, tile_rbl_swap) | 3 | 1.5 | 1% | 82 |
+| lk_tile.toml (DRC, LVS, extraction, tile_write) | 3 | 0.3 | under 1% | 6 |
+| logic | 1 | under 0.1 | under 1% | under 1 |
+
+They sum to about 211 minutes. They are the wall times of runs that each keep one core busy, so they match the CPU total only roughly, and the build, pytest and the package installs were not timed apart.
+
+The savings that brought the run to this figure, and those that were tried and dropped, are recorded in doc/design_notes.rst: a slice of 40 full cells, KLU, reltol 1e-3 and trtol 40 on the macro bench, gmin stepping first, graded strike sources, and a tighter search on the margin bench.
 
 ## Use
 
-You need the IHP SG13G2 kit under PDK_ROOT, ngspice, Yosys, Icarus Verilog, Python 3 with the packages in requirements.txt, and `signoff`, the sign-off command of this project, which is installed on the machine and is not part of the repository.
+You need the IHP SG13G2 kit under PDK_ROOT, ngspice, Yosys, Icarus Verilog, KLayout, Python 3 with the packages in requirements.txt, and `signoff`, the sign-off command of this project, which is installed on the machine and is not part of the repository.
 
-    make          # synthesise lk_ctrl, write the strike sources, run the macro bench at tt
+    make          # synthesise lk_ctrl, draw the tile, write the bench sources, run the macro bench at tt
+    make layout   # draw build/layout/lk_tile.gds and print the sensitive pair distances
+    make layout-png   # redraw doc/figures/lk_tile.png from the GDS
     make test     # build, pytest, then signoff run on every configuration in signoff/
 
-`make test` is the CI command. It prints signoff/pending, then runs `signoff run` whole on signoff/lilkeep.toml. The last line of that run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list.
+`make test` is the CI command. It prints signoff/pending, then runs `signoff run` whole on signoff/lilkeep.toml and signoff/lk_tile.toml. The last line of that run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list.
 
 The benches, their blocks and the deck parameters are described in DEVELOPERS.md. The design review is in doc/design_review.rst and the failures met in design are in doc/design_notes.rst.
