@@ -594,7 +594,7 @@ Three more savings were tried, each with ``signoff sim`` at one corner on the ex
 - trtol 40 on the margin bench's read moved SAE by about 50 ps and the low margin by up to 66 mV, on two samples at each temperature at ss_cold against the default trtol of 7 on the same samples. It saved about a sixth of the read's analysis time, in runs that shared a busy machine.
 - The strike sources kept a PWL vertex every 10 ps over the first 0.3 ns of each strike, where the struck node moves, and spread the tail's vertices by 1.2 times each, from 121 vertices a strike to 47. The strike bench at tt took 120 s against 187 s with the even vertices, and with KLU, reltol 1e-3 and gmin stepping first it took 89 s. The run then holds half as many time points. Every case still kept its data at tt, ss_cold and ff_hot, and the strike delivers 30.77 fC instead of 30.72 fC, because the straight segments of the tail lie above the exponential. This was kept.
 
-The whole sign-off run on commit 006b684, which has the graded strike sources, took 30.5 minutes on 8 cores and 211.2 CPU-minutes (210.2 user, 1.0 system), over the 200 allowed. The strike bench fell from 14.6 to 6.9 minutes, but every other bench took longer than in the run on 268e3b5 with the same deck: the macro bench 94.2 minutes against 85.4, the margin bench 62.2 against 56.9, the access bench 12.7 against 9.3 and the write bench 11.9 against 10.0. The machine's own load therefore moves the total by about 5% between runs, and the whole run lies at the limit of 200 CPU-minutes rather than safely within it.
+The whole sign-off run on commit 006b684, which has the graded strike sources, took 30.5 minutes on 8 cores and 211.2 CPU-minutes (210.2 user, 1.0 system), over the 200 allowed. The strike bench fell from 14.6 to 6.9 minutes, but every other bench took longer than in the run on 268e3b5 with the same deck: the macro bench 94.2 minutes against 85.4, the margin bench 62.2 against 56.9, the access bench 12.7 against 9.3 and the write bench 11.9 against 10.0. The machine's own load therefore moves the total by about 5% between runs, and the whole run lies at the limit of 200 CPU-minutes rather than safely within it. The next whole run, on commit 1330296, which changes only the README, these notes and the pending list, took 27.1 minutes and 188.0 CPU-minutes, with the macro bench at 82.6 minutes and the margin bench at 57.1.
 
 Three more savings were tried on the macro bench, at every CI corner and both patterns (``signoff sim macro -j 8``, extracted tile), and all failed.
 

@@ -39,7 +39,7 @@ SLEEP high puts the macro in retention. lk_power_switch turns off the PMOS heade
 
 ## Results
 
-The figures below are from a whole CI run on commit 006b684, made on 2026-12-23 as CI makes it: `bash .ci/run` in a fresh clone with an empty HOME, which calls `make test`. `signoff run signoff/lilkeep.toml` ended SIGNOFF OPEN, with only the rows of signoff/pending open, and `signoff run signoff/lk_tile.toml` ended SIGNOFF PASS. Each figure is the worst over the corners named.
+The figures below are from a whole CI run on commit 1330296, made on 2026-12-23 as CI makes it: `bash .ci/run` in a fresh clone with an empty HOME, which calls `make test`. `signoff run signoff/lilkeep.toml` ended SIGNOFF OPEN, with only the rows of signoff/pending open, and `signoff run signoff/lk_tile.toml` ended SIGNOFF PASS. Each figure is the worst over the corners named.
 
 Every bench that holds lk_tile simulates its extracted layout: the Magic extraction of build/layout/lk_tile.gds, with its devices and the capacitance of its wires, and no wire resistance. The column "Tile" says which rows that covers. Every other block (lk_ctrl, lk_decoder, lk_write_driver, lk_sense, lk_precharge outside the tile, lk_clamp, lk_power_switch, and the cells of the slice outside the tile) is simulated from its schematic, and the cells that stand as loads carry the extracted tile's wire per cell. signoff's own table therefore labels the rows of signoff/lilkeep.toml "on the schematic". The logic rows are a digital simulation of the RTL.
 
@@ -81,26 +81,26 @@ Each block's shortest bench was also run once outside CI at the crossings of sup
 
 ### Run time
 
-The whole CI run took 30.5 minutes on 8 cores and 211.2 CPU-minutes of user and system time in all, read from `time bash .ci/run` (210.2 user, 1.0 system). That is over the 200 CPU-minutes that let the run land within its 120 minutes on a machine of 2 cores, where it would need about 106 minutes. The figure stands in signoff/pending as ci_cpu_minutes. The run on commit 268e3b5, before the strike sources were graded, took 200.4 CPU-minutes, and the benches that both runs share took up to a third longer in the later one, so the machine's load moves the total by several percent.
+The whole CI run took 27.1 minutes on 8 cores and 188.0 CPU-minutes of user and system time in all, read from `time bash .ci/run` (187.1 user, 0.9 system). A machine of 2 cores would need about 94 minutes for it. The run on commit 006b684, with the same benches and decks, took 30.5 minutes and 211.2 CPU-minutes, and the run on commit 268e3b5, before the strike sources were graded, 200.4. The machine's own load therefore moves the total by more than a tenth, and the limit of 200 CPU-minutes was met in one of the two runs of this deck set and missed in the other. It stands in signoff/pending as ci_cpu_minutes.
 
-The minutes of each bench below are the sum of its runs, read from the times of each run's files, with one ngspice thread a run and eight runs at once.
+The minutes of each bench below, from the run on 1330296, are the sum of its runs, read from the times of each run's files, with one ngspice thread a run and eight runs at once.
 
 | Bench | Runs | Minutes in all | Share | Longest run (s) |
 |---|---|---|---|---|
-| macro | 10 | 94.2 | 45% | 581 |
-| margin | 80 | 62.2 | 30% | 63 |
-| access | 6 | 12.7 | 6% | 145 |
-| write | 200 | 11.9 | 6% | 6 |
-| reset | 2 | 9.8 | 5% | 309 |
-| strike | 5 | 6.9 | 3% | 92 |
-| retention | 5 | 5.7 | 3% | 77 |
-| hold | 2 | 4.8 | 2% | 200 |
-| pair | 1 | 1.4 | 1% | 84 |
-| planted faults (dice_cross_coupled on the strike bench, early_wordline, tile_rbl_swap) | 3 | 1.5 | 1% | 82 |
+| macro | 10 | 82.6 | 44% | 520 |
+| margin | 80 | 57.1 | 30% | 63 |
+| write | 200 | 10.1 | 5% | 5 |
+| access | 6 | 9.8 | 5% | 105 |
+| reset | 2 | 9.2 | 5% | 287 |
+| strike | 5 | 6.1 | 3% | 74 |
+| retention | 5 | 5.8 | 3% | 83 |
+| hold | 2 | 4.5 | 2% | 188 |
+| pair | 1 | 1.3 | 1% | 77 |
+| planted faults (dice_cross_coupled on the strike bench, early_wordline, tile_rbl_swap) | 3 | 1.2 | 1% | 64 |
 | lk_tile.toml (DRC, LVS, extraction, tile_write) | 3 | 0.3 | under 1% | 6 |
 | logic | 1 | under 0.1 | under 1% | under 1 |
 
-They sum to about 211 minutes. They are the wall times of runs that each keep one core busy, so they match the CPU total only roughly, and the build, pytest and the package installs were not timed apart.
+They sum to about 188 minutes. They are the wall times of runs that each keep one core busy, so they match the CPU total only roughly, and the build, pytest and the package installs were not timed apart.
 
 The savings that brought the run to this figure, and those that were tried and dropped, are recorded in doc/design_notes.rst: a slice of 40 full cells, KLU, reltol 1e-3 and trtol 40 on the macro bench, gmin stepping first, graded strike sources, and a tighter search on the margin bench.
 
