@@ -19,7 +19,7 @@ Xblb0 blb0 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=24
 Xblb1 blb1 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=24
 Xblb2 blb2 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=24
 Xblb3 blb3 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=24
-* Wire estimate, plain C
+* Wire of the 12 lumped cells at the extracted per-cell figures, plain C
 Cbl0 bl0 0 23.4f
 Cbl1 bl1 0 23.4f
 Cbl2 bl2 0 23.4f

@@ -6,17 +6,17 @@ Each entry is a failure met while the first cut was built, with its cause and th
 Bit cell leakage over budget
 ----------------------------
 
-The first cell leaked 4.5 nA per bit at ff_hot (``signoff sim hold``), against a cell budget of 2.5 nA. Its NMOS had been drawn long to cut leakage, but in this kit an NMOS near minimum width leaks more as its length grows, so the long devices made it worse. The pull-downs, access devices and read port went back to 0.13 um and the PMOS stayed long (0.35 um). The column now leaks 3.41 nA per bit at ff_hot in the whole sign-off run, of which the cells take 2.7 nA (``signoff sim hold``). The cell is still 0.2 nA over its own share of the budget, and the row is met because the column periphery takes less than its 0.5 nA.
+The first cell leaked 4.5 nA per bit at ff_hot (``signoff sim hold``, schematic), against a cell budget of 2.5 nA. Its NMOS had been drawn long to cut leakage, but in this kit an NMOS near minimum width leaks more as its length grows, so the long devices made it worse. The pull-downs, access devices and read port went back to 0.13 um and the PMOS stayed long (0.35 um). The column then leaked 3.41 nA per bit at ff_hot in the whole sign-off run on commit d746ec7, of which the cells took 2.7 nA (``signoff sim hold``), both on the schematic. The cell was still 0.2 nA over its own share of the budget, and the row is met because the column periphery takes less than its 0.5 nA.
 
 Macro hold leakage over the limit
 ---------------------------------
 
-The hold bench holds a column with its precharge and write drivers, as the plan budgets it. The decoder, the 16 sense latches and lk_ctrl are shared by all 256 bits and were left out of that budget. The hold_periphery bench at ff_hot gives, in ``signoff sim`` and in the whole sign-off run alike, 934 nA for lk_ctrl, 360 nA for the sense latches and 160 nA for the decoder, which is 5.68 nA per bit. With the column's 3.41 nA the macro leaks 9.09 nA per bit against the 4 nA of the specification. Most of it is the 26 standard-cell flip-flops of lk_ctrl at 1.32 V and 85 C. The fix is the retention mode, under Hold leakage in retention below, and the hold bench now holds the whole macro, so the hold_periphery bench and the goal hold_macro_na are gone.
+The hold bench holds a column with its precharge and write drivers, as the plan budgets it. The decoder, the 16 sense latches and lk_ctrl are shared by all 256 bits and were left out of that budget. The hold_periphery bench at ff_hot gives, in ``signoff sim`` and in the whole sign-off run on commit d746ec7 alike, both on the schematic, 934 nA for lk_ctrl, 360 nA for the sense latches and 160 nA for the decoder, which is 5.68 nA per bit. With the column's 3.41 nA the macro leaks 9.09 nA per bit against the 4 nA of the specification. Most of it is the 26 standard-cell flip-flops of lk_ctrl at 1.32 V and 85 C. The fix is the retention mode, under Hold leakage in retention below, and the hold bench now holds the whole macro, so the hold_periphery bench and the goal hold_macro_na are gone.
 
 Write driver leakage
 --------------------
 
-The idle write driver holds both bitlines low with an NMOS that must sink a struck node's current without letting the bitline move, so the partner node is not dragged. A wider output NMOS bought little and added gate leakage that flows whenever the column is idle. At 1 um it costs 0.19 nA per bit at ff_hot (``signoff sim hold``). In a copy of the strike bench that also saved the bitlines (``signoff sim``, tt), the idle bitlines stayed within 21 mV of VSS through all 32 strikes.
+The idle write driver holds both bitlines low with an NMOS that must sink a struck node's current without letting the bitline move, so the partner node is not dragged. A wider output NMOS bought little and added gate leakage that flows whenever the column is idle. At 1 um it costs 0.19 nA per bit at ff_hot (``signoff sim hold``, schematic). In a copy of the strike bench that also saved the bitlines (``signoff sim``, tt, schematic), the idle bitlines stayed within 21 mV of VSS through all 32 strikes.
 
 Hold bench start state
 ----------------------
@@ -26,7 +26,7 @@ A symmetric DICE has a DC solution with every node at mid-rail, which an operati
 Sense latch offset
 ------------------
 
-The first StrongARM latch had an offset sigma of 14.5 mV over 40 mismatch runs of the margin bench at ss, 1.0 V (``signoff sim margin``), above the 10 mV of the plan. The input pair was lengthened to 1 um by 0.8 um and the cross-coupled NMOS to 0.6 um by 0.45 um, which gives 8.4 mV at ss_cold and 9.7 mV at ss, 85 C in the whole sign-off run. The longer input devices also carry more current at the 0.6 V gate of VREF, because of the kit's reverse short-channel effect.
+The first StrongARM latch had an offset sigma of 14.5 mV over 40 mismatch runs of the margin bench at ss, 1.0 V (``signoff sim margin``, schematic), above the 10 mV of the plan. The input pair was lengthened to 1 um by 0.8 um and the cross-coupled NMOS to 0.6 um by 0.45 um, which gave 8.4 mV at ss_cold and 9.7 mV at ss, 85 C in the whole sign-off run on commit d746ec7, on the schematic. The longer input devices also carry more current at the 0.6 V gate of VREF, because of the kit's reverse short-channel effect.
 
 Margin bench search
 -------------------
@@ -57,7 +57,7 @@ CS and WE first rose 1.5 cycles ahead of the intended edge 0, so the sequencer t
 Macro bench CPU
 ---------------
 
-The slice is the longest run. With ``method=gear``, ``signoff sim macro`` at tt, pattern 0, took the following CPU time.
+The slice is the longest run. With ``method=gear``, ``signoff sim macro`` at tt, pattern 0, on the schematic, took the following CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -73,12 +73,12 @@ The slice is the longest run. With ``method=gear``, ``signoff sim macro`` at tt,
    * - reltol 1e-3, KLU, 100 ps input edges
      - 549
 
-KLU saved about 10% and the looser reltol more than half, while gentler edges gave almost nothing. The macro and access benches keep KLU and reltol 1e-3, and 50 ps edges. The run without KLU came from a copy of the deck that still had the early start above, and its bits are not comparable, so only its CPU time is used here. In the whole sign-off run the longest macro run took 653 s.
+KLU saved about 10% and the looser reltol more than half, while gentler edges gave almost nothing. The macro and access benches keep KLU and reltol 1e-3, and 50 ps edges. The run without KLU came from a copy of the deck that still had the early start above, and its bits are not comparable, so only its CPU time is used here. In the whole sign-off run on commit d746ec7 (schematic) the longest macro run took 653 s.
 
 Pair critical charge
 --------------------
 
-The pair bench finds 6.235 fC at tt in the whole sign-off run, against the 20 fC stretch goal. When q1 and q2 are struck together, both nodes of the pair that hold the state are flipped at once, and the cell has no node left to restore them. The long, narrow pull-ups that let the write win also restore slowly. The stretch row is printed and gates nothing, and no attempt to raise it has been made. A larger pair charge needs stronger pull-ups and wider node spacing in the drawn cell, which the write margin must then be checked against.
+The pair bench found 6.235 fC at tt in the whole sign-off run on commit d746ec7, on the schematic, against the 20 fC stretch goal. On the extracted tile, whose nodes carry more wire, it finds 10.69 fC (the whole CI run on commit 1330296). When q1 and q2 are struck together, both nodes of the pair that hold the state are flipped at once, and the cell has no node left to restore them. The long, narrow pull-ups that let the write win also restore slowly. The stretch row is printed and gates nothing, and no attempt to raise it has been made. A larger pair charge needs stronger pull-ups and wider node spacing in the drawn cell, which the write margin must then be checked against.
 
 Word line coupling in the tile
 ------------------------------
@@ -104,7 +104,7 @@ The reset bench (``benches/reset.sp``) holds the sequencer behind the power swit
 Benches start one cycle later
 -----------------------------
 
-Because BUSY now stays high until the third edge after RST_N rises, the macro and access benches, which release RST_N at one clock period, missed their first request at edge 3.5 tclk and measured read access from the wrong edge (6.85 ns at tt in ``signoff sim access``). Their first edge 0 is now at 4.5 tclk.
+Because BUSY now stays high until the third edge after RST_N rises, the macro and access benches, which release RST_N at one clock period, missed their first request at edge 3.5 tclk and measured read access from the wrong edge (6.85 ns at tt in ``signoff sim access``, schematic). Their first edge 0 is now at 4.5 tclk.
 
 Hold leakage in retention
 -------------------------
@@ -133,9 +133,9 @@ The hold bench holds the whole macro in retention: four lk_column blocks of 64 c
 
 The third attempt meets the specification's 4 nA. The first two did not start from a collapsed VDDP, so they are not valid figures for the row. Without KLU the operating point of the collapsed domain did not converge within ten minutes. The cells with their write drivers take 2.87 nA per bit storing 0 and 2.82 nA storing 1. In a scratch run under the conditions of the first attempt the shared 340 nA split into 174 nA for the decoder, 67 nA for the 39 clamps and 98 nA for the power switch, whose header alone leaks about 50 nA.
 
-Note that the shared current rises with VDDP. In a 400 ns run that started with VDDP near 0.1 V it fell from 316 nA to 228 nA while VDDP decayed to 0.057 V, because the long NMOS of the VDDP detector and the clamp inputs conduct more as VDDP rises. A macro that rests with VDDP at its own balance of header and domain leakage may therefore draw more than the figure at VDDP = 0, and that balance has not been simulated.
+Note that the shared current rises with VDDP. In a 400 ns scratch run of the hold bench (``signoff sim``, ff_hot, schematic) that started with VDDP near 0.1 V it fell from 316 nA to 228 nA while VDDP decayed to 0.057 V, because the long NMOS of the VDDP detector and the clamp inputs conduct more as VDDP rises. A macro that rests with VDDP at its own balance of header and domain leakage may therefore draw more than the figure at VDDP = 0, and that balance has not been simulated.
 
-The idle figure of the same bench, out of retention with the clock stopped, is 10.43 nA per bit at ff_hot, of which 1,936 nA is shared.
+The idle figure of the same bench, out of retention with the clock stopped, is 10.43 nA per bit at ff_hot, of which 1,936 nA is shared (``signoff sim hold --at retain=0``, ff_hot, schematic).
 
 Power switch
 ------------
@@ -162,7 +162,7 @@ The header is 200 um of sg13_lv_pmos at 0.5 um, and VDDP is decoupled by a 36 um
      - 0.99
      - 57
 
-The detector is a ratioed inverter on VDD, so its trip point follows VDD less a PMOS threshold, and 0.8 VDD is reached only at ff_hot. A wider PMOS and a longer NMOS stack raised it by about 0.05 of VDD for each fourfold step in their strength ratio. The trip point must stay above the VDDP droop in use, which the access bench prints (8.2% at tt).
+The detector is a ratioed inverter on VDD, so its trip point follows VDD less a PMOS threshold, and 0.8 VDD is reached only at ff_hot. A wider PMOS and a longer NMOS stack raised it by about 0.05 of VDD for each fourfold step in their strength ratio, in the same runs of the power switch alone. The trip point must stay above the VDDP droop in use, which the access bench prints (8.2% at tt in the whole CI run on commit 1330296, extracted tile).
 
 Retention, reset and read with the clamps
 -----------------------------------------
@@ -229,7 +229,7 @@ The strike bench now runs its 16 hold cases twice, once idle with RBL held by th
 
 The wake is two to three clock cycles of header turn-on and VDDP rise, the two edges of the reset release and the edge that sets awake. In the reset bench every write cut in phase 1 kept its old word or took its new one, the rewrite of all ones cut in mid-pulse kept all ones, and the write cut by SLEEP in phase 1 kept its old word while row 0 kept its own.
 
-The DOUT and REN clamps put a NAND2 and an inverter in the read path, and read access at tt rose from 4.69 ns to 4.85 ns (2.87 ns at 1 GHz against the 3 ns stretch row). The read energy rose from 2.64 pJ to 3.04 pJ. lk_ctrl's share, now read from the current of its 0.1 Ohm supply strap, is 1.80 pJ against 1.63 pJ, since it has three more flops. The remaining 0.23 pJ of the rise was not split further.
+The DOUT and REN clamps put a NAND2 and an inverter in the read path, and read access at tt rose from 4.69 ns to 4.85 ns (``signoff sim access``, tt, schematic) (2.87 ns at 1 GHz against the 3 ns stretch row). The read energy rose from 2.64 pJ to 3.04 pJ. lk_ctrl's share, now read from the current of its 0.1 Ohm supply strap, is 1.80 pJ against 1.63 pJ, since it has three more flops. The remaining 0.23 pJ of the rise was not split further.
 
 Idle current at ss_cold does not settle
 ---------------------------------------
@@ -256,7 +256,7 @@ The first run of the macro bench on the extracted tile stopped at once with an .
 Macro bench CPU, second round
 -----------------------------
 
-The slice holds fewer full cells now. Column 15 is full in every row and row 15 in every column, as before, and the tile stands for rows 12 to 15 of columns 12 to 15. Rows 0 to 11 of columns 12 to 14 became loads. The bench checks 40 bits a pattern instead of 76. Each run below is ``signoff sim`` of the macro bench at tt, pattern 0, one ngspice thread, on the slice before the clamps and the power switch were added, with up to four runs sharing the machine, so the times are wall times of the run and not exact CPU.
+The slice holds fewer full cells now. Column 15 is full in every row and row 15 in every column, as before, and the tile stands for rows 12 to 15 of columns 12 to 15. Rows 0 to 11 of columns 12 to 14 became loads. The bench checks 40 bits a pattern instead of 76. Each run below is ``signoff sim`` of the macro bench at tt, pattern 0, one ngspice thread, on the slice before the clamps and the power switch were added, with up to four runs sharing the machine, so the times are wall times of the run and not exact CPU. Whether the tile in these runs was its schematic or its extraction was not recorded, so only the ratios between the rows are used.
 
 .. list-table::
    :header-rows: 1
@@ -335,11 +335,11 @@ The figures below are from ``signoff sim signoff/lilkeep.toml margin --corner ss
      - 16 mV (93 mV)
      - 14 mV (57 mV)
 
-With the fixed budgets, the whole sign-off run on commit d746ec7 gave 620 mV and 610 mV of low margin and 372 mV and 369 mV of high margin, mean less 4 sigma. The low margin's sigma has doubled because RBL0 is no longer fully discharged when SAE rises, so the read stack's own mismatch now shows. Every goal still holds with more than 300 mV to spare.
+With the fixed budgets, the whole sign-off run on commit d746ec7, on the schematic, gave 620 mV and 610 mV of low margin and 372 mV and 369 mV of high margin, mean less 4 sigma. The low margin's sigma has doubled because RBL0 is no longer fully discharged when SAE rises, so the read stack's own mismatch now shows. Every goal still holds with more than 300 mV to spare.
 
-RWL rises 0.26 ns later than the plan's 0.8 ns at ss_cold. In one run, CLK to REN inside lk_ctrl took 0.82 ns and REN to RWL0 in the decoder 0.25 ns. SAE comes 0.22 ns early, so RBL still develops for about 1.5 ns, more than the 1.2 ns the plan requires.
+Before the clamps, on the schematic tile, RWL rose 0.26 ns later than the plan's 0.8 ns at ss_cold. In one run (``signoff sim margin``, ss_cold, schematic), CLK to REN inside lk_ctrl took 0.82 ns and REN to RWL0 in the decoder 0.25 ns. SAE came 0.22 ns early, so RBL still developed for about 1.5 ns, more than the 1.2 ns the plan requires. On the final design it develops for less; see Read wordline late at ss_cold below.
 
-The bench costs about 1.5 times its earlier CPU. Run two at a time beside the earlier deck on the same sample, one run took 38.6 s and 37.3 s against 27.0 s and 23.2 s, and 23.3 s and 25.4 s against 16.1 s and 16.2 s with trials at reltol 1e-3. Most of the increase is the parse and the operating point of about 1,900 devices, which take about 7 s before the read starts, and the read itself, about 7 s. The 80 runs took 4,198 CPU-seconds in ``signoff sim`` on a machine shared with other jobs. About 44 CPU-minutes are therefore expected in CI against 29 before, which is more than the 35 that were allowed for this bench.
+The bench costs about 1.5 times its earlier CPU. Run two at a time beside the earlier deck on the same sample, one run took 38.6 s and 37.3 s against 27.0 s and 23.2 s, and 23.3 s and 25.4 s against 16.1 s and 16.2 s with trials at reltol 1e-3. Most of the increase is the parse and the operating point of about 1,900 devices, which take about 7 s before the read starts, and the read itself, about 7 s. The 80 runs took 4,198 CPU-seconds in ``signoff sim`` (schematic) on a machine shared with other jobs. About 44 CPU-minutes are therefore expected in CI against 29 before, which is more than the 35 that were allowed for this bench.
 
 Crossings of supply, temperature, process and passives
 -------------------------------------------------------
@@ -562,7 +562,7 @@ Five of these runs were repeated on the final design, with the retention mode, t
      - low 392 mV (sigma 74 mV) at -20 C and 416 mV (sigma 60 mV) at 85 C, high 429 mV and 435 mV (sigma 7 mV)
      - met
 
-The access time at ss, 1.0 V, 85 C is 0.31 ns inside the 6 ns limit, about as close as at ss_cold. The wake at ss, 1.0 V, 85 C is about 4 ns longer than at ss_cold; the wake has no limit. In the margin run on the final design, RWL0 rose 1.43 ns after CLK edge 1 at -20 C and 1.39 ns at 85 C, against 1.07 ns and 0.99 ns before the clamps, and SAE rose 0.58 ns and 0.55 ns after CLK edge 2 as before. RBL0 therefore develops for about 1.15 ns at -20 C before SAE rises, less than the 1.2 ns that the plan requires, and had fallen only to 0.18 V to 0.34 V when SAE rose, so the low margin is smaller than before and its sigma, from four samples only, is larger. Mean less 4 sigma is still 97 mV at -20 C and 177 mV at 85 C on these four samples, above the 50 mV of the margin rows. The other crossings were not repeated on the final design.
+In these runs (extracted tile), the access time at ss, 1.0 V, 85 C is 0.31 ns inside the 6 ns limit, about as close as at ss_cold. The wake at ss, 1.0 V, 85 C is about 4 ns longer than at ss_cold; the wake has no limit. In the margin run on the final design, RWL0 rose 1.43 ns after CLK edge 1 at -20 C and 1.39 ns at 85 C, against 1.07 ns and 0.99 ns before the clamps, and SAE rose 0.58 ns and 0.55 ns after CLK edge 2 as before. RBL0 therefore develops for about 1.15 ns at -20 C before SAE rises, less than the 1.2 ns that the plan requires, and had fallen only to 0.18 V to 0.34 V when SAE rose, so the low margin is smaller than before and its sigma, from four samples only, is larger. Mean less 4 sigma is still 97 mV at -20 C and 177 mV at 85 C on these four samples, above the 50 mV of the margin rows. The other crossings were not repeated on the final design.
 
 First whole run with the extracted tile
 ---------------------------------------
@@ -576,7 +576,7 @@ The first whole sign-off run with the extracted tile in every bench (CI on commi
 
 That run took 43.5 minutes on 8 cores and 249 CPU-minutes, over the 200 that a machine of 2 cores allows within its limit. The sum of its run times per bench was 85 minutes for the macro bench, 79 for the margin bench, 27 for the strike bench, 18 for the hold bench, 10 for the access bench, 9 for the write bench and 7 each for the retention and reset benches. These changes followed:
 
-- The strike sources place a PWL vertex every 10 ps instead of every 5 ps. The solver takes about four time points per vertex, and 92% of the strike bench's time points lay inside the strikes. The strike delivers 30.72 fC instead of 30.74 fC.
+- The strike sources place a PWL vertex every 10 ps instead of every 5 ps. The solver takes about four time points per vertex, and 92% of the strike bench's time points lay inside the strikes. The strike delivers 30.72 fC instead of 30.74 fC (whole sign-off runs, extracted tile).
 - The hold bench's operating point goes straight to gmin stepping (noopiter). The operating point of the whole macro in retention took 525 s with plain Newton steps first and 243 s without them (runs of the saved deck at ff_hot, sharing the machine), and it is almost the whole run.
 - The margin bench's trip point search starts from a bracket of 60 mV instead of 100 mV about the reference and makes eight trials instead of ten, to a resolution of 1.9 mV, and each trial floats RBL 0.8 ns after the start instead of 1.3 ns. On four samples at ss_cold the margins and offsets moved by at most 3 mV (``signoff sim margin --samples 4``).
 - The slice benches go straight to gmin stepping too, which saved 6 s of the 32 s operating point of the macro bench.
@@ -602,4 +602,9 @@ Three more savings were tried on the macro bench, at every CI corner and both pa
 - With the 200 ps cap, an ideal 1.94 pF capacitor in place of the MIM device on VDDP, an ideal ammeter in place of the 0.1 Ohm supply strap of lk_ctrl, and a shunt of 1 TOhm on every node each still stopped at sf_cold and fs_hot, pattern 1. The cause of the failure at VDDP has not been found.
 - trtol 80 with the 100 ps cap stopped 5 of the 10 runs in the same way.
 
-A cap of 200 ps on the access, reset and retention benches ran through at one corner each (tt, tt and ss_cold) and cut their time points by 10%, 10% and 21%, with read access within 0.4 ps and the wake within 4 ps. It was not kept, because the failure at VDDP could strike those benches at the other corners too. In the margin bench's read, the operating point takes about 8 s of the read's 23 to 30 s (a copy of one run's deck, one thread), and it was not made faster: with gminsteps=3 in place of dynamic gmin stepping, ngspice fell back to source stepping and then a transient operating point, which failed after 594 s.
+A cap of 200 ps on the access, reset and retention benches ran through at one corner each (tt, tt and ss_cold; ``signoff sim``, extracted tile, the reset bench on its schematic cells) and cut their time points by 10%, 10% and 21%, with read access within 0.4 ps and the wake within 4 ps. It was not kept, because the failure at VDDP could strike those benches at the other corners too. In the margin bench's read, the operating point takes about 8 s of the read's 23 to 30 s (a copy of one run's deck, one thread), and it was not made faster: with gminsteps=3 in place of dynamic gmin stepping, ngspice fell back to source stepping and then a transient operating point, which failed after 594 s.
+
+Read wordline late at ss_cold
+-----------------------------
+
+On the final design the read wordline rises later than the plan's 0.8 ns after CLK edge 1 at ss_cold. In the whole CI run on commit 1330296 (margin bench, 40 samples each, extracted tile), RWL0 rose 1.44 ns after edge 1 at -20 C and 1.38 ns at 85 C, and SAE 0.59 ns and 0.56 ns after edge 2, so RBL0 develops for about 1.15 ns before SAE, against the 1.2 ns of the plan. A copy of the margin bench that also saved REN on both sides of its clamp (``signoff sim margin --corner ss_cold --samples 2``, extracted tile) split the delay at -20 C into 0.74 to 0.75 ns from CLK to REN inside lk_ctrl, 0.34 to 0.35 ns through the REN clamp, and 0.33 to 0.34 ns from REN to RWL0 in the decoder. Before the clamps, on the schematic tile with the estimated wire, the same path took 0.82 ns, nothing and 0.25 ns. The cause is therefore the clamp's NAND2 and inverter in the REN path and the heavier extracted read wordline. No fix has been made: every margin row and goal is still met with the shorter development (the smallest, low margin mean less 4 sigma at -20 C, is 229 mV against 50 mV), and read access is set mainly by SAE, which is timed from edge 2. A fix, such as raising REN earlier in lk_ctrl, has not been tried.

@@ -15,7 +15,7 @@ The plan was reviewed before any circuit was designed. Each finding below was wo
    * - DR1
      - serious
      - Every strike at every corner. A prefactor of 0.263 mA over the 114 ps charge integral of the double exponential delivers 29.98 fC, just under the 30 fC of seu_charge.
-     - The strike benches use I0 = 0.27 mA (30.8 fC), keep at least 2 ns of run after each strike and cap the time step across it, at 5 ps in the first cut and at 10 ps since (30.72 fC delivered, design notes).
+     - The strike benches use I0 = 0.27 mA (30.8 fC), keep at least 2 ns of run after each strike and cap the time step across it, at 5 ps in the first cut and at 10 ps since, over the first 0.3 ns of each strike (30.77 fC delivered in the whole CI run on commit 1330296, extracted tile).
      - seu_charge at every corner, integrated from the source by ``measure.strike``
    * - DR2
      - serious

@@ -51,7 +51,7 @@ Run one bench at one corner while you work on it:
 
 Every bench that holds lk_tile simulates its extracted netlist, and the other blocks are simulated as schematics. Add `--schematic` to simulate the schematic tile instead, which then carries no wire load. The macro, access, retention and hold benches hold the tile inside lk_macro or lk_column and reach its storage nodes by their extracted names (xmacro.xtile.xr0c0_q1), so they run on the extracted tile only. The schematic of lk_ctrl is build/ctrl/lk_ctrl.spice, the transistor netlist that `make ctrl` writes from the synthesised gates. `make build` also draws the tile and writes the strike sources and the reset bench's host inputs under build/.
 
-Cells outside the tile stand as kit devices for their drains and gates and as plain capacitors for their wire. The wire is taken from the extracted tile, per cell: 3.24 fF on WWL, 1.62 fF on RWL, 1.95 fF on BL, 1.87 fF on BLB and 0.94 fF on RBL. The measurements read the storage nodes of an extracted tile (xtile.xr1c1_q1) under their schematic names (xtile.xr1c1.q1).
+Cells outside the tile stand as kit devices for their drains and gates and as plain capacitors for their wire. The wire is taken from the extracted tile (`signoff extract signoff/lk_tile.toml lk_tile`), per cell: 3.24 fF on WWL, 1.62 fF on RWL, 1.95 fF on BL, 1.87 fF on BLB and 0.94 fF on RBL. The measurements read the storage nodes of an extracted tile (xtile.xr1c1_q1) under their schematic names (xtile.xr1c1.q1).
 
 ## Working on the tile layout
 

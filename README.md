@@ -19,7 +19,7 @@ Lilkeep is a 16-word by 16-bit static memory macro on IHP SG13G2 whose bit cell 
 
 An access takes four cycles of CLK and starts at a rising edge where CS is high and BUSY is low. A read precharges the read bitlines, raises the selected read wordline for one cycle, and fires a StrongARM latch in each column against VREF. A write drives BL and BLB from the write driver and pulses the write wordline for one cycle (2 ns at 500 MHz). BUSY falls in the last cycle, so a request held high starts an access every four cycles. DOUT holds its value until the next read.
 
-SLEEP high puts the macro in retention. lk_power_switch turns off the PMOS header of VDDP, the rail of lk_ctrl, the sense latches and the precharge, after clamping the wordline enables and then the address, the write data and DOUT. The array, the decoder and the write drivers stay on VDD and keep every word. When SLEEP falls, VDDP rises, the detector releases the clamps and the sequencer's reset, and BUSY falls about 13 ns later at tt. Raise SLEEP while BUSY is low, and wait for BUSY to fall before the next request. RST_N returns the sequencer to idle from any phase. A reset or SLEEP in the middle of an access may lose the word in flight, which then keeps its old value or takes its new one, and every other word keeps its value.
+SLEEP high puts the macro in retention. lk_power_switch turns off the PMOS header of VDDP, the rail of lk_ctrl, the sense latches and the precharge, after clamping the wordline enables and then the address, the write data and DOUT. The array, the decoder and the write drivers stay on VDD and keep every word. When SLEEP falls, VDDP rises, the detector releases the clamps and the sequencer's reset, and BUSY falls about 13 ns later at tt (wake_time in the results below, extracted tile). Raise SLEEP while BUSY is low, and wait for BUSY to fall before the next request. RST_N returns the sequencer to idle from any phase. A reset or SLEEP in the middle of an access may lose the word in flight, which then keeps its old value or takes its new one, and every other word keeps its value.
 
 ## Ports
 
@@ -69,11 +69,11 @@ Every bench that holds lk_tile simulates its extracted layout: the Magic extract
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | none | none |
 | lk_tile DRC, LVS | 0 errors, match | 0 errors, match | none | layout |
 
-The margin rows are over 40 mismatch samples at each temperature; their sigmas are 51 mV (low) and 8.8 mV (high) at -20 C, and 40 mV and 9.6 mV at 85 C. In the margin bench the sequencer and the decoder time the read: RWL0 rises 1.44 ns after CLK edge 1 at -20 C and 1.38 ns at 85 C (means of the 40 samples), and SAE 0.59 ns and 0.56 ns after edge 2. RBL therefore develops for about 1.15 ns, less than the 1.2 ns of the plan, and the low margin's sigma is larger than when RBL0 had fully fallen, as doc/design_notes.rst describes. The reset bench holds rows 0, 1, 14 and 15 of columns 12 to 15 as full cells of the schematic, not the tile.
+In the same run, the margin rows are over 40 mismatch samples at each temperature; their sigmas are 51 mV (low) and 8.8 mV (high) at -20 C, and 40 mV and 9.6 mV at 85 C. In the margin bench the sequencer and the decoder time the read: RWL0 rises 1.44 ns after CLK edge 1 at -20 C and 1.38 ns at 85 C (means of the 40 samples), and SAE 0.59 ns and 0.56 ns after edge 2. RBL therefore develops for about 1.15 ns, less than the 1.2 ns of the plan, and the low margin's sigma is larger than when RBL0 had fully fallen, as doc/design_notes.rst describes. The reset bench holds rows 0, 1, 14 and 15 of columns 12 to 15 as full cells of the schematic, not the tile.
 
-The tile is 31.20 um by 15.77 um (492 um2), with cells of 6.8 um by 3.14 um. The least distance between the diffusions of a sensitive pair (q1 and q2, qn1 and qn2) is 3.72 um, from `make layout`. Its extraction carries 12.9 fF on each WWL, 6.1 to 6.9 fF on each RWL, 7.8 fF on each BL, 7.5 fF on each BLB and 3.8 fF on each RBL.
+The tile is 31.20 um by 15.77 um (492 um2), with cells of 6.8 um by 3.14 um. The least distance between the diffusions of a sensitive pair (q1 and q2, qn1 and qn2) is 3.72 um, from `make layout`. Its extraction (`signoff extract signoff/lk_tile.toml lk_tile`, capacitance only) carries 12.9 fF on each WWL, 6.1 to 6.9 fF on each RWL, 7.8 fF on each BL, 7.5 fF on each BLB and 3.8 fF on each RBL.
 
-The whole macro draws 3.66 nA per bit in retention at ff_hot, within the 4 nA of the specification, from a retention that starts with VDDP collapsed to 0. Started from 0.132 V, the run on the schematic tile drew 3.85 nA per bit. doc/design_notes.rst records the three attempts at this limit. The qcrit_pair stretch row is missed: when q1 and q2 are struck together, no node is left to restore the cell. It gates nothing.
+The whole macro draws 3.66 nA per bit in retention at ff_hot, within the 4 nA of the specification, from a retention that starts with VDDP collapsed to 0. Started from 0.132 V, a run of the hold bench made before the tile was drawn, on its schematic (`signoff sim hold --corner ff_hot` with vddp_start at 0.132 V), drew 3.85 nA per bit. doc/design_notes.rst records the three attempts at this limit. The qcrit_pair stretch row is missed: when q1 and q2 are struck together, no node is left to restore the cell. It gates nothing.
 
 The planted faults were caught in the same run: dice_cross_coupled upsets 23 of the 48 cases of seu_single_node_typical at tt, early_wordline fails 8 checks of logic_bench, and tile_rbl_swap fails the LVS of lk_tile. narrow_read_stack, the model and model_access, and the four flow rows are not built yet and stand in signoff/pending, with the CPU of the whole run (ci_cpu_minutes).
 
