@@ -8,6 +8,7 @@ all: build macro-typical
 
 include mk/ctrl.mk
 include mk/layout.mk
+include mk/flow.mk
 
 build: ctrl strike-schedule reset-schedule layout
 

@@ -1,0 +1,49 @@
+# lk_ctrl on the stock flow, ihp-sg13g2
+
+export DESIGN_NAME = lk_ctrl
+export PLATFORM = ihp-sg13g2
+
+# Design sources, copied beside this file at run time
+export VERILOG_FILES = design/lk_ctrl.sv
+export SDC_FILE = design/lk_ctrl.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# Keep the sized output drivers
+# The driver modules enter synthesis as black boxes and are retyped to kit cells
+# before mapping. They are then fixed against resizing, and the outputs get no
+# second port buffer, since each sized driver is one.
+export SYNTH_BLACKBOXES = lk_output_driver lk_output_inverter
+export SYNTH_CANONICALIZE_TCL = design/drivers.tcl
+export POST_SYNTH_TCL = design/keep_drivers.tcl
+export BUFFER_PORTS_ARGS = -inputs
+
+# Time the slow and fast corners
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+export SETUP_SLACK_MARGIN = 0.05
+export HOLD_SLACK_MARGIN = 0.05
+
+# Floorplan
+# The core is 17 rows high, the height of the 16-row array that the sequencer sits
+# beside, and 168 sites wide, so that the cells fill about two thirds of it after
+# timing repair. The margin of about 18 um holds the platform's power ring.
+export DIE_AREA = 0 0 116.16 102.06
+export CORE_AREA = 17.76 18.90 98.40 83.16
+export PLACE_DENSITY = 0.72
+
+# Clock tree
+# The Liberty's fanout limit of 8 binds the clock nets too.
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# Tracks and routing on the cells' grid
+export MAKE_TRACKS = design/tracks.tcl
+export FASTROUTE_TCL = design/fastroute.tcl
+
+# Fill without decap cells
+# The flow fills after detailed routing, where the kit's decap cells are not clean.
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# Report both corners at the end
+export POST_FINAL_REPORT_TCL = design/corners.tcl

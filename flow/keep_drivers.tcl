@@ -1,0 +1,16 @@
+# lk_ctrl output drivers, fixed
+
+set drivers [get_cells drive_*]
+if { [llength $drivers] != 6 } {
+  error "expected 6 sized output drivers, found [llength $drivers]"
+}
+
+# Connect the supplies first
+# global_connect skips an instance that is fixed, and the flow's own calls come
+# later, so the drivers' VDD and VSS pins are joined here.
+add_global_connection -net VDD -pin_pattern {^VDD$} -power
+add_global_connection -net VSS -pin_pattern {^VSS$} -ground
+global_connect
+
+# Keep the sized drivers through repair and buffer removal
+set_dont_touch $drivers
