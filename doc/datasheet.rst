@@ -1,0 +1,312 @@
+Lilkeep datasheet
+=================
+
+Lilkeep is a 16-word by 16-bit static memory macro on IHP SG13G2 for an implantable cardiac monitor, where it holds sensing thresholds and therapy settings through radiotherapy. Its bit cell keeps its data when a particle strike of 30 fC hits any one storage node. The cell has 14 sg13_lv transistors: a DICE quad of four interlocked nodes (q1, qn1, q2, qn2), four NMOS write access devices that drive all four nodes at once, and a read port of two series NMOS onto one read bitline, so a read never disturbs the quad. The macro runs from one supply of 1.0 to 1.32 V over -20 to 85 C, makes one access every four cycles of a 500 MHz clock, and has a retention mode in which only the array and its row and write circuits stay powered.
+
+Block diagram
+-------------
+
+::
+
+    CLK RST_N SLEEP CS WE A[3:0] D[15:0]                      VREF
+         |                                                      |
+    +-----------------+ A_Q WEN REN  +------------+ WWL RWL  +----------------------+
+    | lk_ctrl on VDDP |--- clamps -->| lk_decoder |--------->| 16 x 16 lk_cell,     |
+    |                 |---- PRE_N ---------------------------->| as 4 x 4 lk_tile     |
+    |                 |---- WDE D_Q -- clamps --> 16 x lk_write_driver - BL BLB ->|
+    |                 |---- SAE --------> 16 x lk_sense on VDDP <--- RBL -------+
+    +-----------------+                          | DOUT clamps
+           | BUSY_CTRL                       DOUT[15:0]
+    +-----------------+
+    | lk_power_switch |-- VDDP, ISO_EARLY, ISO_LATE, VDDP_OK
+    +-----------------+-- BUSY
+
+lk_ctrl is the sequencer and input register. It runs with the sense latches and the read bitline precharge on VDDP, a rail that lk_power_switch switches from VDD. The array, lk_decoder and the write drivers are on VDD. The clamps hold the wordline enables, the address, the write data and DOUT at fixed levels while VDDP is off.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Port
+     - Direction
+     - Function
+   * - CLK
+     - in
+     - Clock, 500 MHz nominal
+   * - RST_N
+     - in
+     - Asynchronous reset, active low. It returns the macro to idle from any phase.
+   * - SLEEP
+     - in
+     - Retention while high. Raise it while BUSY is low.
+   * - CS
+     - in
+     - Access request, sampled at a rising CLK edge while BUSY is low
+   * - WE
+     - in
+     - High for a write, sampled with CS
+   * - A0 to A3
+     - in
+     - Word address, sampled with CS
+   * - D0 to D15
+     - in
+     - Write data, sampled with CS in a write
+   * - VREF
+     - in
+     - Sense reference, 0.65 VDD through 5 kOhm. It is decoupled inside the macro by a 0.30 pF MIM capacitor.
+   * - DOUT0 to DOUT15
+     - out
+     - Read data, held until the next read and held low in retention
+   * - BUSY
+     - out
+     - High in the first three cycles of an access, in reset until one cycle after its release, and in retention until the wake ends
+   * - VDD, VSS
+     - supply
+     - The only supply. VDDP is switched from VDD inside the macro.
+
+Access protocol
+---------------
+
+An access starts at a rising edge of CLK where CS is high and BUSY is low, called edge 0 below. CS, WE, A0 to A3 and, in a write, D0 to D15 are captured at edge 0. The access then runs four phases of one clock cycle each. BUSY is low in the last phase, so a request held high at edge 4 starts the next access at once, and you can keep CS high to access every four cycles. The testbenches change the inputs at the falling CLK edge before edge 0. The setup and hold times of the inputs to CLK have not been characterised.
+
+A read precharges the read bitlines (RBL) until edge 0, raises the read wordline of the addressed row for one cycle, and fires a StrongARM latch in each column against VREF at edge 2. A cell storing 0 pulls its RBL low, and a cell storing 1 leaves it high. A write drives BL and BLB from the write drivers through phases 0 to 2 and pulses the write wordline for the whole of phase 1, so all four nodes of each cell are driven at once. DOUT changes only in a read.
+
+.. list-table:: Phases of an access at 500 MHz
+   :header-rows: 1
+   :widths: 8 14 33 33 12
+
+   * - Phase
+     - Time from edge 0
+     - Read
+     - Write
+     - BUSY
+   * - 0
+     - 0 to 2 ns
+     - Precharge off, the decoder settles on the address
+     - Write drivers on, BL and BLB settle to D and its inverse
+     - high
+   * - 1
+     - 2 to 4 ns
+     - Read wordline high, RBL falls in columns that store 0
+     - Write wordline high for 2 ns
+     - high
+   * - 2
+     - 4 to 6 ns
+     - Read wordline low, sense enable high, the latches decide and DOUT updates
+     - Write wordline low, the drivers hold BL and BLB
+     - high
+   * - 3
+     - 6 to 8 ns
+     - Sense enable low, precharge on
+     - Write drivers off, both bitlines held low, precharge on
+     - low
+
+.. list-table:: Read timing at 500 MHz
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Parameter
+     - Value
+   * - Read access, from edge 0 at the CLK pin to the slowest DOUT at VDD/2
+     - At most 6 ns at every corner (row read_access). The figure at each corner is in the electrical table.
+   * - DOUT valid
+     - From 6 ns after edge 0 of a read until edge 2 of the next read
+   * - Access rate
+     - One access every four cycles (8 ns)
+
+The wordlines are never high while the precharge is on, so a read bitline never sees a path from VDDP to VSS. Outside an access the precharge is on, both wordlines of every row are low and the write drivers hold BL and BLB low.
+
+RST_N low returns the sequencer to idle at once and closes any open wordline. Its release passes through two flops, and BUSY stays high until one cycle after that, so a request is taken from the third CLK edge after RST_N rises. A reset in the middle of an access may lose the word in flight, which then keeps its old value or takes its new one. Every other word keeps its value.
+
+Retention protocol
+------------------
+
+In retention lk_power_switch turns off the PMOS header of VDDP, the rail of lk_ctrl, the sense latches and the precharge. The array, the decoder and the write drivers stay on VDD and keep every word.
+
+.. list-table:: Retention
+   :header-rows: 1
+   :widths: 12 30 58
+
+   * - Step
+     - You
+     - The macro
+   * - Enter
+     - Raise SLEEP while BUSY is low, between accesses.
+     - ISO_EARLY clamps the wordline enables, then ISO_LATE clamps the address, the write data and DOUT, and the header turns VDDP off. BUSY is high and DOUT is low.
+   * - Retain
+     - Keep SLEEP high.
+     - Every word is held on VDD while VDDP collapses towards 0. The supply current is that of row hold_leakage.
+   * - Leave
+     - Lower SLEEP, with CLK running.
+     - The header turns on and VDDP rises. The VDDP detector then releases the clamps and the sequencer's reset, which leaves reset on the clock's edges.
+   * - Resume
+     - Wait for BUSY to fall, then start the next access.
+     - BUSY falls after the wake time (row wake_time), and the first read returns the word held through retention (row retention_read).
+
+A SLEEP raised in the middle of an access may lose the word in flight, as a reset does, and every other word keeps its value. The hold leakage is measured with VDDP collapsed to 0, where it rests in retention. The current with the clock stopped and VDDP on is row hold_idle.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Condition
+     - Range
+   * - Supply VDD
+     - 1.0 to 1.32 V, 1.2 V nominal
+   * - Temperature
+     - -20 to 85 C
+   * - Reference VREF
+     - 0.65 VDD through 5 kOhm
+   * - Clock
+     - 500 MHz (2 ns period)
+
+Every row of the specification is checked at the five corners below, or at those that the row names. Where matching matters (write_pulse and the margin rows), each corner is run as 40 mismatch samples. The margin rows are also run at ss_cold with the temperature raised to 85 C.
+
+.. list-table:: Corners
+   :header-rows: 1
+   :widths: 12 10 10 10 18 40
+
+   * - Corner
+     - Process
+     - VDD (V)
+     - Temperature (C)
+     - Resistors, capacitors, HBT
+     - Purpose
+   * - tt
+     - tt
+     - 1.2
+     - 27
+     - typical
+     - Typical figures, read energy and the stretch rows
+   * - ss_cold
+     - ss
+     - 1.0
+     - -20
+     - worst case (wcs)
+     - Slowest read, least headroom and the read margin
+   * - ff_hot
+     - ff
+     - 1.32
+     - 85
+     - best case (bcs)
+     - Highest leakage
+   * - sf_cold
+     - sf
+     - 1.0
+     - -20
+     - typical
+     - Slow NMOS against fast PMOS, for the cell's write and restore fights
+   * - fs_hot
+     - fs
+     - 1.0
+     - 85
+     - typical
+     - Fast NMOS against slow PMOS, the other side of the same fights
+
+Electrical characteristics
+--------------------------
+
+Every bench that holds lk_tile simulates its extracted layout, the Magic extraction of the drawn tile with its devices and the capacitance of its wires and without wire resistance. The other blocks are simulated from their schematics, and the cells that stand as loads carry the extracted tile's wire per cell. The reset bench holds its cells as schematics. The logic rows are a digital simulation of the RTL. The Source column gives this for each row. signoff's own table labels every row of signoff/lilkeep.toml "on the schematic", because the configuration is of kind models.
+
+.. include:: electrical.rst
+
+Figures outside the table
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below are not rows of the specification. They are from the whole CI run on commit 1330296, whose rows have the same figures as the table, and from ``make layout`` on the same design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 30 25
+
+   * - Figure
+     - Value
+     - From
+   * - lk_tile size
+     - 31.20 um by 15.77 um (492 um2)
+     - ``make layout``
+   * - lk_cell size
+     - 6.8 um by 3.14 um
+     - ``make layout``
+   * - Least distance between the diffusions of a sensitive pair (q1 and q2, qn1 and qn2)
+     - 3.72 um
+     - ``make layout``
+   * - lk_ctrl's share of read_energy
+     - 1.79 pJ
+     - access bench, tt
+   * - RWL0 after CLK edge 1, mean of 40 samples at ss, 1.0 V
+     - 1.44 ns at -20 C, 1.38 ns at 85 C
+     - margin bench
+   * - SAE after CLK edge 2, mean of 40 samples at ss, 1.0 V
+     - 0.59 ns at -20 C, 0.56 ns at 85 C
+     - margin bench
+   * - CPU of the whole CI run, user and system
+     - 188.0 CPU-minutes (211.2 in the run on commit 006b684)
+     - ``time bash .ci/run``
+
+Only lk_tile is drawn. The array of 16 tiles and the periphery have no layout yet, so the macro has no area figure.
+
+Figures
+-------
+
+.. figure:: figures/lk_tile.png
+
+   The 4 x 4 tile as drawn, from ``make layout-png`` on the layout that every extracted bench simulates.
+
+.. figure:: figures/margin.png
+
+   Read margins of the 40 mismatch samples at ss, 1.0 V, -20 C and 85 C, from the margin bench of |run| on the extracted tile.
+
+.. figure:: figures/strike.png
+
+   The four storage nodes of cell r1c2, which stores 1, when a strike pulls q1 down in hold at tt, from the strike bench of |run| on the extracted tile.
+
+.. figure:: figures/read.png
+
+   One read at tt, from the model bench's transistor run in |run| on the extracted tile.
+
+.. figure:: figures/access.png
+
+   Read access against supply from the model, with the access bench's figure at each corner of |run| on the extracted tile.
+
+.. figure:: figures/error_rate.png
+
+   Read error rate of each stored value against supply from the model, with the points from the margin rows of |run| on the extracted tile.
+
+``make datasheet-figures`` draws every figure but the tile's, and each figure names its run in its title. read.png needs the model bench and access.png and error_rate.png need the model sweep, so these three are not drawn yet.
+
+Model
+-----
+
+The model of read access, read error rate and the critical charge of the sensitive pair is not built yet, and its equations and parameters will be given here.
+
+Sequencer layout flow
+---------------------
+
+flow/lk_ctrl.sh places and routes lk_ctrl with the kit's stock OpenROAD flow, and its rows were not in the run of the electrical table, so its results will be given here from a later run.
+
+Limits not met
+--------------
+
+These items are not met, or not measured, in the run of the electrical table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Row
+     - State
+   * - qcrit_pair (stretch)
+     - Missed. When q1 and q2 are struck together, both nodes that hold the state flip at once and no node is left to restore the cell. The row gates nothing.
+   * - model_access
+     - Not measured, because the model and its bench are not built yet.
+   * - flow_violations, flow_setup_slack, flow_hold_slack, flow_derate
+     - Not in the run of the table, which came before the flow bench.
+   * - CPU of the whole CI run (ci_cpu_minutes in signoff/pending)
+     - 200 CPU-minutes are allowed. The load of the machine moves the total by more than a tenth between runs, so it was met in one of the two runs of the same benches and missed in the other (figures above).
