@@ -9,6 +9,7 @@ all: build macro-typical
 include mk/ctrl.mk
 include mk/layout.mk
 include mk/flow.mk
+include mk/model.mk
 include mk/datasheet.mk
 
 build: ctrl strike-schedule reset-schedule layout

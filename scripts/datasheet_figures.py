@@ -24,14 +24,14 @@ from measure import strike  # noqa: E402
 from measure.wrdata import TableError, read_table  # noqa: E402
 
 # Read waveforms, written by the model bench in its tt run folder
-READ_TABLE = Path("spec/model/tt/read.txt")
+READ_TABLE = Path("spec/model/tt/read_waveforms.txt")
 READ_COLUMNS = ("v(clk)", "v(rwl0)", "v(rbl0)", "v(rbl1)", "v(vref)", "v(sae)", "v(dout0)", "v(dout1)")
 READ_CORNER = "tt"
 READ_NETLIST = "extracted tile"
 
 # Model sweep
 SWEEP_COLUMNS = ("vdd", "temp", "process", "access_ns", "low_mean_v", "high_mean_v",
-                 "error_rate_low", "error_rate_high")
+                 "error_rate_low_log10", "error_rate_high_log10")
 TEMPERATURES = (-20, 27, 85)
 
 # Margin runs at ss, 1.0 V
@@ -43,9 +43,6 @@ STRIKE_CORNER = "tt"
 STRIKE_CASE = {"mode": "hold", "stored": 1, "node": "q1", "direction": "down"}
 STRIKE_BEFORE = 0.2e-9
 STRIKE_AFTER = 2.0e-9
-
-# Error rates under this are drawn on the axis floor
-ERROR_FLOOR = 1e-40
 
 # Source of each bench's figures
 SOURCES = {
@@ -249,9 +246,9 @@ def load_sweep(path):
         point["process"] = record["process"].strip()
         if not point["process"]:
             raise InputError(f"{where}: no process")
-        for column in ("error_rate_low", "error_rate_high"):
-            if not 0 <= point[column] <= 1:
-                raise InputError(f"{where}: {column} outside 0 to 1")
+        for column in ("error_rate_low_log10", "error_rate_high_log10"):
+            if point[column] > 0:
+                raise InputError(f"{where}: {column} above 0")
         points.append(point)
 
     # Check that every temperature of the figures is there
@@ -393,7 +390,22 @@ def corner_points(rows, values, corners, name):
     return points
 
 
-def draw_access(lines, points, limit, run_name, path):
+def load_model_reads(run, corners):
+    """The model bench's own transistor read at each corner: (corner, vdd, temp, read_ns)."""
+    points = []
+    for name, corner in corners.items():
+        path = run / "spec" / "model" / name / "model.json"
+        if not path.is_file():
+            raise InputError(f"{path}: no such file (the model bench writes it at every corner)")
+        try:
+            value = float(json.loads(path.read_text())["figures"]["read_ns"])
+        except (ValueError, KeyError, TypeError) as error:
+            raise InputError(f"{path}: no read_ns figure ({error})")
+        points.append((name, corner["vdd"], corner["temp"], value))
+    return points
+
+
+def draw_access(lines, points, reads, limit, run_name, path):
     figure, axis = plt.subplots(figsize=(6.4, 4.0))
 
     # Draw the model's lines
@@ -410,7 +422,15 @@ def draw_access(lines, points, limit, run_name, path):
                   markeredgecolor="black")
         below = sorted(other[3] for other in points if other[1] == vdd).index(value)
         axis.annotate(name, (vdd, value), textcoords="offset points", xytext=(7, -3 + 9 * below), fontsize=7)
-    axis.plot([], [], "o", color="white", markeredgecolor="black", label="transistors, coloured by temperature")
+    axis.plot([], [], "o", color="white", markeredgecolor="black",
+              label="transistors, access bench (slice, slowest bit)")
+
+    # Mark the model bench's own read, the reference of model_access
+    for name, vdd, temperature, value in reads:
+        axis.plot(vdd, value, "s", color=TEMPERATURE_COLOURS.get(temperature, "black"), markersize=5,
+                  markeredgecolor="black")
+    axis.plot([], [], "s", color="white", markeredgecolor="black",
+              label="transistors, model bench (one column)")
 
     # Mark the limit
     axis.axhline(limit, color="black", linestyle="--", linewidth=1.0, label=f"limit {limit:g} ns")
@@ -419,47 +439,43 @@ def draw_access(lines, points, limit, run_name, path):
     axis.set_xlim(0.98, 1.36)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7, loc="lower left")
-    axis.set_title(f"Read access at 500 MHz\nlines: model sweep, points: {run_name} (access bench, extracted tile)",
+    axis.set_title(f"Read access at 500 MHz\nlines: model sweep, points: {run_name} (extracted tile)",
                    fontsize=9)
     figure.tight_layout()
     save(figure, path)
 
 
-def error_rate(mean, sigma):
-    """Q(mean/sigma), the tail of the unit normal beyond mean/sigma."""
-    return 0.5 * math.erfc(mean / sigma / math.sqrt(2))
+def error_rate_log10(mean, sigma):
+    """log10 of Q(mean / sigma), by the asymptotic series where erfc underflows."""
+    ratio = mean / sigma
+    if ratio < 30:
+        return math.log10(0.5 * math.erfc(ratio / math.sqrt(2)))
+    return (-ratio ** 2 / 2 - math.log(ratio * math.sqrt(2 * math.pi))) / math.log(10)
 
 
 def draw_error_rate(lines, margins, run_name, path):
-    figure, axes = plt.subplots(1, 2, figsize=(7.2, 3.8), sharey=True)
+    figure, axes = plt.subplots(1, 2, figsize=(7.2, 3.8))
     processes = sorted({process for process, _ in lines})
     titles = {"low": "Stored 0", "high": "Stored 1"}
     for axis, side in zip(axes, ("low", "high")):
         for (process, temperature), line in lines.items():
-            # Clip the model's line under the floor so that it leaves the axis instead of breaking off
-            rates = np.array([point[f"error_rate_{side}"] for point in line])
-            under = f", under {ERROR_FLOOR:.0e}" if rates.max() < ERROR_FLOOR else ""
-            axis.plot([point["vdd"] for point in line], np.maximum(rates, ERROR_FLOOR / 1e3),
+            axis.plot([point["vdd"] for point in line], [point[f"error_rate_{side}_log10"] for point in line],
                       color=TEMPERATURE_COLOURS[temperature],
                       linestyle=PROCESS_STYLES[processes.index(process) % len(PROCESS_STYLES)],
-                      label=f"model, {process}, {temperature:g} C{under}")
+                      label=f"model, {process}, {temperature:g} C")
+
         # Draw the points of both temperatures at one supply, the later one smaller so that both show
         for order, (key, data) in enumerate(margins.items()):
             temperature = MARGIN_TEMPERATURES[key]
-            rate = error_rate(data[f"{side}_mean"], data[f"{side}_sigma"])
-            below = rate < ERROR_FLOOR
-            axis.plot(1.0, ERROR_FLOOR if below else rate, "v" if below else "o",
+            axis.plot(1.0, error_rate_log10(data[f"{side}_mean"], data[f"{side}_sigma"]), "o",
                       color=TEMPERATURE_COLOURS[temperature], markeredgecolor="black", markersize=9 - 3 * order,
-                      label=f"transistors, ss, {temperature} C" + (f", under {ERROR_FLOOR:.0e}" if below else ""))
-        axis.set_yscale("log")
-        axis.set_ylim(ERROR_FLOOR / 30, 3)
-        axis.set_yticks([10.0 ** exponent for exponent in range(0, int(math.log10(ERROR_FLOOR)) - 1, -5)])
+                      label=f"transistors, ss, {temperature} C")
         axis.set_xlim(0.98, 1.36)
         axis.set_xlabel("supply (V)")
         axis.set_title(titles[side], fontsize=9)
         axis.grid(alpha=0.3, which="major")
         axis.legend(fontsize=6.5, loc="upper right")
-    axes[0].set_ylabel("read error rate, Q(mean/sigma)")
+    axes[0].set_ylabel("log10 of read error rate, Q(mean/sigma)")
     figure.suptitle(f"Read error rate. Lines: model sweep. Points: transistors at ss, 1.0 V, mean and sigma\n"
                     f"of 40 mismatch samples of {run_name} (margin bench, extracted tile)", fontsize=9)
     figure.tight_layout()
@@ -595,6 +611,7 @@ def main(argv=None):
         read = load_read(arguments.read_table or run / READ_TABLE) if "read" in wanted else None
         lines = sweep_lines(load_sweep(arguments.sweep)) if wanted & {"access", "error_rate"} else None
         access_points = corner_points(rows, values, corners, "read_access") if "access" in wanted else None
+        model_reads = load_model_reads(run, corners) if "access" in wanted else None
 
         # Draw the figures
         figures = arguments.figures
@@ -609,7 +626,7 @@ def main(argv=None):
         if "read" in wanted:
             draw_read(read, corners[READ_CORNER], arguments.run_name, figures / "read.png")
         if "access" in wanted:
-            draw_access(lines, access_points, row_by_name(rows, "read_access")["max"], arguments.run_name,
+            draw_access(lines, access_points, model_reads, row_by_name(rows, "read_access")["max"], arguments.run_name,
                         figures / "access.png")
         if "error_rate" in wanted:
             draw_error_rate(lines, margins, arguments.run_name, figures / "error_rate.png")

@@ -1,0 +1,1 @@
+"""Lilkeep analytic model."""
