@@ -705,6 +705,7 @@ def main():
         offset_mv=latch["offset_mv"], sigma_low_mv=sigma_low, sigma_high_mv=sigma_high,
         node_cap_ff=column["node_cap_ff"], opposite_cap_ff=column["opposite_cap_ff"],
         coupling_cap_ff=column["coupling_cap_ff"])
+    print(f"model: read current {params.read_current_ua:.2f} uA on {params.rbl_cap_ff:.1f} fF of RBL", file=sys.stderr)
     try:
         params.restore_ua = cell.restore_ua()
         params.trip_v = cell.trip_v()
