@@ -608,3 +608,47 @@ Read wordline late at ss_cold
 -----------------------------
 
 On the final design the read wordline rises later than the plan's 0.8 ns after CLK edge 1 at ss_cold. In the whole CI run on commit 1330296 (margin bench, 40 samples each, extracted tile), RWL0 rose 1.44 ns after edge 1 at -20 C and 1.38 ns at 85 C, and SAE 0.59 ns and 0.56 ns after edge 2, so RBL0 develops for about 1.15 ns before SAE, against the 1.2 ns of the plan. A copy of the margin bench that also saved REN on both sides of its clamp (``signoff sim margin --corner ss_cold --samples 2``, extracted tile) split the delay at -20 C into 0.74 to 0.75 ns from CLK to REN inside lk_ctrl, 0.34 to 0.35 ns through the REN clamp, and 0.33 to 0.34 ns from REN to RWL0 in the decoder. Before the clamps, on the schematic tile with the estimated wire, the same path took 0.82 ns, nothing and 0.25 ns. The cause is therefore the clamp's NAND2 and inverter in the REN path and the heavier extracted read wordline. No fix has been made: every margin row and goal is still met with the shorter development (the smallest, low margin mean less 4 sigma at -20 C, is 229 mV against 50 mV), and read access is set mainly by SAE, which is timed from edge 2. A fix, such as raising REN earlier in lk_ctrl, has not been tried.
+
+Model against the transistor read
+---------------------------------
+
+The model bench compares the model's read access with one transistor read of each stored value on the margin bench's read circuit, at the same corner. Each figure below is from ``signoff sim model`` at one corner (extracted tile), as access_error_pct and edge2_error_pct, the error on the whole access and on the delay after CLK edge 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model
+     - tt
+     - ss_cold
+   * - RWL0 as a step at VDD/2, each latch on 1/16 of the VREF capacitor, SAE a straight ramp
+     - 0.30% and 1.99%
+     - 0.95% and 3.64%
+   * - RWL0 as a ramp through its measured 10% and 90% points with the read port's share of its current at each wordline level, one VREF shared by 16 latches, SAE as the sequencer drives it
+     - 0.13% and 0.90%
+     - 0.36% and 1.38%
+
+The first model left RBL0 at 0.107 V as SAE starts at ss_cold, against 0.200 V in the transistor read, because it turned the read port fully on at RWL0's midpoint. The second is kept. Its remaining 38 mV on RBL0 at ss_cold is mostly the margin bench's trial pass gate (0.88 fF on RBL0, about 4% of its capacitance), which the model's column leaves out, as the macro does. The shared VREF added 14 ps to the decision for a stored 0 and 20 ps to its output stage at ss_cold, because the kick of 16 latches pulls VREF down to about 0.558 V.
+
+The first-order pair charge, node capacitance times the swing to the loop's trip level plus the restoring current over 164 ps, gave 5.92 fC at tt against 10.69 fC from the pair bench in the CI run on commit 1330296. The struck pair's two node equations, with the cell's DC currents tabulated over both levels and the extracted node and coupling capacitances, gave 10.79 fC, and the model uses them. The first-order figure is still printed beside it.
+
+With narrow_read_stack applied (``signoff sim model`` on a patched copy), the read current that the model fits fell from 60.9 uA to 8.41 uA at tt and from 23.4 uA to 4.90 uA at ss_cold. At tt the model then read RBL0 at 0.729 V against 0.777 V in the transistor read, and its error on the delay after edge 2 rose to 12.2%. At ss_cold the model found the stored 0 read wrong (a latch input difference of -188 mV) and the bench stopped, as the margin bench's failing low margin shows too.
+
+Sequencer outputs in the flow
+-----------------------------
+
+The first configuration of the stock flow on lk_ctrl gave the outputs half the cycle (an output delay of 1.0 ns), and the slow corner (1.08 V, 125 C) then missed setup by 0.30 ns (``make flow``). The slowest path was write_drive through an AND3, a NAND2 and the inv_8 of WEN, which arrives 1.25 ns after CLK including 0.39 ns of clock tree. The outputs now have 0.5 ns ahead of the next edge for the clamps, the decoder, the write drivers and the latches, and setup is met with 0.099 ns of slack. That budget is not checked against the periphery at the Liberty's slow corner, since the periphery is simulated only at the specification's corners.
+
+narrow_read_stack
+-----------------
+
+The planted fault draws N9 and N10 at 0.15 um by 1.3 um, ten times their length and half their width. In a DC run of the read stack with both gates at VDD, its current fell from 23.4 uA to 4.90 uA at ss, 1.0 V, -20 C and from 60.9 uA to 8.41 uA at tt, a fivefold and sevenfold fall rather than tenfold, because the long devices have the lower threshold and the narrow ones a higher one. That is enough to fail margin_low_mean_cold: on two samples at ss, 1.0 V (``signoff sim margin --samples 2`` on a patched copy) the low margin fell from 0.411 and 0.429 V to -0.216 and -0.235 V at -20 C. A tenfold fall at ss_cold would have needed a length of about 3 um.
+
+Macro and margin bench CPU, third round
+---------------------------------------
+
+The model bench (about 60 to 70 CPU-seconds at each of five corners), the flow (about 1.2 CPU-minutes) and narrow_read_stack (40 more runs of the margin bench at ss_cold) add about 40 CPU-minutes to a run that already stood at 188 to 211. More savings were tried on copies of one run's deck from the CI run on commit 3cecf9a (``ngspice -b`` with one thread, extracted tile).
+
+- On the macro bench at sf_cold, pattern 1, with the 200 ps step cap, the run stopped with a time step too small at VDDP with the step cut to 2.5e-22 s, at 14.38 ns with KLU, at 9.44 ns without KLU, at 5.86 ns with first-order gear, at 14.38 ns with itl4=40 or delmin=1e-16, and at 14.34 ns with the header replaced by a 1 Ohm resistor. The header is therefore not the cause, and the step collapses as if Newton cannot converge at VDDP at any step. The cause has still not been found.
+- On the margin bench's read at ss_cold, sample 1, trtol 40 cut the time points from 288 to 190 but not the Newton iterations (1320 against 1363), and trapezoidal integration gave 1158. Without the shunt or without KLU the iterations were the same. The read takes about 4.7 Newton iterations a time point whatever the setting.
+- The read's operating point with gminfactor=3 took 200 iterations against 315, with every measured figure the same to the last digit, about 1 s of a 40 s run. gminfactor=5 took 804 and 100 failed, and plain Newton first or source stepping alone were slower or failed. It was not kept for so small a saving.
+- Starting the read without an operating point (uic, RST_N held low for 0.5 ns) cut the iterations by about a third, but SAE pulsed high as the buffers' inner nodes came up from 0 V, the latches fired and the read's measures were taken at the wrong edge. It was dropped.

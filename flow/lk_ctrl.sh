@@ -26,6 +26,7 @@ echo "flow: preparing $work"
 rm -rf "$work"
 mkdir -p "$work/design"
 cp rtl/lk_ctrl.sv flow/config.mk flow/lk_ctrl.sdc flow/*.tcl "$work/design/"
+cp scripts/ctrl_drivers.tcl "$work/design/drivers.tcl"
 
 # Run the flow on one thread
 # Make runs inside the work folder, so that every result lands there and none in FLOW_HOME.

@@ -9,7 +9,7 @@ ctrl: $(CTRL_BUILD)/lk_ctrl.v $(CTRL_BUILD)/lk_ctrl.spice
 
 # Synthesise
 # Yosys writes the Verilog and the JSON netlist in one run.
-$(CTRL_BUILD)/lk_ctrl.v $(CTRL_BUILD)/lk_ctrl.json &: rtl/lk_ctrl.sv scripts/synth_ctrl.tcl
+$(CTRL_BUILD)/lk_ctrl.v $(CTRL_BUILD)/lk_ctrl.json &: rtl/lk_ctrl.sv scripts/synth_ctrl.tcl scripts/ctrl_drivers.tcl
 	mkdir -p $(CTRL_BUILD)
 	TMPDIR=/tmp yosys -q -l $(CTRL_BUILD)/synth.log -c scripts/synth_ctrl.tcl
 	@cat $(CTRL_BUILD)/cells.txt

@@ -24,15 +24,7 @@ abc -liberty $liberty
 opt_clean
 
 # Size the output buffers
-# PRE_N drives 64 precharge gates and 40 fF of wire, SAE 16 latches and WDE
-# 16 write drivers, each with 40 fF, and WEN and REN 16 NAND3 inputs and 20 fF.
-chtype -set sg13g2_buf_16 lk_ctrl/drive_pre_n
-chtype -set sg13g2_buf_8 lk_ctrl/drive_sae
-chtype -set sg13g2_buf_8 lk_ctrl/drive_wde
-chtype -set sg13g2_inv_8 lk_ctrl/drive_wen
-chtype -set sg13g2_inv_8 lk_ctrl/drive_ren
-chtype -set sg13g2_buf_2 lk_ctrl/drive_busy
-hierarchy -check -top lk_ctrl
+source scripts/ctrl_drivers.tcl
 
 # Tie constants and check
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO

@@ -10,6 +10,8 @@
 | measure/ | the measurements that the benches' post scripts and command benches run |
 | scripts/ | synthesis of lk_ctrl, its transistor netlist and its logic bench |
 | layout/ | the KLayout script that draws lk_tile from the PDK's PCells, and the script of its figure |
+| model/ | the model of read access, read error rate and pair critical charge, whose parameters the bench model measures |
+| flow/ | the stock OpenROAD flow on lk_ctrl: its script, configuration, constraints and hooks |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest tests of the measurements and scripts, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | the design review, the design notes and the committed figures in doc/figures/ |
@@ -30,6 +32,8 @@ Everything under build/ is generated and is never committed.
 | margin | one column with its precharge and latch, 15 more latches on VREF, one read of row 0 timed by lk_ctrl and lk_decoder (stored 0 on column 0, stored 1 on column 1), then a trip point search on the deck reparsed without them | | the eight margin rows |
 | hold | the whole macro, four lk_column blocks of 64 cells storing 0 and 1, every cell set by .ic, in retention with VDDP started at vddp_start | retain (1 in retention, 0 idle with the clock stopped), vddp_start (0 by default) | hold_leakage, hold_idle |
 | logic | Icarus bench of lk_ctrl around a behavioural array, and a reset test | | logic_bench, logic_reset |
+| model | command (measure/model.py): block runs of the sequencer and decoder, the column's read current and capacitance, the latch and the cell, the model, then one transistor read of each stored value on the margin bench's read circuit | transistor_read (0 leaves the read out, for the sweep) | model_access |
+| flow | command (flow/lk_ctrl.sh): the stock OpenROAD flow on lk_ctrl at the slow and fast Liberty corners, read by measure/flow.py | | flow_violations, flow_setup_slack, flow_hold_slack, flow_derate |
 | tile_write (signoff/lk_tile.toml) | cell r3c3 of the extracted tile alone, its bitlines driven through 500 Ohm as the write driver drives them | | tile_write_pulse |
 
 ## Locked limits
@@ -73,6 +77,10 @@ lk_tile is drawn by layout/lk_tile.py from the PDK's PCells (nmos, pmos, ptap1 a
 | PRE_N | Metal2 along the precharge row | left end |
 | VDDP | Metal1 rail of the precharge sources | left end |
 | VDD, VSS | Metal1 rails, joined by Metal2 straps in the tap columns | left tap column |
+
+## Model, flow and datasheet
+
+The model bench writes its parameters and figures to model.json and the read's waveforms to read_waveforms.txt in each run folder. `make model-sweep` runs its block runs alone at tt and ss over five supplies and three temperatures and writes build/model/sweep.csv, about 13 CPU-minutes, so it stays out of CI. `make flow` runs the flow by hand in build/flow. `make datasheet-figures RUN=... RUN_NAME=...` redraws the figures of doc/datasheet.rst and writes doc/electrical.rst from a sign-off run's folder and the sweep. It installs matplotlib from requirements-doc.txt first.
 
 ## Pending list
 
