@@ -378,7 +378,9 @@ let tenth = 0.1*supply
 * straight to gmin stepping. The read also takes the macro bench's reltol of 1e-3, which
 * halves its CPU. The trials must not, because a decision near the trip point then stops
 * with a time step too small (sf, 1.32 V, 85 C). The reset before the trials clears both.
-option noopiter reltol=1e-3
+* The gmin steps shrink by 3 rather than 10, because with 10 one sample's read stopped
+* with a time step too small at 0.57 ns, as the first reset flop's master came out of reset.
+option noopiter reltol=1e-3 gminfactor=3
 tran 10p $&t_stop 0 250p
 rusage time
 set read_plot = $curplot

@@ -284,12 +284,51 @@ Figures
 Model
 -----
 
-The model of read access, read error rate and the critical charge of the sensitive pair is not built yet, and its equations and parameters will be given here.
+model/lilkeep.py computes the read access, the read error rate and the critical charge of the sensitive pair from parameters that the model bench measures on block runs at the same supply, temperature and process. The bench then reads one stored 0 and one stored 1 on transistors, on the margin bench's read circuit (lk_ctrl, the REN clamp, lk_decoder, the extracted tile on its column and 16 latches), and prints the model's error against that read as model_access.
+
+Read access runs from CLK edge 0 to DOUT at VDD/2:
+
+.. math::
+
+   t_{access} = 2 T_{clk} + t_{SAE} + t_0 + \tau \ln \frac{V_{DD}}{\Delta V} + t_{out}
+
+t_SAE is the sequencer's delay from edge 2 to SAE. t0 and tau describe the StrongARM decision and t_out the set-reset latch and output inverter, each fitted for each stored value from the latch alone at four input differences. ΔV is the latch's input difference as SAE starts: VREF less RBL for a stored 0, RBL less VREF for a stored 1, with VREF = 0.65 VDD. RBL follows
+
+.. math::
+
+   C(V) \frac{dV}{dt} = -\left[I_{off}(V) + s(V_{RWL}) \left(I_{on}(V) - I_{off}(V)\right)\right]
+
+from the column's DC current against its level with the read wordline high and low, its AC capacitance, and the read port's share s of its current at each wordline level. RWL0 is a ramp through its measured 10% and 90% points, and the rise of PRE_N and RWL0 lifts RBL by their coupling capacitance. The access is the slower of the two stored values.
+
+The read margin's mean is VREF + Vos - RBL for a stored 0 and RBL - VREF - Vos for a stored 1, with Vos the lone latch's trip point less VREF, and each read's error rate is the Gaussian tail Q(mean / sigma). The block runs draw no mismatch, so the sigmas are parameters, taken from the margin bench's 40 samples in the CI run on commit 1330296 (51 mV and 8.8 mV at -20 C, 40 mV and 9.6 mV at 85 C) and interpolated in temperature.
+
+The pair's critical charge comes from the two node equations of a struck pair, with the cell's DC currents into each node tabulated over both levels, the extracted node and coupling capacitances and the strike I0 (exp(-t / 164 ps) - exp(-t / 50 ps)). The least I0 that flips the pair, times 114 ps, is the charge. The first-order form, node capacitance times the swing to the loop's trip level plus the restoring current times 164 ps, gave about half the pair bench's figure and is printed beside it only.
+
+.. list-table:: Model parameters
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Parameter
+     - Block run
+   * - pre_ns, rwl_ns, sae_ns, rwl_rise_ps, sae_rise_ps
+     - lk_ctrl, the REN clamp and lk_decoder with the loads of the margin bench: PRE_N after edge 0, RWL0 after edge 1, SAE after edge 2, and their edges
+   * - read_current_ua, rbl_cap_ff, pre_coupling_ff, rwl_coupling_ff
+     - the extracted tile on its column with the precharge and one latch input: DC current of RBL0 against its level, AC capacitance, coupling of PRE_N and RWL0
+   * - t0_low_ps, tau_low_ps, output_low_ps, and the same for a stored 1; offset_mv
+     - two lone lk_sense latches with RBL floating on the column's capacitance and VREF on the MIM capacitor, at four input differences, and a trip point search
+   * - node_cap_ff, coupling_cap_ff, restore_ua, trip_v
+     - lk_cell: DC currents into q and qn over both levels, and the extracted node and coupling capacitances
+   * - sigma_low_mv, sigma_high_mv
+     - the margin bench's 40 samples, as above
+
+The lines of access.png and error_rate.png are from ``make model-sweep``, which runs the block runs alone at tt and ss for five supplies and three temperatures. They are model figures. Only the points on them come from transistor runs.
 
 Sequencer layout flow
 ---------------------
 
-flow/lk_ctrl.sh places and routes lk_ctrl with the kit's stock OpenROAD flow, and its rows were not in the run of the electrical table, so its results will be given here from a later run.
+flow/lk_ctrl.sh places and routes lk_ctrl with the kit's stock OpenROAD flow on one thread, with a 2 ns clock, a 5% derate on every delay, early and late, and the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. It prints the router's violations, the worst setup and hold slack over both corners and the derate that the final timing applied, which are the four flow rows of the electrical table. The host inputs are given half the cycle, and the outputs must arrive 0.5 ns ahead of the next edge, a budget for the clamps, the decoder, the write drivers and the latches.
+
+The flow's block is not the netlist that the transistor benches simulate. It synthesises the RTL again, without the kit's clock gate, and adds its own buffers and clock tree, and its layout is not extracted or simulated. Before the figures are printed, its netlist is checked against the simulated lk_ctrl for the same ports and the same six sized output drivers. The kit's Liberty stops at 1.08 V, so the flow cannot time the 1.0 V corners (ss_cold, sf_cold and fs_hot), nor the typical corner. At those corners the sequencer is covered by the transistor benches only. The flow's ``make lvs`` fails as installed, so its GDS has no LVS, and its route figure is the router's own count, since the kit's DRC deck is not run on the flow's GDS. signoff judges only the four printed figures of this block.
 
 Limits not met
 --------------

@@ -652,3 +652,12 @@ The model bench (about 60 to 70 CPU-seconds at each of five corners), the flow (
 - On the margin bench's read at ss_cold, sample 1, trtol 40 cut the time points from 288 to 190 but not the Newton iterations (1320 against 1363), and trapezoidal integration gave 1158. Without the shunt or without KLU the iterations were the same. The read takes about 4.7 Newton iterations a time point whatever the setting.
 - The read's operating point with gminfactor=3 took 200 iterations against 315, with every measured figure the same to the last digit, about 1 s of a 40 s run. gminfactor=5 took 804 and 100 failed, and plain Newton first or source stepping alone were slower or failed. It was not kept for so small a saving.
 - Starting the read without an operating point (uic, RST_N held low for 0.5 ns) cut the iterations by about a third, but SAE pulsed high as the buffers' inner nodes came up from 0 V, the latches fired and the read's measures were taken at the wrong edge. It was dropped.
+
+First whole run with the model, the flow and narrow_read_stack
+--------------------------------------------------------------
+
+The whole CI run on commit 2db133e ended SIGNOFF FAIL, only because the planted fault narrow_read_stack was not caught. Its rerun of margin_low_mean_cold on the patched copy lost sample 34 at ss_cold, whose read stopped with a time step too small at 0.57 ns at node clk, before the first clock edge, so the row had no figure rather than a failing one. At that time the master latch of the first reset flop (release_q_0) comes out of reset. The saved deck of that sample (``ngspice -b``, one thread) ran through with any of gminfactor=3, gmin=1e-10, vntol=1e-5, rshunt=1e9, reltol=1e-4 or trapezoidal integration, and failed again with abstol=1e-10. gminfactor=3 and gmin=1e-10 gave the same operating point and the same RBL levels, so the default gmin steps of 10 had left the read on a slightly different start. The read now shrinks its gmin steps by 3. On the unpatched design the 80 runs of the margin bench then gave the same figures as the CI run to the last printed digit (``signoff sim margin -j 8``, extracted tile), and on the patched copy every one of the 40 samples at ss_cold gave a figure, with a mean low margin of -0.222 V.
+
+The same run took 41.0 minutes on 8 cores and 228.0 CPU-minutes (226.7 user, 1.3 system). Summed from the times of each run's files, the macro bench took 88.3 minutes, the margin bench 58.5, the write bench 10.8, the access bench 10.4, the reset bench 9.7, the strike bench 6.6, the retention bench 6.1, the hold bench 4.4, the model bench 4.0 and the pair bench 1.4, and the rerun of the margin bench for narrow_read_stack 25.3. The flow took about 1.2 CPU-minutes in a run of ``make flow`` on the same design.
+
+The gmin options were also tried on the macro bench at sf_cold, pattern 1, with the 200 ps step cap: gmin=1e-10 stopped at VDDP at 25.4 ns, and vntol=1e-5, with or without it, at 9.44 ns.
