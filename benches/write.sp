@@ -85,7 +85,7 @@ Rrwl3 rwl3 0 500
 
 .control
 save v(vdd) v(wwl3) v(d3) v(xtile.xr3c3.q1) v(xtile.xr3c3.q2) v(xtile.xr3c3.qn1) v(xtile.xr3c3.qn2)
-tran 10p 17.5n 0 100p
+tran 10p 17.5n 0 250p
 
 * Write the table for the post script
 let vdd = v(vdd)

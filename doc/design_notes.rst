@@ -661,3 +661,5 @@ The whole CI run on commit 2db133e ended SIGNOFF FAIL, only because the planted 
 The same run took 41.0 minutes on 8 cores and 228.0 CPU-minutes (226.7 user, 1.3 system). Summed from the times of each run's files, the macro bench took 88.3 minutes, the margin bench 58.5, the write bench 10.8, the access bench 10.4, the reset bench 9.7, the strike bench 6.6, the retention bench 6.1, the hold bench 4.4, the model bench 4.0 and the pair bench 1.4, and the rerun of the margin bench for narrow_read_stack 25.3. The flow took about 1.2 CPU-minutes in a run of ``make flow`` on the same design.
 
 The gmin options were also tried on the macro bench at sf_cold, pattern 1, with the 200 ps step cap: gmin=1e-10 stopped at VDDP at 25.4 ns, and vntol=1e-5, with or without it, at 9.44 ns.
+
+The write bench's step cap was raised from 100 ps to 250 ps. Its 200 runs (``signoff sim write -j 8``, extracted tile) then held 294 time points a run at tt sample 1 against 362, took 9.0 CPU-minutes against 10.8 in the CI run on 2db133e, and gave the same range of settle times at every corner to the fourth decimal, with all four nodes set in every sample. The write bench holds no sequencer and no VDDP, whose failure stopped the same cap on the macro bench.
