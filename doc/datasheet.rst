@@ -219,7 +219,7 @@ Every bench that holds lk_tile simulates its extracted layout, the Magic extract
 Figures outside the table
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures below are not rows of the specification. They are from the whole CI run on commit 1330296, whose rows have the same figures as the table, and from ``make layout`` on the same design.
+The figures below are not rows of the specification. They are from the run of the table, the CI run on commit fc77581, and from ``make layout`` on the same design.
 
 .. list-table::
    :header-rows: 1
@@ -246,8 +246,20 @@ The figures below are not rows of the specification. They are from the whole CI 
    * - SAE after CLK edge 2, mean of 40 samples at ss, 1.0 V
      - 0.59 ns at -20 C, 0.56 ns at 85 C
      - margin bench
+   * - Model's pair critical charge at tt, beside qcrit_pair
+     - 10.79 fC
+     - model bench, tt
+   * - Transistor read of the model bench, stored 0, tt and ss_cold
+     - 4.70 ns and 5.41 ns
+     - model bench
+   * - Setup and hold slack of the flow at its slow corner (1.08 V, 125 C)
+     - 0.099 ns and 0.088 ns
+     - flow
+   * - Setup and hold slack of the flow at its fast corner (1.32 V, -40 C)
+     - 0.603 ns and 0.063 ns
+     - flow
    * - CPU of the whole CI run, user and system
-     - 188.0 CPU-minutes (211.2 in the run on commit 006b684)
+     - 206.6 CPU-minutes (228.0 in the run on commit 2db133e)
      - ``time bash .ci/run``
 
 Only lk_tile is drawn. The array of 16 tiles and the periphery have no layout yet, so the macro has no area figure.
@@ -273,13 +285,13 @@ Figures
 
 .. figure:: figures/access.png
 
-   Read access against supply from the model, with the access bench's figure at each corner of |run| on the extracted tile.
+   Read access against supply from the model, with the access bench's figure (circles) and the model bench's own transistor read (squares) at each corner of |run|, both on the extracted tile.
 
 .. figure:: figures/error_rate.png
 
    Read error rate of each stored value against supply from the model, with the points from the margin rows of |run| on the extracted tile.
 
-``make datasheet-figures`` draws every figure but the tile's, and each figure names its run in its title. read.png needs the model bench and access.png and error_rate.png need the model sweep, so these three are not drawn yet.
+``make datasheet-figures`` draws every figure but the tile's, and each figure names its run in its title. The model's lines in access.png and error_rate.png are from build/model/sweep.csv, written by the command of ``make model-sweep`` (run with 8 cores) on commit bdc0a47, whose model and blocks are those of fc77581.
 
 Model
 -----
@@ -333,7 +345,7 @@ The flow's block is not the netlist that the transistor benches simulate. It syn
 Limits not met
 --------------
 
-These items are not met, or not measured, in the run of the electrical table.
+These items are not met in the run of the electrical table.
 
 .. list-table::
    :header-rows: 1
@@ -342,10 +354,6 @@ These items are not met, or not measured, in the run of the electrical table.
    * - Row
      - State
    * - qcrit_pair (stretch)
-     - Missed. When q1 and q2 are struck together, both nodes that hold the state flip at once and no node is left to restore the cell. The row gates nothing.
-   * - model_access
-     - Not measured, because the model and its bench are not built yet.
-   * - flow_violations, flow_setup_slack, flow_hold_slack, flow_derate
-     - Not in the run of the table, which came before the flow bench.
+     - Missed, 10.69 fC against 20 fC. When q1 and q2 are struck together, both nodes that hold the state flip at once and no node is left to restore the cell. The row gates nothing.
    * - CPU of the whole CI run (ci_cpu_minutes in signoff/pending)
-     - 200 CPU-minutes are allowed. The load of the machine moves the total by more than a tenth between runs, so it was met in one of the two runs of the same benches and missed in the other (figures above).
+     - 206.6 CPU-minutes against 200, so a machine of 2 cores would need about as long as CI allows. The figure moves by about a tenth between runs with the machine's load.

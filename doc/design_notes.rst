@@ -663,3 +663,5 @@ The same run took 41.0 minutes on 8 cores and 228.0 CPU-minutes (226.7 user, 1.3
 The gmin options were also tried on the macro bench at sf_cold, pattern 1, with the 200 ps step cap: gmin=1e-10 stopped at VDDP at 25.4 ns, and vntol=1e-5, with or without it, at 9.44 ns.
 
 The write bench's step cap was raised from 100 ps to 250 ps. Its 200 runs (``signoff sim write -j 8``, extracted tile) then held 294 time points a run at tt sample 1 against 362, took 9.0 CPU-minutes against 10.8 in the CI run on 2db133e, and gave the same range of settle times at every corner to the fourth decimal, with all four nodes set in every sample. The write bench holds no sequencer and no VDDP, whose failure stopped the same cap on the macro bench.
+
+The whole CI run on commit fc77581, with both changes, ended SIGNOFF PASS for signoff/lilkeep.toml and signoff/lk_tile.toml, and narrow_read_stack was caught with a mean low margin of -0.222 V. It took 38.1 minutes on 8 cores and 206.6 CPU-minutes (205.4 user, 1.2 system), still over the 200 allowed. The macro bench took 73.6 minutes in it against 88.3 in the run on 2db133e with the same deck, so the machine's load alone moves the total by about a tenth. The row ci_cpu_minutes stays in signoff/pending.

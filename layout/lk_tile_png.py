@@ -5,7 +5,7 @@ import sys
 import pya
 
 SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (31, 0)}
-WIDTH = 1400
+WIDTH = 1100
 
 for name in ("input", "output", "layers"):
     if name not in globals():

@@ -438,7 +438,7 @@ def draw_access(lines, points, reads, limit, run_name, path):
     axis.set_ylabel("read access (ns)")
     axis.set_xlim(0.98, 1.36)
     axis.grid(alpha=0.3)
-    axis.legend(fontsize=7, loc="lower left")
+    axis.legend(fontsize=7, loc="upper right")
     axis.set_title(f"Read access at 500 MHz\nlines: model sweep, points: {run_name} (extracted tile)",
                    fontsize=9)
     figure.tight_layout()
@@ -513,6 +513,10 @@ def figure_lines(entries):
     return lines
 
 
+# Benches with no corners, whose one run signoff files under tt
+NO_CORNER = {"flow": "slow and fast Liberty corners", "RTL": "digital simulation"}
+
+
 def source_of(figure):
     bench = figure.split(".")[0]
     if bench not in SOURCES:
@@ -541,6 +545,10 @@ def write_table(rows, goals, values, report_figures, run, run_name, path):
     for row in rows:
         found = values.get(row["name"], [])
         unit = found[0][2] if found else row.get("unit", "")
+
+        # Name the one run of a bench that no corner bears on by what it covers
+        if source_of(row["figure"]) in NO_CORNER:
+            found = [(NO_CORNER[source_of(row["figure"])], value, unit) for _, value, unit in found]
         entries[row["name"]] = [table_row(row["name"], row.get("about", ""), limit_text(row), figure_lines(found),
                                           unit, source_of(row["figure"]))]
 

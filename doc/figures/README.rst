@@ -20,12 +20,12 @@ The figures here are generated and committed with the scripts that draw them. Re
      - ``make datasheet-figures``, from spec/strike/tt/strike.txt of RUN
    * - read.png
      - CLK, RWL0, RBL0, RBL1, VREF, SAE, DOUT0 and DOUT1 in one read at tt
-     - ``make datasheet-figures``, from spec/model/tt/read.txt of RUN, which the model bench writes
+     - ``make datasheet-figures``, from spec/model/tt/read_waveforms.txt of RUN, which the model bench writes
    * - access.png
-     - Read access against supply at -20, 27 and 85 C from the model, with the access bench's figure at each corner
-     - ``make datasheet-figures``, from SWEEP (``make model-sweep``) and spec/values.csv of RUN
+     - Read access against supply at -20, 27 and 85 C from the model, with the access bench's figure and the model bench's transistor read at each corner
+     - ``make datasheet-figures``, from SWEEP (``make model-sweep``), spec/values.csv and the model bench's model.json of RUN
    * - error_rate.png
      - Read error rate of each stored value against supply at -20, 27 and 85 C from the model, with the points of the margin rows at ss, 1.0 V
      - ``make datasheet-figures``, from SWEEP and spec/values.csv of RUN
 
-``make datasheet-figures`` also writes doc/electrical.rst. RUN is a run folder of ``signoff run signoff/lilkeep.toml`` (build/signoff/lilkeep by default) and RUN_NAME names it in the figures and the table. read.png, access.png and error_rate.png are drawn only from a run that holds the model bench and from the model sweep, and are not in the repository until both exist. Until then, redraw the others with ``make datasheet-figures ONLY=margin,strike,table``.
+``make datasheet-figures`` also writes doc/electrical.rst. RUN is a run folder of ``signoff run signoff/lilkeep.toml`` (build/signoff/lilkeep by default) and RUN_NAME names it in the figures and the table. Every figure here but lk_tile.png was drawn from the CI run on commit fc77581 and the model sweep of commit bdc0a47.
