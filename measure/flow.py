@@ -233,7 +233,7 @@ def read_figures(work, netlist):
     slacks = corner_slacks(read_text(corner_report), corner_report)
     setup, hold = worst_slacks(slacks, source=corner_report)
 
-    # Hold the corner report to the flow's own worst slack of the same session
+    # Hold the corner report to the flow's own worst slack of the same OpenROAD run
     final_metrics = log_folder / "6_report.json"
     metrics = read_metrics(final_metrics)
     for check, worst in zip(CHECKS, (setup, hold)):
