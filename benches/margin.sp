@@ -7,7 +7,7 @@ Lilkeep read margin of one column against its sense latch trip point
 .param tclk = 2n
 .param edge = 50p
 .param first_edge = {3.5*tclk}
-.param t_stop = {first_edge + 2*tclk + 1.5n}
+.param t_stop = {first_edge + 2*tclk + 1.8n}
 
 * KLU cuts the CPU of the read, which carries the sequencer and decoder, by about a sixth.
 * A shunt of 1 TOhm on every node lets the read's operating point converge, where sample 20

@@ -1,7 +1,8 @@
 Lilkeep reset bench: resets and a SLEEP inside accesses
 
 * The sequencer behind the power switch, the decoder, the write drivers of columns 12 to 15
-* and rows 0, 1, 14 and 15 of those columns as full cells. The rest of the array is loads.
+* and two tiles of those columns, rows 0 to 3 and 12 to 15. Rows 0, 1, 14 and 15 are judged.
+* The rest of the array is loads.
 .include $ROOT/build/reset/schedule.inc
 
 * Supply and clock, rising edges at 1 ns + k 2 ns
@@ -59,57 +60,38 @@ Xload_wde_p vdd wde vdd vdd sg13_lv_pmos w=0.3u l=0.35u m=24
 * Precharge of columns 12 to 15 on VDDP, four quarters each
 Xpre12_0 pre_n rbl12 vddp vdd lk_precharge
 Xpre12_1 pre_n rbl12 vddp vdd lk_precharge
-Xpre12_2 pre_n rbl12 vddp vdd lk_precharge
-Xpre12_3 pre_n rbl12 vddp vdd lk_precharge
 Xpre13_0 pre_n rbl13 vddp vdd lk_precharge
 Xpre13_1 pre_n rbl13 vddp vdd lk_precharge
-Xpre13_2 pre_n rbl13 vddp vdd lk_precharge
-Xpre13_3 pre_n rbl13 vddp vdd lk_precharge
 Xpre14_0 pre_n rbl14 vddp vdd lk_precharge
 Xpre14_1 pre_n rbl14 vddp vdd lk_precharge
-Xpre14_2 pre_n rbl14 vddp vdd lk_precharge
-Xpre14_3 pre_n rbl14 vddp vdd lk_precharge
 Xpre15_0 pre_n rbl15 vddp vdd lk_precharge
 Xpre15_1 pre_n rbl15 vddp vdd lk_precharge
-Xpre15_2 pre_n rbl15 vddp vdd lk_precharge
-Xpre15_3 pre_n rbl15 vddp vdd lk_precharge
 
-* Full cells
-Xr0c12 wwl0 rwl0 bl12 blb12 rbl12 vdd 0 lk_cell
-Xr0c13 wwl0 rwl0 bl13 blb13 rbl13 vdd 0 lk_cell
-Xr0c14 wwl0 rwl0 bl14 blb14 rbl14 vdd 0 lk_cell
-Xr0c15 wwl0 rwl0 bl15 blb15 rbl15 vdd 0 lk_cell
-Xr1c12 wwl1 rwl1 bl12 blb12 rbl12 vdd 0 lk_cell
-Xr1c13 wwl1 rwl1 bl13 blb13 rbl13 vdd 0 lk_cell
-Xr1c14 wwl1 rwl1 bl14 blb14 rbl14 vdd 0 lk_cell
-Xr1c15 wwl1 rwl1 bl15 blb15 rbl15 vdd 0 lk_cell
-Xr14c12 wwl14 rwl14 bl12 blb12 rbl12 vdd 0 lk_cell
-Xr14c13 wwl14 rwl14 bl13 blb13 rbl13 vdd 0 lk_cell
-Xr14c14 wwl14 rwl14 bl14 blb14 rbl14 vdd 0 lk_cell
-Xr14c15 wwl14 rwl14 bl15 blb15 rbl15 vdd 0 lk_cell
-Xr15c12 wwl15 rwl15 bl12 blb12 rbl12 vdd 0 lk_cell
-Xr15c13 wwl15 rwl15 bl13 blb13 rbl13 vdd 0 lk_cell
-Xr15c14 wwl15 rwl15 bl14 blb14 rbl14 vdd 0 lk_cell
-Xr15c15 wwl15 rwl15 bl15 blb15 rbl15 vdd 0 lk_cell
+* Tiles of rows 0 to 3 and 12 to 15, each with a quarter of the columns' precharge
+Xtile0 wwl0 wwl1 wwl2 wwl3 rwl0 rwl1 rwl2 rwl3 bl12 bl13 bl14 bl15 blb12 blb13 blb14 blb15
++ rbl12 rbl13 rbl14 rbl15 pre_n vddp vdd 0 lk_tile
+Xtile3 wwl12 wwl13 wwl14 wwl15 rwl12 rwl13 rwl14 rwl15 bl12 bl13 bl14 bl15 blb12 blb13 blb14 blb15
++ rbl12 rbl13 rbl14 rbl15 pre_n vddp vdd 0 lk_tile
 
-* Wordline loads: access and read-port gates of the cells that are not full, and 16 cells
-* of wire at the extracted tile's figures (3.24 fF a cell on WWL, 1.62 fF on RWL)
+* Wordline loads: access and read-port gates of the cells outside the tiles, and their wire
+* at the extracted tile's figures (3.24 fF a cell on WWL, 1.62 fF on RWL). The tiles carry
+* the wire of their own four cells.
 Xload_wwl0 0 wwl0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=48
 Xload_rwl0 0 rwl0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=12
-Cwire_wwl0 wwl0 0 51.8f
-Cwire_rwl0 rwl0 0 25.9f
+Cwire_wwl0 wwl0 0 38.9f
+Cwire_rwl0 rwl0 0 19.4f
 Xload_wwl1 0 wwl1 0 0 sg13_lv_nmos w=0.3u l=0.13u m=48
 Xload_rwl1 0 rwl1 0 0 sg13_lv_nmos w=0.3u l=0.13u m=12
-Cwire_wwl1 wwl1 0 51.8f
-Cwire_rwl1 rwl1 0 25.9f
-Xload_wwl2 0 wwl2 0 0 sg13_lv_nmos w=0.3u l=0.13u m=64
-Xload_rwl2 0 rwl2 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-Cwire_wwl2 wwl2 0 51.8f
-Cwire_rwl2 rwl2 0 25.9f
-Xload_wwl3 0 wwl3 0 0 sg13_lv_nmos w=0.3u l=0.13u m=64
-Xload_rwl3 0 rwl3 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-Cwire_wwl3 wwl3 0 51.8f
-Cwire_rwl3 rwl3 0 25.9f
+Cwire_wwl1 wwl1 0 38.9f
+Cwire_rwl1 rwl1 0 19.4f
+Xload_wwl2 0 wwl2 0 0 sg13_lv_nmos w=0.3u l=0.13u m=48
+Xload_rwl2 0 rwl2 0 0 sg13_lv_nmos w=0.3u l=0.13u m=12
+Cwire_wwl2 wwl2 0 38.9f
+Cwire_rwl2 rwl2 0 19.4f
+Xload_wwl3 0 wwl3 0 0 sg13_lv_nmos w=0.3u l=0.13u m=48
+Xload_rwl3 0 rwl3 0 0 sg13_lv_nmos w=0.3u l=0.13u m=12
+Cwire_wwl3 wwl3 0 38.9f
+Cwire_rwl3 rwl3 0 19.4f
 Xload_wwl4 0 wwl4 0 0 sg13_lv_nmos w=0.3u l=0.13u m=64
 Xload_rwl4 0 rwl4 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
 Cwire_wwl4 wwl4 0 51.8f
@@ -142,67 +124,84 @@ Xload_wwl11 0 wwl11 0 0 sg13_lv_nmos w=0.3u l=0.13u m=64
 Xload_rwl11 0 rwl11 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
 Cwire_wwl11 wwl11 0 51.8f
 Cwire_rwl11 rwl11 0 25.9f
-Xload_wwl12 0 wwl12 0 0 sg13_lv_nmos w=0.3u l=0.13u m=64
-Xload_rwl12 0 rwl12 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-Cwire_wwl12 wwl12 0 51.8f
-Cwire_rwl12 rwl12 0 25.9f
-Xload_wwl13 0 wwl13 0 0 sg13_lv_nmos w=0.3u l=0.13u m=64
-Xload_rwl13 0 rwl13 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-Cwire_wwl13 wwl13 0 51.8f
-Cwire_rwl13 rwl13 0 25.9f
+Xload_wwl12 0 wwl12 0 0 sg13_lv_nmos w=0.3u l=0.13u m=48
+Xload_rwl12 0 rwl12 0 0 sg13_lv_nmos w=0.3u l=0.13u m=12
+Cwire_wwl12 wwl12 0 38.9f
+Cwire_rwl12 rwl12 0 19.4f
+Xload_wwl13 0 wwl13 0 0 sg13_lv_nmos w=0.3u l=0.13u m=48
+Xload_rwl13 0 rwl13 0 0 sg13_lv_nmos w=0.3u l=0.13u m=12
+Cwire_wwl13 wwl13 0 38.9f
+Cwire_rwl13 rwl13 0 19.4f
 Xload_wwl14 0 wwl14 0 0 sg13_lv_nmos w=0.3u l=0.13u m=48
 Xload_rwl14 0 rwl14 0 0 sg13_lv_nmos w=0.3u l=0.13u m=12
-Cwire_wwl14 wwl14 0 51.8f
-Cwire_rwl14 rwl14 0 25.9f
+Cwire_wwl14 wwl14 0 38.9f
+Cwire_rwl14 rwl14 0 19.4f
 Xload_wwl15 0 wwl15 0 0 sg13_lv_nmos w=0.3u l=0.13u m=48
 Xload_rwl15 0 rwl15 0 0 sg13_lv_nmos w=0.3u l=0.13u m=12
-Cwire_wwl15 wwl15 0 51.8f
-Cwire_rwl15 rwl15 0 25.9f
+Cwire_wwl15 wwl15 0 38.9f
+Cwire_rwl15 rwl15 0 19.4f
 
-* Bitline loads: drains of the other 12 rows, and 16 cells of wire at the extracted tile's
-* figures (1.95 fF a cell on BL, 1.87 fF on BLB, 0.94 fF on RBL)
-Xload_bl12 bl12 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=24
-Xload_blb12 blb12 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=24
-Xload_rbl12 rbl12 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=12
-Cwire_bl12 bl12 0 31.2f
-Cwire_blb12 blb12 0 29.9f
-Cwire_rbl12 rbl12 0 15.0f
-Xload_bl13 bl13 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=24
-Xload_blb13 blb13 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=24
-Xload_rbl13 rbl13 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=12
-Cwire_bl13 bl13 0 31.2f
-Cwire_blb13 blb13 0 29.9f
-Cwire_rbl13 rbl13 0 15.0f
-Xload_bl14 bl14 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=24
-Xload_blb14 blb14 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=24
-Xload_rbl14 rbl14 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=12
-Cwire_bl14 bl14 0 31.2f
-Cwire_blb14 blb14 0 29.9f
-Cwire_rbl14 rbl14 0 15.0f
-Xload_bl15 bl15 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=24
-Xload_blb15 blb15 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=24
-Xload_rbl15 rbl15 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=12
-Cwire_bl15 bl15 0 31.2f
-Cwire_blb15 blb15 0 29.9f
-Cwire_rbl15 rbl15 0 15.0f
+* Bitline loads: drains of the 8 rows outside the tiles, and their wire at the extracted
+* tile's figures (1.95 fF a cell on BL, 1.87 fF on BLB, 0.94 fF on RBL)
+Xload_bl12 bl12 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
+Xload_blb12 blb12 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
+Xload_rbl12 rbl12 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=8
+Cwire_bl12 bl12 0 15.6f
+Cwire_blb12 blb12 0 15.0f
+Cwire_rbl12 rbl12 0 7.5f
+Xload_bl13 bl13 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
+Xload_blb13 blb13 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
+Xload_rbl13 rbl13 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=8
+Cwire_bl13 bl13 0 15.6f
+Cwire_blb13 blb13 0 15.0f
+Cwire_rbl13 rbl13 0 7.5f
+Xload_bl14 bl14 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
+Xload_blb14 blb14 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
+Xload_rbl14 rbl14 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=8
+Cwire_bl14 bl14 0 15.6f
+Cwire_blb14 blb14 0 15.0f
+Cwire_rbl14 rbl14 0 7.5f
+Xload_bl15 bl15 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
+Xload_blb15 blb15 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
+Xload_rbl15 rbl15 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=8
+Cwire_bl15 bl15 0 15.6f
+Cwire_blb15 blb15 0 15.0f
+Cwire_rbl15 rbl15 0 7.5f
 
 * Start states, bit k of each word in column 12 + k
-.ic v(xr0c12.q1)={vdd} v(xr0c12.q2)={vdd} v(xr0c12.qn1)=0 v(xr0c12.qn2)=0
-.ic v(xr0c13.q1)=0 v(xr0c13.q2)=0 v(xr0c13.qn1)={vdd} v(xr0c13.qn2)={vdd}
-.ic v(xr0c14.q1)={vdd} v(xr0c14.q2)={vdd} v(xr0c14.qn1)=0 v(xr0c14.qn2)=0
-.ic v(xr0c15.q1)=0 v(xr0c15.q2)=0 v(xr0c15.qn1)={vdd} v(xr0c15.qn2)={vdd}
-.ic v(xr1c12.q1)=0 v(xr1c12.q2)=0 v(xr1c12.qn1)={vdd} v(xr1c12.qn2)={vdd}
-.ic v(xr1c13.q1)={vdd} v(xr1c13.q2)={vdd} v(xr1c13.qn1)=0 v(xr1c13.qn2)=0
-.ic v(xr1c14.q1)=0 v(xr1c14.q2)=0 v(xr1c14.qn1)={vdd} v(xr1c14.qn2)={vdd}
-.ic v(xr1c15.q1)={vdd} v(xr1c15.q2)={vdd} v(xr1c15.qn1)=0 v(xr1c15.qn2)=0
-.ic v(xr14c12.q1)={vdd} v(xr14c12.q2)={vdd} v(xr14c12.qn1)=0 v(xr14c12.qn2)=0
-.ic v(xr14c13.q1)={vdd} v(xr14c13.q2)={vdd} v(xr14c13.qn1)=0 v(xr14c13.qn2)=0
-.ic v(xr14c14.q1)=0 v(xr14c14.q2)=0 v(xr14c14.qn1)={vdd} v(xr14c14.qn2)={vdd}
-.ic v(xr14c15.q1)=0 v(xr14c15.q2)=0 v(xr14c15.qn1)={vdd} v(xr14c15.qn2)={vdd}
-.ic v(xr15c12.q1)={vdd} v(xr15c12.q2)={vdd} v(xr15c12.qn1)=0 v(xr15c12.qn2)=0
-.ic v(xr15c13.q1)={vdd} v(xr15c13.q2)={vdd} v(xr15c13.qn1)=0 v(xr15c13.qn2)=0
-.ic v(xr15c14.q1)={vdd} v(xr15c14.q2)={vdd} v(xr15c14.qn1)=0 v(xr15c14.qn2)=0
-.ic v(xr15c15.q1)={vdd} v(xr15c15.q2)={vdd} v(xr15c15.qn1)=0 v(xr15c15.qn2)=0
+* Rows 2, 3, 12 and 13 hold words of their own and are not judged.
+.ic v(xtile0.xr0c0.q1)={vdd} v(xtile0.xr0c0.q2)={vdd} v(xtile0.xr0c0.qn1)=0 v(xtile0.xr0c0.qn2)=0
+.ic v(xtile0.xr0c1.q1)=0 v(xtile0.xr0c1.q2)=0 v(xtile0.xr0c1.qn1)={vdd} v(xtile0.xr0c1.qn2)={vdd}
+.ic v(xtile0.xr0c2.q1)={vdd} v(xtile0.xr0c2.q2)={vdd} v(xtile0.xr0c2.qn1)=0 v(xtile0.xr0c2.qn2)=0
+.ic v(xtile0.xr0c3.q1)=0 v(xtile0.xr0c3.q2)=0 v(xtile0.xr0c3.qn1)={vdd} v(xtile0.xr0c3.qn2)={vdd}
+.ic v(xtile0.xr1c0.q1)=0 v(xtile0.xr1c0.q2)=0 v(xtile0.xr1c0.qn1)={vdd} v(xtile0.xr1c0.qn2)={vdd}
+.ic v(xtile0.xr1c1.q1)={vdd} v(xtile0.xr1c1.q2)={vdd} v(xtile0.xr1c1.qn1)=0 v(xtile0.xr1c1.qn2)=0
+.ic v(xtile0.xr1c2.q1)=0 v(xtile0.xr1c2.q2)=0 v(xtile0.xr1c2.qn1)={vdd} v(xtile0.xr1c2.qn2)={vdd}
+.ic v(xtile0.xr1c3.q1)={vdd} v(xtile0.xr1c3.q2)={vdd} v(xtile0.xr1c3.qn1)=0 v(xtile0.xr1c3.qn2)=0
+.ic v(xtile0.xr2c0.q1)=0 v(xtile0.xr2c0.q2)=0 v(xtile0.xr2c0.qn1)={vdd} v(xtile0.xr2c0.qn2)={vdd}
+.ic v(xtile0.xr2c1.q1)={vdd} v(xtile0.xr2c1.q2)={vdd} v(xtile0.xr2c1.qn1)=0 v(xtile0.xr2c1.qn2)=0
+.ic v(xtile0.xr2c2.q1)={vdd} v(xtile0.xr2c2.q2)={vdd} v(xtile0.xr2c2.qn1)=0 v(xtile0.xr2c2.qn2)=0
+.ic v(xtile0.xr2c3.q1)=0 v(xtile0.xr2c3.q2)=0 v(xtile0.xr2c3.qn1)={vdd} v(xtile0.xr2c3.qn2)={vdd}
+.ic v(xtile0.xr3c0.q1)={vdd} v(xtile0.xr3c0.q2)={vdd} v(xtile0.xr3c0.qn1)=0 v(xtile0.xr3c0.qn2)=0
+.ic v(xtile0.xr3c1.q1)=0 v(xtile0.xr3c1.q2)=0 v(xtile0.xr3c1.qn1)={vdd} v(xtile0.xr3c1.qn2)={vdd}
+.ic v(xtile0.xr3c2.q1)=0 v(xtile0.xr3c2.q2)=0 v(xtile0.xr3c2.qn1)={vdd} v(xtile0.xr3c2.qn2)={vdd}
+.ic v(xtile0.xr3c3.q1)={vdd} v(xtile0.xr3c3.q2)={vdd} v(xtile0.xr3c3.qn1)=0 v(xtile0.xr3c3.qn2)=0
+.ic v(xtile3.xr0c0.q1)=0 v(xtile3.xr0c0.q2)=0 v(xtile3.xr0c0.qn1)={vdd} v(xtile3.xr0c0.qn2)={vdd}
+.ic v(xtile3.xr0c1.q1)=0 v(xtile3.xr0c1.q2)=0 v(xtile3.xr0c1.qn1)={vdd} v(xtile3.xr0c1.qn2)={vdd}
+.ic v(xtile3.xr0c2.q1)={vdd} v(xtile3.xr0c2.q2)={vdd} v(xtile3.xr0c2.qn1)=0 v(xtile3.xr0c2.qn2)=0
+.ic v(xtile3.xr0c3.q1)={vdd} v(xtile3.xr0c3.q2)={vdd} v(xtile3.xr0c3.qn1)=0 v(xtile3.xr0c3.qn2)=0
+.ic v(xtile3.xr1c0.q1)={vdd} v(xtile3.xr1c0.q2)={vdd} v(xtile3.xr1c0.qn1)=0 v(xtile3.xr1c0.qn2)=0
+.ic v(xtile3.xr1c1.q1)={vdd} v(xtile3.xr1c1.q2)={vdd} v(xtile3.xr1c1.qn1)=0 v(xtile3.xr1c1.qn2)=0
+.ic v(xtile3.xr1c2.q1)=0 v(xtile3.xr1c2.q2)=0 v(xtile3.xr1c2.qn1)={vdd} v(xtile3.xr1c2.qn2)={vdd}
+.ic v(xtile3.xr1c3.q1)=0 v(xtile3.xr1c3.q2)=0 v(xtile3.xr1c3.qn1)={vdd} v(xtile3.xr1c3.qn2)={vdd}
+.ic v(xtile3.xr2c0.q1)={vdd} v(xtile3.xr2c0.q2)={vdd} v(xtile3.xr2c0.qn1)=0 v(xtile3.xr2c0.qn2)=0
+.ic v(xtile3.xr2c1.q1)={vdd} v(xtile3.xr2c1.q2)={vdd} v(xtile3.xr2c1.qn1)=0 v(xtile3.xr2c1.qn2)=0
+.ic v(xtile3.xr2c2.q1)=0 v(xtile3.xr2c2.q2)=0 v(xtile3.xr2c2.qn1)={vdd} v(xtile3.xr2c2.qn2)={vdd}
+.ic v(xtile3.xr2c3.q1)=0 v(xtile3.xr2c3.q2)=0 v(xtile3.xr2c3.qn1)={vdd} v(xtile3.xr2c3.qn2)={vdd}
+.ic v(xtile3.xr3c0.q1)={vdd} v(xtile3.xr3c0.q2)={vdd} v(xtile3.xr3c0.qn1)=0 v(xtile3.xr3c0.qn2)=0
+.ic v(xtile3.xr3c1.q1)={vdd} v(xtile3.xr3c1.q2)={vdd} v(xtile3.xr3c1.qn1)=0 v(xtile3.xr3c1.qn2)=0
+.ic v(xtile3.xr3c2.q1)={vdd} v(xtile3.xr3c2.q2)={vdd} v(xtile3.xr3c2.qn1)=0 v(xtile3.xr3c2.qn2)=0
+.ic v(xtile3.xr3c3.q1)={vdd} v(xtile3.xr3c3.q2)={vdd} v(xtile3.xr3c3.qn1)=0 v(xtile3.xr3c3.qn2)=0
 
 * Solver settings
 * With gear integration the run at tt stopped with a time step too small 3.7 ns after a reset
@@ -215,12 +214,12 @@ Cwire_rbl15 rbl15 0 15.0f
 set wr_singlescale
 set wr_vecnames
 save v(rst_n) v(sleep) v(busy) v(wde) v(vddp) v(iso_early) v(iso_late) v(wwl0) v(wwl1) v(wwl14) v(wwl15)
-save v(xr0c12.q1) v(xr0c12.qn1) v(xr0c12.q2) v(xr0c12.qn2) v(xr0c13.q1) v(xr0c13.qn1) v(xr0c13.q2) v(xr0c13.qn2) v(xr0c14.q1) v(xr0c14.qn1) v(xr0c14.q2) v(xr0c14.qn2) v(xr0c15.q1) v(xr0c15.qn1) v(xr0c15.q2) v(xr0c15.qn2)
-save v(xr1c12.q1) v(xr1c12.qn1) v(xr1c12.q2) v(xr1c12.qn2) v(xr1c13.q1) v(xr1c13.qn1) v(xr1c13.q2) v(xr1c13.qn2) v(xr1c14.q1) v(xr1c14.qn1) v(xr1c14.q2) v(xr1c14.qn2) v(xr1c15.q1) v(xr1c15.qn1) v(xr1c15.q2) v(xr1c15.qn2)
-save v(xr14c12.q1) v(xr14c12.qn1) v(xr14c12.q2) v(xr14c12.qn2) v(xr14c13.q1) v(xr14c13.qn1) v(xr14c13.q2) v(xr14c13.qn2) v(xr14c14.q1) v(xr14c14.qn1) v(xr14c14.q2) v(xr14c14.qn2) v(xr14c15.q1) v(xr14c15.qn1) v(xr14c15.q2) v(xr14c15.qn2)
-save v(xr15c12.q1) v(xr15c12.qn1) v(xr15c12.q2) v(xr15c12.qn2) v(xr15c13.q1) v(xr15c13.qn1) v(xr15c13.q2) v(xr15c13.qn2) v(xr15c14.q1) v(xr15c14.qn1) v(xr15c14.q2) v(xr15c14.qn2) v(xr15c15.q1) v(xr15c15.qn1) v(xr15c15.q2) v(xr15c15.qn2)
+save v(xtile0.xr0c0.q1) v(xtile0.xr0c0.qn1) v(xtile0.xr0c0.q2) v(xtile0.xr0c0.qn2) v(xtile0.xr0c1.q1) v(xtile0.xr0c1.qn1) v(xtile0.xr0c1.q2) v(xtile0.xr0c1.qn2) v(xtile0.xr0c2.q1) v(xtile0.xr0c2.qn1) v(xtile0.xr0c2.q2) v(xtile0.xr0c2.qn2) v(xtile0.xr0c3.q1) v(xtile0.xr0c3.qn1) v(xtile0.xr0c3.q2) v(xtile0.xr0c3.qn2)
+save v(xtile0.xr1c0.q1) v(xtile0.xr1c0.qn1) v(xtile0.xr1c0.q2) v(xtile0.xr1c0.qn2) v(xtile0.xr1c1.q1) v(xtile0.xr1c1.qn1) v(xtile0.xr1c1.q2) v(xtile0.xr1c1.qn2) v(xtile0.xr1c2.q1) v(xtile0.xr1c2.qn1) v(xtile0.xr1c2.q2) v(xtile0.xr1c2.qn2) v(xtile0.xr1c3.q1) v(xtile0.xr1c3.qn1) v(xtile0.xr1c3.q2) v(xtile0.xr1c3.qn2)
+save v(xtile3.xr2c0.q1) v(xtile3.xr2c0.qn1) v(xtile3.xr2c0.q2) v(xtile3.xr2c0.qn2) v(xtile3.xr2c1.q1) v(xtile3.xr2c1.qn1) v(xtile3.xr2c1.q2) v(xtile3.xr2c1.qn2) v(xtile3.xr2c2.q1) v(xtile3.xr2c2.qn1) v(xtile3.xr2c2.q2) v(xtile3.xr2c2.qn2) v(xtile3.xr2c3.q1) v(xtile3.xr2c3.qn1) v(xtile3.xr2c3.q2) v(xtile3.xr2c3.qn2)
+save v(xtile3.xr3c0.q1) v(xtile3.xr3c0.qn1) v(xtile3.xr3c0.q2) v(xtile3.xr3c0.qn2) v(xtile3.xr3c1.q1) v(xtile3.xr3c1.qn1) v(xtile3.xr3c1.q2) v(xtile3.xr3c1.qn2) v(xtile3.xr3c2.q1) v(xtile3.xr3c2.qn1) v(xtile3.xr3c2.q2) v(xtile3.xr3c2.qn2) v(xtile3.xr3c3.q1) v(xtile3.xr3c3.qn1) v(xtile3.xr3c3.q2) v(xtile3.xr3c3.qn2)
 run
-wrdata reset.txt v(rst_n) v(sleep) v(busy) v(wde) v(vddp) v(iso_early) v(iso_late) v(wwl0) v(wwl1) v(wwl14) v(wwl15) v(xr0c12.q1) v(xr0c12.qn1) v(xr0c12.q2) v(xr0c12.qn2) v(xr0c13.q1) v(xr0c13.qn1) v(xr0c13.q2) v(xr0c13.qn2) v(xr0c14.q1) v(xr0c14.qn1) v(xr0c14.q2) v(xr0c14.qn2) v(xr0c15.q1) v(xr0c15.qn1) v(xr0c15.q2) v(xr0c15.qn2) v(xr1c12.q1) v(xr1c12.qn1) v(xr1c12.q2) v(xr1c12.qn2) v(xr1c13.q1) v(xr1c13.qn1) v(xr1c13.q2) v(xr1c13.qn2) v(xr1c14.q1) v(xr1c14.qn1) v(xr1c14.q2) v(xr1c14.qn2) v(xr1c15.q1) v(xr1c15.qn1) v(xr1c15.q2) v(xr1c15.qn2) v(xr14c12.q1) v(xr14c12.qn1) v(xr14c12.q2) v(xr14c12.qn2) v(xr14c13.q1) v(xr14c13.qn1) v(xr14c13.q2) v(xr14c13.qn2) v(xr14c14.q1) v(xr14c14.qn1) v(xr14c14.q2) v(xr14c14.qn2) v(xr14c15.q1) v(xr14c15.qn1) v(xr14c15.q2) v(xr14c15.qn2) v(xr15c12.q1) v(xr15c12.qn1) v(xr15c12.q2) v(xr15c12.qn2) v(xr15c13.q1) v(xr15c13.qn1) v(xr15c13.q2) v(xr15c13.qn2) v(xr15c14.q1) v(xr15c14.qn1) v(xr15c14.q2) v(xr15c14.qn2) v(xr15c15.q1) v(xr15c15.qn1) v(xr15c15.q2) v(xr15c15.qn2)
+wrdata reset.txt v(rst_n) v(sleep) v(busy) v(wde) v(vddp) v(iso_early) v(iso_late) v(wwl0) v(wwl1) v(wwl14) v(wwl15) v(xtile0.xr0c0.q1) v(xtile0.xr0c0.qn1) v(xtile0.xr0c0.q2) v(xtile0.xr0c0.qn2) v(xtile0.xr0c1.q1) v(xtile0.xr0c1.qn1) v(xtile0.xr0c1.q2) v(xtile0.xr0c1.qn2) v(xtile0.xr0c2.q1) v(xtile0.xr0c2.qn1) v(xtile0.xr0c2.q2) v(xtile0.xr0c2.qn2) v(xtile0.xr0c3.q1) v(xtile0.xr0c3.qn1) v(xtile0.xr0c3.q2) v(xtile0.xr0c3.qn2) v(xtile0.xr1c0.q1) v(xtile0.xr1c0.qn1) v(xtile0.xr1c0.q2) v(xtile0.xr1c0.qn2) v(xtile0.xr1c1.q1) v(xtile0.xr1c1.qn1) v(xtile0.xr1c1.q2) v(xtile0.xr1c1.qn2) v(xtile0.xr1c2.q1) v(xtile0.xr1c2.qn1) v(xtile0.xr1c2.q2) v(xtile0.xr1c2.qn2) v(xtile0.xr1c3.q1) v(xtile0.xr1c3.qn1) v(xtile0.xr1c3.q2) v(xtile0.xr1c3.qn2) v(xtile3.xr2c0.q1) v(xtile3.xr2c0.qn1) v(xtile3.xr2c0.q2) v(xtile3.xr2c0.qn2) v(xtile3.xr2c1.q1) v(xtile3.xr2c1.qn1) v(xtile3.xr2c1.q2) v(xtile3.xr2c1.qn2) v(xtile3.xr2c2.q1) v(xtile3.xr2c2.qn1) v(xtile3.xr2c2.q2) v(xtile3.xr2c2.qn2) v(xtile3.xr2c3.q1) v(xtile3.xr2c3.qn1) v(xtile3.xr2c3.q2) v(xtile3.xr2c3.qn2) v(xtile3.xr3c0.q1) v(xtile3.xr3c0.qn1) v(xtile3.xr3c0.q2) v(xtile3.xr3c0.qn2) v(xtile3.xr3c1.q1) v(xtile3.xr3c1.qn1) v(xtile3.xr3c1.q2) v(xtile3.xr3c1.qn2) v(xtile3.xr3c2.q1) v(xtile3.xr3c2.qn1) v(xtile3.xr3c2.q2) v(xtile3.xr3c2.qn2) v(xtile3.xr3c3.q1) v(xtile3.xr3c3.qn1) v(xtile3.xr3c3.q2) v(xtile3.xr3c3.qn2)
 .endc
 
 .end

@@ -212,7 +212,7 @@ Every row of the specification is checked at the five corners below, or at those
 Electrical characteristics
 --------------------------
 
-Every bench that holds lk_tile simulates its extracted layout, the Magic extraction of the drawn tile with its devices and the capacitance of its wires and without wire resistance. The other blocks are simulated from their schematics, and the cells that stand as loads carry the extracted tile's wire per cell. The reset bench holds its cells as schematics. The logic rows are a digital simulation of the RTL. The Source column gives this for each row. signoff's own table labels every row of signoff/lilkeep.toml "on the schematic", because the configuration is of kind models.
+Every bench that holds lk_tile simulates its extracted layout, the Magic extraction of the drawn tile with its devices and the capacitance of its wires and without wire resistance. The other blocks are simulated from their schematics, and the cells that stand as loads carry the extracted tile's wire per cell. The logic rows are a digital simulation of the RTL. The Source column gives this for each row. signoff's own table labels every row of signoff/lilkeep.toml "on the schematic", because the configuration is of kind models.
 
 .. include:: electrical.rst
 
@@ -312,7 +312,7 @@ t_SAE is the sequencer's delay from edge 2 to SAE. t0 and tau describe the Stron
 
 from the column's DC current against its level with the read wordline high and low, its AC capacitance, and the read port's share s of its current at each wordline level. RWL0 is a ramp through its measured 10% and 90% points, and the rise of PRE_N and RWL0 lifts RBL by their coupling capacitance. The access is the slower of the two stored values.
 
-The read margin's mean is VREF + Vos - RBL for a stored 0 and RBL - VREF - Vos for a stored 1, with Vos the lone latch's trip point less VREF, and each read's error rate is the Gaussian tail Q(mean / sigma). The block runs draw no mismatch, so the sigmas are parameters, taken from the margin bench's 40 samples in the CI run on commit 1330296 (51 mV and 8.8 mV at -20 C, 40 mV and 9.6 mV at 85 C) and interpolated in temperature.
+The read margin's mean is VREF + Vos - RBL for a stored 0 and RBL - VREF - Vos for a stored 1, with Vos the lone latch's trip point less VREF, and each read's error rate is the Gaussian tail Q(mean / sigma). The block runs draw no mismatch, so the sigmas are parameters, taken from the margin bench's 40 samples in the CI run on commit 1330296 (extracted tile, 51 mV and 8.8 mV at -20 C, 40 mV and 9.6 mV at 85 C) and interpolated in temperature.
 
 The pair's critical charge comes from the two node equations of a struck pair, with the cell's DC currents into each node tabulated over both levels, the extracted node and coupling capacitances and the strike I0 (exp(-t / 164 ps) - exp(-t / 50 ps)). The least I0 that flips the pair, times 114 ps, is the charge. The first-order form, node capacitance times the swing to the loop's trip level plus the restoring current times 164 ps, gave about half the pair bench's figure and is printed beside it only.
 

@@ -629,19 +629,25 @@ The model bench compares the model's read access with one transistor read of eac
 
 The first model left RBL0 at 0.107 V as SAE starts at ss_cold, against 0.200 V in the transistor read, because it turned the read port fully on at RWL0's midpoint. The second is kept. Its remaining 38 mV on RBL0 at ss_cold is mostly the margin bench's trial pass gate (0.88 fF on RBL0, about 4% of its capacitance), which the model's column leaves out, as the macro does. The shared VREF added 14 ps to the decision for a stored 0 and 20 ps to its output stage at ss_cold, because the kick of 16 latches pulls VREF down to about 0.558 V.
 
+The model's read error rate for a stored 1 underflowed to 0 in double precision at every corner, because its margin is 40 to 80 sigmas. The bench now also prints the error rate's base-10 logarithm from the asymptotic series of erfc, and the datasheet's figure plots that.
+
+The model also showed that the margin bench's trial pass gate adds 0.88 fF to RBL0, about 4% of its capacitance, which leaves RBL0 about 35 mV higher as SAE starts at ss_cold than the column of the macro would. The low margin of the margin bench is therefore pessimistic by about that much. The pass gate was kept, because the trip point search needs it.
+
 The first-order pair charge, node capacitance times the swing to the loop's trip level plus the restoring current over 164 ps, gave 5.92 fC at tt against 10.69 fC from the pair bench in the CI run on commit 1330296. The struck pair's two node equations, with the cell's DC currents tabulated over both levels and the extracted node and coupling capacitances, gave 10.79 fC, and the model uses them. The first-order figure is still printed beside it.
 
-With narrow_read_stack applied (``signoff sim model`` on a patched copy), the read current that the model fits fell from 60.9 uA to 8.41 uA at tt and from 23.4 uA to 4.90 uA at ss_cold. At tt the model then read RBL0 at 0.729 V against 0.777 V in the transistor read, and its error on the delay after edge 2 rose to 12.2%. At ss_cold the model found the stored 0 read wrong (a latch input difference of -188 mV) and the bench stopped, as the margin bench's failing low margin shows too.
+With narrow_read_stack applied (``signoff sim model`` on a patched copy of commit bdc0a47, extracted tile), the read current that the model fits fell from 60.9 uA to 8.41 uA at tt and from 23.4 uA to 4.90 uA at ss_cold. At tt the model then read RBL0 at 0.729 V against 0.777 V in the transistor read, and its error on the delay after edge 2 rose to 12.2%. At ss_cold the model found the stored 0 read wrong (a latch input difference of -188 mV) and the bench stopped, as the margin bench's failing low margin shows too.
 
 Sequencer outputs in the flow
 -----------------------------
 
 The first configuration of the stock flow on lk_ctrl gave the outputs half the cycle (an output delay of 1.0 ns), and the slow corner (1.08 V, 125 C) then missed setup by 0.30 ns (``make flow``). The slowest path was write_drive through an AND3, a NAND2 and the inv_8 of WEN, which arrives 1.25 ns after CLK including 0.39 ns of clock tree. The outputs now have 0.5 ns ahead of the next edge for the clamps, the decoder, the write drivers and the latches, and setup is met with 0.099 ns of slack. That budget is not checked against the periphery at the Liberty's slow corner, since the periphery is simulated only at the specification's corners.
 
+Two more failures were met while the flow was set up (``make flow``). The sized output drivers, once fixed against resizing, were skipped by the flow's own supply connection, so their VDD and VSS pins were left open. flow/keep_drivers.tcl now connects the supplies before it fixes the drivers. The platform's synthesis does not map the kit's clock gate (sg13g2_lgcp_1), so the enabled registers of the flow's block take multiplexers instead, and the flow's netlist is not the one that the transistor benches simulate. The flow's report reader checks only that both have the same ports and the same six sized drivers.
+
 narrow_read_stack
 -----------------
 
-The planted fault draws N9 and N10 at 0.15 um by 1.3 um, ten times their length and half their width. In a DC run of the read stack with both gates at VDD, its current fell from 23.4 uA to 4.90 uA at ss, 1.0 V, -20 C and from 60.9 uA to 8.41 uA at tt, a fivefold and sevenfold fall rather than tenfold, because the long devices have the lower threshold and the narrow ones a higher one. That is enough to fail margin_low_mean_cold: on two samples at ss, 1.0 V (``signoff sim margin --samples 2`` on a patched copy) the low margin fell from 0.411 and 0.429 V to -0.216 and -0.235 V at -20 C. A tenfold fall at ss_cold would have needed a length of about 3 um.
+The planted fault draws N9 and N10 at 0.15 um by 1.3 um, ten times their length and half their width. In a DC run of the read stack with both gates at VDD (``ngspice -b`` with the kit's models, the schematic devices), its current fell from 23.4 uA to 4.90 uA at ss, 1.0 V, -20 C and from 60.9 uA to 8.41 uA at tt, a fivefold and sevenfold fall rather than tenfold, because the long devices have the lower threshold and the narrow ones a higher one. That is enough to fail margin_low_mean_cold: on two samples at ss, 1.0 V (``signoff sim margin --samples 2`` on a patched copy of commit 3cecf9a, extracted tile) the low margin fell from 0.411 and 0.429 V to -0.216 and -0.235 V at -20 C. A tenfold fall at ss_cold would have needed a length of about 3 um.
 
 Macro and margin bench CPU, third round
 ---------------------------------------
@@ -665,3 +671,12 @@ The gmin options were also tried on the macro bench at sf_cold, pattern 1, with 
 The write bench's step cap was raised from 100 ps to 250 ps. Its 200 runs (``signoff sim write -j 8``, extracted tile) then held 294 time points a run at tt sample 1 against 362, took 9.0 CPU-minutes against 10.8 in the CI run on 2db133e, and gave the same range of settle times at every corner to the fourth decimal, with all four nodes set in every sample. The write bench holds no sequencer and no VDDP, whose failure stopped the same cap on the macro bench.
 
 The whole CI run on commit fc77581, with both changes, ended SIGNOFF PASS for signoff/lilkeep.toml and signoff/lk_tile.toml, and narrow_read_stack was caught with a mean low margin of -0.222 V. It took 38.1 minutes on 8 cores and 206.6 CPU-minutes (205.4 user, 1.2 system), still over the 200 allowed. The macro bench took 73.6 minutes in it against 88.3 in the run on 2db133e with the same deck, so the machine's load alone moves the total by about a tenth. The row ci_cpu_minutes stays in signoff/pending.
+
+Reset bench on the extracted tile
+---------------------------------
+
+The reset bench held rows 0, 1, 14 and 15 of columns 12 to 15 as schematic lk_cell instances with lumped wire, so reset_access was not judged on the drawn tile's extraction. It now holds two lk_tile instances, rows 0 to 3 and 12 to 15, each with its quarter of the precharge, and the lumped loads and wire stand only for the cells outside them. Rows 0, 1, 14 and 15 are still the judged rows. ``signoff sim reset`` at tt and ss_cold (extracted tile, -j 2) then gave 0 of 176 bits wrong at both corners, in 12.8 CPU-minutes against 7.9 in the CI run on fc77581 (the machine was shared with an 80-run margin bench).
+
+The margin bench's read stopped at 12.5 ns, while DOUT0 crosses at about 12.45 ns at ss_cold, so out_low_ns was close to being lost. The read now runs to 12.8 ns, still before CLK edge 3. Its 80 runs (``signoff sim margin -j 6``, extracted tile) gave the same margin rows as the CI run on fc77581 to the printed digit. The model bench's read runs to 13.5 ns as before.
+
+These two changes and a shared delay table in measure/model.py (whose ``signoff sim model`` at tt gave the same figures) came after the CI run on fc77581, and no whole CI run was made on them.

@@ -50,6 +50,35 @@ class RunError(RuntimeError):
 
 
 # Decks
+# Delays that the decks print, as (name, later event, earlier event, unit)
+SEQUENCER_DELAYS = (
+    ("pre_ns", "t_pre", "t_edge0", "n"),
+    ("ren_ns", "t_ren_ctrl", "t_edge1", "n"),
+    ("clamp_ns", "t_ren", "t_ren_ctrl", "n"),
+    ("decoder_ns", "t_rwl", "t_ren", "n"),
+    ("rwl_ns", "t_rwl", "t_edge1", "n"),
+    ("sae_ns", "t_sae", "t_edge2", "n"),
+    ("sae_start_ns", "t_sae_low", "t_edge2", "n"),
+    ("sae_rise_ps", "t_sae_high", "t_sae_low", "p"),
+    ("rwl_rise_ps", "t_rwl_high", "t_rwl_low", "p"),
+    ("tclk_ns", "t_edge2", "t_edge1", "n"),
+)
+READ_DELAYS = (
+    ("read_low_ns", "t_dout_fall", "t_edge0", "n"),
+    ("read_high_ns", "t_dout_rise", "t_edge0", "n"),
+    ("tclk_ns", "t_edge1", "t_edge0", "n"),
+    ("rwl_ns", "t_rwl", "t_edge1", "n"),
+    ("sae_ns", "t_sae", "t_edge2", "n"),
+)
+
+
+def delay_lines(delays):
+    """Control lines that compute each delay and print it as a figure."""
+    lets = [f"let {name} = ({later} - {earlier})/1{unit}" for name, later, earlier, unit in delays]
+    echoes = [f'echo "fig {name} = $&{name}"' for name, *_ in delays]
+    return "\n".join(lets + echoes)
+
+
 def sequencer_deck(header, netlist):
     """lk_ctrl, the REN clamp and the decoder, with the latches, precharge and row 0 as gate loads."""
     data = " ".join(["d"] * 16)
@@ -128,26 +157,7 @@ meas tran t_sae_low when v(sae)=$&low rise=1 from=$&edge2_from
 meas tran t_sae_high when v(sae)=$&high rise=1 from=$&edge2_from
 meas tran t_rwl_low when v(rwl0)=$&low rise=1 from=$&edge1_from
 meas tran t_rwl_high when v(rwl0)=$&high rise=1 from=$&edge1_from
-let pre_ns = (t_pre - t_edge0)/1n
-let ren_ns = (t_ren_ctrl - t_edge1)/1n
-let clamp_ns = (t_ren - t_ren_ctrl)/1n
-let decoder_ns = (t_rwl - t_ren)/1n
-let rwl_ns = (t_rwl - t_edge1)/1n
-let sae_ns = (t_sae - t_edge2)/1n
-let sae_start_ns = (t_sae_low - t_edge2)/1n
-let sae_rise_ps = (t_sae_high - t_sae_low)/1p
-let rwl_rise_ps = (t_rwl_high - t_rwl_low)/1p
-let tclk_ns = (t_edge2 - t_edge1)/1n
-echo "fig pre_ns = $&pre_ns"
-echo "fig ren_ns = $&ren_ns"
-echo "fig clamp_ns = $&clamp_ns"
-echo "fig decoder_ns = $&decoder_ns"
-echo "fig rwl_ns = $&rwl_ns"
-echo "fig sae_ns = $&sae_ns"
-echo "fig sae_start_ns = $&sae_start_ns"
-echo "fig sae_rise_ps = $&sae_rise_ps"
-echo "fig rwl_rise_ps = $&rwl_rise_ps"
-echo "fig tclk_ns = $&tclk_ns"
+{delay_lines(SEQUENCER_DELAYS)}
 
 * SAE's shape, each share's crossing from SAE at VDD/2
 let index = 0
@@ -503,10 +513,10 @@ def read_deck(header, netlist):
 
 .control
 save v(clk) v(rwl0) v(rbl0) v(rbl1) v(vref) v(sae) v(dout0) v(dout1)
-* The margin bench's own start and reltol for this read, run 1 ns past its stop so that a slow DOUT
-* still crosses
+* The margin bench's own start and reltol for this read, run 0.7 ns past its stop so that a slow
+* DOUT still crosses
 option noopiter reltol=1e-3
-let read_stop = t_stop + 1n
+let read_stop = t_stop + 0.7n
 tran 10p $&read_stop 0 250p
 let half = 0.5*supply
 let tenth = 0.1*supply
@@ -523,16 +533,7 @@ meas tran t_dout_rise when v(dout1)=$&half rise=1 from=$&edge0_from
 meas tran rbl_low find v(rbl0) at=$&t_sae_start
 meas tran rbl_high find v(rbl1) at=$&t_sae_start
 meas tran vref_start find v(vref) at=$&t_sae_start
-let read_low_ns = (t_dout_fall - t_edge0)/1n
-let read_high_ns = (t_dout_rise - t_edge0)/1n
-let tclk_ns = (t_edge1 - t_edge0)/1n
-let rwl_ns = (t_rwl - t_edge1)/1n
-let sae_ns = (t_sae - t_edge2)/1n
-echo "fig read_low_ns = $&read_low_ns"
-echo "fig read_high_ns = $&read_high_ns"
-echo "fig tclk_ns = $&tclk_ns"
-echo "fig rwl_ns = $&rwl_ns"
-echo "fig sae_ns = $&sae_ns"
+{delay_lines(READ_DELAYS)}
 echo "fig rbl_low_v = $&rbl_low"
 echo "fig rbl_high_v = $&rbl_high"
 echo "fig vref_v = $&vref_start"

@@ -116,8 +116,9 @@ def sources():
 
 
 def cell_name(row, column):
-    """Full cell of the bench at a row and a column."""
-    return f"xr{row}c{column}"
+    """Cell of the bench's tiles at a row and a column: rows 0 to 3 in xtile0, 12 to 15 in xtile3."""
+    tile, first = ("xtile0", 0) if row < 4 else ("xtile3", 12)
+    return f"{tile}.xr{row - first}c{column - COLUMNS[0]}"
 
 
 def cell_value(table, row, column, time, vdd):

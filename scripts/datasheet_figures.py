@@ -54,7 +54,7 @@ SOURCES = {
     "margin": "extracted tile",
     "hold": "extracted tile",
     "retention": "extracted tile",
-    "reset": "schematic",
+    "reset": "extracted tile",
     "model": "model",
     "flow": "flow",
     "logic": "RTL",

@@ -79,10 +79,15 @@ def test_missing_file_fails_with_a_message(tmp_path, capsys):
     assert "6_corners.sdc: no such file" in output.err
 
 
-def test_failed_flow_fails(tmp_path):
+def work_with(tmp_path, kind, name, text):
+    """Work folder of the good case with one file of its logs (0), reports (1) or results (2) replaced."""
     work = work_folder(tmp_path)
-    log_folder = flow.folders(work)[0]
-    (log_folder / "5_1_grt.log").write_text("[ERROR GRT-0116] Global routing finished with congestion.\n")
+    (flow.folders(work)[kind] / name).write_text(text)
+    return work
+
+
+def test_failed_flow_fails(tmp_path):
+    work = work_with(tmp_path, 0, "5_1_grt.log", "[ERROR GRT-0116] Global routing finished with congestion.\n")
     with pytest.raises(FlowError, match="GRT-0116"):
         flow.read_figures(work, NETLIST)
 
@@ -105,15 +110,16 @@ def test_route_metrics_against_drc_report_fail(tmp_path):
 
 
 def test_corner_report_against_flow_metrics_fails(tmp_path):
-    work = work_folder(tmp_path)
-    log_folder = flow.folders(work)[0]
-    (log_folder / "6_report.json").write_text('{"finish__timing__setup__ws": 0.2, "finish__timing__hold__ws": 0.055}')
+    work = work_with(tmp_path, 0, "6_report.json",
+                     '{"finish__timing__setup__ws": 0.2, "finish__timing__hold__ws": 0.055}')
     with pytest.raises(FlowError, match="worst setup slack"):
         flow.read_figures(work, NETLIST)
 
 
 def test_driver_other_than_simulated_fails(tmp_path):
-    work = work_folder(tmp_path, {"6_final.v": "flow_final_small_driver.v"})
+    # Take the good netlist with PRE_N's driver one size down
+    text = (CASES / "flow_final.v").read_text().replace("sg13g2_buf_16 drive_pre_n", "sg13g2_buf_8 drive_pre_n")
+    work = work_with(tmp_path, 2, "6_final.v", text)
     with pytest.raises(FlowError, match="drive_pre_n is sg13g2_buf_16 in .*, sg13g2_buf_8 in"):
         flow.read_figures(work, NETLIST)
 

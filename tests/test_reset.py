@@ -93,7 +93,7 @@ def test_run_that_ends_early_fails():
 
 def test_missing_node_fails():
     table = bench_table(DONE)
-    del table["v(xr14c13.qn2)"]
+    del table[f"v({reset.cell_name(14, 13)}.qn2)"]
     with pytest.raises(KeyError):
         reset.judge(table, VDD)
 

@@ -25,7 +25,7 @@ Everything under build/ is generated and is never committed.
 | macro | lk_macro slice, all 16 rows written and read back, 40 bits checked (column 15 in every row, the tile's four columns in rows 12 to 15, and all of row 15) | pattern (0 checkerboard, 1 its inverse) | function_typical, function_corners |
 | access | lk_macro slice, all ones written and read, then all zeros | tclk | read_access, read_access_1ghz, read_energy |
 | retention | lk_macro slice woken from a collapsed VDDP, then a read of the word that row 15 held | | retention_read, wake_time |
-| reset | lk_ctrl behind the power switch and clamps, the decoder, four write drivers and rows 0, 1, 14 and 15 of four columns, cut by RST_N at ten points of accesses and by SLEEP in a write | | reset_access |
+| reset | lk_ctrl behind the power switch and clamps, the decoder, four write drivers and two tiles of columns 12 to 15 (rows 0 to 3 and 12 to 15, rows 0, 1, 14 and 15 judged), cut by RST_N at ten points of accesses and by SLEEP in a write | | reset_access |
 | strike | one tile on its column periphery, 48 strike cases, 16 of them in hold with VDDP collapsed and RBL floating | | seu_single_node, seu_single_node_typical, seu_charge, seu_read_errors |
 | pair | one cell of a tile with its write drivers, search on the pair charge | | qcrit_pair |
 | write | far cell of one tile with its write drivers and the rest of the bitline lumped | | write_pulse |
@@ -80,7 +80,7 @@ lk_tile is drawn by layout/lk_tile.py from the PDK's PCells (nmos, pmos, ptap1 a
 
 ## Model, flow and datasheet
 
-The model bench writes its parameters and figures to model.json and the read's waveforms to read_waveforms.txt in each run folder. `make model-sweep` runs its block runs alone at tt and ss over five supplies and three temperatures and writes build/model/sweep.csv, about 13 CPU-minutes, so it stays out of CI. `make flow` runs the flow by hand in build/flow. `make datasheet-figures RUN=... RUN_NAME=...` redraws the figures of doc/datasheet.rst and writes doc/electrical.rst from a sign-off run's folder and the sweep. It installs matplotlib from requirements-doc.txt first.
+The model bench writes its parameters and figures to model.json and the read's waveforms to read_waveforms.txt in each run folder. `make model-sweep` runs its block runs alone at tt and ss over five supplies and three temperatures and writes build/model/sweep.csv. Its command took 10.9 CPU-minutes with 8 cores on commit bdc0a47, too long for CI. `make flow` runs the flow by hand in build/flow. `make datasheet-figures RUN=... RUN_NAME=...` redraws the figures of doc/datasheet.rst and writes doc/electrical.rst from a sign-off run's folder and the sweep. It installs matplotlib from requirements-doc.txt first.
 
 ## Pending list
 

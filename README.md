@@ -64,7 +64,7 @@ Every bench that holds lk_tile simulates its extracted layout: the Magic extract
 | hold_idle (whole macro, clock stopped, VDDP on) | none | 10.41 nA per bit | ff_hot | extracted tile |
 | retention_read | 0 bits wrong | 0 | all five | extracted tile |
 | wake_time (stretch, no limit) | none | 13.48 ns at tt, 18.05 ns at ss_cold | all five | extracted tile |
-| reset_access | 0 bits other than old or new | 0 of 176 | tt, ss_cold | schematic cells |
+| reset_access | 0 bits other than old or new | 0 of 176 | tt, ss_cold | schematic cells in this run; extracted tile in a later `signoff sim reset` (design notes) |
 | qcrit_pair (stretch) | at least 20 fC | 10.69 fC, missed | tt | extracted tile |
 | model_access | at most 15% | 0.36% at ss_cold, 0.13% at tt | all five | model against a transistor read on the extracted tile |
 | flow_violations | 0 | 0 | the flow's slow and fast corners | flow |
@@ -74,7 +74,7 @@ Every bench that holds lk_tile simulates its extracted layout: the Magic extract
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | none | RTL |
 | lk_tile DRC, LVS | 0 errors, match | 0 errors, match | none | layout |
 
-In the same run, the margin rows are over 40 mismatch samples at each temperature. Their sigmas are 51 mV (low) and 8.8 mV (high) at -20 C, and 40 mV and 9.6 mV at 85 C. In the margin bench the sequencer and the decoder time the read: RWL0 rises 1.44 ns after CLK edge 1 at -20 C and 1.38 ns at 85 C (means of the 40 samples), and SAE 0.59 ns and 0.56 ns after edge 2. RBL therefore develops for about 1.15 ns, less than the 1.2 ns of the plan, and the low margin's sigma is larger than when RBL0 had fully fallen, as doc/design_notes.rst describes. lk_ctrl takes 1.79 pJ of the read energy. The reset bench holds rows 0, 1, 14 and 15 of columns 12 to 15 as full cells of the schematic, not the tile.
+In the same run, the margin rows are over 40 mismatch samples at each temperature. Their sigmas are 51 mV (low) and 8.8 mV (high) at -20 C, and 40 mV and 9.6 mV at 85 C. In the margin bench the sequencer and the decoder time the read: RWL0 rises 1.44 ns after CLK edge 1 at -20 C and 1.38 ns at 85 C (means of the 40 samples), and SAE 0.59 ns and 0.56 ns after edge 2. RBL therefore develops for about 1.15 ns, less than the 1.2 ns of the plan, and the low margin's sigma is larger than when RBL0 had fully fallen, as doc/design_notes.rst describes. lk_ctrl takes 1.79 pJ of the read energy. In this run the reset bench held rows 0, 1, 14 and 15 of columns 12 to 15 as schematic cells. It now holds two extracted tiles, and `signoff sim reset` at tt and ss_cold gave 0 of 176 bits wrong on them, outside any whole CI run (doc/design_notes.rst, "Reset bench on the extracted tile").
 
 The model (model/lilkeep.py) takes its parameters from block runs at each corner and is compared with one transistor read of a stored 0 and a stored 1 on the margin bench's read circuit. That read takes 4.70 ns at tt and 5.41 ns at ss_cold, and the model 4.69 ns and 5.39 ns. The model's error on the delay after CLK edge 2, which is what the model itself predicts, is at most 1.38% (ss_cold). The access bench's slowest bit is 0.30 ns later than the model bench's read at ss_cold. It is read from the far column of the macro slice, whose wordline, bitline and sense enable loads differ from those of the model bench's one-column circuit, and the difference has not been broken down. The model's pair critical charge is 10.79 fC at tt, beside the pair bench's 10.69 fC. Its other figures are printed by the model bench and listed in the datasheet.
 
