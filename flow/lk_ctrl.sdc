@@ -12,11 +12,10 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 
 # Load the outputs with the macro's periphery
-# PRE_N drives 64 precharge gates and SAE 16 sense latches, each with 40 fF of wire.
-# The other outputs drive one clamp or gate each and the wire across the periphery.
+# PRE_N drives 64 precharge gates with 40 fF of wire. The other outputs drive one
+# clamp, firing gate or gate group each and the wire across the periphery.
 set_load 0.10 [get_ports PRE_N]
-set_load 0.12 [get_ports SAE]
-set_load 0.02 [get_ports {WEN REN WDE BUSY A_Q[*] D_Q[*]}]
+set_load 0.02 [get_ports {WEN REN_EN SAE_EN WDE BUSY A_Q[*] D_Q[*]}]
 
 # Time the host inputs
 # The host launches CS, WE, A and D from registers on the same CLK edge, and its

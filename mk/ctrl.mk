@@ -1,7 +1,7 @@
 # lk_ctrl build, logic bench and tests
 
 CTRL_BUILD := build/ctrl
-CTRL_PORTS := CLK RST_N VDDP_OK CS WE A D PRE_N WEN REN SAE WDE A_Q D_Q BUSY
+CTRL_PORTS := CLK RST_N VDDP_OK CS WE A D PRE_N WEN REN_EN SAE_EN WDE A_Q D_Q BUSY
 
 .PHONY: ctrl ctrl-test logic
 

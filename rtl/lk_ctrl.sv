@@ -10,8 +10,8 @@ module lk_ctrl (
     input  logic [15:0] D,
     output logic        PRE_N,
     output logic        WEN,
-    output logic        REN,
-    output logic        SAE,
+    output logic        REN_EN,
+    output logic        SAE_EN,
     output logic        WDE,
     output logic [3:0]  A_Q,
     output logic [15:0] D_Q,
@@ -38,7 +38,6 @@ module lk_ctrl (
     logic       phase_next0;
     logic       write_q;
     logic       write_drive;
-    logic       sense;
 
     // Held apart from the phase 1 decode, so that REN and WEN rise through one gate
     (* keep *) logic read_ready;
@@ -86,24 +85,20 @@ module lk_ctrl (
             run   <= phase[0] | phase_next0;
         end
 
-    // Register WDE and SAE
+    // Register WDE
     // A decode of WDE from the counter and write_q would glitch at edge 0 of a read
-    // after a write, where both change. SAE is REN one cycle later, which keeps the
-    // inverter of the falling counter bit out of the clock-to-SAE path.
+    // after a write, where both change.
     always_ff @(posedge CLK)
         write_drive <= ~clear & ((start & WE) | (write_drive & (phase[0] | hold)));
-
-    always_ff @(posedge CLK or negedge reset_n)
-        if (!reset_n)
-            sense <= 1'b0;
-        else
-            sense <= REN;
 
     // Decode the wordline enables
     // phase[1] is low at edge 0, when phase[0], write_q and write_drive move, and the
     // ready terms are steady when phase[1] moves at edges 1 and 3. Each enable
     // therefore sees one changing input per edge. WEN needs write_drive, so no write
     // wordline can open while the write drivers hold both bitlines low.
+    // REN and SAE are fired in the macro from the CLK pin, so the sequencer gives only
+    // their windows: a read's phases 0 and 1 for REN, and phases 1 and 2 for SAE. Each
+    // window is steady while CLK is low before its firing edge.
     assign read_ready  = phase[0] & ~write_q;
     assign write_ready = phase[0] & write_q & write_drive;
 
@@ -126,9 +121,9 @@ module lk_ctrl (
     lk_output_driver   drive_pre_n (.A(run), .X(PRE_N));
     lk_output_driver   drive_busy  (.A(run | ~ready), .X(BUSY));
     lk_output_driver   drive_wde   (.A(write_drive), .X(WDE));
-    lk_output_inverter drive_ren   (.A(~(phase[1] & read_ready)), .Y(REN));
+    lk_output_driver   drive_ren   (.A(read_ready), .X(REN_EN));
     lk_output_inverter drive_wen   (.A(~(phase[1] & write_ready)), .Y(WEN));
-    lk_output_driver   drive_sae   (.A(sense), .X(SAE));
+    lk_output_driver   drive_sae   (.A(phase[1] & ~write_q), .X(SAE_EN));
 
 endmodule
 
