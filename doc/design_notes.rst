@@ -162,7 +162,44 @@ The header is 200 um of sg13_lv_pmos at 0.5 um, and VDDP is decoupled by a 36 um
      - 0.99
      - 57
 
-The detector is a ratioed inverter on VDD, so its trip point follows VDD less a PMOS threshold, and 0.8 VDD is reached only at ff_hot. A wider PMOS and a longer NMOS stack raised it by about 0.05 of VDD for each fourfold step in their strength ratio, in the same runs of the power switch alone. The trip point must stay above the VDDP droop in use, which the access bench prints (8.2% at tt in the whole CI run on commit 1330296, extracted tile).
+The detector is a ratioed inverter on VDD, so its trip point follows VDD less a PMOS threshold, and 0.8 VDD is reached only at ff_hot. A wider PMOS and a longer NMOS stack raised it by about 0.05 of VDD for each fourfold step in their strength ratio, in the same runs of the power switch alone. VDDP's lowest level in use must stay above the trip point, or a droop in an access releases VDDP_OK. The access bench printed a droop of 8.2% at tt in the whole CI run on commit 1330296 (extracted tile). This first detector had no hysteresis, and its mismatch was not run; see VDDP detector hysteresis below.
+
+VDDP detector hysteresis
+------------------------
+
+The first detector had no hysteresis. At ff_hot the precharge's restore after an all-one read pulled VDDP to 1.188 V, 66 mV above its trip, and a trip inside an access clamps REN and WEN and resets lk_ctrl. Its mismatch had not been run.
+
+``lk_detector`` now keeps the first design's wide PMOS branch for the rising trip, in series with a PMOS that VDDP_OK switches off. Once VDDP_OK is high, only a long weak PMOS (0.15 um by 3 um) pulls against the stack of three 0.15 um by 4 um NMOS, so VDDP must fall to about half of VDD before VDDP_OK falls. The detector bench ramps VDDP up and down over 64 us through 50 Ohm into 2 pF, with 40 instances in one deck, each with its own mismatch draw. With the weak PMOS at 1 um the hysteresis at ss_cold was 0.115 of VDD, too close to the 0.1 required, so it was lengthened to 3 um. Shorter ramps read the hysteresis high, because the long NMOS stack lags the ramp (by 0.09 of VDD at ss_cold with 1 us ramps and 0.005 with 16 us). With 500 Ohm in the VDDP source, the kick of 40 detectors switching together turned one back for 5 ns at ff_hot, so the source is 50 Ohm like the header. At sf_cold one run stopped with "timestep too small" at VDDP on a falling trip, and ``.option rshunt=1e12`` lets it through with the same trips to 0.004 of VDD.
+
+The trips below come from ``signoff sim detector --samples 2`` at each corner (80 instances per corner, schematic), as shares of VDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Least hysteresis
+     - Rising trip
+     - Falling trip
+   * - tt
+     - 0.264
+     - 0.720 to 0.732
+     - 0.446 to 0.465
+   * - ss_cold
+     - 0.150
+     - 0.589 to 0.599
+     - 0.431 to 0.445
+   * - ff_hot
+     - 0.351
+     - 0.837 to 0.849
+     - 0.468 to 0.492
+   * - fs_hot
+     - 0.302
+     - 0.711 to 0.721
+     - 0.392 to 0.414
+   * - sf_cold
+     - 0.193
+     - 0.674 to 0.687
+     - 0.474 to 0.492
 
 Retention, reset and read with the clamps
 -----------------------------------------
