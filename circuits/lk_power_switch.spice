@@ -19,16 +19,7 @@ XPsleep sleep_n SLEEP VDD VDD sg13_lv_pmos w=0.15u l=0.35u
 XNsleep sleep_n SLEEP VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * VDDP detector
-* A ratioed inverter on VDD with VDDP at its gate. The PMOS turns on once VDDP is a PMOS
-* threshold below VDD, and the long NMOS stack only holds ok_n low when it is off, which
-* puts the trip point well above VDD/2. Nothing conducts in retention, since the NMOS
-* gates are at VDDP = 0.
-XPok ok_n VDDP VDD VDD sg13_lv_pmos w=4u l=0.13u
-XNok1 ok_n VDDP ok_s1 VSS sg13_lv_nmos w=0.15u l=4u
-XNok2 ok_s1 VDDP ok_s2 VSS sg13_lv_nmos w=0.15u l=4u
-XNok3 ok_s2 VDDP VSS VSS sg13_lv_nmos w=0.15u l=4u
-XPok_out VDDP_OK ok_n VDD VDD sg13_lv_pmos w=0.3u l=0.2u
-XNok_out VDDP_OK ok_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+Xdetector VDDP VDDP_OK VDD VSS lk_detector
 
 * Early isolation, SLEEP or no VDDP
 * ISO_EARLY = NAND(sleep_n, VDDP_OK) drives two clamps, the BUSY gate and the delay.
