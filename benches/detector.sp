@@ -96,7 +96,9 @@ Cok38 ok38 0 3f
 Xdetector39 vddp ok39 vdd 0 lk_detector
 Cok39 ok39 0 3f
 
-.option klu
+* KLU for the 40 instances. A falling trip at sf_cold once stopped the run with 'timestep
+* too small' at VDDP, and 1 TOhm from every node to ground lets it through with the same trips.
+.option klu rshunt=1e12
 .tran 2n {3*thold+2*tramp} 0 {tramp/200}
 
 .control
