@@ -104,7 +104,8 @@ module lk_ctrl (
 
     // Capture the request
     // A_Q and D_Q clear on the second edge in reset, never at once, for the reason above.
-    // The clear goes through the data and the enable, so that synthesis gates the clock.
+    // The clear goes through the data and the enable. The flow's synthesis turns each
+    // enable into a multiplexer, since its platform keeps the kit's clock gate out.
     assign capture = start | clear;
 
     always_ff @(posedge CLK)
