@@ -6,42 +6,33 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 work=build/flow
 
-if [ -z "${FLOW_HOME:-}" ] || [ ! -f "$FLOW_HOME/Makefile" ]; then
-    echo "flow: FLOW_HOME does not hold OpenROAD-flow-scripts" >&2
-    exit 1
-fi
-
 # Take the simulated lk_ctrl from signoff, or build it when run by hand
-# The flow synthesises the RTL itself, and its block is checked against this netlist.
+# make ctrl runs the flow and converts its routed netlist, so the bench reads that
+# run rather than placing and routing a second time.
 if [ -n "${SIGNOFF_NETLIST:-}" ]; then
     netlist=$SIGNOFF_NETLIST
 else
-    echo "flow: building lk_ctrl's transistor netlist"
+    echo "flow: building lk_ctrl"
     make --no-print-directory ctrl >&2
     netlist=build/ctrl/lk_ctrl.spice
 fi
 
-# Start from an empty work folder
-echo "flow: preparing $work"
-rm -rf "$work"
-mkdir -p "$work/design"
-cp rtl/lk_ctrl.sv flow/config.mk flow/lk_ctrl.sdc flow/*.tcl "$work/design/"
-cp scripts/ctrl_drivers.tcl "$work/design/drivers.tcl"
-
-# Run the flow on one thread
-# Make runs inside the work folder, so that every result lands there and none in FLOW_HOME.
-echo "flow: running OpenROAD-flow-scripts on lk_ctrl, log in $work/flow.log"
-if ! (cd "$work" && make --no-print-directory -f "$FLOW_HOME/Makefile" \
-        DESIGN_CONFIG=design/config.mk WORK_HOME=. NUM_CORES=1 finish) > "$work/flow.log" 2>&1; then
-    tail -n 20 "$work/flow.log" >&2
-    echo "flow: failed, see $work/flow.log" >&2
+# Check that the run was made from the sources as they stand
+# flow/build.sh copies every source into the work folder before it runs.
+for source in rtl/lk_ctrl.sv flow/config.mk flow/lk_ctrl.sdc flow/*.tcl; do
+    copy="$work/design/$(basename "$source")"
+    if ! cmp -s "$source" "$copy"; then
+        echo "flow: $copy is missing or differs from $source; run make ctrl" >&2
+        exit 1
+    fi
+done
+if ! cmp -s scripts/ctrl_drivers.tcl "$work/design/drivers.tcl"; then
+    echo "flow: $work/design/drivers.tcl is missing or differs from scripts/ctrl_drivers.tcl; run make ctrl" >&2
     exit 1
 fi
-
-# Report the CPU time of the flow's processes
-# The second line of times holds the user and system time of every finished child.
-times > "$work/cpu.txt"
-echo "flow: finished, user and system CPU $(tail -n 1 "$work/cpu.txt")"
+if [ -f "$work/cpu.txt" ]; then
+    echo "flow: the run took user and system CPU $(tail -n 1 "$work/cpu.txt")"
+fi
 
 # Read the figures
 python3 -m measure.flow "$work" "$netlist"

@@ -1,5 +1,6 @@
 """Figures of the stock OpenROAD flow on lk_ctrl."""
 
+import importlib.util
 import json
 import math
 import re
@@ -14,10 +15,15 @@ CHECKS = ("setup", "hold")
 
 # Worst slack of one corner, as flow/corners.tcl writes it
 CORNER_LINE = re.compile(r"corner (\S+) (\S+) (\S+)")
-# Port declarations and cell instances of the flow's final Verilog
-VERILOG_PORT = re.compile(r"^\s*(?:input|output)\s+(?:\[(\d+):(\d+)\]\s*)?(\w+)\s*;", re.MULTILINE)
-VERILOG_CELL = re.compile(r"^\s*(\w+)\s+\\?(\S+)\s*\(", re.MULTILINE)
-DRIVER_PREFIX = "drive_"
+# Output declarations of the flow's final Verilog
+VERILOG_OUTPUT = re.compile(r"^\s*output\s+(?:\[\d+:\d+\]\s*)?(\w+)\s*;", re.MULTILINE)
+# Lines of a path in the latency report
+PATH_START = re.compile(r"Startpoint: (\S+) \((.*)\)")
+PATH_END = re.compile(r"Endpoint: (\S+) \((.*)\)")
+PATH_CORNER = re.compile(r"Corner: (\S+)")
+PATH_POINT = re.compile(r"(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+[\^v]\s+(\S+)\s+\((\S+)\)")
+BUS_BIT = re.compile(r"(\w+)\[(\d+)\]")
+CONVERTER = Path(__file__).resolve().parent.parent / "scripts/ctrl_netlist.py"
 # OpenSTA reports a corner with no constrained path as a slack of 1e30
 NO_PATH = 1e20
 # The corner report rounds to 0.1 ps, and is held to the flow's own metrics within 1 ps
@@ -164,68 +170,171 @@ def derate_pct(text, source="constraints"):
     return least
 
 
-def spice_ports_and_drivers(text, name="lk_ctrl", source="netlist"):
-    """Ports and output driver cells of one subcircuit of a SPICE netlist."""
+def clock_latencies(text, outputs, corners=CORNERS, source="latency report"):
+    """Worst clock latency of the launching flops of each output, by output and corner.
+
+    Reads report_checks paths with the clock expanded. A bus counts as one output, and
+    each output needs a flop-launched path at every corner.
+    """
+    blocks = re.split(r"^(?=Startpoint: )", text, flags=re.MULTILINE)
+    if blocks[0].strip():
+        raise FlowError(f"{source}: text before the first path")
+    latencies = {}
+    for number, block in enumerate(blocks[1:], start=1):
+        # OpenSTA moves the description of a long name onto the next line
+        lines = []
+        for line in block.splitlines():
+            if line.strip().startswith("(") and lines and lines[-1].startswith(("Startpoint:", "Endpoint:")):
+                lines[-1] += " " + line.strip()
+            else:
+                lines.append(line.strip())
+        start = PATH_START.fullmatch(lines[0])
+        if not start:
+            raise FlowError(f"{source}: path {number}: unreadable start {lines[0]!r}")
+        ends = [PATH_END.fullmatch(line) for line in lines if line.startswith("Endpoint:")]
+        found_corners = [PATH_CORNER.fullmatch(line) for line in lines if line.startswith("Corner:")]
+        if len(ends) != 1 or not ends[0] or len(found_corners) != 1 or not found_corners[0]:
+            raise FlowError(f"{source}: path {number}: no single readable endpoint and corner")
+        if "flip-flop" not in start.group(2):
+            continue
+        flop = start.group(1)
+        endpoint = ends[0].group(1)
+        corner = found_corners[0].group(1)
+        if corner not in corners:
+            raise FlowError(f"{source}: path {number}: unknown corner {corner!r}")
+        bit = BUS_BIT.fullmatch(endpoint)
+        output = bit.group(1) if bit else endpoint
+        if output not in outputs:
+            raise FlowError(f"{source}: path {number}: {endpoint} is not an output")
+
+        # The launching flop's clock pin is its first pin on the path, and its output the next
+        points = [PATH_POINT.fullmatch(line) for line in lines]
+        pins = [point.group(3) if point else None for point in points]
+        first = next((index for index, pin in enumerate(pins) if pin and pin.startswith(f"{flop}/")), None)
+        latency = None
+        if first is not None and first + 1 < len(pins) and (pins[first + 1] or "").startswith(f"{flop}/"):
+            latency = float(points[first].group(2))
+        if latency is None:
+            raise FlowError(f"{source}: path {number}: no clock pin of {flop}")
+        key = (output, corner)
+        latencies[key] = max(latencies.get(key, -math.inf), latency)
+
+    missing = [f"{output} at {corner}" for output in sorted(outputs) for corner in corners
+               if (output, corner) not in latencies]
+    if missing:
+        raise FlowError(f"{source}: no flop-launched path to {', '.join(missing)}")
+    return latencies
+
+
+def output_ports(text, source="final netlist"):
+    outputs = set(VERILOG_OUTPUT.findall(text))
+    if not outputs:
+        raise FlowError(f"{source}: no outputs")
+    return outputs
+
+
+def subcircuit(path, name="lk_ctrl", depth=0):
+    """The lines of one .subckt, joined and stripped, following includes; None if absent."""
+    path = Path(path)
+    text = read_text(path)
+    if depth > 4:
+        raise FlowError(f"{path}: includes nest too deep")
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
-    ports, drivers = None, {}
+    body = None
     for line in lines:
         words = line.split()
-        if not words:
+        if not words or words[0].startswith("*"):
             continue
         keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1 and words[1] == name:
-            ports = [word for word in words[2:] if "=" not in word]
-        elif ports is not None and keyword.startswith(".ends"):
-            return set(ports) - {"VDD", "VSS"}, drivers
-        elif ports is not None and keyword.startswith(f"x{DRIVER_PREFIX}"):
-            drivers[words[0][1:]] = words[-1]
-    raise FlowError(f"{source}: no complete .subckt {name}")
-
-
-def verilog_ports_and_drivers(text, source="final netlist"):
-    """Ports, with buses split into bits, and output driver cells of the flow's Verilog."""
-    ports = set()
-    for high, low, port in VERILOG_PORT.findall(text):
-        if high:
-            ports.update(f"{port}{index}" for index in range(min(int(low), int(high)), max(int(low), int(high)) + 1))
+        if body is None:
+            if keyword == ".subckt" and len(words) > 1 and words[1] == name:
+                body = [" ".join(words)]
+            elif keyword == ".include" and len(words) == 2:
+                included = Path(words[1].strip("\"'"))
+                if not included.is_absolute():
+                    included = path.parent / included
+                if included.name != "sg13g2_stdcell.spice":
+                    found = subcircuit(included, name, depth + 1)
+                    if found:
+                        return found
         else:
-            ports.add(port)
-    if not ports:
-        raise FlowError(f"{source}: no ports")
-    drivers = {name: cell for cell, name in VERILOG_CELL.findall(text) if name.startswith(DRIVER_PREFIX)}
-    return ports, drivers
+            body.append(" ".join(words))
+            if keyword.startswith(".ends"):
+                return body
+    if body is not None:
+        raise FlowError(f"{path}: .subckt {name} has no .ends")
+    return None
 
 
-def netlist_mismatches(spice_text, verilog_text, spice_source="netlist", verilog_source="final netlist"):
-    """Where the flow's block differs from the simulated lk_ctrl in its ports or sized drivers."""
-    spice_ports, spice_drivers = spice_ports_and_drivers(spice_text, source=spice_source)
-    verilog_ports, verilog_drivers = verilog_ports_and_drivers(verilog_text, verilog_source)
-    if not spice_drivers:
-        raise FlowError(f"{spice_source}: lk_ctrl has no output drivers")
+def load_converter():
+    spec = importlib.util.spec_from_file_location("ctrl_netlist", CONVERTER)
+    if spec is None or not CONVERTER.is_file():
+        raise FlowError(f"{CONVERTER}: no such file")
+    converter = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(converter)
+    return converter
+
+
+def netlist_mismatches(netlist, final_netlist, extraction, top="lk_ctrl"):
+    """Where the simulated lk_ctrl differs from the one converted from the routed netlist."""
+    simulated = subcircuit(netlist, top)
+    if simulated is None:
+        raise FlowError(f"{netlist}: no .subckt {top}")
+
+    # Take the simulated port order, with buses by base name
+    converter = load_converter()
+    try:
+        ports = converter.read_verilog(final_netlist, top)[0]
+    except converter.NetlistError as error:
+        raise FlowError(str(error)) from None
+    order = []
+    for node in simulated[0].split()[2:]:
+        base = next((port for port, (_, bits) in ports.items()
+                     if node == port or (len(bits) > 1 and re.fullmatch(re.escape(port) + r"\d+", node))), node)
+        if base not in order and base not in converter.SUPPLIES:
+            order.append(base)
+    try:
+        text = converter.netlist(final_netlist, extraction, order, top)
+    except converter.NetlistError as error:
+        raise FlowError(f"converting the routed netlist: {error}") from None
+    converted = [" ".join(line.split()) for line in text.splitlines()]
+    converted = converted[next(index for index, line in enumerate(converted) if line.startswith(".subckt")):]
+    converted = [line for line in converted if line and not line.startswith("*")]
+
     mismatches = []
-    if spice_ports != verilog_ports:
-        mismatches.append(f"ports differ: {' '.join(sorted(spice_ports ^ verilog_ports))}")
-    for name in sorted(set(spice_drivers) | set(verilog_drivers)):
-        if spice_drivers.get(name) != verilog_drivers.get(name):
-            mismatches.append(f"{name} is {spice_drivers.get(name)} in {spice_source}, "
-                              f"{verilog_drivers.get(name)} in {verilog_source}")
+    if simulated[0] != converted[0]:
+        mismatches.append(f"ports differ: {simulated[0]!r} against {converted[0]!r}")
+    only_simulated = sorted(set(simulated[1:]) - set(converted[1:]))
+    only_converted = sorted(set(converted[1:]) - set(simulated[1:]))
+    for line in only_simulated[:5]:
+        mismatches.append(f"only in {netlist}: {line}")
+    for line in only_converted[:5]:
+        mismatches.append(f"only in the routed netlist: {line}")
+    hidden = len(only_simulated) + len(only_converted) - min(len(only_simulated), 5) - min(len(only_converted), 5)
+    if hidden:
+        mismatches.append(f"{hidden} more lines differ")
+    if not mismatches and simulated[1:] != converted[1:]:
+        mismatches.append("the same lines in another order or repeated")
     return mismatches
 
 
 def read_figures(work, netlist):
-    """The four figures of a finished flow run, whose block must match the netlist's lk_ctrl."""
+    """The figures of a finished flow run, whose routed block must be the simulated lk_ctrl."""
     log_folder, report_folder, result_folder = folders(work)
     check_finished(log_folder)
 
     final_netlist = result_folder / "6_final.v"
-    mismatches = netlist_mismatches(read_text(netlist), read_text(final_netlist), netlist, final_netlist)
+    extraction = result_folder / "6_final.spef"
+    read_text(final_netlist)
+    read_text(extraction)
+    mismatches = netlist_mismatches(netlist, final_netlist, extraction)
     if mismatches:
-        raise FlowError(f"the flow's lk_ctrl differs from {netlist}: {'; '.join(mismatches)}")
+        raise FlowError(f"{netlist} is not the lk_ctrl converted from {final_netlist}: {'; '.join(mismatches)}")
 
     violations = route_violations(log_folder / "5_2_route.json", report_folder / "5_route_drc.rpt")
 
@@ -244,11 +353,16 @@ def read_figures(work, netlist):
 
     constraints = report_folder / "6_corners.sdc"
     derate = derate_pct(read_text(constraints), constraints)
+
+    latency_report = report_folder / "6_latency.rpt"
+    outputs = output_ports(read_text(final_netlist), final_netlist)
+    latencies = clock_latencies(read_text(latency_report), outputs, source=latency_report)
     return {
         "route_violations": violations,
         "setup_slack_ns": setup,
         "hold_slack_ns": hold,
         "derate_pct": derate,
+        "clock_latency_ns": latencies,
     }
 
 
@@ -257,7 +371,8 @@ def main(argv=None):
     if len(argv) != 2:
         fail("usage: python3 -m measure.flow WORK_FOLDER NETLIST")
     work, netlist = Path(argv[0]), Path(argv[1])
-    print(f"flow: reading the reports under {work}, checking the block against {netlist}", file=sys.stderr)
+    print(f"flow: reading the reports under {work}, checking {netlist} against the routed netlist",
+          file=sys.stderr)
     try:
         figures = read_figures(work, netlist)
     except FlowError as error:
@@ -266,6 +381,8 @@ def main(argv=None):
     print(f"setup_slack_ns = {figures['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {figures['hold_slack_ns']:.4f}")
     print(f"derate_pct = {figures['derate_pct']:.2f}")
+    for (output, corner), latency in sorted(figures["clock_latency_ns"].items()):
+        print(f"clock_latency_{output}_{corner} = {latency:.4f}")
 
 
 if __name__ == "__main__":
