@@ -236,7 +236,7 @@ def main():
         unknowns = 0
         for design, (sources, gate_level) in designs.items():
             text = simulate(f"protocol_{design}", "tb_lk_ctrl",
-                            [BENCH / "tb_lk_ctrl.sv", BENCH / "lk_array_model.sv"] + sources, work, gate_level)
+                            [BENCH / "tb_lk_ctrl.sv", BENCH / "lk_array_model.sv", BENCH / "lk_fire_model.sv"] + sources, work, gate_level)
             missed = protocol_failures(text)
             for line in missed:
                 print(f"logic_bench: {design}: {line}")

@@ -77,16 +77,21 @@ module tb_lk_ctrl;
     logic        WE = 1'b0;
     logic [3:0]  A = '0;
     logic [15:0] D = '0;
-    wire         PRE_N, WEN, REN, SAE, WDE, BUSY;
+    wire         PRE_N, WEN, REN_EN, SAE_EN, WDE, BUSY;
+    wire         REN, SAE;
     wire  [3:0]  A_Q;
     wire  [15:0] D_Q;
     wire  [15:0] DOUT;
 
     lk_ctrl dut (
         .CLK(CLK), .RST_N(RST_N), .VDDP_OK(VDDP_OK), .CS(CS), .WE(WE), .A(A), .D(D),
-        .PRE_N(PRE_N), .WEN(WEN), .REN(REN), .SAE(SAE), .WDE(WDE),
+        .PRE_N(PRE_N), .WEN(WEN), .REN_EN(REN_EN), .SAE_EN(SAE_EN), .WDE(WDE),
         .A_Q(A_Q), .D_Q(D_Q), .BUSY(BUSY)
     );
+
+    // Fire REN and SAE from CLK in their windows, as the macro does
+    lk_fire_model fire_ren (.CLK(CLK), .EN(REN_EN), .OUT(REN));
+    lk_fire_model fire_sae (.CLK(CLK), .EN(SAE_EN), .OUT(SAE));
 
     lk_array_model array (
         .PRE_N(PRE_N), .WEN(WEN), .REN(REN), .SAE(SAE), .WDE(WDE),
@@ -169,34 +174,38 @@ module tb_lk_ctrl;
     end
 
     // Compare the outputs with the phase table at mid-cycle
-    function automatic bit outputs_are(bit pre_n, bit wen, bit ren, bit sae, bit wde, bit busy);
+    // REN and SAE are the fired signals, and REN_EN and SAE_EN their windows.
+    function automatic bit outputs_are(bit pre_n, bit wen, bit ren, bit sae, bit wde, bit busy,
+                                       bit ren_en, bit sae_en);
         return PRE_N === pre_n && WEN === wen && REN === ren && SAE === sae
-            && WDE === wde && BUSY === busy;
+            && WDE === wde && BUSY === busy && REN_EN === ren_en && SAE_EN === sae_en;
     endfunction
 
     // WDE may hold for one edge in reset, and is checked by the reset tasks.
     always @(negedge CLK)
         if (!power_ok)
-            check(RESET_OUTPUTS, PRE_N === 1'b0 && WEN === 1'b0 && REN === 1'b0 && SAE === 1'b0 && BUSY === 1'b1,
-                  $sformatf("in reset: PRE_N %b WEN %b REN %b SAE %b BUSY %b", PRE_N, WEN, REN, SAE, BUSY));
+            check(RESET_OUTPUTS, PRE_N === 1'b0 && WEN === 1'b0 && REN === 1'b0 && SAE === 1'b0 && BUSY === 1'b1
+                  && REN_EN === 1'b0 && SAE_EN === 1'b0,
+                  $sformatf("in reset: PRE_N %b WEN %b REN %b (window %b) SAE %b (window %b) BUSY %b",
+                            PRE_N, WEN, REN, REN_EN, SAE, SAE_EN, BUSY));
         else if (ref_phase < 0)
-            check(IDLE_OUTPUTS, outputs_are(0, 0, 0, 0, 0, !ref_ready),
-                  $sformatf("ready %b: PRE_N %b WEN %b REN %b SAE %b WDE %b BUSY %b",
-                            ref_ready, PRE_N, WEN, REN, SAE, WDE, BUSY));
+            check(IDLE_OUTPUTS, outputs_are(0, 0, 0, 0, 0, !ref_ready, 0, 0),
+                  $sformatf("ready %b: PRE_N %b WEN %b REN %b (window %b) SAE %b (window %b) WDE %b BUSY %b",
+                            ref_ready, PRE_N, WEN, REN, REN_EN, SAE, SAE_EN, WDE, BUSY));
         else begin
             bit ok;
             case (ref_phase)
-                0: ok = outputs_are(1, 0, 0, 0, ref_we, 1);
-                1: ok = outputs_are(1, ref_we, !ref_we, 0, ref_we, 1);
-                2: ok = outputs_are(1, 0, 0, !ref_we, ref_we, 1);
-                default: ok = outputs_are(0, 0, 0, 0, 0, 0);
+                0: ok = outputs_are(1, 0, 0, 0, ref_we, 1, !ref_we, 0);
+                1: ok = outputs_are(1, ref_we, !ref_we, 0, ref_we, 1, !ref_we, !ref_we);
+                2: ok = outputs_are(1, 0, 0, !ref_we, ref_we, 1, 0, !ref_we);
+                default: ok = outputs_are(0, 0, 0, 0, 0, 0, 0, 0);
             endcase
             ok &= A_Q === ref_addr;
             if (ref_we)
                 ok &= D_Q === ref_data;
             check(PHASE_OUTPUTS, ok,
-                  $sformatf("phase %0d write %b: PRE_N %b WEN %b REN %b SAE %b WDE %b BUSY %b A_Q %h D_Q %h",
-                            ref_phase, ref_we, PRE_N, WEN, REN, SAE, WDE, BUSY, A_Q, D_Q));
+                  $sformatf("phase %0d write %b: PRE_N %b WEN %b REN %b (window %b) SAE %b (window %b) WDE %b BUSY %b A_Q %h D_Q %h",
+                            ref_phase, ref_we, PRE_N, WEN, REN, REN_EN, SAE, SAE_EN, WDE, BUSY, A_Q, D_Q));
             if (ref_phase == 3 && !ref_we && read_known)
                 check(DATA_READBACK, DOUT === read_expected,
                       $sformatf("row %0d read %h, expected %h", ref_addr, DOUT, read_expected));
@@ -393,11 +402,11 @@ module tb_lk_ctrl;
         #(0.05 * PERIOD);
         reset_fights += array.precharge_fights - fights_before;
         ok = PRE_N === 1'b0 && WEN === 1'b0 && REN === 1'b0 && SAE === 1'b0 && BUSY === 1'b1
-             && WDE === wde_before && A_Q === addr && D_Q === data_before;
+             && REN_EN === 1'b0 && SAE_EN === 1'b0 && WDE === wde_before && A_Q === addr && D_Q === data_before;
         @(negedge CLK);
         ok &= WDE === wde_before && A_Q === addr && D_Q === data_before;
         @(negedge CLK);
-        ok &= outputs_are(0, 0, 0, 0, 0, 1) && A_Q === '0 && D_Q === '0;
+        ok &= outputs_are(0, 0, 0, 0, 0, 1, 0, 0) && A_Q === '0 && D_Q === '0;
         check(check_id'(RESET_PHASE0 + phase), ok,
               $sformatf("write %b: PRE_N %b WEN %b REN %b SAE %b WDE %b BUSY %b A_Q %h D_Q %h",
                         we, PRE_N, WEN, REN, SAE, WDE, BUSY, A_Q, D_Q));

@@ -14,20 +14,20 @@ module tb_lk_ctrl_reset;
     logic        WE = 1'bx;
     logic [3:0]  A = 'x;
     logic [15:0] D = 'x;
-    wire         PRE_N, WEN, REN, SAE, WDE, BUSY;
+    wire         PRE_N, WEN, REN_EN, SAE_EN, WDE, BUSY;
     wire  [3:0]  A_Q;
     wire  [15:0] D_Q;
 
     lk_ctrl dut (
         .CLK(CLK), .RST_N(RST_N), .VDDP_OK(VDDP_OK), .CS(CS), .WE(WE), .A(A), .D(D),
-        .PRE_N(PRE_N), .WEN(WEN), .REN(REN), .SAE(SAE), .WDE(WDE),
+        .PRE_N(PRE_N), .WEN(WEN), .REN_EN(REN_EN), .SAE_EN(SAE_EN), .WDE(WDE),
         .A_Q(A_Q), .D_Q(D_Q), .BUSY(BUSY)
     );
 
     always #(PERIOD / 2) CLK = ~CLK;
 
     // Sample every output bit and remember each one seen unknown
-    wire [OUTPUT_BITS-1:0] outputs = {PRE_N, WEN, REN, SAE, WDE, BUSY, A_Q, D_Q};
+    wire [OUTPUT_BITS-1:0] outputs = {PRE_N, WEN, REN_EN, SAE_EN, WDE, BUSY, A_Q, D_Q};
     logic [OUTPUT_BITS-1:0] unknown = '0;
     int samples = 0;
 
@@ -36,8 +36,8 @@ module tb_lk_ctrl_reset;
             case (index)
                 25: return "PRE_N";
                 24: return "WEN";
-                23: return "REN";
-                22: return "SAE";
+                23: return "REN_EN";
+                22: return "SAE_EN";
                 21: return "WDE";
                 default: return "BUSY";
             endcase
