@@ -679,7 +679,16 @@ Sequencer outputs in the flow
 
 The first configuration of the stock flow on lk_ctrl gave the outputs half the cycle (an output delay of 1.0 ns), and the slow corner (1.08 V, 125 C) then missed setup by 0.30 ns (``make flow``). The slowest path was write_drive through an AND3, a NAND2 and the inv_8 of WEN, which arrives 1.25 ns after CLK including 0.39 ns of clock tree. The outputs now have 0.5 ns ahead of the next edge for the clamps, the decoder, the write drivers and the latches, and setup is met with 0.099 ns of slack. That budget is not checked against the periphery at the Liberty's slow corner, since the periphery is simulated only at the specification's corners.
 
-Two more failures were met while the flow was set up (``make flow``). The sized output drivers, once fixed against resizing, were skipped by the flow's own supply connection, so their VDD and VSS pins were left open. flow/keep_drivers.tcl now connects the supplies before it fixes the drivers. The platform's synthesis does not map the kit's clock gate (sg13g2_lgcp_1), so the enabled registers of the flow's block take multiplexers instead, and the flow's netlist is not the one that the transistor benches simulate. The flow's report reader checks only that both have the same ports and the same six sized drivers.
+Two more failures were met while the flow was set up (``make flow``). The sized output drivers, once fixed against resizing, were skipped by the flow's own supply connection, so their VDD and VSS pins were left open. flow/keep_drivers.tcl now connects the supplies before it fixes the drivers. The platform's synthesis does not map the kit's clock gate (sg13g2_lgcp_1), so the enabled registers of the flow's block take multiplexers instead, and the flow's netlist is not the one that the transistor benches simulate. Until then the flow's report reader checked only that both had the same ports and the same six sized drivers. The next section replaces that with the routed netlist itself.
+
+Sequencer as routed
+-------------------
+
+The benches first simulated lk_ctrl from a synthesis of its own, with CLK wired straight to every flop, while the routed block has a clock tree of two levels. ``make ctrl`` now runs the stock flow once and writes lk_ctrl's transistor netlist from the routed netlist, clock tree included, with each net's capacitance from the flow's extraction as one capacitor to VSS (192 cells, 217 nets, 521.6 fF of wire in all). The flow bench reads that same run and fails unless the simulated netlist is exactly its conversion. The flow takes 78 s user and 16 s system CPU on one thread. Its clock tree puts 0.36 ns in front of every output's launching flop at the Liberty's slow corner and 0.15 ns at the fast corner, 5% derate included (``signoff sim flow``).
+
+The kit's clock gate was first placed by hand, as a black box retyped before mapping like the sized drivers, to keep A_Q, the write flag and D_Q clocked only when they load. The clock tree step then built a tree of its own for the two gates and balanced the flops against it with two delay buffers and one more root buffer, which raised the flops' clock latency from 0.36 to 0.72 ns at the slow corner. Setup missed by 0.114 ns at the slow corner (WEN), and hold by 0.341 ns at the slow corner (WE to the write flag) and 0.117 ns at the fast one. The clock tree options for delay buffer derate (0, 0.0 and 0.01), level balancing and no insertion delay each still inserted both delay buffers in trial runs of that step. The block now takes the platform's multiplexers, which route with 0.026 ns of setup slack, 0.060 ns of hold slack and no violation. Those 21 flops are clocked on every cycle, so lk_ctrl's share of the read energy and its idle current rose; the read_energy and hold_idle figures in the README come from this block.
+
+OpenSTA writes the description of a long startpoint name, such as a flop of the reset synchroniser, on the next line of its path report, so the first latency reader failed on the real report. It now joins that line back to its startpoint.
 
 narrow_read_stack
 -----------------
