@@ -30,8 +30,8 @@ The plan was reviewed before any circuit was designed. Each finding below was wo
    * - DR4
      - serious
      - tt, N9 gated by q1. The read inverts but access time does not move, so the model's access row does not catch it.
-     - The model-moving fault is narrow_read_stack (read stack at a tenth of its width), caught by margin_low_mean_cold. The model bench prints its error on the delay after edge 2.
-     - not built yet: the fault and the model bench are on the pending list
+     - The model-moving fault is narrow_read_stack (read stack at a tenth of its width), caught by a read row. The model bench prints its error on the delay after edge 2.
+     - the planted fault narrow_read_stack (N9 and N10 at 0.15 um by 1.3 um), caught by access_bits_wrong_cold, and the model bench's printed edge2_error_pct beside model_access
    * - DR5
      - serious
      - CI on 8 cores. The first bench table came to 268 CPU-minutes plus 42 for faults.
@@ -112,3 +112,113 @@ The retention mode, the hold and retention benches, the tile's layout and the fl
      - All four PMOS sit in one NWell strip, so both sensitive pairs cannot sit at opposite ends of the cell.
      - The nodes are placed q1, qn1, q2, qn2 along the cell, and the layout script prints the least distance between the diffusions of each pair, at least 2 um.
      - ``make layout``, which prints 3.72 um and stops under 2 um, and its test in tests/test_lk_tile.py
+
+Review of the built design
+--------------------------
+
+The built macro was then read as at a design review, and its CI was run in a clean clone. Each case below was shown on the built files or in a run on a scratch copy. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - B1
+     - serious
+     - Two planted faults rebuilt the tile at the same moment in CI. The kit's PCell library writes and deletes one fixed file in the temporary folder, so the second KLayout drew nothing, exited 0, and its fault ran on the old GDS.
+     - Every KLayout run has a temporary folder of its own. The layout target deletes its GDS first and fails when KLayout reports an error or writes none (scripts/klayout_build.sh).
+     - tests/test_layout_build.py: two builds started at once in one tree both draw, and a build whose PCell library cannot load fails
+   * - B2
+     - serious
+     - ss_cold read of the slowest bit. The benches simulated lk_ctrl from synthesis with CLK wired straight to its flops, while the routed block has a clock tree of about 0.39 ns, and the control nets carried no wire.
+     - ``make ctrl`` writes lk_ctrl's netlist from the routed netlist with the flow's extracted net capacitance, the nets between undrawn blocks carry their estimated wire in lk_macro, and SAE and REN are fired from the CLK pin by lk_fire.
+     - read_access at every corner on the routed sequencer, and the flow bench, which fails unless the simulated netlist is the routed one converted
+   * - B3
+     - serious
+     - The model was compared with a read on the margin bench's circuit and took its sigmas from the margin bench, so a model that predicted nothing after edge 2 passed at tt.
+     - The model bench runs the access slice's slowest bit itself, takes its sigmas from its own mismatch runs of the read stack and the lone latch, and prints the error after edge 2.
+     - model_access, and the model bench's printed edge2_error_pct
+   * - B4
+     - serious
+     - A read at ss_cold with a strike on qn1. The strike bench's read timing, VREF capacitance and latch supply were not the macro's.
+     - The read cases take RWL and SAE from a short run of the macro's sequencer, firing gates, clamps and decoder at each corner, strike at RWL rise, mid-development and 0.1 ns before SAE, with the macro's VREF per latch and the latches on VDDP.
+     - seu_single_node and the strike bench's printed read errors
+   * - B5
+     - serious
+     - ff_hot, an all-zero read after an all-one read. The precharge's restore pulled VDDP to 66 mV above the detector's trip, which had no hysteresis and whose mismatch was never run.
+     - lk_detector switches its wide pull-up off once VDDP_OK is high, which gives at least 0.15 VDD of hysteresis at every corner.
+     - detector_hysteresis over 40 instances in one deck at every corner, access_vddp_min and the goal vddp_detector_headroom
+   * - B6
+     - minor
+     - lk_macro held a 0.1 Ohm ammeter, and the model's latch deck stood for 14 latches with a controlled source and set RBL with an ideal switch.
+     - The ammeter moved to the benches that read it, and the model's block runs use kit devices and real latches.
+     - reading circuits/lk_macro.spice and measure/model.py
+   * - B7
+     - minor
+     - The DR4 row said the model bench and narrow_read_stack were not built, the datasheet gave VDDP at rest as 0, and the design notes had the detector's trip and the droop the wrong way round.
+     - The text follows the runs.
+     - the DR4 row above, the datasheet's retention section and the design note on the power switch
+   * - B8
+     - minor
+     - The whole CI run took 206.6 to 228 CPU-minutes against 200, and narrow_read_stack reran 40 margin samples.
+     - narrow_read_stack aims at a one-run row of the access bench at ss_cold, and the whole run is held at 180 CPU-minutes.
+     - the README's run-time table
+
+Review of the plan's new parts
+------------------------------
+
+The fixes above and the plan's later parts were read by one reviewer who had no part in them, by reading and hand calculation. The plan carried every fix before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - serious
+     - SAE fired through the kit's clock gate inside lk_ctrl still carries the clock tree, because the tree step clusters the gate's clock pin under a leaf buffer, and the platform lists the clock gates as cells not to use.
+     - SAE and REN are fired by lk_fire in lk_macro on VDDP from the CLK pin, and lk_ctrl supplies only their windows. The flow prints each output's clock latency.
+     - read_access at every corner, and the flow bench's clock_latency figures
+   * - P2
+     - serious
+     - A gated clock lasts only while CLK is high, so REN fired that way falls near edge 2 and RBL floats for the rest of the development.
+     - Each fired signal is the gated clock OR its window, so REN holds until after edge 2 and SAE through phase 2. The datasheet states the duty cycle range, and one access run is made at its worst end.
+     - the margin rows, access_duty_cold at a duty cycle of 60%, and access_flip_margin
+   * - P3
+     - serious
+     - The self-test's port multiplexers on a supply that the host switches off leave SLEEP floating in retention.
+     - The multiplexers and their select stay on VDD behind clamps.
+     - not built yet: the self-test is on the pending list
+   * - P4
+     - serious
+     - The repairs add about 30 CPU-minutes to a run already over 200.
+     - Every addition comes with its cut, and the detector's samples are instances in one deck.
+     - the README's run-time table
+   * - P5
+     - serious
+     - Tiles placed at the frame pitch cannot abut, since the wordlines stop at the tap columns and the bitlines short of the precharge row.
+     - The tile gets its continuations drawn into itself.
+     - not built yet: the whole array is on the pending list
+   * - P6
+     - minor
+     - A self-test that paces on BUSY requests one edge late at slow corners.
+     - A fixed four-cycle schedule with BUSY checked at each request.
+     - not built yet: the self-test is on the pending list
+   * - P7
+     - minor
+     - Strike read times typed in per corner go stale when the sequencer changes.
+     - The strike bench runs the sequencer and decoder briefly at each corner to set its read times.
+     - seu_single_node, and tests/test_strike.py
+   * - P8
+     - minor
+     - An array with one VDD port loses the per-block supplies that R4's known-answer test reads.
+     - Each row of tiles keeps its own VDD.
+     - not built yet: the whole array is on the pending list
