@@ -196,7 +196,7 @@ The fixes above and the plan's later parts were read by one reviewer who had no 
      - serious
      - The self-test's port multiplexers on a supply that the host switches off leave SLEEP floating in retention.
      - The multiplexers and their select stay on VDD behind clamps.
-     - not built yet: the self-test is on the pending list
+     - not built yet, since the macro has no self-test so far
    * - P4
      - serious
      - The repairs add about 30 CPU-minutes to a run already over 200.
@@ -206,12 +206,12 @@ The fixes above and the plan's later parts were read by one reviewer who had no 
      - serious
      - Tiles placed at the frame pitch cannot abut, since the wordlines stop at the tap columns and the bitlines short of the precharge row.
      - The tile gets its continuations drawn into itself.
-     - not built yet: the whole array is on the pending list
+     - not built yet, since only the 4 x 4 tile is drawn so far
    * - P6
      - minor
      - A self-test that paces on BUSY requests one edge late at slow corners.
      - A fixed four-cycle schedule with BUSY checked at each request.
-     - not built yet: the self-test is on the pending list
+     - not built yet, since the macro has no self-test so far
    * - P7
      - minor
      - Strike read times typed in per corner go stale when the sequencer changes.
@@ -221,4 +221,4 @@ The fixes above and the plan's later parts were read by one reviewer who had no 
      - minor
      - An array with one VDD port loses the per-block supplies that R4's known-answer test reads.
      - Each row of tiles keeps its own VDD.
-     - not built yet: the whole array is on the pending list
+     - not built yet, since only the 4 x 4 tile is drawn so far
