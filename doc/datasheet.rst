@@ -116,6 +116,8 @@ A read precharges the read bitlines (RBL) until edge 0, raises the read wordline
      - From 6 ns after edge 0 of a read until edge 2 of the next read
    * - Access rate
      - One access every four cycles (8 ns)
+   * - Clock duty cycle
+     - CLK high for 40% to 60% of its period. The 60% end gives the firing gates of REN and SAE the shortest low phase in which to latch their windows, and row access_duty_cold reads at that end at ss_cold.
 
 The wordlines are never high while the precharge is on, so a read bitline never sees a path from VDDP to VSS. Outside an access the precharge is on, both wordlines of every row are low and the write drivers hold BL and BLB low.
 
