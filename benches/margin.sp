@@ -1,9 +1,9 @@
 Lilkeep read margin of one column against its sense latch trip point
 
 * Access timing
-* lk_ctrl and lk_decoder time the read of row 0 from a 500 MHz clock. The operating point
-* holds the sequencer in reset, so RST_N is released at once, and the request held on CS is
-* taken at edge 0 at 7 ns, the first edge after BUSY falls.
+* lk_ctrl, the firing gates and lk_decoder time the read of row 0 from a 500 MHz clock. The
+* operating point holds the sequencer in reset, so RST_N is released at once, and the request
+* held on CS is taken at edge 0 at 7 ns, the first edge after BUSY falls.
 .param tclk = 2n
 .param edge = 50p
 .param first_edge = {3.5*tclk}
@@ -98,22 +98,22 @@ ccol14 rbl14 0 15.0f
 ccol15 rbl15 0 15.0f
 
 * Sense latches on the common reference
-xsense0  rbl0  vref sae dout0  vdd 0 lk_sense
-xsense1  rbl1  vref sae dout1  vdd 0 lk_sense
-xsense2  rbl2  vref sae dout2  vdd 0 lk_sense
-xsense3  rbl3  vref sae dout3  vdd 0 lk_sense
-xsense4  rbl4  vref sae dout4  vdd 0 lk_sense
-xsense5  rbl5  vref sae dout5  vdd 0 lk_sense
-xsense6  rbl6  vref sae dout6  vdd 0 lk_sense
-xsense7  rbl7  vref sae dout7  vdd 0 lk_sense
-xsense8  rbl8  vref sae dout8  vdd 0 lk_sense
-xsense9  rbl9  vref sae dout9  vdd 0 lk_sense
-xsense10 rbl10 vref sae dout10 vdd 0 lk_sense
-xsense11 rbl11 vref sae dout11 vdd 0 lk_sense
-xsense12 rbl12 vref sae dout12 vdd 0 lk_sense
-xsense13 rbl13 vref sae dout13 vdd 0 lk_sense
-xsense14 rbl14 vref sae dout14 vdd 0 lk_sense
-xsense15 rbl15 vref sae dout15 vdd 0 lk_sense
+xsense0  rbl0  vref sae 0 dout0  vdd vdd 0 lk_sense
+xsense1  rbl1  vref sae 0 dout1  vdd vdd 0 lk_sense
+xsense2  rbl2  vref sae 0 dout2  vdd vdd 0 lk_sense
+xsense3  rbl3  vref sae 0 dout3  vdd vdd 0 lk_sense
+xsense4  rbl4  vref sae 0 dout4  vdd vdd 0 lk_sense
+xsense5  rbl5  vref sae 0 dout5  vdd vdd 0 lk_sense
+xsense6  rbl6  vref sae 0 dout6  vdd vdd 0 lk_sense
+xsense7  rbl7  vref sae 0 dout7  vdd vdd 0 lk_sense
+xsense8  rbl8  vref sae 0 dout8  vdd vdd 0 lk_sense
+xsense9  rbl9  vref sae 0 dout9  vdd vdd 0 lk_sense
+xsense10 rbl10 vref sae 0 dout10 vdd vdd 0 lk_sense
+xsense11 rbl11 vref sae 0 dout11 vdd vdd 0 lk_sense
+xsense12 rbl12 vref sae 0 dout12 vdd vdd 0 lk_sense
+xsense13 rbl13 vref sae 0 dout13 vdd vdd 0 lk_sense
+xsense14 rbl14 vref sae 0 dout14 vdd vdd 0 lk_sense
+xsense15 rbl15 vref sae 0 dout15 vdd vdd 0 lk_sense
 cdout0  dout0  0 10f
 cdout1  dout1  0 10f
 cdout2  dout2  0 10f
@@ -198,12 +198,23 @@ vpass_n pass_n_src 0 {vdd}
 * Latch 1 starts reset
 .ic v(xsense1.q)=0 v(xsense1.qb)={vdd}
 
-* Sequencer
-* VDDP is taken as good, and REN reaches the decoder through its clamp, as in the macro.
+* Sequencer and firing gates
+* VDDP is taken as good. REN and SAE are fired from the clock pin and REN reaches the
+* decoder through its clamp, with the macro's sizes and wire.
 xctrl clk rst_n vdd cs we a0 a1 a2 a3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ pre_n wen ren_ctrl sae wde a_q0 a_q1 a_q2 a_q3
++ pre_n wen ren_window sae_window wde a_q0 a_q1 a_q2 a_q3
 + d_q0 d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7 d_q8 d_q9 d_q10 d_q11 d_q12 d_q13 d_q14 d_q15 busy vdd 0 lk_ctrl
+xfire_ren clk ren_window ren_fire vdd 0 lk_fire ws=1u wn=0.6u wp=2u
+xfire_sae clk sae_window sae vdd 0 lk_fire ws=4u wn=3u wp=14u
+cclk_fire clk 0 10f
+cren_window ren_window 0 5f
+csae_window sae_window 0 5f
+cren_fire ren_fire 0 5f
+csae sae 0 40f
+cpre_n pre_n 0 40f
+cren ren 0 20f
+cwen wen 0 20f
 
 * Write driver inputs and BUSY
 * These never move in a read, so plain C stands for the 16 write drivers and the host.
@@ -225,7 +236,7 @@ cd_q13 d_q13 0 2f
 cd_q14 d_q14 0 2f
 cd_q15 d_q15 0 2f
 cbusy busy 0 10f
-xclamp_ren ren_ctrl 0 ren vdd 0 lk_clamp wg=1u wn=2u wp=4u
+xclamp_ren ren_fire 0 ren vdd 0 lk_clamp wg=1u wn=2u wp=4u
 
 * Row decoder
 xdecoder a_q0 a_q1 a_q2 a_q3 wen ren
@@ -397,8 +408,10 @@ meas tran sae_rise when v(sae)=$&half rise=1
 meas tran sae_start when v(sae)=$&tenth rise=1
 let rwl_delay_ns = (rwl_rise - clk_rwl)/1n
 let sae_delay_ns = (sae_rise - clk_sae)/1n
+let develop_ns = (sae_rise - rwl_rise)/1n
 print rwl_delay_ns
 print sae_delay_ns
+print develop_ns
 
 * Sample RBL and VREF as SAE starts to rise
 * The trials also sample as SAE starts, before the tail turns on and kicks either input.

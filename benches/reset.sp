@@ -16,8 +16,15 @@ Cbusy busy 0 10f
 Ciso_early iso_early 0 10f
 Ciso_late iso_late 0 40f
 Xctrl clk rst_n vddp_ok cs we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ pre_n wen_ctrl ren_ctrl sae wde_ctrl a_q_ctrl0 a_q_ctrl1 a_q_ctrl2 a_q_ctrl3
++ pre_n wen_ctrl ren_window sae_window wde_ctrl a_q_ctrl0 a_q_ctrl1 a_q_ctrl2 a_q_ctrl3
 + d_q_ctrl0 d_q_ctrl1 d_q_ctrl2 d_q_ctrl3 d_q_ctrl4 d_q_ctrl5 d_q_ctrl6 d_q_ctrl7 d_q_ctrl8 d_q_ctrl9 d_q_ctrl10 d_q_ctrl11 d_q_ctrl12 d_q_ctrl13 d_q_ctrl14 d_q_ctrl15 busy_ctrl vddp 0 lk_ctrl
+
+* REN's firing gate, sized as in the macro
+* The bench holds no sense latch, so the SAE window carries only its wire.
+Xfire_ren clk ren_window ren_fire vddp 0 lk_fire ws=1u wn=0.6u wp=2u
+Cren_window ren_window 0 5f
+Csae_window sae_window 0 5f
+Cren_fire ren_fire 0 5f
 Rd0 d0 0 500
 Rd1 d1 0 500
 Rd2 d2 0 500
@@ -33,7 +40,7 @@ Rd11 d11 0 500
 
 * Clamps, sized as in the macro
 Xclamp_wen wen_ctrl iso_early wen vdd 0 lk_clamp wg=0.6u wn=1u wp=2u
-Xclamp_ren ren_ctrl iso_early ren vdd 0 lk_clamp wg=1u wn=2u wp=4u
+Xclamp_ren ren_fire iso_early ren vdd 0 lk_clamp wg=1u wn=2u wp=4u
 Xclamp_a0 a_q_ctrl0 iso_late a_q0 vdd 0 lk_clamp
 Xclamp_a1 a_q_ctrl1 iso_late a_q1 vdd 0 lk_clamp
 Xclamp_a2 a_q_ctrl2 iso_late a_q2 vdd 0 lk_clamp

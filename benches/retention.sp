@@ -71,10 +71,11 @@ Vtclk_probe tclk_probe 0 {tclk}
 Vword_probe word_probe 0 {word}
 
 * Collapsed state
-* VDDP, every RBL and the sequencer's supply and outputs start at 0. The rest of the
-* VDDP domain follows in the operating point, since the header is off.
-.ic v(xmacro.vddp)=0 v(xmacro.vddp_ctrl)=0 v(xmacro.pre_n)=0 v(xmacro.sae)=0 v(xmacro.busy_ctrl)=0
-.ic v(xmacro.wen_ctrl)=0 v(xmacro.ren_ctrl)=0 v(xmacro.wde_ctrl)=0 v(xmacro.a_q_ctrl0)=0 v(xmacro.a_q_ctrl1)=0 v(xmacro.a_q_ctrl2)=0 v(xmacro.a_q_ctrl3)=0
+* VDDP, every RBL and the outputs of the sequencer and the firing gates start at 0. The
+* rest of the VDDP domain follows in the operating point, since the header is off.
+.ic v(xmacro.vddp)=0 v(xmacro.pre_n)=0 v(xmacro.sae)=0 v(xmacro.busy_ctrl)=0
+.ic v(xmacro.ren_window)=0 v(xmacro.sae_window)=0 v(xmacro.ren_fire)=0
+.ic v(xmacro.wen_ctrl)=0 v(xmacro.wde_ctrl)=0 v(xmacro.a_q_ctrl0)=0 v(xmacro.a_q_ctrl1)=0 v(xmacro.a_q_ctrl2)=0 v(xmacro.a_q_ctrl3)=0
 .ic v(xmacro.d_q_ctrl0)=0 v(xmacro.d_q_ctrl1)=0 v(xmacro.d_q_ctrl2)=0 v(xmacro.d_q_ctrl3)=0 v(xmacro.d_q_ctrl4)=0 v(xmacro.d_q_ctrl5)=0 v(xmacro.d_q_ctrl6)=0 v(xmacro.d_q_ctrl7)=0 v(xmacro.d_q_ctrl8)=0 v(xmacro.d_q_ctrl9)=0 v(xmacro.d_q_ctrl10)=0 v(xmacro.d_q_ctrl11)=0 v(xmacro.d_q_ctrl12)=0 v(xmacro.d_q_ctrl13)=0 v(xmacro.d_q_ctrl14)=0 v(xmacro.d_q_ctrl15)=0
 .ic v(xmacro.rbl0)=0 v(xmacro.rbl1)=0 v(xmacro.rbl2)=0 v(xmacro.rbl3)=0 v(xmacro.rbl4)=0 v(xmacro.rbl5)=0 v(xmacro.rbl6)=0 v(xmacro.rbl7)=0 v(xmacro.rbl8)=0 v(xmacro.rbl9)=0 v(xmacro.rbl10)=0 v(xmacro.rbl11)=0 v(xmacro.rbl12)=0 v(xmacro.rbl13)=0 v(xmacro.rbl14)=0 v(xmacro.rbl15)=0
 .ic v(xmacro.xsense0.q)=0 v(xmacro.xsense0.qb)=0 v(xmacro.xsense1.q)=0 v(xmacro.xsense1.qb)=0 v(xmacro.xsense2.q)=0 v(xmacro.xsense2.qb)=0 v(xmacro.xsense3.q)=0 v(xmacro.xsense3.qb)=0 v(xmacro.xsense4.q)=0 v(xmacro.xsense4.qb)=0 v(xmacro.xsense5.q)=0 v(xmacro.xsense5.qb)=0 v(xmacro.xsense6.q)=0 v(xmacro.xsense6.qb)=0 v(xmacro.xsense7.q)=0 v(xmacro.xsense7.qb)=0

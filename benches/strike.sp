@@ -11,25 +11,25 @@ Xpre0_1 pre_n rbl0 vddp vdd lk_precharge
 Xpre0_2 pre_n rbl0 vddp vdd lk_precharge
 Xpre0_3 pre_n rbl0 vddp vdd lk_precharge
 Xdriver0 data wde bl0 blb0 vdd 0 lk_write_driver
-Xsense0 rbl0 vref sae dout0 vdd 0 lk_sense
+Xsense0 rbl0 vref sae 0 dout0 vdd vdd 0 lk_sense
 Cdout0 dout0 0 10f
 Xpre1_1 pre_n rbl1 vddp vdd lk_precharge
 Xpre1_2 pre_n rbl1 vddp vdd lk_precharge
 Xpre1_3 pre_n rbl1 vddp vdd lk_precharge
 Xdriver1 data wde bl1 blb1 vdd 0 lk_write_driver
-Xsense1 rbl1 vref sae dout1 vdd 0 lk_sense
+Xsense1 rbl1 vref sae 0 dout1 vdd vdd 0 lk_sense
 Cdout1 dout1 0 10f
 Xpre2_1 pre_n rbl2 vddp vdd lk_precharge
 Xpre2_2 pre_n rbl2 vddp vdd lk_precharge
 Xpre2_3 pre_n rbl2 vddp vdd lk_precharge
 Xdriver2 data wde bl2 blb2 vdd 0 lk_write_driver
-Xsense2 rbl2 vref sae dout2 vdd 0 lk_sense
+Xsense2 rbl2 vref sae 0 dout2 vdd vdd 0 lk_sense
 Cdout2 dout2 0 10f
 Xpre3_1 pre_n rbl3 vddp vdd lk_precharge
 Xpre3_2 pre_n rbl3 vddp vdd lk_precharge
 Xpre3_3 pre_n rbl3 vddp vdd lk_precharge
 Xdriver3 data wde bl3 blb3 vdd 0 lk_write_driver
-Xsense3 rbl3 vref sae dout3 vdd 0 lk_sense
+Xsense3 rbl3 vref sae 0 dout3 vdd vdd 0 lk_sense
 Cdout3 dout3 0 10f
 
 * Other 12 cells of each column: access and read-port drains, and their wire at the extracted

@@ -12,18 +12,35 @@ Ciso_early ISO_EARLY VSS 10f
 Ciso_late ISO_LATE VSS 40f
 
 * Sequencer and input registers on VDDP
-* Its supply strap is a wire of 0.1 Ohm whose current the access bench saves, so the
-* sequencer's share of the read energy can be read apart.
-Rctrl_strap VDDP vddp_ctrl 0.1
 Xctrl CLK RST_N VDDP_OK CS WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
-+ PRE_N wen_ctrl ren_ctrl SAE wde_ctrl a_q_ctrl0 a_q_ctrl1 a_q_ctrl2 a_q_ctrl3
++ PRE_N wen_ctrl ren_window sae_window wde_ctrl a_q_ctrl0 a_q_ctrl1 a_q_ctrl2 a_q_ctrl3
 + d_q_ctrl0 d_q_ctrl1 d_q_ctrl2 d_q_ctrl3 d_q_ctrl4 d_q_ctrl5 d_q_ctrl6 d_q_ctrl7
-+ d_q_ctrl8 d_q_ctrl9 d_q_ctrl10 d_q_ctrl11 d_q_ctrl12 d_q_ctrl13 d_q_ctrl14 d_q_ctrl15 busy_ctrl vddp_ctrl VSS lk_ctrl
++ d_q_ctrl8 d_q_ctrl9 d_q_ctrl10 d_q_ctrl11 d_q_ctrl12 d_q_ctrl13 d_q_ctrl14 d_q_ctrl15 busy_ctrl VDDP VSS lk_ctrl
+
+* Firing gates of REN and SAE on VDDP, fed from the CLK pin
+* The sequencer's clock tree stands only in front of the windows, which settle a cycle
+* ahead of their edges. The REN gate drives its clamp's NAND2 (1 um) and 5 fF. The SAE
+* gate drives 16 latch tails and 40 fF, which draw about 175 fC per edge at ss_cold, so its
+* output PMOS is 1.5 times that of a sg13g2_buf_8.
+Xfire_ren CLK ren_window ren_fire VDDP VSS lk_fire ws=1u wn=0.6u wp=2u
+Xfire_sae CLK sae_window SAE VDDP VSS lk_fire ws=4u wn=3u wp=14u
+
+* Wire estimates of the sequencer's outputs, plain C
+* The firing gates and the REN clamp sit beside the sequencer, so their windows and the
+* gated REN carry 5 fF each and the CLK branch to the gates 10 fF.
+Cclk_fire CLK VSS 10f
+Cren_window ren_window VSS 5f
+Csae_window sae_window VSS 5f
+Cren_fire ren_fire VSS 5f
+Csae SAE VSS 40f
+Cpre_n PRE_N VSS 40f
 
 * Clamps of the wordline enables, on the early isolation
 * Each drives 16 row gates and 20 fF of wire. REN is on the read path and gets more.
 Xclamp_wen wen_ctrl ISO_EARLY WEN VDD VSS lk_clamp wg=0.6u wn=1u wp=2u
-Xclamp_ren ren_ctrl ISO_EARLY REN VDD VSS lk_clamp wg=1u wn=2u wp=4u
+Xclamp_ren ren_fire ISO_EARLY REN VDD VSS lk_clamp wg=1u wn=2u wp=4u
+Cwen WEN VSS 20f
+Cren REN VSS 20f
 
 * Clamps of the address and the write data, on the late isolation
 * WDE drives 16 write drivers and 40 fF of wire. The others drive one gate group each.
@@ -32,6 +49,11 @@ Xclamp_a1 a_q_ctrl1 ISO_LATE A_Q1 VDD VSS lk_clamp
 Xclamp_a2 a_q_ctrl2 ISO_LATE A_Q2 VDD VSS lk_clamp
 Xclamp_a3 a_q_ctrl3 ISO_LATE A_Q3 VDD VSS lk_clamp
 Xclamp_wde wde_ctrl ISO_LATE WDE VDD VSS lk_clamp wg=0.6u wn=1u wp=2u
+Ca_q0 A_Q0 VSS 15f
+Ca_q1 A_Q1 VSS 15f
+Ca_q2 A_Q2 VSS 15f
+Ca_q3 A_Q3 VSS 15f
+Cwde WDE VSS 40f
 
 * Row decoder
 Xdecoder A_Q0 A_Q1 A_Q2 A_Q3 WEN REN
@@ -308,72 +330,89 @@ Cwire_wwl15 WWL15 VSS 38.9f
 Cwire_rwl15 RWL15 VSS 19.4f
 
 * Column periphery
-* The write drivers stay on VDD and the sense latches are on VDDP. D_Q and DOUT are
-* clamped at the drivers and the outputs, so DOUT is held low in retention.
+* The write drivers stay on VDD and the sense latches are on VDDP. D_Q is clamped at the
+* drivers, and each latch's output stage on VDD holds DOUT low in retention. D_Q carries
+* 15 fF of wire and DOUT 10 fF inside the macro.
 Xclamp_d0 d_q_ctrl0 ISO_LATE D_Q0 VDD VSS lk_clamp
+Cd_q0 D_Q0 VSS 15f
 Xdriver0 D_Q0 WDE BL0 BLB0 VDD VSS lk_write_driver
-Xsense0 RBL0 VREF SAE dout_sense0 VDDP VSS lk_sense
-Xclamp_dout0 dout_sense0 ISO_LATE DOUT0 VDD VSS lk_clamp wn=0.6u wp=1.2u
+Xsense0 RBL0 VREF SAE ISO_LATE DOUT0 VDDP VDD VSS lk_sense
+Cdout0 DOUT0 VSS 10f
 Xclamp_d1 d_q_ctrl1 ISO_LATE D_Q1 VDD VSS lk_clamp
+Cd_q1 D_Q1 VSS 15f
 Xdriver1 D_Q1 WDE BL1 BLB1 VDD VSS lk_write_driver
-Xsense1 RBL1 VREF SAE dout_sense1 VDDP VSS lk_sense
-Xclamp_dout1 dout_sense1 ISO_LATE DOUT1 VDD VSS lk_clamp wn=0.6u wp=1.2u
+Xsense1 RBL1 VREF SAE ISO_LATE DOUT1 VDDP VDD VSS lk_sense
+Cdout1 DOUT1 VSS 10f
 Xclamp_d2 d_q_ctrl2 ISO_LATE D_Q2 VDD VSS lk_clamp
+Cd_q2 D_Q2 VSS 15f
 Xdriver2 D_Q2 WDE BL2 BLB2 VDD VSS lk_write_driver
-Xsense2 RBL2 VREF SAE dout_sense2 VDDP VSS lk_sense
-Xclamp_dout2 dout_sense2 ISO_LATE DOUT2 VDD VSS lk_clamp wn=0.6u wp=1.2u
+Xsense2 RBL2 VREF SAE ISO_LATE DOUT2 VDDP VDD VSS lk_sense
+Cdout2 DOUT2 VSS 10f
 Xclamp_d3 d_q_ctrl3 ISO_LATE D_Q3 VDD VSS lk_clamp
+Cd_q3 D_Q3 VSS 15f
 Xdriver3 D_Q3 WDE BL3 BLB3 VDD VSS lk_write_driver
-Xsense3 RBL3 VREF SAE dout_sense3 VDDP VSS lk_sense
-Xclamp_dout3 dout_sense3 ISO_LATE DOUT3 VDD VSS lk_clamp wn=0.6u wp=1.2u
+Xsense3 RBL3 VREF SAE ISO_LATE DOUT3 VDDP VDD VSS lk_sense
+Cdout3 DOUT3 VSS 10f
 Xclamp_d4 d_q_ctrl4 ISO_LATE D_Q4 VDD VSS lk_clamp
+Cd_q4 D_Q4 VSS 15f
 Xdriver4 D_Q4 WDE BL4 BLB4 VDD VSS lk_write_driver
-Xsense4 RBL4 VREF SAE dout_sense4 VDDP VSS lk_sense
-Xclamp_dout4 dout_sense4 ISO_LATE DOUT4 VDD VSS lk_clamp wn=0.6u wp=1.2u
+Xsense4 RBL4 VREF SAE ISO_LATE DOUT4 VDDP VDD VSS lk_sense
+Cdout4 DOUT4 VSS 10f
 Xclamp_d5 d_q_ctrl5 ISO_LATE D_Q5 VDD VSS lk_clamp
+Cd_q5 D_Q5 VSS 15f
 Xdriver5 D_Q5 WDE BL5 BLB5 VDD VSS lk_write_driver
-Xsense5 RBL5 VREF SAE dout_sense5 VDDP VSS lk_sense
-Xclamp_dout5 dout_sense5 ISO_LATE DOUT5 VDD VSS lk_clamp wn=0.6u wp=1.2u
+Xsense5 RBL5 VREF SAE ISO_LATE DOUT5 VDDP VDD VSS lk_sense
+Cdout5 DOUT5 VSS 10f
 Xclamp_d6 d_q_ctrl6 ISO_LATE D_Q6 VDD VSS lk_clamp
+Cd_q6 D_Q6 VSS 15f
 Xdriver6 D_Q6 WDE BL6 BLB6 VDD VSS lk_write_driver
-Xsense6 RBL6 VREF SAE dout_sense6 VDDP VSS lk_sense
-Xclamp_dout6 dout_sense6 ISO_LATE DOUT6 VDD VSS lk_clamp wn=0.6u wp=1.2u
+Xsense6 RBL6 VREF SAE ISO_LATE DOUT6 VDDP VDD VSS lk_sense
+Cdout6 DOUT6 VSS 10f
 Xclamp_d7 d_q_ctrl7 ISO_LATE D_Q7 VDD VSS lk_clamp
+Cd_q7 D_Q7 VSS 15f
 Xdriver7 D_Q7 WDE BL7 BLB7 VDD VSS lk_write_driver
-Xsense7 RBL7 VREF SAE dout_sense7 VDDP VSS lk_sense
-Xclamp_dout7 dout_sense7 ISO_LATE DOUT7 VDD VSS lk_clamp wn=0.6u wp=1.2u
+Xsense7 RBL7 VREF SAE ISO_LATE DOUT7 VDDP VDD VSS lk_sense
+Cdout7 DOUT7 VSS 10f
 Xclamp_d8 d_q_ctrl8 ISO_LATE D_Q8 VDD VSS lk_clamp
+Cd_q8 D_Q8 VSS 15f
 Xdriver8 D_Q8 WDE BL8 BLB8 VDD VSS lk_write_driver
-Xsense8 RBL8 VREF SAE dout_sense8 VDDP VSS lk_sense
-Xclamp_dout8 dout_sense8 ISO_LATE DOUT8 VDD VSS lk_clamp wn=0.6u wp=1.2u
+Xsense8 RBL8 VREF SAE ISO_LATE DOUT8 VDDP VDD VSS lk_sense
+Cdout8 DOUT8 VSS 10f
 Xclamp_d9 d_q_ctrl9 ISO_LATE D_Q9 VDD VSS lk_clamp
+Cd_q9 D_Q9 VSS 15f
 Xdriver9 D_Q9 WDE BL9 BLB9 VDD VSS lk_write_driver
-Xsense9 RBL9 VREF SAE dout_sense9 VDDP VSS lk_sense
-Xclamp_dout9 dout_sense9 ISO_LATE DOUT9 VDD VSS lk_clamp wn=0.6u wp=1.2u
+Xsense9 RBL9 VREF SAE ISO_LATE DOUT9 VDDP VDD VSS lk_sense
+Cdout9 DOUT9 VSS 10f
 Xclamp_d10 d_q_ctrl10 ISO_LATE D_Q10 VDD VSS lk_clamp
+Cd_q10 D_Q10 VSS 15f
 Xdriver10 D_Q10 WDE BL10 BLB10 VDD VSS lk_write_driver
-Xsense10 RBL10 VREF SAE dout_sense10 VDDP VSS lk_sense
-Xclamp_dout10 dout_sense10 ISO_LATE DOUT10 VDD VSS lk_clamp wn=0.6u wp=1.2u
+Xsense10 RBL10 VREF SAE ISO_LATE DOUT10 VDDP VDD VSS lk_sense
+Cdout10 DOUT10 VSS 10f
 Xclamp_d11 d_q_ctrl11 ISO_LATE D_Q11 VDD VSS lk_clamp
+Cd_q11 D_Q11 VSS 15f
 Xdriver11 D_Q11 WDE BL11 BLB11 VDD VSS lk_write_driver
-Xsense11 RBL11 VREF SAE dout_sense11 VDDP VSS lk_sense
-Xclamp_dout11 dout_sense11 ISO_LATE DOUT11 VDD VSS lk_clamp wn=0.6u wp=1.2u
+Xsense11 RBL11 VREF SAE ISO_LATE DOUT11 VDDP VDD VSS lk_sense
+Cdout11 DOUT11 VSS 10f
 Xclamp_d12 d_q_ctrl12 ISO_LATE D_Q12 VDD VSS lk_clamp
+Cd_q12 D_Q12 VSS 15f
 Xdriver12 D_Q12 WDE BL12 BLB12 VDD VSS lk_write_driver
-Xsense12 RBL12 VREF SAE dout_sense12 VDDP VSS lk_sense
-Xclamp_dout12 dout_sense12 ISO_LATE DOUT12 VDD VSS lk_clamp wn=0.6u wp=1.2u
+Xsense12 RBL12 VREF SAE ISO_LATE DOUT12 VDDP VDD VSS lk_sense
+Cdout12 DOUT12 VSS 10f
 Xclamp_d13 d_q_ctrl13 ISO_LATE D_Q13 VDD VSS lk_clamp
+Cd_q13 D_Q13 VSS 15f
 Xdriver13 D_Q13 WDE BL13 BLB13 VDD VSS lk_write_driver
-Xsense13 RBL13 VREF SAE dout_sense13 VDDP VSS lk_sense
-Xclamp_dout13 dout_sense13 ISO_LATE DOUT13 VDD VSS lk_clamp wn=0.6u wp=1.2u
+Xsense13 RBL13 VREF SAE ISO_LATE DOUT13 VDDP VDD VSS lk_sense
+Cdout13 DOUT13 VSS 10f
 Xclamp_d14 d_q_ctrl14 ISO_LATE D_Q14 VDD VSS lk_clamp
+Cd_q14 D_Q14 VSS 15f
 Xdriver14 D_Q14 WDE BL14 BLB14 VDD VSS lk_write_driver
-Xsense14 RBL14 VREF SAE dout_sense14 VDDP VSS lk_sense
-Xclamp_dout14 dout_sense14 ISO_LATE DOUT14 VDD VSS lk_clamp wn=0.6u wp=1.2u
+Xsense14 RBL14 VREF SAE ISO_LATE DOUT14 VDDP VDD VSS lk_sense
+Cdout14 DOUT14 VSS 10f
 Xclamp_d15 d_q_ctrl15 ISO_LATE D_Q15 VDD VSS lk_clamp
+Cd_q15 D_Q15 VSS 15f
 Xdriver15 D_Q15 WDE BL15 BLB15 VDD VSS lk_write_driver
-Xsense15 RBL15 VREF SAE dout_sense15 VDDP VSS lk_sense
-Xclamp_dout15 dout_sense15 ISO_LATE DOUT15 VDD VSS lk_clamp wn=0.6u wp=1.2u
+Xsense15 RBL15 VREF SAE ISO_LATE DOUT15 VDDP VDD VSS lk_sense
+Cdout15 DOUT15 VSS 10f
 
 * VREF decoupling, 0.30 pF or 16 RBL capacitances of about 20 fF, so the kick of 16 latches stays common mode
 XCvref VREF VSS cap_cmim w=14u l=14u

@@ -80,7 +80,7 @@ def delay_lines(delays):
 
 
 def sequencer_deck(header, netlist):
-    """lk_ctrl, the REN clamp and the decoder, with the latches, precharge and row 0 as gate loads."""
+    """lk_ctrl, its firing gates, the REN clamp and the decoder, with latches, precharge and row 0 as gate loads."""
     data = " ".join(["d"] * 16)
     return f"""Lilkeep model sequencer timing
 .include {header}
@@ -108,8 +108,10 @@ rd 0 d 500
 
 * Sequencer
 xctrl clk rst_n vdd cs we a0 a1 a2 a3 {data}
-+ pre_n wen ren_ctrl sae wde a_q0 a_q1 a_q2 a_q3
++ pre_n wen ren_window sae_window wde a_q0 a_q1 a_q2 a_q3
 + d_q0 d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7 d_q8 d_q9 d_q10 d_q11 d_q12 d_q13 d_q14 d_q15 busy vdd 0 lk_ctrl
+xfire_ren clk ren_window ren_ctrl vdd 0 lk_fire ws=1u wn=0.6u wp=2u
+xfire_sae clk sae_window sae vdd 0 lk_fire ws=4u wn=3u wp=14u
 cwde wde 0 40f
 cbusy busy 0 10f
 {chr(10).join(f"cd_q{bit} d_q{bit} 0 2f" for bit in range(16))}
@@ -229,14 +231,14 @@ def column_deck(header, netlist):
             f"xrest{column} rbl{column} 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=12",
             *[f"xpre{column}{part} pre_n rbl{column} vdd vdd lk_precharge" for part in "abc"],
             f"crest{column} rbl{column} 0 11.3f",
-            f"xsense{column} rbl{column} vref sae dout{column} vdd 0 lk_sense",
+            f"xsense{column} rbl{column} vref sae 0 dout{column} vdd vdd 0 lk_sense",
             f"cdout{column} dout{column} 0 10f",
         ]
     lines += [
         "",
         "* A lone latch input for its own capacitance",
         "vlatch latch_in 0 {vdd}",
-        "xprobe latch_in vref sae probe_out vdd 0 lk_sense",
+        "xprobe latch_in vref sae 0 probe_out vdd vdd 0 lk_sense",
         "cprobe probe_out 0 10f",
         "",
         "* Stored data, and the pair cell on its two meters",
@@ -363,8 +365,8 @@ crbl_high rbl_high 0 {float_cap_ff:.3f}f
 
 * SAE as the sequencer drives it
 vsae sae 0 pwl(0 0 {sae})
-xlow rbl_low vref_low sae dout_low vdd 0 lk_sense
-xhigh rbl_high vref_high sae dout_high vdd 0 lk_sense
+xlow rbl_low vref_low sae 0 dout_low vdd vdd 0 lk_sense
+xhigh rbl_high vref_high sae 0 dout_high vdd vdd 0 lk_sense
 cdout_low dout_low 0 10f
 cdout_high dout_high 0 10f
 
