@@ -2,7 +2,7 @@ Lilkeep access bench: read access time and read energy
 
 .include $ROOT/circuits/lk_macro.spice
 
-.param tclk=2n
+.param tclk=2n duty=0.5
 .param access={4*tclk} first_edge={4.5*tclk}
 
 * Macro slice, DOUT loaded with 10 fF each
@@ -33,21 +33,21 @@ Vdd vdd 0 {vdd}
 Vref vref_source 0 {0.65*vdd}
 Rref vref_source vref 5k
 
-* Clock, rising edges at tclk/2 + k tclk
-Vclk clk_source 0 pulse(0 {vdd} {tclk/2} 50p 50p {tclk/2-50p} {tclk})
+* Clock, rising edges at tclk/2 + k tclk, high for duty*tclk at half swing
+Vclk clk_source 0 pulse(0 {vdd} {tclk/2} 50p 50p {duty*tclk-50p} {tclk})
 Rclk clk_source clk 500
 
 * SLEEP held low
 Rsleep sleep 0 500
 
-* Reset, released on a falling clock edge
+* Reset, released half a cycle after a rising edge
 * The sequencer leaves reset two edges later and takes requests from the third, edge 0.
 Vrst rst_source 0 pwl(0 0 {tclk} 0 {tclk+50p} {vdd})
 Rrst rst_source rst_n 500
 
 * Four accesses to row 15 back to back: write ones, read, write zeros, read
-* Requests rise on the falling clock edge ahead of the first edge 0, and every other input
-* moves on the falling edge 1.5 cycles ahead of its edge 0.
+* Requests rise half a cycle ahead of the first edge 0, and every other input moves 1.5
+* cycles ahead of its edge 0, whatever the duty cycle.
 Vcs cs_source 0 pwl(0 0 {first_edge-0.5*tclk} 0 {first_edge-0.5*tclk+50p} {vdd} {first_edge+3*access+2.5*tclk} {vdd} {first_edge+3*access+2.5*tclk+50p} 0)
 Rcs cs_source cs 500
 Vwe we_source 0 pwl(0 0 {first_edge-0.5*tclk} 0 {first_edge-0.5*tclk+50p} {vdd}
@@ -155,13 +155,17 @@ Vfirst_edge_probe first_edge_probe 0 {first_edge}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(tclk_probe) v(first_edge_probe) v(clk) i(vdd) @r.xmacro.rctrl_strap[i] v(xmacro.vddp) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-save v(xmacro.xsense0.set_n) v(xmacro.xsense0.reset_n) v(xmacro.xsense1.set_n) v(xmacro.xsense1.reset_n) v(xmacro.xsense2.set_n) v(xmacro.xsense2.reset_n) v(xmacro.xsense3.set_n) v(xmacro.xsense3.reset_n)
-save v(xmacro.xsense4.set_n) v(xmacro.xsense4.reset_n) v(xmacro.xsense5.set_n) v(xmacro.xsense5.reset_n) v(xmacro.xsense6.set_n) v(xmacro.xsense6.reset_n) v(xmacro.xsense7.set_n) v(xmacro.xsense7.reset_n)
-save v(xmacro.xsense8.set_n) v(xmacro.xsense8.reset_n) v(xmacro.xsense9.set_n) v(xmacro.xsense9.reset_n) v(xmacro.xsense10.set_n) v(xmacro.xsense10.reset_n) v(xmacro.xsense11.set_n) v(xmacro.xsense11.reset_n)
-save v(xmacro.xsense12.set_n) v(xmacro.xsense12.reset_n) v(xmacro.xsense13.set_n) v(xmacro.xsense13.reset_n) v(xmacro.xsense14.set_n) v(xmacro.xsense14.reset_n) v(xmacro.xsense15.set_n) v(xmacro.xsense15.reset_n)
+save v(tclk_probe) v(first_edge_probe) v(clk) i(vdd) v(xmacro.vddp) v(xmacro.sae) v(xmacro.rwl15) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+save v(xmacro.xsense0.set_n) v(xmacro.xsense0.reset_n) v(xmacro.xsense0.q) v(xmacro.xsense0.qb) v(xmacro.xsense1.set_n) v(xmacro.xsense1.reset_n) v(xmacro.xsense1.q) v(xmacro.xsense1.qb)
+save v(xmacro.xsense2.set_n) v(xmacro.xsense2.reset_n) v(xmacro.xsense2.q) v(xmacro.xsense2.qb) v(xmacro.xsense3.set_n) v(xmacro.xsense3.reset_n) v(xmacro.xsense3.q) v(xmacro.xsense3.qb)
+save v(xmacro.xsense4.set_n) v(xmacro.xsense4.reset_n) v(xmacro.xsense4.q) v(xmacro.xsense4.qb) v(xmacro.xsense5.set_n) v(xmacro.xsense5.reset_n) v(xmacro.xsense5.q) v(xmacro.xsense5.qb)
+save v(xmacro.xsense6.set_n) v(xmacro.xsense6.reset_n) v(xmacro.xsense6.q) v(xmacro.xsense6.qb) v(xmacro.xsense7.set_n) v(xmacro.xsense7.reset_n) v(xmacro.xsense7.q) v(xmacro.xsense7.qb)
+save v(xmacro.xsense8.set_n) v(xmacro.xsense8.reset_n) v(xmacro.xsense8.q) v(xmacro.xsense8.qb) v(xmacro.xsense9.set_n) v(xmacro.xsense9.reset_n) v(xmacro.xsense9.q) v(xmacro.xsense9.qb)
+save v(xmacro.xsense10.set_n) v(xmacro.xsense10.reset_n) v(xmacro.xsense10.q) v(xmacro.xsense10.qb) v(xmacro.xsense11.set_n) v(xmacro.xsense11.reset_n) v(xmacro.xsense11.q) v(xmacro.xsense11.qb)
+save v(xmacro.xsense12.set_n) v(xmacro.xsense12.reset_n) v(xmacro.xsense12.q) v(xmacro.xsense12.qb) v(xmacro.xsense13.set_n) v(xmacro.xsense13.reset_n) v(xmacro.xsense13.q) v(xmacro.xsense13.qb)
+save v(xmacro.xsense14.set_n) v(xmacro.xsense14.reset_n) v(xmacro.xsense14.q) v(xmacro.xsense14.qb) v(xmacro.xsense15.set_n) v(xmacro.xsense15.reset_n) v(xmacro.xsense15.q) v(xmacro.xsense15.qb)
 run
-wrdata access.txt v(tclk_probe) v(first_edge_probe) v(clk) i(vdd) @r.xmacro.rctrl_strap[i] v(xmacro.vddp) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xmacro.xsense0.set_n) v(xmacro.xsense0.reset_n) v(xmacro.xsense1.set_n) v(xmacro.xsense1.reset_n) v(xmacro.xsense2.set_n) v(xmacro.xsense2.reset_n) v(xmacro.xsense3.set_n) v(xmacro.xsense3.reset_n) v(xmacro.xsense4.set_n) v(xmacro.xsense4.reset_n) v(xmacro.xsense5.set_n) v(xmacro.xsense5.reset_n) v(xmacro.xsense6.set_n) v(xmacro.xsense6.reset_n) v(xmacro.xsense7.set_n) v(xmacro.xsense7.reset_n) v(xmacro.xsense8.set_n) v(xmacro.xsense8.reset_n) v(xmacro.xsense9.set_n) v(xmacro.xsense9.reset_n) v(xmacro.xsense10.set_n) v(xmacro.xsense10.reset_n) v(xmacro.xsense11.set_n) v(xmacro.xsense11.reset_n) v(xmacro.xsense12.set_n) v(xmacro.xsense12.reset_n) v(xmacro.xsense13.set_n) v(xmacro.xsense13.reset_n) v(xmacro.xsense14.set_n) v(xmacro.xsense14.reset_n) v(xmacro.xsense15.set_n) v(xmacro.xsense15.reset_n)
+wrdata access.txt v(tclk_probe) v(first_edge_probe) v(clk) i(vdd) v(xmacro.vddp) v(xmacro.sae) v(xmacro.rwl15) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xmacro.xsense0.set_n) v(xmacro.xsense0.reset_n) v(xmacro.xsense0.q) v(xmacro.xsense0.qb) v(xmacro.xsense1.set_n) v(xmacro.xsense1.reset_n) v(xmacro.xsense1.q) v(xmacro.xsense1.qb) v(xmacro.xsense2.set_n) v(xmacro.xsense2.reset_n) v(xmacro.xsense2.q) v(xmacro.xsense2.qb) v(xmacro.xsense3.set_n) v(xmacro.xsense3.reset_n) v(xmacro.xsense3.q) v(xmacro.xsense3.qb) v(xmacro.xsense4.set_n) v(xmacro.xsense4.reset_n) v(xmacro.xsense4.q) v(xmacro.xsense4.qb) v(xmacro.xsense5.set_n) v(xmacro.xsense5.reset_n) v(xmacro.xsense5.q) v(xmacro.xsense5.qb) v(xmacro.xsense6.set_n) v(xmacro.xsense6.reset_n) v(xmacro.xsense6.q) v(xmacro.xsense6.qb) v(xmacro.xsense7.set_n) v(xmacro.xsense7.reset_n) v(xmacro.xsense7.q) v(xmacro.xsense7.qb) v(xmacro.xsense8.set_n) v(xmacro.xsense8.reset_n) v(xmacro.xsense8.q) v(xmacro.xsense8.qb) v(xmacro.xsense9.set_n) v(xmacro.xsense9.reset_n) v(xmacro.xsense9.q) v(xmacro.xsense9.qb) v(xmacro.xsense10.set_n) v(xmacro.xsense10.reset_n) v(xmacro.xsense10.q) v(xmacro.xsense10.qb) v(xmacro.xsense11.set_n) v(xmacro.xsense11.reset_n) v(xmacro.xsense11.q) v(xmacro.xsense11.qb) v(xmacro.xsense12.set_n) v(xmacro.xsense12.reset_n) v(xmacro.xsense12.q) v(xmacro.xsense12.qb) v(xmacro.xsense13.set_n) v(xmacro.xsense13.reset_n) v(xmacro.xsense13.q) v(xmacro.xsense13.qb) v(xmacro.xsense14.set_n) v(xmacro.xsense14.reset_n) v(xmacro.xsense14.q) v(xmacro.xsense14.qb) v(xmacro.xsense15.set_n) v(xmacro.xsense15.reset_n) v(xmacro.xsense15.q) v(xmacro.xsense15.qb)
 .endc
 
 .end

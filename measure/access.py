@@ -1,4 +1,4 @@
-"""Access bench: read access time and read energy on the worst data."""
+"""Access bench: read access, read energy, VDDP's low point and the read's timing."""
 
 import sys
 
@@ -13,9 +13,17 @@ ACCESS_CYCLES = 4
 READS = ((1, 1), (3, 0))  # access number, value of every bit
 ENERGY_ACCESS = 3  # the all-zero read after the all-one word
 SUPPLY = "i(vdd)"
-# The sequencer's supply strap, a resistor whose current flows from VDDP into lk_ctrl
-STRAP = "@r.xmacro.rctrl_strap[i]"
 VDDP = "v(xmacro.vddp)"
+SAE = "v(xmacro.sae)"
+RWL = "v(xmacro.rwl15)"
+LATCH_Q = "v(xmacro.xsense{bit}.q)"
+LATCH_QB = "v(xmacro.xsense{bit}.qb)"
+SET_N = "v(xmacro.xsense{bit}.set_n)"
+RESET_N = "v(xmacro.xsense{bit}.reset_n)"
+
+
+class MissingEvent(TableError):
+    """An edge that a failing circuit leaves out, such as a DOUT that never crosses."""
 
 
 def parameters(table):
@@ -47,16 +55,15 @@ def access_time(table, edge, value, tclk, vdd):
         rising, falling = crossings(table["_scale"], table[f"v(dout{bit})"], vdd / 2)
         wanted = [time for time in (rising if value else falling) if edge < time < edge + ACCESS_CYCLES * tclk]
         if not wanted:
-            raise TableError(f"DOUT{bit} never crossed toward {value} after the edge at {edge:g}")
+            raise MissingEvent(f"DOUT{bit} never crossed toward {value} after the edge at {edge:g}")
         latest = max(latest, wanted[0] - edge)
     return latest
 
 
-def supply_energy(table, name, start, stop, vdd, sign=-1):
-    """Energy drawn through a current column between two times.
+def supply_energy(table, name, start, stop, vdd):
+    """Energy delivered by a supply source between two times.
 
-    A source's current is negative while it delivers, so sign is -1 for a supply and
-    +1 for a strap resistor whose current flows toward the load.
+    A source's current is negative while it delivers.
     """
     scale = table["_scale"]
     if start < scale[0] or stop > scale[-1] or stop <= start:
@@ -64,48 +71,156 @@ def supply_energy(table, name, start, stop, vdd, sign=-1):
     current = table[name]
     time = np.concatenate([[start], scale[(scale > start) & (scale < stop)], [stop]])
     values = np.interp(time, scale, current)
-    return sign * vdd * float(np.trapezoid(values, time))
+    return -vdd * float(np.trapezoid(values, time))
 
 
-def vddp_droop(table, start, vdd):
-    """Largest fall of VDDP below VDD after start, as a share of VDD."""
+def vddp_minimum(table, start, vdd):
+    """Lowest VDDP after start, as a share of VDD."""
     scale = table["_scale"]
     if start < scale[0] or start >= scale[-1]:
-        raise TableError(f"droop window from {start:g} outside the table")
-    return float(np.max(vdd - table[VDDP][scale >= start])) / vdd
+        raise TableError(f"VDDP window from {start:g} outside the table")
+    return float(np.min(table[VDDP][scale >= start])) / vdd
+
+
+def sense_window(table, edge2, tclk, vdd):
+    """Rise and fall of SAE at VDD/2 for the read whose edge 2 is given.
+
+    The rise is the first within a quarter period before edge 2 and a period after it,
+    and the fall the first after that rise.
+    """
+    rising, falling = crossings(table["_scale"], table[SAE], vdd / 2)
+    rises = [time for time in rising if edge2 - tclk / 4 < time < edge2 + tclk]
+    if not rises:
+        raise MissingEvent(f"SAE never rose near edge 2 at {edge2:g}")
+    falls = [time for time in falling if time > rises[0]]
+    if not falls:
+        raise MissingEvent(f"SAE never fell after rising at {rises[0]:g}")
+    return rises[0], falls[0]
+
+
+def development(table, edge0, sae_rise, vdd):
+    """Time from the read wordline's rise to SAE's rise, both at VDD/2.
+
+    The wordline's rise is the first after edge 0.
+    """
+    rising, _ = crossings(table["_scale"], table[RWL], vdd / 2)
+    rises = [time for time in rising if edge0 < time < sae_rise]
+    if not rises:
+        raise MissingEvent(f"RWL15 never rose between edge 0 at {edge0:g} and SAE")
+    return sae_rise - rises[0]
+
+
+def latch_flip(table, bit, value, start, stop, vdd):
+    """Time at which the set-reset latch of a bit holds value: the later of q and qb crossing VDD/2.
+
+    Only crossings toward value between start and stop count, and the first of each is taken.
+    """
+    scale = table["_scale"]
+    times = []
+    for name, toward_high in ((LATCH_Q, bool(value)), (LATCH_QB, not value)):
+        rising, falling = crossings(scale, table[name.format(bit=bit)], vdd / 2)
+        wanted = [time for time in (rising if toward_high else falling) if start < time < stop]
+        if not wanted:
+            raise MissingEvent(f"the latch of bit {bit} never flipped to {value} after {start:g}")
+        times.append(wanted[0])
+    return max(times)
+
+
+def flip_margin(table, sae_rise, sae_fall, value, stop, vdd):
+    """Least time from a latch's flip to SAE's fall, over every bit of one read.
+
+    A latch that flips after SAE fell gives a negative margin.
+    """
+    return float(min(sae_fall - latch_flip(table, bit, value, sae_rise, stop, vdd) for bit in range(BITS)))
+
+
+def worst(values, pick):
+    """The worst of one figure over the reads, or None when any read left it out."""
+    return None if any(value is None for value in values) else pick(values)
 
 
 def judge(table, vdd):
-    """Slowest read access, read energy, the sequencer's share, wrong bits and VDDP droop."""
+    """Figures of the bench, and the reasons for those that a failing read left out.
+
+    Returns a dict with read (s), energy (J), wrong (bits), vddp_min (share of VDD),
+    flip_margin (s) and develop (s), and a list of reasons. A figure whose edge is
+    missing is None, and every other fault of the table raises.
+    """
     tclk, first_edge = parameters(table)
     access = ACCESS_CYCLES * tclk
-    slowest = 0.0
+    missing = []
     wrong = 0
+    reads, margins, developments = [], [], []
+
+    def measured(function, *arguments):
+        try:
+            return function(*arguments)
+        except MissingEvent as error:
+            missing.append(str(error))
+            return None
+
+    # Time and check each read
     for number, value in READS:
-        edge = clock_edge(table, first_edge + number * access, tclk, vdd)
-        slowest = max(slowest, access_time(table, edge, value, tclk, vdd))
-        read = Read(first_edge + number * access + 2 * tclk, {bit: value for bit in range(BITS)})
+        start = first_edge + number * access
+        edge0 = clock_edge(table, start, tclk, vdd)
+        edge2 = clock_edge(table, start + 2 * tclk, tclk, vdd)
+        read = Read(start + 2 * tclk, {bit: value for bit in range(BITS)})
         wrong += bit_errors(table, [read], vdd, access - 2 * tclk - tclk / 4,
-                            set_n="v(xmacro.xsense{bit}.set_n)",
-                            reset_n="v(xmacro.xsense{bit}.reset_n)")[0]
+                            set_n=SET_N, reset_n=RESET_N)[0]
+        reads.append(measured(access_time, table, edge0, value, tclk, vdd))
+        window = measured(sense_window, table, edge2, tclk, vdd)
+        if window is None:
+            margins.append(None)
+            developments.append(None)
+            continue
+        sae_rise, sae_fall = window
+        developments.append(measured(development, table, edge0, sae_rise, vdd))
+        margins.append(measured(flip_margin, table, sae_rise, sae_fall, value, edge2 + 2 * tclk, vdd))
+
+    # Read energy and VDDP
     start = first_edge + ENERGY_ACCESS * access
-    energy = supply_energy(table, SUPPLY, start, start + access, vdd)
-    control = supply_energy(table, STRAP, start, start + access, vdd, sign=1)
-    return slowest, energy, control, wrong, vddp_droop(table, first_edge, vdd)
+    figures = {
+        "read": worst(reads, max),
+        "energy": supply_energy(table, SUPPLY, start, start + access, vdd),
+        "wrong": wrong,
+        "vddp_min": vddp_minimum(table, first_edge, vdd),
+        "flip_margin": worst(margins, min),
+        "develop": worst(developments, min),
+    }
+    return figures, missing
+
+
+# Printed figures: key, name, scale, format
+FIGURES = (
+    ("wrong", "bits_wrong", 1, "d"),
+    ("read", "read_ns", 1e9, ".4f"),
+    ("energy", "energy_pj", 1e12, ".4f"),
+    ("vddp_min", "vddp_min", 1, ".4f"),
+    ("flip_margin", "flip_margin_ns", 1e9, ".4f"),
+    ("develop", "develop_ns", 1e9, ".4f"),
+)
 
 
 def main():
     folder, vdd = run_environment()
+    print("access: reading access.txt")
     try:
-        table = read_table(folder / "access.txt", ["v(clk)", SUPPLY, STRAP, VDDP])
-        slowest, energy, control, wrong, droop = judge(table, vdd)
+        table = read_table(folder / "access.txt", ["v(clk)", SUPPLY, VDDP, SAE, RWL])
+        figures, missing = judge(table, vdd)
     except (TableError, KeyError) as error:
         fail(str(error))
-    print(f"read_ns = {slowest * 1e9:.4f}")
-    print(f"energy_pj = {energy * 1e12:.4f}")
-    print(f"ctrl_energy_pj = {control * 1e12:.4f}")
-    print(f"bits_wrong = {wrong}")
-    print(f"vddp_droop_pct = {droop * 100:.3f}")
+
+    # Print every figure that was measured
+    # A read that never latched leaves its timing out, so its rows fail for want of a
+    # figure, while bits_wrong still counts it.
+    for reason in missing:
+        print(f"access: {reason}", file=sys.stderr)
+    for key, name, scale, form in FIGURES:
+        value = figures[key]
+        if value is None:
+            print(f"access: {name} not measured", file=sys.stderr)
+            continue
+        print(f"{name} = {value * scale:{form}}")
 
 
 if __name__ == "__main__":
