@@ -1,22 +1,24 @@
 Lilkeep read margin of one column against its sense latch trip point
 
 * Access timing
-* lk_ctrl, the firing gates and lk_decoder time the read of row 0 from a 500 MHz clock. The
-* operating point holds the sequencer in reset, so RST_N is released at once, and the request
-* held on CS is taken at edge 0 at 7 ns, the first edge after BUSY falls.
+* The firing gates and lk_decoder time the read of row 0 from a 500 MHz clock, with edge 0 at
+* 3 ns. The operating point holds the column in precharge.
 .param tclk = 2n
 .param edge = 50p
-.param first_edge = {3.5*tclk}
+.param first_edge = {1.5*tclk}
+.param pre_delay = 0.73n
+.param window_delay = 0.8n
+.param window_fall_delay = 0.7n
 .param t_stop = {first_edge + 2*tclk + 1.8n}
 
-* KLU cuts the CPU of the read, which carries the sequencer and decoder, by about a sixth.
+* KLU cuts the CPU of the read, which carries the firing gates and decoder, by about a sixth.
 * A shunt of 1 TOhm on every node lets the read's operating point converge, where sample 20
 * at ss, 1.0 V, 85 C failed gmin stepping, source stepping and the transient operating point
 * without it. At 1 pA it moves a floating RBL of 25 fF by about 12 uV in the 0.3 ns before SAE.
 .option klu rshunt=1e12
 
 * Trip point search
-* Setting search to 1 reparses the deck without the sequencer and decoder for the trials.
+* Setting search to 1 reparses the deck without the firing gates and decoder for the trials.
 .param search = 0
 .param v_trial = {0.65*vdd}
 .param t_pass_off = 0.8n
@@ -159,37 +161,9 @@ rhold_blb3 0 blb3 500
 * mismatch only while they draw first.
 .if (search == 0)
 
-* Clock and reset
+* Clock
 vclk clk_src 0 pulse(0 {vdd} {tclk/2} {edge} {edge} {tclk/2 - edge} {tclk})
 rclk clk_src clk 500
-vrst rst_src 0 pwl(0 0 {edge} {vdd})
-rrst rst_src rst_n 500
-
-* Read request for row 0
-* CS rises at once, half a cycle ahead of edge 0, and the address and data stay low.
-vcs cs_src 0 pwl(0 0 {edge} {vdd})
-rcs cs_src cs 500
-rwe 0 we 500
-ra0 0 a0 500
-ra1 0 a1 500
-ra2 0 a2 500
-ra3 0 a3 500
-rd0 0 d0 500
-rd1 0 d1 500
-rd2 0 d2 500
-rd3 0 d3 500
-rd4 0 d4 500
-rd5 0 d5 500
-rd6 0 d6 500
-rd7 0 d7 500
-rd8 0 d8 500
-rd9 0 d9 500
-rd10 0 d10 500
-rd11 0 d11 500
-rd12 0 d12 500
-rd13 0 d13 500
-rd14 0 d14 500
-rd15 0 d15 500
 
 * Pass gate off
 vpass pass_src 0 0
@@ -198,15 +172,30 @@ vpass_n pass_n_src 0 {vdd}
 * Latch 1 starts reset
 .ic v(xsense1.q)=0 v(xsense1.qb)={vdd}
 
-* Sequencer and firing gates
-* VDDP is taken as good. REN and SAE are fired from the clock pin and REN reaches the
-* decoder through its clamp, with the macro's sizes and wire.
-xctrl clk rst_n vdd cs we a0 a1 a2 a3
-+ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ pre_n wen ren_window sae_window wde a_q0 a_q1 a_q2 a_q3
-+ d_q0 d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7 d_q8 d_q9 d_q10 d_q11 d_q12 d_q13 d_q14 d_q15 busy vdd 0 lk_ctrl
+* Sequencer outputs
+* Sources stand for lk_ctrl, each moving after its edge by lk_ctrl's delay from the CLK pin at
+* ss, 1.0 V (0.73 ns for PRE_N, 0.81 to 0.84 ns for the windows' rise and 0.71 ns for REN_EN's
+* fall, synthesis netlist, -20 C and 85 C within 40 ps). RWL and SAE rise with edges 1 and 2
+* through the firing gates, whose windows settle a cycle ahead, so these delays set no
+* figure. REN_EN falls with edge 2, and RWL0 then falls after SAE has started.
+* A read of row 0 holds A_Q, WEN, WDE and D_Q low, and only PRE_N, REN_EN and SAE_EN move.
+vpre pre_src 0 pwl(0 0 {first_edge + pre_delay} 0 {first_edge + pre_delay + edge} {vdd})
+rpre pre_src pre_n 500
+vren_window ren_window_src 0 pwl(0 0 {first_edge + window_delay} 0 {first_edge + window_delay + edge} {vdd}
++ {first_edge + 2*tclk + window_fall_delay} {vdd} {first_edge + 2*tclk + window_fall_delay + edge} 0)
+rren_window ren_window_src ren_window 500
+vsae_window sae_window_src 0 pwl(0 0 {first_edge + tclk + window_delay} 0 {first_edge + tclk + window_delay + edge} {vdd})
+rsae_window sae_window_src sae_window 500
+rwen 0 wen 500
+ra_q0 0 a_q0 500
+ra_q1 0 a_q1 500
+ra_q2 0 a_q2 500
+ra_q3 0 a_q3 500
+
+* Firing gates, REN's clamp and the wire, as in the macro
 xfire_ren clk ren_window ren_fire vdd 0 lk_fire ws=1u wn=0.6u wp=2u
 xfire_sae clk sae_window sae vdd 0 lk_fire ws=4u wn=3u wp=14u
+xclamp_ren ren_fire 0 ren vdd 0 lk_clamp wg=1u wn=2u wp=4u
 cclk_fire clk 0 10f
 cren_window ren_window 0 5f
 csae_window sae_window 0 5f
@@ -215,28 +204,10 @@ csae sae 0 40f
 cpre_n pre_n 0 40f
 cren ren 0 20f
 cwen wen 0 20f
-
-* Write driver inputs and BUSY
-* These never move in a read, so plain C stands for the 16 write drivers and the host.
-cwde wde 0 40f
-cd_q0 d_q0 0 2f
-cd_q1 d_q1 0 2f
-cd_q2 d_q2 0 2f
-cd_q3 d_q3 0 2f
-cd_q4 d_q4 0 2f
-cd_q5 d_q5 0 2f
-cd_q6 d_q6 0 2f
-cd_q7 d_q7 0 2f
-cd_q8 d_q8 0 2f
-cd_q9 d_q9 0 2f
-cd_q10 d_q10 0 2f
-cd_q11 d_q11 0 2f
-cd_q12 d_q12 0 2f
-cd_q13 d_q13 0 2f
-cd_q14 d_q14 0 2f
-cd_q15 d_q15 0 2f
-cbusy busy 0 10f
-xclamp_ren ren_fire 0 ren vdd 0 lk_clamp wg=1u wn=2u wp=4u
+ca_q0 a_q0 0 15f
+ca_q1 a_q1 0 15f
+ca_q2 a_q2 0 15f
+ca_q3 a_q3 0 15f
 
 * Row decoder
 xdecoder a_q0 a_q1 a_q2 a_q3 wen ren
