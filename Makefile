@@ -2,7 +2,7 @@
 
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build strike-schedule reset-schedule pytest signoff test macro-typical clean
+.PHONY: all build reset-schedule pytest signoff test macro-typical clean
 
 all: build macro-typical
 
@@ -12,13 +12,7 @@ include mk/flow.mk
 include mk/model.mk
 include mk/datasheet.mk
 
-build: ctrl strike-schedule reset-schedule layout
-
-# Write the strike sources
-strike-schedule: build/strike/schedule.inc
-
-build/strike/schedule.inc: measure/strike.py
-	python3 -m measure.strike sources $@
+build: ctrl reset-schedule layout
 
 # Write the reset bench's host inputs
 reset-schedule: build/reset/schedule.inc

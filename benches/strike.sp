@@ -1,35 +1,42 @@
 Lilkeep single-node strike bench
 
 * One tile on its column periphery, with the other 12 rows and columns as loads
-.include $ROOT/build/strike/schedule.inc
+* measure/strike.py times a read of the macro's own read path at this corner first, and
+* writes the strike sources, precharge, wordlines, sense enable and VDDP into the run folder.
+.include schedule.inc
 
 * Tile
 Xtile wwl0 wwl1 wwl2 wwl3 rwl0 rwl1 rwl2 rwl3 bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 rbl0 rbl1 rbl2 rbl3 pre_n vddp vdd 0 lk_tile
 
-* Column periphery: the rest of the precharge, driver held idle, latch
+* Column periphery: the rest of the precharge, driver held idle, latch on VDDP
+* DOUT carries the macro's 10 fF of wire and 10 fF of load.
 Xpre0_1 pre_n rbl0 vddp vdd lk_precharge
 Xpre0_2 pre_n rbl0 vddp vdd lk_precharge
 Xpre0_3 pre_n rbl0 vddp vdd lk_precharge
 Xdriver0 data wde bl0 blb0 vdd 0 lk_write_driver
-Xsense0 rbl0 vref sae dout0 vdd 0 lk_sense
+Xsense0 rbl0 vref sae iso dout0 vddp vdd 0 lk_sense
+Cdout_wire0 dout0 0 10f
 Cdout0 dout0 0 10f
 Xpre1_1 pre_n rbl1 vddp vdd lk_precharge
 Xpre1_2 pre_n rbl1 vddp vdd lk_precharge
 Xpre1_3 pre_n rbl1 vddp vdd lk_precharge
 Xdriver1 data wde bl1 blb1 vdd 0 lk_write_driver
-Xsense1 rbl1 vref sae dout1 vdd 0 lk_sense
+Xsense1 rbl1 vref sae iso dout1 vddp vdd 0 lk_sense
+Cdout_wire1 dout1 0 10f
 Cdout1 dout1 0 10f
 Xpre2_1 pre_n rbl2 vddp vdd lk_precharge
 Xpre2_2 pre_n rbl2 vddp vdd lk_precharge
 Xpre2_3 pre_n rbl2 vddp vdd lk_precharge
 Xdriver2 data wde bl2 blb2 vdd 0 lk_write_driver
-Xsense2 rbl2 vref sae dout2 vdd 0 lk_sense
+Xsense2 rbl2 vref sae iso dout2 vddp vdd 0 lk_sense
+Cdout_wire2 dout2 0 10f
 Cdout2 dout2 0 10f
 Xpre3_1 pre_n rbl3 vddp vdd lk_precharge
 Xpre3_2 pre_n rbl3 vddp vdd lk_precharge
 Xpre3_3 pre_n rbl3 vddp vdd lk_precharge
 Xdriver3 data wde bl3 blb3 vdd 0 lk_write_driver
-Xsense3 rbl3 vref sae dout3 vdd 0 lk_sense
+Xsense3 rbl3 vref sae iso dout3 vddp vdd 0 lk_sense
+Cdout_wire3 dout3 0 10f
 Cdout3 dout3 0 10f
 
 * Other 12 cells of each column: access and read-port drains, and their wire at the extracted
@@ -78,16 +85,15 @@ Xload_rwl3 0 rwl3 0 0 sg13_lv_nmos w=0.3u l=0.13u m=12
 Cwire_wwl3 wwl3 0 38.9f
 Cwire_rwl3 rwl3 0 19.4f
 
-* Supply and reference
+* Supply
 Vdd vdd 0 {vdd}
 
-* Switched precharge rail, collapsed through the 16 slots of hold cases in retention
-* It falls and rises in the last 1.5 ns of the slot before, after that slot's strike current has ended.
-.param retain_start = {2n + 16*4n} retain_stop = {2n + 32*4n}
-Vvddp vddp 0 pwl(0 {vdd} {retain_start - 1.5n} {vdd} {retain_start - 0.5n} 0 {retain_stop - 1.5n} 0 {retain_stop - 0.5n} {vdd})
+* Reference as the macro holds it for 4 of its 16 latches
+* A quarter of its 0.30 pF MIM capacitor behind four times its 5 kOhm keeps the kick of each
+* latch and the 1.5 ns time constant of the macro.
 Vref vref_source 0 {0.65*vdd}
-Rref vref_source vref 5k
-XCref vref 0 cap_cmim w=20u l=20u
+Rref vref_source vref 20k
+XCref vref 0 cap_cmim w=7u l=7u
 
 * Wordlines and driver inputs, idle or from the schedule, through 500 Ohm
 Rwwl0 wwl0 0 500
@@ -101,12 +107,10 @@ Rrwl3 rwl3_source rwl3 500
 Rdata data 0 500
 Rwde wde 0 500
 
-* Precharge and sense enable, every slot from the first read case on
-.param first_read = {2n + 32*4n}
-Vpre pre_source 0 pulse(0 {vdd} {first_read + 0.15n} 50p 50p {6n - 50p} 8n)
+* Precharge, sense enable and isolation from the schedule, through 500 Ohm
 Rpre pre_source pre_n 500
-Vsae sae_source 0 pulse(0 {vdd} {first_read + 4.35n} 50p 50p {2n - 50p} 8n)
 Rsae sae_source sae 500
+Riso iso_source iso 500
 
 * Stored pattern: (row + column) odd holds 1
 .ic v(xtile.xr0c0.q1)=0 v(xtile.xr0c0.qn1)={vdd} v(xtile.xr0c0.q2)=0 v(xtile.xr0c0.qn2)={vdd}
@@ -131,7 +135,7 @@ Rsae sae_source sae 500
 * reltol of 1e-3 with KLU, and its operating point goes straight to gmin stepping. With the
 * graded strike sources this took 89 s at tt against 120 s at reltol 1e-4 without KLU.
 .option klu reltol=1e-3 noopiter
-.tran 10p 290n 0 100p
+.tran 10p {t_stop} 0 100p
 
 .control
 set wr_singlescale
@@ -139,9 +143,9 @@ set wr_vecnames
 save i(vstrike_xr1c1_q1_up) i(vstrike_xr1c1_q1_down) i(vstrike_xr1c1_qn1_up) i(vstrike_xr1c1_qn1_down) i(vstrike_xr1c1_q2_up) i(vstrike_xr1c1_q2_down) i(vstrike_xr1c1_qn2_up) i(vstrike_xr1c1_qn2_down)
 save i(vstrike_xr1c2_q1_up) i(vstrike_xr1c2_q1_down) i(vstrike_xr1c2_qn1_up) i(vstrike_xr1c2_qn1_down) i(vstrike_xr1c2_q2_up) i(vstrike_xr1c2_q2_down) i(vstrike_xr1c2_qn2_up) i(vstrike_xr1c2_qn2_down)
 save v(xtile.xr1c1.q1) v(xtile.xr1c1.qn1) v(xtile.xr1c1.q2) v(xtile.xr1c1.qn2) v(xtile.xr1c2.q1) v(xtile.xr1c2.qn1) v(xtile.xr1c2.q2) v(xtile.xr1c2.qn2)
-save v(dout0) v(xsense0.set_n) v(xsense0.reset_n) v(dout1) v(xsense1.set_n) v(xsense1.reset_n) v(dout2) v(xsense2.set_n) v(xsense2.reset_n) v(dout3) v(xsense3.set_n) v(xsense3.reset_n)
+save v(rwl1) v(sae) v(dout0) v(xsense0.set_n) v(xsense0.reset_n) v(dout1) v(xsense1.set_n) v(xsense1.reset_n) v(dout2) v(xsense2.set_n) v(xsense2.reset_n) v(dout3) v(xsense3.set_n) v(xsense3.reset_n)
 run
-wrdata strike.txt i(vstrike_xr1c1_q1_up) i(vstrike_xr1c1_q1_down) i(vstrike_xr1c1_qn1_up) i(vstrike_xr1c1_qn1_down) i(vstrike_xr1c1_q2_up) i(vstrike_xr1c1_q2_down) i(vstrike_xr1c1_qn2_up) i(vstrike_xr1c1_qn2_down) i(vstrike_xr1c2_q1_up) i(vstrike_xr1c2_q1_down) i(vstrike_xr1c2_qn1_up) i(vstrike_xr1c2_qn1_down) i(vstrike_xr1c2_q2_up) i(vstrike_xr1c2_q2_down) i(vstrike_xr1c2_qn2_up) i(vstrike_xr1c2_qn2_down) v(xtile.xr1c1.q1) v(xtile.xr1c1.qn1) v(xtile.xr1c1.q2) v(xtile.xr1c1.qn2) v(xtile.xr1c2.q1) v(xtile.xr1c2.qn1) v(xtile.xr1c2.q2) v(xtile.xr1c2.qn2) v(dout0) v(xsense0.set_n) v(xsense0.reset_n) v(dout1) v(xsense1.set_n) v(xsense1.reset_n) v(dout2) v(xsense2.set_n) v(xsense2.reset_n) v(dout3) v(xsense3.set_n) v(xsense3.reset_n)
+wrdata strike.txt i(vstrike_xr1c1_q1_up) i(vstrike_xr1c1_q1_down) i(vstrike_xr1c1_qn1_up) i(vstrike_xr1c1_qn1_down) i(vstrike_xr1c1_q2_up) i(vstrike_xr1c1_q2_down) i(vstrike_xr1c1_qn2_up) i(vstrike_xr1c1_qn2_down) i(vstrike_xr1c2_q1_up) i(vstrike_xr1c2_q1_down) i(vstrike_xr1c2_qn1_up) i(vstrike_xr1c2_qn1_down) i(vstrike_xr1c2_q2_up) i(vstrike_xr1c2_q2_down) i(vstrike_xr1c2_qn2_up) i(vstrike_xr1c2_qn2_down) v(xtile.xr1c1.q1) v(xtile.xr1c1.qn1) v(xtile.xr1c1.q2) v(xtile.xr1c1.qn2) v(xtile.xr1c2.q1) v(xtile.xr1c2.qn1) v(xtile.xr1c2.q2) v(xtile.xr1c2.qn2) v(rwl1) v(sae) v(dout0) v(xsense0.set_n) v(xsense0.reset_n) v(dout1) v(xsense1.set_n) v(xsense1.reset_n) v(dout2) v(xsense2.set_n) v(xsense2.reset_n) v(dout3) v(xsense3.set_n) v(xsense3.reset_n)
 .endc
 
 .end
