@@ -158,7 +158,9 @@ Vpattern_probe pattern_probe 0 {pattern}
 * converge on the sequencer's flops.
 * The bench only counts bits, so the time step follows a looser truncation error (trtol 40),
 * which moved DOUT crossings by at most 40 ps against the default in a macro run at tt.
-.option klu reltol=1e-3 trtol=40 noopiter
+* Tighten abstol and chgtol to avoid a time step too small at VDDP, which stopped both
+* patterns at tt with the defaults once the firing gates and latches drew from VDDP directly.
+.option klu reltol=1e-3 trtol=40 noopiter abstol=1e-13 chgtol=1e-16
 .tran 10p {first_edge+32*access+2*tclk} 0 100p
 
 .control
