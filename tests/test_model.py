@@ -149,7 +149,7 @@ def test_read_deck_keeps_the_margin_circuit_under_its_own_control():
     deck = bench.read_deck("HEADER", "NETLIST")
     assert deck.count(".control") == 1
     assert "alterparam search" not in deck
-    assert "xctrl clk rst_n" in deck
+    assert "xfire_sae clk sae_window sae" in deck
     assert f"wrdata {bench.WAVEFORMS}" in deck
     assert deck.rstrip().endswith(".end")
 
