@@ -149,7 +149,9 @@ Vfirst_edge_probe first_edge_probe 0 {first_edge}
 * converge on the sequencer's flops.
 * trtol 20 moved DOUT crossings by at most 11 ps against the default in a macro run at tt,
 * made before the clamps were added.
-.option klu reltol=1e-3 trtol=20 noopiter
+* The default trtol of 7. With 20, a read at tt with a clock of 60% duty stopped with a time
+* step too small at VDDP, and chgtol 1e-15 let it through at a fifth more CPU than trtol 7.
+.option klu reltol=1e-3 noopiter
 .tran 10p {first_edge+4*access+2*tclk} 0 100p
 
 .control

@@ -8,11 +8,11 @@ export VERILOG_FILES = design/lk_ctrl.sv
 export SDC_FILE = design/lk_ctrl.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# Keep the sized output drivers
-# The driver modules enter synthesis as black boxes and are retyped to kit cells
+# Keep the sized output drivers and the clock gates
+# The driver and gate modules enter synthesis as black boxes and are retyped to kit cells
 # before mapping. They are then fixed against resizing, and the outputs get no
 # second port buffer, since each sized driver is one.
-export SYNTH_BLACKBOXES = lk_output_driver lk_output_inverter
+export SYNTH_BLACKBOXES = lk_output_driver lk_output_inverter lk_clock_gate
 export SYNTH_CANONICALIZE_TCL = design/drivers.tcl
 export POST_SYNTH_TCL = design/keep_drivers.tcl
 export BUFFER_PORTS_ARGS = -inputs
@@ -33,9 +33,17 @@ export CORE_AREA = 17.76 18.90 98.40 83.16
 export PLACE_DENSITY = 0.72
 
 # Clock tree
-# The Liberty's fanout limit of 8 binds the clock nets too.
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# The Liberty's fanout limit of 8 binds the clock nets too. The tree uses buf_2 and no
+# dummy loads, since its seven flops need no more, and every buffer costs read energy.
+# The clock gates are taken off the CLK net while the tree is built and put back on the
+# CLK pin's own net after it. Left on, the tree step balanced the flops against the gates
+# with two delay buffers, which doubled the clock latency and failed setup and hold.
+# Timing repair then runs after the gates are back, in the post-tree hook.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers 100 \
+	-sink_clustering_size 8 -sink_clustering_max_diameter 200 -buf_list sg13g2_buf_2 -dont_use_dummy_load
+export PRE_CTS_TCL = design/gates_pre_cts.tcl
+export POST_CTS_TCL = design/gates_post_cts.tcl
+export SKIP_CTS_REPAIR_TIMING = 1
 
 # Tracks and routing on the cells' grid
 export MAKE_TRACKS = design/tracks.tcl

@@ -1,8 +1,12 @@
-# lk_ctrl output drivers, fixed
+# lk_ctrl output drivers, fixed, and clock gates
 
 set drivers [get_cells drive_*]
 if { [llength $drivers] != 6 } {
   error "expected 6 sized output drivers, found [llength $drivers]"
+}
+set gates [get_cells gate_*]
+if { [llength $gates] != 2 } {
+  error "expected 2 clock gates, found [llength $gates]"
 }
 
 # Connect the supplies first

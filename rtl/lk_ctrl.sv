@@ -38,6 +38,8 @@ module lk_ctrl (
     logic       phase_next0;
     logic       write_q;
     logic       write_drive;
+    logic       capture_clock;
+    logic       data_clock;
 
     // Held apart from the phase 1 decode, so that REN and WEN rise through one gate
     (* keep *) logic read_ready;
@@ -104,19 +106,21 @@ module lk_ctrl (
 
     // Capture the request
     // A_Q and D_Q clear on the second edge in reset, never at once, for the reason above.
-    // The clear goes through the data and the enable. The flow's synthesis turns each
-    // enable into a multiplexer, since its platform keeps the kit's clock gate out.
+    // The clear goes through the data and the enable. The kit's clock gates clock A_Q and
+    // the write flag once an access and D_Q once a write, so that the 21 registers draw no
+    // clock energy in the other cycles.
     assign capture = start | clear;
 
-    always_ff @(posedge CLK)
-        if (capture) begin
-            write_q <= WE & ~clear;
-            A_Q     <= A & {4{~clear}};
-        end
+    lk_clock_gate gate_capture (.CLK(CLK), .GATE(capture), .GCLK(capture_clock));
+    lk_clock_gate gate_data    (.CLK(CLK), .GATE((start & WE) | clear), .GCLK(data_clock));
 
-    always_ff @(posedge CLK)
-        if ((start & WE) | clear)
-            D_Q <= D & {16{~clear}};
+    always_ff @(posedge capture_clock) begin
+        write_q <= WE & ~clear;
+        A_Q     <= A & {4{~clear}};
+    end
+
+    always_ff @(posedge data_clock)
+        D_Q <= D & {16{~clear}};
 
     // Drive the outputs
     lk_output_driver   drive_pre_n (.A(run), .X(PRE_N));
@@ -128,8 +132,8 @@ module lk_ctrl (
 
 endmodule
 
-// Output buffer and inverter
-// Synthesis replaces each instance with a sized kit cell.
+// Output buffer, inverter and clock gate
+// Synthesis replaces each instance with a kit cell.
 module lk_output_driver (
     input  logic A,
     output logic X
@@ -142,4 +146,18 @@ module lk_output_inverter (
     output logic Y
 );
     assign Y = ~A;
+endmodule
+
+module lk_clock_gate (
+    input  logic CLK,
+    input  logic GATE,
+    output logic GCLK
+);
+    logic enable;
+
+    always_latch
+        if (!CLK)
+            enable = GATE;
+
+    assign GCLK = CLK & enable;
 endmodule

@@ -10,4 +10,11 @@ chtype -set sg13g2_buf_8 lk_ctrl/drive_wde
 chtype -set sg13g2_inv_8 lk_ctrl/drive_wen
 chtype -set sg13g2_buf_2 lk_ctrl/drive_ren
 chtype -set sg13g2_buf_2 lk_ctrl/drive_busy
+
+# Retype the clock gates
+# The platform lists the kit's clock gate as a cell not to use, which only keeps
+# synthesis and repair from choosing it.
+chtype -set sg13g2_lgcp_1 lk_ctrl/gate_capture
+chtype -set sg13g2_lgcp_1 lk_ctrl/gate_data
+
 hierarchy -check -top lk_ctrl
