@@ -1,4 +1,4 @@
-"""Model bench: block runs, the model and one transistor read."""
+"""Model bench: block runs, mismatch runs, the model and the access slice's read."""
 
 import csv
 import json
@@ -13,29 +13,36 @@ from pathlib import Path
 
 import numpy as np
 
+from measure import access
 from measure.pair import is_extracted
-from measure.wrdata import TableError, extracted_name, fail, read_table
+from measure.wrdata import TableError, crossings, extracted_name, fail, read_table
 from model import lilkeep
 
 ROOT = Path(__file__).resolve().parent.parent
-MARGIN_DECK = ROOT / "benches" / "margin.sp"
+ACCESS_DECK = ROOT / "benches" / "access.sp"
+MACRO = ROOT / "circuits" / "lk_macro.spice"
+MARGIN_REFERENCE = ROOT / "model" / "margin_bench.csv"
+ACCESS_TABLE = "access.txt"
 WAVEFORMS = "read_waveforms.txt"
 RESULTS = "model.json"
 FIGURE = re.compile(r"^fig (\w+) = (\S+)\s*$")
 
-# Clock of the margin bench's read
-TCLK_NS = 2.0
-
-# Row 0 of the column as the margin bench stores it: column 0 reads 0, column 1 reads 1
+# Row 0 of the column deck's tile: column 0 reads 0, column 1 reads 1
 STORED = {(0, 0): 0, (1, 0): 1, (2, 0): 0, (3, 0): 0, (0, 1): 1, (1, 1): 0, (2, 1): 0, (3, 1): 0}
 PAIR_CELL = (1, 2)
 
-# RBL levels of the capacitance probes, and latch trials, as shares of VDD
+# RBL levels of the capacitance probes, as shares of VDD
 CAP_LEVELS = (0.05, 0.3, 0.55, 0.8, 1.05)
-LOW_DIFFERENCES = (0.16, 0.32, 0.48, 0.64)
-HIGH_DIFFERENCES = (0.1, 0.2, 0.3, 0.4)
 
-# Shares of VDD at which the sequencer run times SAE, for the latch run's SAE
+# Latch trials, as shares of VDD from the model's RBL at sense toward a larger difference
+# Sixteen latches kick VREF through its 5 kOhm by a few hundred millivolts as SAE rises, so
+# the trials stay near the levels that the column reaches.
+LOW_STEPS = (0.02, 0.0, -0.02, -0.04)
+HIGH_STEPS = (-0.02, 0.0, -0.04, -0.06)
+TRIAL_FLOOR = 0.04
+TRIP_ROUNDS = 10
+
+# Shares of VDD at which the sequencer run times SAE, for the latch runs' SAE
 SAE_SHARES = (0.1, 0.3, 0.5, 0.7, 0.9, 0.95)
 
 # Levels of each axis of the cell run's grid
@@ -44,32 +51,105 @@ CELL_POINTS = 37
 # Wire of one cell on RWL, from the extracted tile
 RWL_WIRE_FF = 1.62
 
+# Latches on one VREF in the macro, and DOUT's load there and in the access bench
+LATCHES = 16
+DOUT_LOAD_FF = 20
+
+# Mismatch runs
+# Each deck holds its samples as instances with their own draws, under a named seed.
+SEEDS = {"read_stack": 3101, "latch_offset": 3102}
+STACK_SAMPLES = 64
+OFFSET_SAMPLES = 40
+STACK_LEVELS = 10
+STACK_LOWEST_SHARE = 0.2
+OFFSET_SPAN_MV = 256
+OFFSET_ROUNDS = 10
+
+# Periphery of lk_macro that times a read, taken from the macro as it stands
+PERIPHERY = ("Xswitch", "Ciso_early", "Ciso_late", "Xctrl", "Xfire_ren", "Xfire_sae", "Cclk_fire", "Cren_window",
+             "Csae_window", "Cren_fire", "Csae", "Cpre_n", "Xclamp_wen", "Xclamp_ren", "Cwen", "Cren",
+             "Xclamp_a0", "Xclamp_a1", "Xclamp_a2", "Xclamp_a3", "Ca_q0", "Ca_q1", "Ca_q2", "Ca_q3",
+             "Xclamp_wde", "Cwde", "Xdecoder", "Cwire_rwl15")
+
+# Sources of the access bench that the sequencer run shares
+ACCESS_SOURCES = ("Vdd", "Vref", "Rref", "Vclk", "Rclk", "Rsleep", "Vrst", "Rrst", "Vcs", "Rcs", "Vrow",
+                  "Ra0", "Ra1", "Ra2", "Ra3")
+
+# Columns that the model bench adds to the access bench's table
+CTRL_METER = "i(v.xmacro.vmeter_ctrl)"
+ACCESS_EXTRAS = (CTRL_METER, "v(vref)", "v(xmacro.pre_n)", "v(xmacro.ren)",
+                 *(f"v(xmacro.rbl{bit})" for bit in range(access.BITS)))
+
 
 class RunError(RuntimeError):
     """A simulation that failed or left a figure out."""
 
 
-# Decks
-# Delays that the decks print, as (name, later event, earlier event, unit)
-SEQUENCER_DELAYS = (
-    ("pre_ns", "t_pre", "t_edge0", "n"),
-    ("ren_ns", "t_ren_ctrl", "t_edge1", "n"),
-    ("clamp_ns", "t_ren", "t_ren_ctrl", "n"),
-    ("decoder_ns", "t_rwl", "t_ren", "n"),
-    ("rwl_ns", "t_rwl", "t_edge1", "n"),
-    ("sae_ns", "t_sae", "t_edge2", "n"),
-    ("sae_start_ns", "t_sae_low", "t_edge2", "n"),
-    ("sae_rise_ps", "t_sae_high", "t_sae_low", "p"),
-    ("rwl_rise_ps", "t_rwl_high", "t_rwl_low", "p"),
-    ("tclk_ns", "t_edge2", "t_edge1", "n"),
-)
-READ_DELAYS = (
-    ("read_low_ns", "t_dout_fall", "t_edge0", "n"),
-    ("read_high_ns", "t_dout_rise", "t_edge0", "n"),
-    ("tclk_ns", "t_edge1", "t_edge0", "n"),
-    ("rwl_ns", "t_rwl", "t_edge1", "n"),
-    ("sae_ns", "t_sae", "t_edge2", "n"),
-)
+# Netlist text
+def statements(text):
+    """Element and dot lines of a netlist as (first word, text), continuation lines joined."""
+    found = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not found:
+                raise RunError("a continuation line opens the netlist")
+            found[-1] = (found[-1][0], found[-1][1] + "\n" + line)
+        else:
+            found.append((stripped.split()[0], line))
+    return found
+
+
+def pick(found, names, where):
+    """The statement of each name, which must occur exactly once."""
+    picked = []
+    for name in names:
+        texts = [text for word, text in found if word.lower() == name.lower()]
+        if len(texts) != 1:
+            raise RunError(f"{where}: {len(texts)} statements named {name}, expected 1")
+        picked.append(texts[0])
+    return picked
+
+
+def macro_body(text):
+    """Lines of lk_macro between its .subckt and .ends lines."""
+    match = re.search(r"^\.subckt\s+lk_macro\b.*?$(.*?)^\.ends\b", text, re.S | re.M | re.I)
+    if not match:
+        raise RunError(f"{MACRO}: no lk_macro subcircuit")
+    body = match.group(1).splitlines()
+    # Drop the port list's continuation lines
+    while body and (not body[0].strip() or body[0].lstrip().startswith("+")):
+        body.pop(0)
+    return "\n".join(body)
+
+
+def metered_macro(text):
+    """lk_macro with a 0 V meter between VDDP and lk_ctrl's supply pin."""
+    pattern = re.compile(r"(\s)VDDP(\s+VSS\s+lk_ctrl\s*)$", re.M)
+    if len(pattern.findall(text)) != 1:
+        raise RunError(f"{MACRO}: lk_ctrl's supply pin VDDP not found exactly once")
+    text = pattern.sub(r"\1vddp_ctrl\2", text)
+    ends = re.compile(r"^\.ends\s+lk_macro\b", re.M | re.I)
+    if len(ends.findall(text)) != 1:
+        raise RunError(f"{MACRO}: no single .ends lk_macro")
+    return ends.sub("* Meter of the sequencer's supply\nVmeter_ctrl VDDP vddp_ctrl 0\n\n.ends lk_macro", text)
+
+
+def mismatch_header(text, seed):
+    """The run's header with the kit's mismatch section of its MOS models and a seed of its own."""
+    lines = text.splitlines()
+    mos = [index for index, line in enumerate(lines)
+           if re.match(r"\.lib\s+\S*cornerMOSlv\.lib\s+mos_\w+\s*$", line.strip(), re.I)]
+    seeds = [index for index, line in enumerate(lines) if re.match(r"\.option\b.*\bseed=\d+", line.strip(), re.I)]
+    if len(mos) != 1 or len(seeds) != 1:
+        raise RunError("the header has no single cornerMOSlv.lib section or no single seed option")
+    line = lines[mos[0]].rstrip()
+    if not line.endswith("_mismatch"):
+        lines[mos[0]] = line + "_mismatch"
+    lines[seeds[0]] = re.sub(r"\bseed=\d+", f"seed={seed}", lines[seeds[0]])
+    return "\n".join(lines) + "\n"
 
 
 def delay_lines(delays):
@@ -79,58 +159,74 @@ def delay_lines(delays):
     return "\n".join(lets + echoes)
 
 
-def sequencer_deck(header, netlist):
-    """lk_ctrl, its firing gates, the REN clamp and the decoder, with latches, precharge and row 0 as gate loads."""
-    data = " ".join(["d"] * 16)
+def sae_points(sae_shape_ps):
+    """SAE through the sequencer's crossings, from 0 V before the first to VDD after the last."""
+    times = list(sae_shape_ps)
+    if len(times) != len(SAE_SHARES) or any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise RunError(f"SAE's crossings {times} do not rise through {SAE_SHARES}")
+    start = times[0] - SAE_SHARES[0] * (times[1] - times[0]) / (SAE_SHARES[1] - SAE_SHARES[0])
+    stop = times[-1] + (1 - SAE_SHARES[-1]) * (times[-1] - times[-2]) / (SAE_SHARES[-1] - SAE_SHARES[-2])
+    points = [(start, 0.0), *zip(times, SAE_SHARES), (stop, 1.0)]
+    return " ".join(f"{{t_sae {time:+.3f}p}} {{{share:g}*vdd}}" for time, share in points), start
+
+
+# Decks
+# Delays that the sequencer run prints, as (name, later event, earlier event, unit)
+SEQUENCER_DELAYS = (
+    ("pre_ns", "t_pre", "t_edge0", "n"),
+    ("ren_ns", "t_ren_fire", "t_edge1", "n"),
+    ("clamp_ns", "t_ren", "t_ren_fire", "n"),
+    ("decoder_ns", "t_rwl", "t_ren", "n"),
+    ("rwl_ns", "t_rwl", "t_edge1", "n"),
+    ("sae_ns", "t_sae", "t_edge2", "n"),
+    ("sae_start_ns", "t_sae_low", "t_edge2", "n"),
+    ("sae_rise_ps", "t_sae_high", "t_sae_low", "p"),
+    ("rwl_rise_ps", "t_rwl_high", "t_rwl_low", "p"),
+    ("tclk_ns", "t_edge2", "t_edge1", "n"),
+)
+
+
+def sequencer_deck(header, netlist, macro_text, access_text):
+    """lk_macro's read periphery from the CLK pin to RWL15 and SAE, with real latches, precharge and cells as loads."""
+    periphery = pick(statements(macro_body(macro_text)), PERIPHERY, MACRO.name)
+    deck = statements(access_text)
+    params = [text for word, text in deck if word.lower() == ".param"]
+    if not params:
+        raise RunError(f"{ACCESS_DECK.name}: no .param lines")
+    sources = pick(deck, ACCESS_SOURCES, ACCESS_DECK.name)
+    solver = [text for word, text in deck if word.lower() == ".option"]
+    if len(solver) != 1:
+        raise RunError(f"{ACCESS_DECK.name}: {len(solver)} .option lines, expected 1")
+    senses = [f"xsense{bit} VDDP VREF SAE ISO_LATE dout{bit} VDDP VDD VSS lk_sense\n"
+              f"cdout{bit} dout{bit} VSS {DOUT_LOAD_FF}f" for bit in range(LATCHES)]
+    precharges = [f"xpre{quarter} PRE_N VDDP VDDP VDD lk_precharge" for quarter in range(4 * LATCHES)]
+    cells = [f"xcell{column} WWL15 RWL15 VSS VSS VDDP VDD VSS lk_cell" for column in range(LATCHES)]
     return f"""Lilkeep model sequencer timing
 .include {header}
 .include {netlist}
-.option klu rshunt=1e12
-.param tclk = {TCLK_NS}n
-.param edge = 50p
-.param first_edge = {{3.5*tclk}}
-.param t_stop = {{first_edge + 2*tclk + 0.8n}}
+{chr(10).join(params)}
+.param t_stop = {{first_edge + 2*tclk + 1.5n}}
 
-* Clock, reset and a read of row 0 held on CS, as the margin bench drives them
-vdd vdd 0 {{vdd}}
-vclk clk_src 0 pulse(0 {{vdd}} {{tclk/2}} {{edge}} {{edge}} {{tclk/2 - edge}} {{tclk}})
-rclk clk_src clk 500
-vrst rst_src 0 pwl(0 0 {{edge}} {{vdd}})
-rrst rst_src rst_n 500
-vcs cs_src 0 pwl(0 0 {{edge}} {{vdd}})
-rcs cs_src cs 500
-rwe 0 we 500
-ra0 0 a0 500
-ra1 0 a1 500
-ra2 0 a2 500
-ra3 0 a3 500
-rd 0 d 500
+* Clock, reset, supply and reference as the access bench drives them, and a read of row 15
+{chr(10).join(sources)}
+vss VSS 0 0
+rwe WE 0 500
+{chr(10).join(f"rd{bit} D{bit} 0 500" for bit in range(16))}
 
-* Sequencer
-xctrl clk rst_n vdd cs we a0 a1 a2 a3 {data}
-+ pre_n wen ren_window sae_window wde a_q0 a_q1 a_q2 a_q3
-+ d_q0 d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7 d_q8 d_q9 d_q10 d_q11 d_q12 d_q13 d_q14 d_q15 busy vdd 0 lk_ctrl
-xfire_ren clk ren_window ren_ctrl vdd 0 lk_fire ws=1u wn=0.6u wp=2u
-xfire_sae clk sae_window sae vdd 0 lk_fire ws=4u wn=3u wp=14u
-cwde wde 0 40f
-cbusy busy 0 10f
-{chr(10).join(f"cd_q{bit} d_q{bit} 0 2f" for bit in range(16))}
+* Read periphery of lk_macro
+{chr(10).join(periphery)}
 
-* Gates of 16 sense latches on SAE and of 64 precharge quarters on PRE_N
-xload_sae_tail 0 sae 0 0 sg13_lv_nmos w=3u l=0.18u m=16
-xload_sae_pre vdd sae vdd vdd sg13_lv_pmos w=0.15u l=0.2u m=64
-xload_pre vdd pre_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u m=64
+* Sense latches on SAE, reading 1
+{chr(10).join(senses)}
 
-* Read wordline path
-xclamp_ren ren_ctrl 0 ren vdd 0 lk_clamp wg=1u wn=2u wp=4u
-xdecoder a_q0 a_q1 a_q2 a_q3 wen ren
-+ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 vdd 0 lk_decoder
+* Precharge quarters on PRE_N
+{chr(10).join(precharges)}
 
-* Row 0, 16 read gates and their wire
-xload_rwl0 0 rwl0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-cwire_rwl0 rwl0 0 {16 * RWL_WIRE_FF:.2f}f
+* Row 15's cells on RWL15, and the tile's wire of its four
+{chr(10).join(cells)}
+cwire_tile_rwl15 RWL15 VSS {4 * RWL_WIRE_FF:.2f}f
 
+{solver[0]}
 .csparam supply = {{vdd}}
 .csparam t_stop = {{t_stop}}
 .csparam edge0_from = {{first_edge - 0.25*tclk}}
@@ -138,10 +234,8 @@ cwire_rwl0 rwl0 0 {16 * RWL_WIRE_FF:.2f}f
 .csparam edge2_from = {{first_edge + 1.75*tclk}}
 
 .control
-save v(clk) v(pre_n) v(ren_ctrl) v(ren) v(rwl0) v(sae)
-* Start from gmin stepping at the read's reltol, as the margin bench's read does
-option noopiter reltol=1e-3
-tran 10p $&t_stop 0 250p
+save v(clk) v(pre_n) v(ren_fire) v(ren) v(rwl15) v(sae)
+tran 10p $&t_stop 0 100p
 let half = 0.5*supply
 let low = 0.1*supply
 let high = 0.9*supply
@@ -151,14 +245,14 @@ meas tran t_edge0 when v(clk)=$&half rise=1 from=$&edge0_from
 meas tran t_edge1 when v(clk)=$&half rise=1 from=$&edge1_from
 meas tran t_edge2 when v(clk)=$&half rise=1 from=$&edge2_from
 meas tran t_pre when v(pre_n)=$&half rise=1 from=$&edge0_from
-meas tran t_ren_ctrl when v(ren_ctrl)=$&half rise=1 from=$&edge1_from
+meas tran t_ren_fire when v(ren_fire)=$&half rise=1 from=$&edge1_from
 meas tran t_ren when v(ren)=$&half rise=1 from=$&edge1_from
-meas tran t_rwl when v(rwl0)=$&half rise=1 from=$&edge1_from
+meas tran t_rwl when v(rwl15)=$&half rise=1 from=$&edge1_from
 meas tran t_sae when v(sae)=$&half rise=1 from=$&edge2_from
 meas tran t_sae_low when v(sae)=$&low rise=1 from=$&edge2_from
 meas tran t_sae_high when v(sae)=$&high rise=1 from=$&edge2_from
-meas tran t_rwl_low when v(rwl0)=$&low rise=1 from=$&edge1_from
-meas tran t_rwl_high when v(rwl0)=$&high rise=1 from=$&edge1_from
+meas tran t_rwl_low when v(rwl15)=$&low rise=1 from=$&edge1_from
+meas tran t_rwl_high when v(rwl15)=$&high rise=1 from=$&edge1_from
 {delay_lines(SEQUENCER_DELAYS)}
 
 * SAE's shape, each share's crossing from SAE at VDD/2
@@ -324,54 +418,79 @@ def column_deck(header, netlist):
     return "\n".join(lines)
 
 
-def latch_deck(header, netlist, float_cap_ff, sae_shape_ps, vdd):
-    """Two lone latches, one reading low and one high, RBL floating on the column's capacitance."""
-    low_levels = " ".join(f"{(lilkeep.VREF_SHARE - share) * vdd:.6f}" for share in LOW_DIFFERENCES)
-    high_levels = " ".join(f"{(lilkeep.VREF_SHARE + share) * vdd:.6f}" for share in HIGH_DIFFERENCES)
+def reference_sources(access_text, group):
+    """The access bench's VREF source and resistor, renamed for one group of latches."""
+    source, resistor = pick(statements(access_text), ("Vref", "Rref"), ACCESS_DECK.name)
+    renames = {"vref": f"vref_{group}", "vref_source": f"vref_{group}_source", "rref": f"rref_{group}"}
+    texts = []
+    for text in (source, resistor):
+        words = text.split()
+        words = [renames.get(word.lower(), word) for word in words]
+        if words[0].lower() not in (f"vref_{group}", f"rref_{group}"):
+            raise RunError(f"{ACCESS_DECK.name}: unexpected reference line '{text.strip()}'")
+        texts.append(" ".join(words))
+    return texts
 
-    # SAE through the sequencer's crossings, from 0 V before the first to VDD after the last
-    times = list(sae_shape_ps)
-    start = times[0] - SAE_SHARES[0] * (times[1] - times[0]) / (SAE_SHARES[1] - SAE_SHARES[0])
-    stop = times[-1] + (1 - SAE_SHARES[-1]) * (times[-1] - times[-2]) / (SAE_SHARES[-1] - SAE_SHARES[-2])
-    points = [(start, 0.0), *zip(times, SAE_SHARES), (stop, 1.0)]
-    sae = " ".join(f"{{t_sae {time:+.3f}p}} {{{share:g}*vdd}}" for time, share in points)
+
+def pass_gate(name, source, target):
+    """A kit transmission gate that connects source to target while OPEN is high."""
+    return [f"xpass_n_{name} {source} open {target} 0 sg13_lv_nmos w=1u l=0.13u",
+            f"xpass_p_{name} {source} open_n {target} vdd sg13_lv_pmos w=1u l=0.13u"]
+
+
+def trial_levels(rbl_low, rbl_high, vdd):
+    """RBL levels of the latch trials of each side, the second at the model's own level where it can be."""
+    base_low = max(rbl_low, TRIAL_FLOOR * vdd)
+    base_high = min(rbl_high, vdd)
+    return [base_low + step * vdd for step in LOW_STEPS], [base_high + step * vdd for step in HIGH_STEPS]
+
+
+def latch_deck(header, netlist, access_text, float_cap_ff, sae_shape_ps, low_trials, high_trials):
+    """Two groups of 16 latches on VREFs of their own, one reading low and one high, RBL set through pass gates.
+
+    The trials set all 16 latches of a side to each of its levels. The trip search then moves
+    latch 0 of each side while the other 15 stay at the side's second level.
+    """
+    if len(low_trials) != len(LOW_STEPS) or len(high_trials) != len(HIGH_STEPS):
+        raise RunError("the latch run needs one level per trial on each side")
+    low_levels = " ".join(f"{level:.6f}" for level in low_trials)
+    high_levels = " ".join(f"{level:.6f}" for level in high_trials)
+    sae, start = sae_points(sae_shape_ps)
+
+    # Latch 0 of each group is the probe, on a level of its own
+    groups = []
+    for group, state in (("low", ("{vdd}", "0")), ("high", ("0", "{vdd}"))):
+        lines = [f"* Group {group}", *reference_sources(access_text, group),
+                 f"vlevel_{group} level_{group} 0 {{0.65*vdd}}", f"vprobe_{group} probe_{group} 0 {{0.65*vdd}}"]
+        for number in range(LATCHES):
+            name = f"{group}{number}"
+            source = f"probe_{group}" if number == 0 else f"level_{group}"
+            lines += [*pass_gate(name, source, f"rbl_{name}"),
+                      f"crbl_{name} rbl_{name} 0 {float_cap_ff:.3f}f",
+                      f"xsense_{name} rbl_{name} vref_{group} sae 0 dout_{name} vdd vdd 0 lk_sense",
+                      f"cdout_{name} dout_{name} 0 {DOUT_LOAD_FF}f",
+                      f".ic v(xsense_{name}.q)={state[0]} v(xsense_{name}.qb)={state[1]}"]
+        groups.append("\n".join(lines))
+
     return f"""Lilkeep model sense latch
 .include {header}
 .include {netlist}
-.param t_sae = 0.5n
+.param t_sae = 0.7n
 .param t_open = {{t_sae {start:+.3f}p - 0.2n}}
 .param t_stop = {{t_sae + 1n}}
 
 vdd vdd 0 {{vdd}}
 
-* Reference through 5 kOhm on the MIM capacitor, shared with 14 more latches that decide as
-* the high one does, so that it moves with the kick of 15 latches reading 1 and one reading 0
-vref vref_src 0 {{0.65*vdd}}
-rref vref_src vref 5k
-xcap vref 0 cap_cmim w=14u l=14u
-vmeter_ref vref vref_high 0
-frest vref 0 vmeter_ref 14
-vlow_ref vref vref_low 0
-
-* RBL set through a switch that opens 0.2 ns before SAE starts
-.model pass sw vt=0.5 vh=0.1 ron=100 roff=1e13
-vopen open 0 pwl(0 1 {{t_open}} 1 {{t_open + 10p}} 0)
-vlevel_low level_low 0 {{0.5*vdd}}
-vlevel_high level_high 0 {{0.8*vdd}}
-slow level_low rbl_low open 0 pass
-shigh level_high rbl_high open 0 pass
-crbl_low rbl_low 0 {float_cap_ff:.3f}f
-crbl_high rbl_high 0 {float_cap_ff:.3f}f
+* Pass gates that let go of RBL 0.2 ns before SAE starts
+vopen open 0 pwl(0 {{vdd}} {{t_open}} {{vdd}} {{t_open + 50p}} 0)
+vopen_n open_n 0 pwl(0 0 {{t_open}} 0 {{t_open + 50p}} {{vdd}})
 
 * SAE as the sequencer drives it
 vsae sae 0 pwl(0 0 {sae})
-xlow rbl_low vref_low sae 0 dout_low vdd vdd 0 lk_sense
-xhigh rbl_high vref_high sae 0 dout_high vdd vdd 0 lk_sense
-cdout_low dout_low 0 10f
-cdout_high dout_high 0 10f
 
-* The low latch starts set and the high one reset, so each output moves
-.ic v(xlow.q)={{vdd}} v(xlow.qb)=0 v(xhigh.q)=0 v(xhigh.qb)={{vdd}}
+* Latches, each RBL floating on the column less the latch's own input
+* The low group starts set and the high one reset, so each output moves.
+{(chr(10) * 2).join(groups)}
 
 .csparam supply = {{vdd}}
 .csparam t_stop = {{t_stop}}
@@ -379,14 +498,13 @@ cdout_high dout_high 0 10f
 .csparam t_start = {{t_sae {sae_shape_ps[0]:+.3f}p}}
 
 .control
-save v(sae) v(rbl_low) v(rbl_high) v(vref) v(dout_low) v(dout_high)
-save v(xlow.set_n) v(xlow.reset_n) v(xhigh.set_n) v(xhigh.reset_n)
+save v(sae) v(rbl_low0) v(rbl_high0) v(vref_low) v(vref_high) v(dout_low0) v(dout_high0)
+save v(xsense_low0.set_n) v(xsense_low0.reset_n) v(xsense_high0.set_n) v(xsense_high0.reset_n)
 setplot const
 let half = 0.5*supply
 let t_judge = t_sae + 0.9n
 
 * Decision and output delays at four differences a side
-setplot const
 compose low_levels values {low_levels}
 compose high_levels values {high_levels}
 let index = 0
@@ -395,18 +513,21 @@ repeat 4
   let low_level = low_levels[index]
   let high_level = high_levels[index]
   alter vlevel_low dc = $&low_level
+  alter vprobe_low dc = $&low_level
   alter vlevel_high dc = $&high_level
+  alter vprobe_high dc = $&high_level
   tran 5p $&t_stop 0 20p
   meas tran sae_half when v(sae)=$&half rise=1
-  meas tran rbl_low_start find v(rbl_low) at=$&t_start
-  meas tran rbl_high_start find v(rbl_high) at=$&t_start
-  meas tran vref_start find v(vref) at=$&t_start
-  meas tran low_decided when v(xlow.reset_n)=$&half fall=1
-  meas tran low_out when v(dout_low)=$&half fall=1
-  meas tran high_decided when v(xhigh.set_n)=$&half fall=1
-  meas tran high_out when v(dout_high)=$&half rise=1
-  let low_difference = vref_start - rbl_low_start
-  let high_difference = rbl_high_start - vref_start
+  meas tran rbl_low_start find v(rbl_low0) at=$&t_start
+  meas tran rbl_high_start find v(rbl_high0) at=$&t_start
+  meas tran vref_low_start find v(vref_low) at=$&t_start
+  meas tran vref_high_start find v(vref_high) at=$&t_start
+  meas tran low_decided when v(xsense_low0.reset_n)=$&half fall=1
+  meas tran low_out when v(dout_low0)=$&half fall=1
+  meas tran high_decided when v(xsense_high0.set_n)=$&half fall=1
+  meas tran high_out when v(dout_high0)=$&half rise=1
+  let low_difference = vref_low_start - rbl_low_start
+  let high_difference = rbl_high_start - vref_high_start
   let low_decision = (low_decided - sae_half)/1p
   let low_output = (low_out - low_decided)/1p
   let high_decision = (high_decided - sae_half)/1p
@@ -421,39 +542,224 @@ repeat 4
   let index = index + 1
 end
 
-* Trip point of the low latch, halved seven times within 100 mV of the reference
+* Trip point of each probe, halved {TRIP_ROUNDS} times between 0 V and VDD
+* The other 15 latches of each side stay at the side's second level.
 setplot const
-let lo = 0.65*supply - 0.1
-let hi = 0.65*supply + 0.1
-let reference = 0.65*supply
-let flipped_below = 0
-let flipped_above = 0
-repeat 7
+let neighbour_low = low_levels[1]
+let neighbour_high = high_levels[1]
+alter vlevel_low dc = $&neighbour_low
+alter vlevel_high dc = $&neighbour_high
+let lo = vector(2)*0
+let hi = vector(2)*0 + supply
+let ups = vector(2)*0
+let downs = vector(2)*0
+let shift = vector(2)*0
+repeat {TRIP_ROUNDS}
   setplot const
   let trial = (lo + hi)/2
-  alter vlevel_low dc = $&trial
+  let trial_low = trial[0]
+  let trial_high = trial[1]
+  alter vprobe_low dc = $&trial_low
+  alter vprobe_high dc = $&trial_high
   tran 5p $&t_stop 0 20p
-  meas tran vref_trial find v(vref) at=$&t_start
-  meas tran set_end find v(xlow.set_n) at=$&t_judge
-  meas tran reset_end find v(xlow.reset_n) at=$&t_judge
-  let decided_high = set_end lt reset_end
-  set high = $&decided_high
-  set sampled = $&vref_trial
+  meas tran low_set find v(xsense_low0.set_n) at=$&t_judge
+  meas tran low_reset find v(xsense_low0.reset_n) at=$&t_judge
+  meas tran low_rbl find v(rbl_low0) at=$&t_start
+  meas tran low_vref find v(vref_low) at=$&t_start
+  meas tran high_set find v(xsense_high0.set_n) at=$&t_judge
+  meas tran high_reset find v(xsense_high0.reset_n) at=$&t_judge
+  meas tran high_rbl find v(rbl_high0) at=$&t_start
+  meas tran high_vref find v(vref_high) at=$&t_start
+  let low_decided = low_set lt low_reset
+  let high_decided = high_set lt high_reset
+  let low_input = low_rbl - low_vref
+  let high_input = high_rbl - high_vref
+  set decided = ( $&low_decided $&high_decided )
+  set inputs = ( $&low_input $&high_input )
   setplot const
-  let reference = $sampled
-  if $high
-    let hi = trial
-    let flipped_above = flipped_above + 1
-  else
-    let lo = trial
-    let flipped_below = flipped_below + 1
+  let index = 0
+  foreach high $decided
+    if $high
+      let hi[index] = trial[index]
+      let ups[index] = ups[index] + 1
+    else
+      let lo[index] = trial[index]
+      let downs[index] = downs[index] + 1
+    end
+    let index = index + 1
+  end
+  let index = 0
+  foreach input $inputs
+    let shift[index] = $input - (trial[index] - 0.65*supply)
+    let index = index + 1
   end
 end
 setplot const
-let offset_mv = ((lo + hi)/2 - reference)/1m
-echo "fig offset_mv = $&offset_mv"
-echo "fig trip_low_trials = $&flipped_below"
-echo "fig trip_high_trials = $&flipped_above"
+let offsets = ((lo + hi)/2 - 0.65*supply + shift)/1m
+let offset_low = offsets[0]
+let offset_high = offsets[1]
+let low_ups = ups[0]
+let low_downs = downs[0]
+let high_ups = ups[1]
+let high_downs = downs[1]
+echo "fig offset_low_mv = $&offset_low"
+echo "fig offset_high_mv = $&offset_high"
+echo "fig trip_low_ups = $&low_ups"
+echo "fig trip_low_downs = $&low_downs"
+echo "fig trip_high_ups = $&high_ups"
+echo "fig trip_high_downs = $&high_downs"
+rusage time
+.endc
+.end
+"""
+
+
+def stack_deck(header, netlist):
+    """Cells holding 0, each read port on its own meter, RWL high and low, RBL swept."""
+    cells = []
+    for number in range(STACK_SAMPLES):
+        cells += [f"xcell{number} 0 rwl 0 0 rbl{number} vdd 0 lk_cell",
+                  f"vmeter{number} sweep rbl{number} 0",
+                  *(f"vhold{number}_{node} xcell{number}.{node} 0 {level}"
+                    for node, level in (("q1", "0"), ("q2", "0"), ("qn1", "{vdd}"), ("qn2", "{vdd}")))]
+    meters = " ".join(f"i(vmeter{number})" for number in range(STACK_SAMPLES))
+    return f"""Lilkeep model read stack mismatch
+.include {header}
+.include {netlist}
+
+vdd vdd 0 {{vdd}}
+vrwl rwl 0 {{vdd}}
+vsweep sweep 0 {{vdd}}
+
+* Cells held at 0, so that each read port conducts, each with its own draw
+{chr(10).join(cells)}
+
+.csparam supply = {{vdd}}
+
+.control
+set wr_singlescale
+set wr_vecnames
+let step = supply/{STACK_LEVELS}
+let top = supply + step/2
+dc vsweep 0 $&top $&step
+wrdata stack_on.txt {meters}
+alter vrwl dc = 0
+dc vsweep 0 $&top $&step
+wrdata stack_off.txt {meters}
+rusage time
+.endc
+.end
+"""
+
+
+def offset_deck(header, netlist, float_cap_ff, sae_shape_ps, center_mv):
+    """Latches with their own draws, each trip point found by halving around center_mv.
+
+    Each latch's VREF floats on a capacitor of its own like its RBL, so that the kicks of its
+    two inputs match and the latches do not kick one another.
+    """
+    sae, start = sae_points(sae_shape_ps)
+    latches = []
+    for number in range(OFFSET_SAMPLES):
+        latches += [f"vlevel{number} level{number} 0 {{0.65*vdd}}",
+                    *pass_gate(str(number), f"level{number}", f"rbl{number}"),
+                    *pass_gate(f"ref{number}", "vref", f"vref{number}"),
+                    f"crbl{number} rbl{number} 0 {float_cap_ff:.3f}f",
+                    f"cref{number} vref{number} 0 {float_cap_ff:.3f}f",
+                    f"xsense{number} rbl{number} vref{number} sae 0 dout{number} vdd vdd 0 lk_sense",
+                    f"cdout{number} dout{number} 0 {DOUT_LOAD_FF}f"]
+    numbers = " ".join(str(number) for number in range(OFFSET_SAMPLES))
+    saves = " ".join(f"v(rbl{number}) v(vref{number}) v(xsense{number}.set_n) v(xsense{number}.reset_n)"
+                     for number in range(OFFSET_SAMPLES))
+    return f"""Lilkeep model latch offset mismatch
+.include {header}
+.include {netlist}
+.param t_sae = 0.7n
+.param t_open = {{t_sae {start:+.3f}p - 0.2n}}
+.param t_stop = {{t_sae + 1n}}
+
+vdd vdd 0 {{vdd}}
+
+* Reference
+vref vref 0 {{0.65*vdd}}
+
+* Pass gates that let go of RBL 0.2 ns before SAE starts
+vopen open 0 pwl(0 {{vdd}} {{t_open}} {{vdd}} {{t_open + 50p}} 0)
+vopen_n open_n 0 pwl(0 0 {{t_open}} 0 {{t_open + 50p}} {{vdd}})
+
+* SAE as the sequencer drives it
+vsae sae 0 pwl(0 0 {sae})
+
+* Latches, each with its own draw
+{chr(10).join(latches)}
+
+.csparam supply = {{vdd}}
+.csparam t_stop = {{t_stop}}
+.csparam t_sae = {{t_sae}}
+.csparam t_start = {{t_sae {sae_shape_ps[0]:+.3f}p}}
+
+.control
+save {saves}
+setplot const
+let t_judge = t_sae + 0.9n
+let center = 0.65*supply + {center_mv:.4f}m
+let lo = vector({OFFSET_SAMPLES})*0 + center - {OFFSET_SPAN_MV}m
+let hi = vector({OFFSET_SAMPLES})*0 + center + {OFFSET_SPAN_MV}m
+let ups = vector({OFFSET_SAMPLES})*0
+let downs = vector({OFFSET_SAMPLES})*0
+let shift = vector({OFFSET_SAMPLES})*0
+
+* Halve every latch's interval at once
+repeat {OFFSET_ROUNDS}
+  setplot const
+  let trial = (lo + hi)/2
+  foreach number {numbers}
+    let level = trial[$number]
+    alter vlevel{{$number}} dc = $&level
+  end
+  tran 5p $&t_stop 0 20p
+  set decided = ( )
+  set started = ( )
+  foreach number {numbers}
+    meas tran set_end find v(xsense{{$number}}.set_n) at=$&t_judge
+    meas tran reset_end find v(xsense{{$number}}.reset_n) at=$&t_judge
+    meas tran rbl_start find v(rbl{{$number}}) at=$&t_start
+    meas tran vref_start find v(vref{{$number}}) at=$&t_start
+    let decided_high = set_end lt reset_end
+    let input = rbl_start - vref_start
+    set decided = ( $decided $&decided_high )
+    set started = ( $started $&input )
+  end
+  setplot const
+  let index = 0
+  foreach high $decided
+    if $high
+      let hi[index] = trial[index]
+      let ups[index] = ups[index] + 1
+    else
+      let lo[index] = trial[index]
+      let downs[index] = downs[index] + 1
+    end
+    let index = index + 1
+  end
+  let index = 0
+  foreach input $started
+    let shift[index] = $input - (trial[index] - 0.65*supply)
+    let index = index + 1
+  end
+end
+
+* Each trip point as RBL less VREF as SAE starts
+setplot const
+let offsets = ((lo + hi)/2 - 0.65*supply + shift)/1m
+foreach number {numbers}
+  let offset = offsets[$number]
+  let up = ups[$number]
+  let down = downs[$number]
+  echo "fig offset_$number = $&offset"
+  echo "fig ups_$number = $&up"
+  echo "fig downs_$number = $&down"
+end
 rusage time
 .endc
 .end
@@ -489,64 +795,29 @@ rusage time
 """
 
 
-def margin_circuit():
-    """The margin bench's deck without its title, control block and end."""
-    lines = MARGIN_DECK.read_text().splitlines()
-    body, control = [], False
-    for line in lines[1:]:
-        word = line.strip().lower()
-        if word.startswith(".control"):
-            control = True
-        elif word.startswith(".endc"):
-            control = False
-        elif not control and word != ".end":
-            body.append(line)
-    if control or not any(line.strip().lower().startswith(".if (search == 0)") for line in body):
-        raise RunError(f"{MARGIN_DECK}: no read section or an open control block")
-    return "\n".join(body)
+def read_deck(header, netlist, access_text, macro_text):
+    """The access bench's deck with lk_macro's sequencer on a meter and more columns in its table."""
+    lines = access_text.splitlines()
+    body = "\n".join(lines[1:])
+    include = re.compile(r"^\.include\s+\$ROOT/circuits/lk_macro\.spice\s*$", re.M | re.I)
+    if len(include.findall(body)) != 1:
+        raise RunError(f"{ACCESS_DECK.name}: no single .include of lk_macro")
+    body = include.sub(lambda match: metered_macro(macro_text), body)
+
+    # Save and write the model bench's own columns too
+    run = re.compile(r"^run\s*$", re.M)
+    table = re.compile(rf"^(wrdata {re.escape(ACCESS_TABLE)} .*)$", re.M)
+    if len(run.findall(body)) != 1 or len(table.findall(body)) != 1:
+        raise RunError(f"{ACCESS_DECK.name}: no single run and wrdata {ACCESS_TABLE} in its control block")
+    extras = " ".join(ACCESS_EXTRAS)
+    body = run.sub(lambda match: f"save {extras}\nrun", body)
+    body = table.sub(lambda match: f"{match.group(1)} {extras}", body)
+    return f"Lilkeep model access read\n.include {header}\n.include {netlist}\n{body}\n"
 
 
-def read_deck(header, netlist):
-    """The margin bench's read of row 0 (search = 0) under a control block of its own."""
-    return f"""Lilkeep model transistor read
-.include {header}
-.include {netlist}
-{margin_circuit()}
-
-.control
-save v(clk) v(rwl0) v(rbl0) v(rbl1) v(vref) v(sae) v(dout0) v(dout1)
-* The margin bench's own start and reltol for this read, run 0.7 ns past its stop so that a slow
-* DOUT still crosses
-option noopiter reltol=1e-3
-let read_stop = t_stop + 0.7n
-tran 10p $&read_stop 0 250p
-let half = 0.5*supply
-let tenth = 0.1*supply
-let edge0_from = 2*edge1_from - edge2_from
-
-meas tran t_edge0 when v(clk)=$&half rise=1 from=$&edge0_from
-meas tran t_edge1 when v(clk)=$&half rise=1 from=$&edge1_from
-meas tran t_edge2 when v(clk)=$&half rise=1 from=$&edge2_from
-meas tran t_rwl when v(rwl0)=$&half rise=1 from=$&edge1_from
-meas tran t_sae when v(sae)=$&half rise=1 from=$&edge2_from
-meas tran t_sae_start when v(sae)=$&tenth rise=1 from=$&edge2_from
-meas tran t_dout_fall when v(dout0)=$&half fall=1 from=$&edge0_from
-meas tran t_dout_rise when v(dout1)=$&half rise=1 from=$&edge0_from
-meas tran rbl_low find v(rbl0) at=$&t_sae_start
-meas tran rbl_high find v(rbl1) at=$&t_sae_start
-meas tran vref_start find v(vref) at=$&t_sae_start
-{delay_lines(READ_DELAYS)}
-echo "fig rbl_low_v = $&rbl_low"
-echo "fig rbl_high_v = $&rbl_high"
-echo "fig vref_v = $&vref_start"
-
-set wr_singlescale
-set wr_vecnames
-wrdata {WAVEFORMS} v(clk) v(rwl0) v(rbl0) v(rbl1) v(vref) v(sae) v(dout0) v(dout1)
-rusage time
-.endc
-.end
-"""
+def schematic_tile(text):
+    """Deck text with the tile's cell nodes written as the schematic names them."""
+    return re.sub(r"(xtile\.xr\d+c\d+)_(qn?[12])\b", r"\1.\2", text)
 
 
 # Runs
@@ -555,11 +826,12 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def simulate(folder, name, text, extracted, required):
+def simulate(folder, name, text, required, rename=None):
     """Run one deck with ngspice -b and return its figures; fail on any error or missing figure."""
     path = folder / f"model_{name}.sp"
-    path.write_text(extracted_name(text) if extracted else text)
+    path.write_text(rename(text) if rename else text)
     start = children_cpu()
+    print(f"model: {name} run", file=sys.stderr, flush=True)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"model_{name}.log").write_text(log)
@@ -580,12 +852,12 @@ def simulate(folder, name, text, extracted, required):
                 raise RunError(f"{path.name}: unreadable figure line '{line.strip()}'") from None
     missing = [key for key in required if key not in figures]
     if missing:
-        raise RunError(f"{path.name}: no figure {', '.join(missing)}, see model_{name}.log")
+        raise RunError(f"{path.name}: no figure {', '.join(missing[:4])}, see model_{name}.log")
     bad = [key for key, value in figures.items() if not math.isfinite(value)]
     if bad:
         raise RunError(f"{path.name}: figure {bad[0]} is not finite")
-    print(f"model: {name} run took {cpu:.1f} CPU-s", file=sys.stderr)
-    return figures
+    print(f"model: {name} run took {cpu:.1f} CPU-s", file=sys.stderr, flush=True)
+    return figures, cpu
 
 
 def read_grid(path, count):
@@ -635,6 +907,136 @@ def column_curves(folder, figures, meter):
                           wordline["_scale"], share)
 
 
+def stack_sigmas(on, off, count, vdd):
+    """Relative sigmas of one read port's current and leakage from the stack run's two tables.
+
+    Each port's current is taken relative to the mean of all ports at every level. Its scale
+    is the mean of that ratio over the levels from STACK_LOWEST_SHARE VDD up, through which
+    RBL develops, and the current sigma is the sample sigma of the scales. The leakage sigma
+    is the sample sigma of the leakage at the highest level over its mean.
+    """
+    if count < 2:
+        raise TableError("a sigma needs two or more samples")
+    names = [f"i(vmeter{number})" for number in range(count)]
+    for table in (on, off):
+        missing = [name for name in names if name not in table]
+        if missing:
+            raise TableError(f"the stack table lacks {missing[0]}")
+    levels = on["_scale"]
+    if len(levels) != len(off["_scale"]) or not np.allclose(levels, off["_scale"]):
+        raise TableError("the two stack sweeps do not share their levels")
+    used = levels >= STACK_LOWEST_SHARE * vdd - 1e-9
+    if not used.any():
+        raise TableError(f"no stack level at or above {STACK_LOWEST_SHARE:g} VDD")
+    currents = np.array([on[name][used] for name in names])
+    mean = currents.mean(axis=0)
+    if np.any(mean <= 0):
+        raise TableError("the read ports draw no current out of RBL")
+    scales = (currents / mean).mean(axis=1)
+    top = int(np.argmax(levels))
+    leaks = np.array([off[name][top] for name in names])
+    if leaks.mean() <= 0:
+        raise TableError("the read ports leak no current out of RBL")
+    return {"stack_sigma": float(np.std(scales, ddof=1)), "leak_sigma": float(np.std(leaks, ddof=1) / leaks.mean()),
+            "stack_current_ua": float(mean[-1] * 1e6), "leak_na": float(leaks.mean() * 1e9)}
+
+
+def offset_sigma(figures, count):
+    """Mean and sample sigma in mV of the offsets that the offset run printed.
+
+    Every latch must have decided both ways during its search, so that its trip point
+    lies inside the searched span.
+    """
+    if count < 2:
+        raise RunError("a sigma needs two or more samples")
+    offsets = []
+    for number in range(count):
+        names = (f"offset_{number}", f"ups_{number}", f"downs_{number}")
+        if any(name not in figures for name in names):
+            raise RunError(f"the offset run printed no {' or '.join(names)}")
+        if figures[f"ups_{number}"] < 1 or figures[f"downs_{number}"] < 1:
+            raise RunError(f"latch {number} decided one way only, so its trip point is outside the search")
+        offsets.append(figures[f"offset_{number}"])
+    return float(np.mean(offsets)), float(np.std(offsets, ddof=1))
+
+
+def slowest_bit(table, edge, value, tclk, vdd, bits=access.BITS):
+    """Bit whose DOUT crosses VDD/2 toward value last within four cycles of edge, and its delay."""
+    delays = {}
+    for bit in range(bits):
+        column = f"v(dout{bit})"
+        if column not in table:
+            raise TableError(f"the read table lacks {column}")
+        rising, falling = crossings(table["_scale"], table[column], vdd / 2)
+        wanted = [time for time in (rising if value else falling) if edge < time < edge + access.ACCESS_CYCLES * tclk]
+        if not wanted:
+            raise access.MissingEvent(f"DOUT{bit} never crossed toward {value} after the edge at {edge:g}")
+        delays[bit] = wanted[0] - edge
+    bit = max(delays, key=delays.get)
+    return bit, delays[bit]
+
+
+def slice_reads(table, vdd):
+    """The slowest bit of each of the access bench's reads: value to (bit, read time, edge 2), in s."""
+    tclk, first_edge = access.parameters(table)
+    reads = {}
+    for number, value in access.READS:
+        start = first_edge + number * access.ACCESS_CYCLES * tclk
+        edge0 = access.clock_edge(table, start, tclk, vdd)
+        edge2 = access.clock_edge(table, start + 2 * tclk, tclk, vdd)
+        bit, delay = slowest_bit(table, edge0, value, tclk, vdd)
+        reads[value] = (bit, delay, edge2 - edge0)
+    return reads
+
+
+def errors_pct(model_ns, model_edge2_ns, read_ns, read_edge2_ns):
+    """Error of the model's access against the transistors' in %, whole and after edge 2."""
+    if read_ns <= read_edge2_ns or read_ns <= 0:
+        raise lilkeep.ModelError(f"a read of {read_ns:g} ns ends before its edge 2 at {read_edge2_ns:g} ns")
+    whole = abs(model_ns - read_ns) / read_ns * 100
+    after = abs((model_ns - model_edge2_ns) - (read_ns - read_edge2_ns)) / (read_ns - read_edge2_ns) * 100
+    return whole, after
+
+
+def meter_energy(table, name, start, stop, vdd):
+    """Energy from VDD of the charge through a meter between two times, positive toward the load."""
+    return -access.supply_energy(table, name, start, stop, vdd)
+
+
+def margin_reference(path=MARGIN_REFERENCE):
+    """Rows of the committed table of the margin bench's last run, for comparison only."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: no such table")
+    rows = []
+    with path.open(newline="") as handle:
+        lines = [line for line in handle if line.strip() and not line.startswith("#")]
+    for row in csv.DictReader(lines):
+        try:
+            rows.append({"run": row["run"], "process": row["process"], "vdd": float(row["vdd"]),
+                         "temp": float(row["temp"]), "low_sigma_mv": float(row["low_sigma_mv"]),
+                         "high_sigma_mv": float(row["high_sigma_mv"])})
+        except (KeyError, TypeError, ValueError) as error:
+            raise TableError(f"{path}: bad row {row} ({error})") from None
+    if not rows:
+        raise TableError(f"{path}: no rows")
+    return rows
+
+
+def write_waveforms(table, reads, path):
+    """CLK, RWL15, SAE, VREF and the slowest bit's RBL and DOUT of each read, for the datasheet."""
+    columns = {"v(clk)": table["v(clk)"], "v(rwl15)": table[access.RWL], "v(sae)": table[access.SAE],
+               "v(vref)": table["v(vref)"]}
+    for value, (bit, *_) in sorted(reads.items()):
+        columns[f"v(rbl_read{value})"] = table[f"v(xmacro.rbl{bit})"]
+        columns[f"v(dout_read{value})"] = table[f"v(dout{bit})"]
+    names = list(columns)
+    with open(path, "w") as handle:
+        handle.write(" ".join(["time", *names]) + "\n")
+        for index, time in enumerate(table["_scale"]):
+            handle.write(" ".join(f"{value:.6e}" for value in [time, *(columns[name][index] for name in names)]) + "\n")
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     names = ("SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
@@ -647,37 +1049,53 @@ def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     skip_read = os.environ.get("SIGNOFF_TRANSISTOR_READ", "1").strip() in ("0", "0.0")
-    start_cpu = children_cpu()
+    cpu = {}
 
     try:
         extracted = is_extracted(Path(netlist))
+        access_text = ACCESS_DECK.read_text()
+        macro_text = MACRO.read_text()
+        header_text = Path(header).read_text()
 
         # Sequencer
-        timing = simulate(folder, "sequencer", sequencer_deck(header, netlist), extracted,
-                          ["pre_ns", "rwl_ns", "sae_ns", "sae_start_ns", "sae_rise_ps", "rwl_rise_ps", "tclk_ns",
-                           "ren_ns", "clamp_ns", "decoder_ns"]
-                          + [f"sae_shape_{index}" for index in range(len(SAE_SHARES))])
+        timing, cpu["sequencer"] = simulate(
+            folder, "sequencer", sequencer_deck(header, netlist, macro_text, access_text),
+            [name for name, *_ in SEQUENCER_DELAYS] + [f"sae_shape_{index}" for index in range(len(SAE_SHARES))])
+        sae_shape = [timing[f"sae_shape_{index}"] for index in range(len(SAE_SHARES))]
 
         # Column
         cap_names = [f"{kind}_{index}" for kind in ("cap_level", "cap0", "cap1", "latch_cap")
                      for index in range(len(CAP_LEVELS))]
-        column = simulate(folder, "column", column_deck(header, netlist), extracted,
-                          cap_names + ["pre_coupling_ff", "rwl_coupling_ff", "node_cap_ff", "coupling_cap_ff",
-                                       "opposite_cap_ff"])
+        column, cpu["column"] = simulate(
+            folder, "column", column_deck(header, netlist),
+            cap_names + ["pre_coupling_ff", "rwl_coupling_ff", "node_cap_ff", "coupling_cap_ff", "opposite_cap_ff"],
+            extracted_name if extracted else None)
         columns = {0: column_curves(folder, column, "vmeter0"), 1: column_curves(folder, column, "vmeter1")}
 
-        # Sense latch, RBL floating on the column less the latch's own input
+        # RBL at sense from the sequencer and the column alone
+        params = lilkeep.Parameters(
+            vdd_v=vdd, temp_c=temp, tclk_ns=timing["tclk_ns"], pre_ns=timing["pre_ns"], rwl_ns=timing["rwl_ns"],
+            rwl_rise_ps=timing["rwl_rise_ps"], sae_ns=timing["sae_ns"], sae_start_ns=timing["sae_start_ns"],
+            sae_rise_ps=timing["sae_rise_ps"], read_current_ua=float(columns[0].current_ua(vdd, 1.0)),
+            rbl_cap_ff=float(columns[0].capacitance_ff(vdd)), pre_coupling_ff=column["pre_coupling_ff"],
+            rwl_coupling_ff=column["rwl_coupling_ff"], node_cap_ff=column["node_cap_ff"],
+            opposite_cap_ff=column["opposite_cap_ff"], coupling_cap_ff=column["coupling_cap_ff"])
+        low_trials, high_trials = trial_levels(lilkeep.rbl_at_sense(params, columns[0]),
+                                               lilkeep.rbl_at_sense(params, columns[1]), vdd)
+
+        # Sense latches, RBL floating on the column less the latch's own input
         vref = lilkeep.VREF_SHARE * vdd
         latch_level = [column[f"cap_level_{index}"] for index in range(len(CAP_LEVELS))]
         latch_cap = [column[f"latch_cap_{index}"] for index in range(len(CAP_LEVELS))]
         float_cap = float(columns[0].capacitance_ff(vref) - np.interp(vref, latch_level, latch_cap))
         trials = [f"{side}_{kind}_{index}" for side in ("low", "high")
                   for kind in ("difference", "decision", "output") for index in range(4)]
-        sae_shape = [timing[f"sae_shape_{index}"] for index in range(len(SAE_SHARES))]
-        latch = simulate(folder, "latch", latch_deck(header, netlist, float_cap, sae_shape, vdd),
-                         extracted, trials + ["offset_mv", "trip_low_trials", "trip_high_trials"])
-        if latch["trip_low_trials"] < 1 or latch["trip_high_trials"] < 1:
-            raise RunError("the trip point search did not see the latch decide both ways")
+        latch, cpu["latch"] = simulate(
+            folder, "latch", latch_deck(header, netlist, access_text, float_cap, sae_shape, low_trials, high_trials),
+            trials + ["offset_low_mv", "offset_high_mv", "trip_low_ups", "trip_low_downs", "trip_high_ups",
+                      "trip_high_downs"])
+        if min(latch[name] for name in ("trip_low_ups", "trip_low_downs", "trip_high_ups", "trip_high_downs")) < 1:
+            raise RunError("the trip point search did not see each probe decide both ways")
         fits = {}
         for side in ("low", "high"):
             difference = [latch[f"{side}_difference_{index}"] for index in range(4)]
@@ -689,27 +1107,36 @@ def main():
                   file=sys.stderr)
 
         # Cell pair currents
-        simulate(folder, "cell", cell_deck(header, netlist, vdd), extracted, [])
+        _, cpu["cell"] = simulate(folder, "cell", cell_deck(header, netlist, vdd), [])
         cell = read_grid(folder / "cell_currents.txt", CELL_POINTS)
-    except (RunError, TableError, RuntimeError) as error:
+
+        # Mismatch of the read stack
+        stack_header = folder / "header_read_stack.spice"
+        stack_header.write_text(mismatch_header(header_text, SEEDS["read_stack"]))
+        _, cpu["read_stack"] = simulate(folder, "read_stack", stack_deck(stack_header, netlist), [])
+        stack = stack_sigmas(read_table(folder / "stack_on.txt"), read_table(folder / "stack_off.txt"),
+                             STACK_SAMPLES, vdd)
+
+        # Mismatch of the latch offset
+        offset_header = folder / "header_latch_offset.spice"
+        offset_header.write_text(mismatch_header(header_text, SEEDS["latch_offset"]))
+        offsets, cpu["latch_offset"] = simulate(
+            folder, "latch_offset",
+            offset_deck(offset_header, netlist, float_cap, sae_shape, 0.0),
+            [])
+        offset_mean, offset_sigma_mv = offset_sigma(offsets, OFFSET_SAMPLES)
+    except (RunError, TableError, RuntimeError, lilkeep.ModelError) as error:
         fail(str(error))
 
     # Model
-    sigma_low, sigma_high = lilkeep.margin_sigma_mv(temp)
-    params = lilkeep.Parameters(
-        vdd_v=vdd, temp_c=temp, tclk_ns=timing["tclk_ns"],
-        pre_ns=timing["pre_ns"], rwl_ns=timing["rwl_ns"], rwl_rise_ps=timing["rwl_rise_ps"], sae_ns=timing["sae_ns"],
-        sae_start_ns=timing["sae_start_ns"], sae_rise_ps=timing["sae_rise_ps"],
-        read_current_ua=float(columns[0].current_ua(vdd, 1.0)),
-        rbl_cap_ff=float(columns[0].capacitance_ff(vdd)),
-        pre_coupling_ff=column["pre_coupling_ff"], rwl_coupling_ff=column["rwl_coupling_ff"],
-        t0_low_ps=fits["low"][0], tau_low_ps=fits["low"][1], output_low_ps=fits["low"][2],
-        t0_high_ps=fits["high"][0], tau_high_ps=fits["high"][1], output_high_ps=fits["high"][2],
-        offset_mv=latch["offset_mv"], sigma_low_mv=sigma_low, sigma_high_mv=sigma_high,
-        node_cap_ff=column["node_cap_ff"], opposite_cap_ff=column["opposite_cap_ff"],
-        coupling_cap_ff=column["coupling_cap_ff"])
+    params.t0_low_ps, params.tau_low_ps, params.output_low_ps = fits["low"]
+    params.t0_high_ps, params.tau_high_ps, params.output_high_ps = fits["high"]
+    params.offset_low_mv, params.offset_high_mv = latch["offset_low_mv"], latch["offset_high_mv"]
     print(f"model: read current {params.read_current_ua:.2f} uA on {params.rbl_cap_ff:.1f} fF of RBL", file=sys.stderr)
     try:
+        sigma_low, sigma_high, spreads = lilkeep.margin_sigmas_mv(params, columns, stack["stack_sigma"],
+                                                                  stack["leak_sigma"], offset_sigma_mv)
+        params.sigma_low_mv, params.sigma_high_mv = sigma_low, sigma_high
         params.restore_ua = cell.restore_ua()
         params.trip_v = cell.trip_v()
         access_ns, reads = lilkeep.access(params, columns)
@@ -717,36 +1144,64 @@ def main():
     except lilkeep.ModelError as error:
         fail(f"model: {error}")
     first_order = lilkeep.pair_charge_first_order_fc(params.node_cap_ff, vdd - params.trip_v, params.restore_ua)
+    print(f"model: sigmas from {STACK_SAMPLES} read stacks (seed read_stack = {SEEDS['read_stack']}) and "
+          f"{OFFSET_SAMPLES} latches (seed latch_offset = {SEEDS['latch_offset']}): current "
+          f"{stack['stack_sigma'] * 100:.2f} %, leakage {stack['leak_sigma'] * 100:.1f} %, offset "
+          f"{offset_sigma_mv:.2f} mV, margin low {sigma_low:.2f} mV, high {sigma_high:.2f} mV", file=sys.stderr)
 
-    # Transistor read
-    transistor = None
+    # Margin bench's last run beside the model's sigmas, never fed into them
+    try:
+        references = margin_reference()
+    except TableError as error:
+        fail(str(error))
+    for row in references:
+        print(f"model: margin bench, {row['run']}, {row['process']} {row['vdd']:g} V {row['temp']:g} C: "
+              f"sigma low {row['low_sigma_mv']:.2f} mV, high {row['high_sigma_mv']:.2f} mV", file=sys.stderr)
+
+    # Access slice's read
+    slice_figures = {}
     if skip_read:
-        print("model: transistor read skipped (transistor_read = 0), so no error against the transistors",
+        print("model: access read skipped (transistor_read = 0), so no error against the transistors",
               file=sys.stderr)
     else:
+        rename = None if extracted else schematic_tile
         try:
-            transistor = simulate(folder, "read", read_deck(header, netlist), extracted,
-                                  ["read_low_ns", "read_high_ns", "tclk_ns", "rwl_ns", "sae_ns", "rbl_low_v",
-                                   "rbl_high_v", "vref_v"])
-        except RunError as error:
+            _, cpu["access_read"] = simulate(folder, "access_read", read_deck(header, netlist, access_text, macro_text),
+                                             [], rename)
+            table = read_table(folder / ACCESS_TABLE, ["v(clk)", access.SUPPLY, CTRL_METER, access.SAE, access.RWL])
+            judged, missing = access.judge(table, vdd)
+            for reason in missing:
+                print(f"model: {reason}", file=sys.stderr)
+            transistor = slice_reads(table, vdd)
+            tclk, first_edge = access.parameters(table)
+            start = first_edge + access.ENERGY_ACCESS * access.ACCESS_CYCLES * tclk
+            ctrl_energy = meter_energy(table, CTRL_METER, start, start + access.ACCESS_CYCLES * tclk, vdd)
+            write_waveforms(table, transistor, folder / WAVEFORMS)
+        except (RunError, TableError, KeyError) as error:
             fail(str(error))
-        if not (folder / WAVEFORMS).is_file():
-            fail(f"the transistor read wrote no {WAVEFORMS}")
+        slowest = max(transistor, key=lambda value: transistor[value][1])
+        bit, read_s, edge2_s = transistor[slowest]
+        try:
+            whole, after = errors_pct(access_ns, 2 * params.tclk_ns, read_s * 1e9, edge2_s * 1e9)
+            per_value = {value: errors_pct(reads[value].access_ns, 2 * params.tclk_ns, item[1] * 1e9, item[2] * 1e9)
+                         for value, item in transistor.items()}
+        except lilkeep.ModelError as error:
+            fail(f"model: {error}")
+        print(f"model: slowest bit of the access slice is DOUT{bit} reading {slowest}, "
+              f"{read_s * 1e9:.4f} ns, {(read_s - edge2_s) * 1e9:.4f} ns after edge 2", file=sys.stderr)
+        slice_figures = {
+            "access_error_pct": whole, "edge2_error_pct": after, "read_ns": read_s * 1e9,
+            "read_after_edge2_ns": (read_s - edge2_s) * 1e9, "model_after_edge2_ns": access_ns - 2 * params.tclk_ns,
+            "read_low_ns": transistor[0][1] * 1e9, "read_high_ns": transistor[1][1] * 1e9,
+            "read_low_bit": transistor[0][0], "read_high_bit": transistor[1][0],
+            "access_low_error_pct": per_value[0][0], "access_high_error_pct": per_value[1][0],
+            "edge2_low_error_pct": per_value[0][1], "edge2_high_error_pct": per_value[1][1],
+            "read_bits_wrong": judged["wrong"], "read_energy_pj": judged["energy"] * 1e12,
+            "ctrl_energy_pj": ctrl_energy * 1e12, "ctrl_share_pct": ctrl_energy / judged["energy"] * 100,
+        }
 
     # Figures
-    figures = {"access_ns": access_ns}
-    if transistor is not None:
-        read_ns = max(transistor["read_low_ns"], transistor["read_high_ns"])
-        edge_two = 2 * transistor["tclk_ns"]
-        figures["access_error_pct"] = abs(access_ns - read_ns) / read_ns * 100
-        figures["edge2_error_pct"] = abs((access_ns - edge_two) - (read_ns - edge_two)) / (read_ns - edge_two) * 100
-        figures["read_ns"] = read_ns
-        figures["read_low_ns"] = transistor["read_low_ns"]
-        figures["read_high_ns"] = transistor["read_high_ns"]
-        figures["read_rbl_low_v"] = transistor["rbl_low_v"]
-        figures["read_rbl_high_v"] = transistor["rbl_high_v"]
-        figures["read_sae_ns"] = transistor["sae_ns"]
-        figures["read_rwl_ns"] = transistor["rwl_ns"]
+    figures = {"access_ns": access_ns, **slice_figures}
     figures.update({
         "access_low_ns": reads[0].access_ns,
         "access_high_ns": reads[1].access_ns,
@@ -754,6 +1209,14 @@ def main():
         "rbl_high_v": reads[1].rbl_v,
         "low_mean_v": reads[0].margin_mean_v,
         "high_mean_v": reads[1].margin_mean_v,
+        "sigma_low_mv": sigma_low,
+        "sigma_high_mv": sigma_high,
+        "rbl_spread_low_mv": spreads[0],
+        "rbl_spread_high_mv": spreads[1],
+        "stack_sigma_pct": stack["stack_sigma"] * 100,
+        "leak_sigma_pct": stack["leak_sigma"] * 100,
+        "offset_sigma_mv": offset_sigma_mv,
+        "offset_samples_mean_mv": offset_mean,
         "error_rate_low": reads[0].error_rate,
         "error_rate_high": reads[1].error_rate,
         "error_rate_low_log10": reads[0].error_rate_log10,
@@ -763,18 +1226,25 @@ def main():
         "pair_qcrit_low_fc": charges["low"],
         "pair_qcrit_first_order_fc": first_order,
     })
+    for row in references:
+        key = "cold" if row["temp"] < 27 else "hot"
+        figures[f"margin_bench_sigma_low_{key}_mv"] = row["low_sigma_mv"]
+        figures[f"margin_bench_sigma_high_{key}_mv"] = row["high_sigma_mv"]
     parameters = {key: value for key, value in asdict(params).items() if key not in ("vdd_v", "temp_c")}
     parameters.update({"ren_ns": timing["ren_ns"], "clamp_ns": timing["clamp_ns"],
                        "decoder_ns": timing["decoder_ns"], "float_cap_ff": float_cap})
-    cpu = children_cpu() - start_cpu + sum(resource.getrusage(resource.RUSAGE_SELF)[:2])
-    figures["cpu_s"] = cpu
+    for name, seconds in cpu.items():
+        figures[f"cpu_{name}_s"] = seconds
+    figures["cpu_s"] = sum(cpu.values()) + sum(resource.getrusage(resource.RUSAGE_SELF)[:2])
 
     # Record the run for the sweep and the datasheet's plots
     (folder / RESULTS).write_text(json.dumps({
-        "source": "Lilkeep model, parameters from block runs at this corner",
+        "source": "Lilkeep model, parameters and sigmas from block and mismatch runs at this corner",
         "corner": os.environ.get("SIGNOFF_CORNER", ""), "process": os.environ.get("SIGNOFF_PROCESS", ""),
-        "vdd": vdd, "temp": temp, "transistor_read": transistor is not None, "figures": figures,
-        "parameters": parameters,
+        "vdd": vdd, "temp": temp, "transistor_read": not skip_read, "figures": figures,
+        "parameters": parameters, "seeds": SEEDS,
+        "samples": {"read_stack": STACK_SAMPLES, "latch_offset": OFFSET_SAMPLES},
+        "margin_bench": references,
         "columns": {str(stored): {key: np.asarray(value).tolist() for key, value in asdict(item).items()}
                     for stored, item in columns.items()},
     }, indent=1))

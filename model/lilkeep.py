@@ -24,9 +24,13 @@ A read fails when the latch's margin is negative. The margin means are
     low  = VREF + V_os - RBL
     high = RBL - VREF - V_os
 
-with V_os the latch's trip point less VREF, and each read's error rate is the Gaussian
-tail Q(mean / sigma) = erfc(mean / (sigma sqrt 2)) / 2. The sigmas are parameters, since
-the block runs draw no mismatch.
+with V_os the lone latch's trip point less VREF, found with 15 neighbours on the same
+VREF reading the same value, and each read's error rate is the Gaussian tail
+Q(mean / sigma) = erfc(mean / (sigma sqrt 2)) / 2. Each sigma adds the latch's offset sigma
+and the spread of RBL at sense in quadrature. For a stored 0 the spread comes from the
+selected read port's current, scaled up and down by its relative sigma. For a stored 1 it
+comes from the leakage of the column's 16 ports, whose relative sigma is that of one port
+over the square root of 16.
 
 The critical charge of a sensitive pair (q1 and q2 struck together, or qn1 and qn2) comes
 from the two node equations of the symmetric pair,
@@ -53,9 +57,7 @@ STRIKE_RISE_PS = 50.0
 STRIKE_SPAN_PS = 2500.0
 STRIKE_STEP_PS = 2.0
 
-# Margin sigmas of the margin bench, 40 samples at ss, 1.0 V, extracted tile
-SIGMA_COLD = {"temp_c": -20.0, "low_mv": 51.0, "high_mv": 8.8}
-SIGMA_HOT = {"temp_c": 85.0, "low_mv": 40.0, "high_mv": 9.6}
+PORTS_PER_COLUMN = 16
 
 
 class ModelError(ValueError):
@@ -91,7 +93,8 @@ class Parameters:
     tau_high_ps: float = 0.0
     output_low_ps: float = 0.0
     output_high_ps: float = 0.0
-    offset_mv: float = 0.0
+    offset_low_mv: float = 0.0
+    offset_high_mv: float = 0.0
     sigma_low_mv: float = 0.0
     sigma_high_mv: float = 0.0
 
@@ -123,9 +126,10 @@ class Column:
     wordline_v: np.ndarray
     wordline_share: np.ndarray
 
-    def current_ua(self, level, share):
+    def current_ua(self, level, share, on_scale=1.0, off_scale=1.0):
+        """Current out of RBL, the selected port's part scaled by on_scale and the leakage by off_scale."""
         off = np.interp(level, self.level_v, self.off_ua)
-        return off + share * (np.interp(level, self.level_v, self.on_ua) - off)
+        return off_scale * off + share * on_scale * (np.interp(level, self.level_v, self.on_ua) - off)
 
     def capacitance_ff(self, level):
         return np.interp(level, self.cap_level_v, self.cap_ff)
@@ -193,7 +197,7 @@ def wordline_v(params, time_ns):
     return params.vdd_v * min(max(share, 0.0), 1.0)
 
 
-def develop(level, start_ns, stop_ns, column, share=lambda time: 0.0, steps=400):
+def develop(level, start_ns, stop_ns, column, share=lambda time: 0.0, steps=400, on_scale=1.0, off_scale=1.0):
     """RBL level at stop_ns from C(V) dV/dt = -I(V, s), in V, ns, uA and fF (1 uA/fF = 1 V/ns)."""
     if stop_ns < start_ns:
         raise ModelError(f"development ends at {stop_ns:g} ns, before it starts at {start_ns:g} ns")
@@ -201,7 +205,7 @@ def develop(level, start_ns, stop_ns, column, share=lambda time: 0.0, steps=400)
         return float(level)
 
     def slope(time, value):
-        return -column.current_ua(value, share(time)) / column.capacitance_ff(value)
+        return -column.current_ua(value, share(time), on_scale, off_scale) / column.capacitance_ff(value)
 
     step = (stop_ns - start_ns) / steps
     time = start_ns
@@ -215,21 +219,22 @@ def develop(level, start_ns, stop_ns, column, share=lambda time: 0.0, steps=400)
     return float(level)
 
 
-def rbl_at_sense(params, column):
+def rbl_at_sense(params, column, on_scale=1.0, off_scale=1.0):
     """RBL level as SAE starts, for the column of one stored value."""
     vdd = params.vdd_v
     tclk = params.tclk_ns
+    scales = {"on_scale": on_scale, "off_scale": off_scale}
 
     def share(time):
         return column.share(wordline_v(params, time))
 
     # Precharge off, then droop on the idle ports as RWL0 starts to rise
     level = vdd + params.pre_coupling_ff * vdd / column.capacitance_ff(vdd)
-    level = develop(level, params.pre_ns, tclk + params.rwl_ns, column, share)
+    level = develop(level, params.pre_ns, tclk + params.rwl_ns, column, share, **scales)
 
     # RWL0 at VDD/2, then the selected port until SAE starts
     level += params.rwl_coupling_ff * vdd / column.capacitance_ff(level)
-    return develop(level, tclk + params.rwl_ns, 2 * tclk + params.sae_start_ns, column, share)
+    return develop(level, tclk + params.rwl_ns, 2 * tclk + params.sae_start_ns, column, share, **scales)
 
 
 # Sense latch decision
@@ -272,15 +277,14 @@ class Read:
 def read(params, column, stored):
     vref = params.vref_v
     level = rbl_at_sense(params, column)
-    offset = params.offset_mv * 1e-3
     if stored == 0:
         difference = vref - level
         t0, tau, output = params.t0_low_ps, params.tau_low_ps, params.output_low_ps
-        mean, sigma = vref + offset - level, params.sigma_low_mv * 1e-3
+        mean, sigma = vref + params.offset_low_mv * 1e-3 - level, params.sigma_low_mv * 1e-3
     else:
         difference = level - vref
         t0, tau, output = params.t0_high_ps, params.tau_high_ps, params.output_high_ps
-        mean, sigma = level - vref - offset, params.sigma_high_mv * 1e-3
+        mean, sigma = level - vref - params.offset_high_mv * 1e-3, params.sigma_high_mv * 1e-3
     decision = latch_delay_ps(difference, params.vdd_v, t0, tau)
     access = 2 * params.tclk_ns + params.sae_ns + (decision + output) * 1e-3
     return Read(stored, level, difference, decision, output, access, mean, sigma,
@@ -311,13 +315,23 @@ def error_rate_log10(mean_v, sigma_v):
         + math.log10(1 - 1 / ratio**2)
 
 
-def margin_sigma_mv(temp_c):
-    """Low and high margin sigmas, interpolated in temperature between the margin bench's two runs."""
-    share = (temp_c - SIGMA_COLD["temp_c"]) / (SIGMA_HOT["temp_c"] - SIGMA_COLD["temp_c"])
-    share = min(max(share, 0.0), 1.0)
-    low = SIGMA_COLD["low_mv"] + share * (SIGMA_HOT["low_mv"] - SIGMA_COLD["low_mv"])
-    high = SIGMA_COLD["high_mv"] + share * (SIGMA_HOT["high_mv"] - SIGMA_COLD["high_mv"])
-    return low, high
+def margin_sigmas_mv(params, columns, stack_sigma, leak_sigma, offset_sigma_mv):
+    """Low and high margin sigmas in mV, and the RBL spread of each, from relative current sigmas.
+
+    stack_sigma is the relative sigma of one read port's current, leak_sigma that of one
+    port's leakage. columns maps a stored value to its column.
+    """
+    if stack_sigma < 0 or leak_sigma < 0 or offset_sigma_mv < 0:
+        raise ModelError("a sigma must not be negative")
+    column_leak = leak_sigma / math.sqrt(PORTS_PER_COLUMN)
+    spreads = {}
+    for stored, scales in ((0, ({"on_scale": 1 - stack_sigma}, {"on_scale": 1 + stack_sigma})),
+                           (1, ({"off_scale": 1 - column_leak}, {"off_scale": 1 + column_leak}))):
+        slow, fast = (rbl_at_sense(params, columns[stored], **scale) for scale in scales)
+        spreads[stored] = abs(slow - fast) / 2 * 1e3
+    low = math.hypot(offset_sigma_mv, spreads[0])
+    high = math.hypot(offset_sigma_mv, spreads[1])
+    return low, high, spreads
 
 
 # Pair critical charge
