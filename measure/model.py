@@ -432,10 +432,29 @@ def reference_sources(access_text, group):
     return texts
 
 
-def pass_gate(name, source, target):
-    """A kit transmission gate that connects source to target while OPEN is high."""
-    return [f"xpass_n_{name} {source} open {target} 0 sg13_lv_nmos w=1u l=0.13u",
-            f"xpass_p_{name} {source} open_n {target} vdd sg13_lv_pmos w=1u l=0.13u"]
+def pass_gate(name, source, target, gate="open"):
+    """A kit transmission gate that connects source to target while its gate is high."""
+    return [f"xpass_n_{name} {source} {gate} {target} 0 sg13_lv_nmos w=1u l=0.13u",
+            f"xpass_p_{name} {source} {gate}_n {target} vdd sg13_lv_pmos w=1u l=0.13u"]
+
+
+def bitline_sources(develop_ns, start_ps):
+    """Parameters and gate drives that precharge RBL, then set it to its level for develop_ns before SAE.
+
+    The latch's tail follows RBL down from the precharge, as it does in a read, rather than
+    starting from its operating point with RBL already low, which kicks VREF far harder.
+    """
+    return f"""\
+.param develop = {develop_ns:.4f}n
+.param t_sae = {{develop + 0.7n}}
+.param t_open = {{t_sae {start_ps:+.3f}p - 0.2n}}
+.param t_release = {{t_open - develop}}
+
+* Precharge until the read starts, then pass gates that hold RBL at its level until 0.2 ns
+* before SAE starts
+vpre pre_n 0 pwl(0 0 {{t_release}} 0 {{t_release + 50p}} {{vdd}})
+vopen open 0 pwl(0 0 {{t_release + 50p}} 0 {{t_release + 100p}} {{vdd}} {{t_open}} {{vdd}} {{t_open + 50p}} 0)
+vopen_n open_n 0 pwl(0 {{vdd}} {{t_release + 50p}} {{vdd}} {{t_release + 100p}} 0 {{t_open}} 0 {{t_open + 50p}} {{vdd}})"""
 
 
 def trial_levels(rbl_low, rbl_high, vdd):
@@ -445,7 +464,7 @@ def trial_levels(rbl_low, rbl_high, vdd):
     return [base_low + step * vdd for step in LOW_STEPS], [base_high + step * vdd for step in HIGH_STEPS]
 
 
-def latch_deck(header, netlist, access_text, float_cap_ff, sae_shape_ps, low_trials, high_trials):
+def latch_deck(header, netlist, access_text, float_cap_ff, sae_shape_ps, develop_ns, low_trials, high_trials):
     """Two groups of 16 latches on VREFs of their own, one reading low and one high, RBL set through pass gates.
 
     The trials set all 16 latches of a side to each of its levels. The trip search then moves
@@ -465,7 +484,7 @@ def latch_deck(header, netlist, access_text, float_cap_ff, sae_shape_ps, low_tri
         for number in range(LATCHES):
             name = f"{group}{number}"
             source = f"probe_{group}" if number == 0 else f"level_{group}"
-            lines += [*pass_gate(name, source, f"rbl_{name}"),
+            lines += [f"xpre_{name} pre_n rbl_{name} vdd vdd lk_precharge", *pass_gate(name, source, f"rbl_{name}"),
                       f"crbl_{name} rbl_{name} 0 {float_cap_ff:.3f}f",
                       f"xsense_{name} rbl_{name} vref_{group} sae 0 dout_{name} vdd vdd 0 lk_sense",
                       f"cdout_{name} dout_{name} 0 {DOUT_LOAD_FF}f",
@@ -475,15 +494,10 @@ def latch_deck(header, netlist, access_text, float_cap_ff, sae_shape_ps, low_tri
     return f"""Lilkeep model sense latch
 .include {header}
 .include {netlist}
-.param t_sae = 0.7n
-.param t_open = {{t_sae {start:+.3f}p - 0.2n}}
+{bitline_sources(develop_ns, start)}
 .param t_stop = {{t_sae + 1n}}
 
 vdd vdd 0 {{vdd}}
-
-* Pass gates that let go of RBL 0.2 ns before SAE starts
-vopen open 0 pwl(0 {{vdd}} {{t_open}} {{vdd}} {{t_open + 50p}} 0)
-vopen_n open_n 0 pwl(0 0 {{t_open}} 0 {{t_open + 50p}} {{vdd}})
 
 * SAE as the sequencer drives it
 vsae sae 0 pwl(0 0 {sae})
@@ -652,7 +666,7 @@ rusage time
 """
 
 
-def offset_deck(header, netlist, float_cap_ff, sae_shape_ps, center_mv):
+def offset_deck(header, netlist, float_cap_ff, sae_shape_ps, develop_ns, center_mv):
     """Latches with their own draws, each trip point found by halving around center_mv.
 
     Each latch's VREF floats on a capacitor of its own like its RBL, so that the kicks of its
@@ -662,8 +676,9 @@ def offset_deck(header, netlist, float_cap_ff, sae_shape_ps, center_mv):
     latches = []
     for number in range(OFFSET_SAMPLES):
         latches += [f"vlevel{number} level{number} 0 {{0.65*vdd}}",
+                    f"xpre{number} pre_n rbl{number} vdd vdd lk_precharge",
                     *pass_gate(str(number), f"level{number}", f"rbl{number}"),
-                    *pass_gate(f"ref{number}", "vref", f"vref{number}"),
+                    *pass_gate(f"ref{number}", "vref", f"vref{number}", "hold"),
                     f"crbl{number} rbl{number} 0 {float_cap_ff:.3f}f",
                     f"cref{number} vref{number} 0 {float_cap_ff:.3f}f",
                     f"xsense{number} rbl{number} vref{number} sae 0 dout{number} vdd vdd 0 lk_sense",
@@ -674,18 +689,15 @@ def offset_deck(header, netlist, float_cap_ff, sae_shape_ps, center_mv):
     return f"""Lilkeep model latch offset mismatch
 .include {header}
 .include {netlist}
-.param t_sae = 0.7n
-.param t_open = {{t_sae {start:+.3f}p - 0.2n}}
+{bitline_sources(develop_ns, start)}
 .param t_stop = {{t_sae + 1n}}
 
 vdd vdd 0 {{vdd}}
 
-* Reference
+* Reference, held on each latch's capacitor until RBL is let go
 vref vref 0 {{0.65*vdd}}
-
-* Pass gates that let go of RBL 0.2 ns before SAE starts
-vopen open 0 pwl(0 {{vdd}} {{t_open}} {{vdd}} {{t_open + 50p}} 0)
-vopen_n open_n 0 pwl(0 0 {{t_open}} 0 {{t_open + 50p}} {{vdd}})
+vhold hold 0 pwl(0 {{vdd}} {{t_open}} {{vdd}} {{t_open + 50p}} 0)
+vhold_n hold_n 0 pwl(0 0 {{t_open}} 0 {{t_open + 50p}} {{vdd}})
 
 * SAE as the sequencer drives it
 vsae sae 0 pwl(0 0 {sae})
@@ -1062,6 +1074,7 @@ def main():
             folder, "sequencer", sequencer_deck(header, netlist, macro_text, access_text),
             [name for name, *_ in SEQUENCER_DELAYS] + [f"sae_shape_{index}" for index in range(len(SAE_SHARES))])
         sae_shape = [timing[f"sae_shape_{index}"] for index in range(len(SAE_SHARES))]
+        develop = timing["tclk_ns"] + timing["sae_start_ns"] - timing["rwl_ns"]
 
         # Column
         cap_names = [f"{kind}_{index}" for kind in ("cap_level", "cap0", "cap1", "latch_cap")
@@ -1091,7 +1104,8 @@ def main():
         trials = [f"{side}_{kind}_{index}" for side in ("low", "high")
                   for kind in ("difference", "decision", "output") for index in range(4)]
         latch, cpu["latch"] = simulate(
-            folder, "latch", latch_deck(header, netlist, access_text, float_cap, sae_shape, low_trials, high_trials),
+            folder, "latch", latch_deck(header, netlist, access_text, float_cap, sae_shape, develop, low_trials,
+                                         high_trials),
             trials + ["offset_low_mv", "offset_high_mv", "trip_low_ups", "trip_low_downs", "trip_high_ups",
                       "trip_high_downs"])
         if min(latch[name] for name in ("trip_low_ups", "trip_low_downs", "trip_high_ups", "trip_high_downs")) < 1:
@@ -1122,7 +1136,7 @@ def main():
         offset_header.write_text(mismatch_header(header_text, SEEDS["latch_offset"]))
         offsets, cpu["latch_offset"] = simulate(
             folder, "latch_offset",
-            offset_deck(offset_header, netlist, float_cap, sae_shape, 0.0),
+            offset_deck(offset_header, netlist, float_cap, sae_shape, develop, 0.0),
             [])
         offset_mean, offset_sigma_mv = offset_sigma(offsets, OFFSET_SAMPLES)
     except (RunError, TableError, RuntimeError, lilkeep.ModelError) as error:
