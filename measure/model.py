@@ -77,7 +77,8 @@ ACCESS_SOURCES = ("Vdd", "Vref", "Rref", "Vclk", "Rclk", "Rsleep", "Vrst", "Rrst
 
 # Columns that the model bench adds to the access bench's table
 CTRL_METER = "i(v.xmacro.vmeter_ctrl)"
-ACCESS_EXTRAS = (CTRL_METER, "v(vref)", "v(xmacro.pre_n)", "v(xmacro.ren)",
+ACCESS_EXTRAS = (CTRL_METER, "v(vref)", "v(xmacro.pre_n)", "v(xmacro.ren)", "v(xmacro.xsense0.tail)",
+                 "v(xmacro.xsense0.di_set)", "v(xmacro.xsense0.di_reset)",
                  *(f"v(xmacro.rbl{bit})" for bit in range(access.BITS)))
 
 
@@ -205,9 +206,12 @@ def sequencer_deck(header, netlist, macro_text, access_text):
 .include {header}
 .include {netlist}
 {chr(10).join(params)}
-.param t_stop = {{first_edge + 2*tclk + 1.5n}}
+.param read_edge = {{first_edge + {access.READS[0][0]}*access}}
+.param t_stop = {{read_edge + 2*tclk + 1.5n}}
 
-* Clock, reset, supply and reference as the access bench drives them, and a read of row 15
+* Clock, reset, supply and reference as the access bench drives them, and reads of row 15
+* The read is timed at the access of the access bench's first read, since the late
+* isolation of the address clamps may not have fallen by the first access at slow corners.
 {chr(10).join(sources)}
 vss VSS 0 0
 rwe WE 0 500
@@ -229,9 +233,9 @@ cwire_tile_rwl15 RWL15 VSS {4 * RWL_WIRE_FF:.2f}f
 {solver[0]}
 .csparam supply = {{vdd}}
 .csparam t_stop = {{t_stop}}
-.csparam edge0_from = {{first_edge - 0.25*tclk}}
-.csparam edge1_from = {{first_edge + 0.75*tclk}}
-.csparam edge2_from = {{first_edge + 1.75*tclk}}
+.csparam edge0_from = {{read_edge - 0.25*tclk}}
+.csparam edge1_from = {{read_edge + 0.75*tclk}}
+.csparam edge2_from = {{read_edge + 1.75*tclk}}
 
 .control
 save v(clk) v(pre_n) v(ren_fire) v(ren) v(rwl15) v(sae)
@@ -418,16 +422,17 @@ def column_deck(header, netlist):
     return "\n".join(lines)
 
 
-def reference_sources(access_text, group):
-    """The access bench's VREF source and resistor, renamed for one group of latches."""
+def reference_sources(access_text, macro_text, group):
+    """The access bench's VREF source and resistor and the macro's VREF capacitor, renamed for one group."""
     source, resistor = pick(statements(access_text), ("Vref", "Rref"), ACCESS_DECK.name)
-    renames = {"vref": f"vref_{group}", "vref_source": f"vref_{group}_source", "rref": f"rref_{group}"}
+    capacitor, = pick(statements(macro_body(macro_text)), ("XCvref",), MACRO.name)
+    renames = {"vref": f"vref_{group}", "vref_source": f"vref_{group}_source", "rref": f"rref_{group}",
+               "xcvref": f"xcvref_{group}", "vss": "0"}
     texts = []
-    for text in (source, resistor):
-        words = text.split()
-        words = [renames.get(word.lower(), word) for word in words]
-        if words[0].lower() not in (f"vref_{group}", f"rref_{group}"):
-            raise RunError(f"{ACCESS_DECK.name}: unexpected reference line '{text.strip()}'")
+    for text in (source, resistor, capacitor):
+        words = [renames.get(word.lower(), word) for word in text.split()]
+        if words[0].lower() not in (f"vref_{group}", f"rref_{group}", f"xcvref_{group}"):
+            raise RunError(f"unexpected reference line '{text.strip()}'")
         texts.append(" ".join(words))
     return texts
 
@@ -464,7 +469,8 @@ def trial_levels(rbl_low, rbl_high, vdd):
     return [base_low + step * vdd for step in LOW_STEPS], [base_high + step * vdd for step in HIGH_STEPS]
 
 
-def latch_deck(header, netlist, access_text, float_cap_ff, sae_shape_ps, develop_ns, low_trials, high_trials):
+def latch_deck(header, netlist, access_text, macro_text, float_cap_ff, sae_shape_ps, develop_ns, low_trials,
+               high_trials):
     """Two groups of 16 latches on VREFs of their own, one reading low and one high, RBL set through pass gates.
 
     The trials set all 16 latches of a side to each of its levels. The trip search then moves
@@ -479,7 +485,7 @@ def latch_deck(header, netlist, access_text, float_cap_ff, sae_shape_ps, develop
     # Latch 0 of each group is the probe, on a level of its own
     groups = []
     for group, state in (("low", ("{vdd}", "0")), ("high", ("0", "{vdd}"))):
-        lines = [f"* Group {group}", *reference_sources(access_text, group),
+        lines = [f"* Group {group}", *reference_sources(access_text, macro_text, group),
                  f"vlevel_{group} level_{group} 0 {{0.65*vdd}}", f"vprobe_{group} probe_{group} 0 {{0.65*vdd}}"]
         for number in range(LATCHES):
             name = f"{group}{number}"
@@ -495,7 +501,7 @@ def latch_deck(header, netlist, access_text, float_cap_ff, sae_shape_ps, develop
 .include {header}
 .include {netlist}
 {bitline_sources(develop_ns, start)}
-.param t_stop = {{t_sae + 1n}}
+.param t_stop = {{t_sae + 1.5n}}
 
 vdd vdd 0 {{vdd}}
 
@@ -690,7 +696,7 @@ def offset_deck(header, netlist, float_cap_ff, sae_shape_ps, develop_ns, center_
 .include {header}
 .include {netlist}
 {bitline_sources(develop_ns, start)}
-.param t_stop = {{t_sae + 1n}}
+.param t_stop = {{t_sae + 1.5n}}
 
 vdd vdd 0 {{vdd}}
 
@@ -1104,8 +1110,8 @@ def main():
         trials = [f"{side}_{kind}_{index}" for side in ("low", "high")
                   for kind in ("difference", "decision", "output") for index in range(4)]
         latch, cpu["latch"] = simulate(
-            folder, "latch", latch_deck(header, netlist, access_text, float_cap, sae_shape, develop, low_trials,
-                                         high_trials),
+            folder, "latch", latch_deck(header, netlist, access_text, macro_text, float_cap, sae_shape, develop,
+                                         low_trials, high_trials),
             trials + ["offset_low_mv", "offset_high_mv", "trip_low_ups", "trip_low_downs", "trip_high_ups",
                       "trip_high_downs"])
         if min(latch[name] for name in ("trip_low_ups", "trip_low_downs", "trip_high_ups", "trip_high_downs")) < 1:

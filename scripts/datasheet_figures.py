@@ -25,7 +25,8 @@ from measure.wrdata import TableError, read_table  # noqa: E402
 
 # Read waveforms, written by the model bench in its tt run folder
 READ_TABLE = Path("spec/model/tt/read_waveforms.txt")
-READ_COLUMNS = ("v(clk)", "v(rwl0)", "v(rbl0)", "v(rbl1)", "v(vref)", "v(sae)", "v(dout0)", "v(dout1)")
+READ_COLUMNS = ("v(clk)", "v(rwl15)", "v(sae)", "v(vref)", "v(rbl_read0)", "v(rbl_read1)", "v(dout_read0)",
+                "v(dout_read1)")
 READ_CORNER = "tt"
 READ_NETLIST = "extracted tile"
 
@@ -357,9 +358,10 @@ def draw_strike(case, table, charge, corner, run_name, path):
 def draw_read(table, corner, run_name, path):
     time = table["_scale"] * 1e9
     panels = ((("v(clk)", "CLK"),),
-              (("v(rwl0)", "RWL0"), ("v(sae)", "SAE")),
-              (("v(rbl0)", "RBL0 (stored 0)"), ("v(rbl1)", "RBL1 (stored 1)"), ("v(vref)", "VREF")),
-              (("v(dout0)", "DOUT0"), ("v(dout1)", "DOUT1")))
+              (("v(rwl15)", "RWL15"), ("v(sae)", "SAE")),
+              (("v(rbl_read1)", "RBL, slowest bit reading 1"), ("v(rbl_read0)", "RBL, slowest bit reading 0"),
+               ("v(vref)", "VREF")),
+              (("v(dout_read1)", "DOUT, slowest bit reading 1"), ("v(dout_read0)", "DOUT, slowest bit reading 0")))
     figure, axes = plt.subplots(len(panels), 1, figsize=(6.4, 6.0), sharex=True)
 
     # Plot each group of signals on its own panel
@@ -371,8 +373,9 @@ def draw_read(table, corner, run_name, path):
         axis.grid(alpha=0.3)
         axis.legend(fontsize=7, loc="center left", bbox_to_anchor=(1.0, 0.5))
     axes[-1].set_xlabel("time (ns)")
-    axes[0].set_title(f"Read of one word at {READ_CORNER} ({corner['vdd']:g} V, {corner['temp']:g} C)\n"
-                      f"from {run_name} (model bench, {READ_NETLIST})", fontsize=9)
+    axes[0].set_title(f"Access slice writing and reading all ones, then all zeros, at {READ_CORNER} "
+                      f"({corner['vdd']:g} V, {corner['temp']:g} C)\nfrom {run_name} (model bench, {READ_NETLIST})",
+                      fontsize=9)
     figure.tight_layout()
     save(figure, path)
 
@@ -476,8 +479,9 @@ def draw_error_rate(lines, margins, run_name, path):
         axis.grid(alpha=0.3, which="major")
         axis.legend(fontsize=6.5, loc="upper right")
     axes[0].set_ylabel("log10 of read error rate, Q(mean/sigma)")
-    figure.suptitle(f"Read error rate. Lines: model sweep. Points: transistors at ss, 1.0 V, mean and sigma\n"
-                    f"of 40 mismatch samples of {run_name} (margin bench, extracted tile)", fontsize=9)
+    figure.suptitle(f"Read error rate. Lines: model sweep, sigmas from the model bench's own mismatch runs.\n"
+                    f"Points: margin bench at ss, 1.0 V, mean and sigma of 40 mismatch samples of {run_name} "
+                    f"(extracted tile)", fontsize=9)
     figure.tight_layout()
     save(figure, path)
 

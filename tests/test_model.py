@@ -201,13 +201,14 @@ def test_sequencer_deck_without_a_firing_gate_fails():
 
 
 def test_latch_deck_has_real_latches_and_no_ideal_elements():
-    deck = bench.latch_deck("HEADER", "NETLIST", bench.ACCESS_DECK.read_text(), 21.0,
+    deck = bench.latch_deck("HEADER", "NETLIST", bench.ACCESS_DECK.read_text(), bench.MACRO.read_text(), 21.0,
                             [-40.0, -15.0, 0.0, 20.0, 60.0, 90.0], 1.5, [0.1, 0.05, 0.0, 0.02], [1.2, 1.18, 1.16, 1.14])
     words = [word.lower() for word, _ in circuit(deck)]
     assert not [word for word in words if word[0] in "efghsw"]
     assert ".model" not in words
     assert deck.count(" lk_sense") == 2 * bench.LATCHES
     assert deck.count(" lk_precharge") == 2 * bench.LATCHES
+    assert deck.count(" cap_cmim ") == 2
     line = next(line for line in deck.splitlines() if line.startswith("vsae"))
     offsets = [float(value) for value in re.findall(r"t_sae ([-+][\d.]+)p", line)]
     assert offsets == sorted(offsets)
