@@ -148,7 +148,7 @@ In retention lk_power_switch turns off the PMOS header of VDDP, the rail of lk_c
      - Wait for BUSY to fall, then start the next access.
      - BUSY falls after the wake time (row wake_time), and the first read returns the word held through retention (row retention_read).
 
-A SLEEP raised in the middle of an access may lose the word in flight, as a reset does, and every other word keeps its value. The hold leakage is measured with VDDP collapsed to 0, where it rests in retention. The current with the clock stopped and VDDP on is row hold_idle.
+A SLEEP raised in the middle of an access may lose the word in flight, as a reset does, and every other word keeps its value. In retention VDDP does not fall to 0. It settles where the header's off-current balances the leakage of the VDDP domain, near 14 mV at ff_hot, with about 3.68 nA per bit, in hold bench runs of 800 ns made for the review of the built design (schematic periphery, extracted tile, before the detector gained its hysteresis). The hold_leakage row is measured from VDDP at 0, the start of retention, and the resting level has not been rerun on the final design. The current with the clock stopped and VDDP on is row hold_idle.
 
 Operating conditions
 --------------------
@@ -298,7 +298,7 @@ Figures
 Model
 -----
 
-model/lilkeep.py computes the read access, the read error rate and the critical charge of the sensitive pair from parameters that the model bench measures on block runs at the same supply, temperature and process. The bench then reads one stored 0 and one stored 1 on transistors, on the margin bench's read circuit (lk_ctrl, the REN clamp, lk_decoder, the extracted tile on its column and 16 latches), and prints the model's error against that read as model_access.
+model/lilkeep.py computes the read access, the read error rate and the critical charge of the sensitive pair from parameters that the model bench measures on block runs at the same supply, temperature and process. The bench then runs the access bench's read itself, with the routed lk_ctrl, the firing gates, the clamps, lk_decoder, the extracted tile and 16 latches, and prints the model's error against the slowest bit of that read as model_access. It also prints the error of the delay after CLK edge 2 alone (edge2_error_pct), since the two clock periods before edge 2 are common to the model and the read.
 
 Read access runs from CLK edge 0 to DOUT at VDD/2:
 
@@ -314,7 +314,7 @@ t_SAE is the sequencer's delay from edge 2 to SAE. t0 and tau describe the Stron
 
 from the column's DC current against its level with the read wordline high and low, its AC capacitance, and the read port's share s of its current at each wordline level. RWL0 is a ramp through its measured 10% and 90% points, and the rise of PRE_N and RWL0 lifts RBL by their coupling capacitance. The access is the slower of the two stored values.
 
-The read margin's mean is VREF + Vos - RBL for a stored 0 and RBL - VREF - Vos for a stored 1, with Vos the lone latch's trip point less VREF, and each read's error rate is the Gaussian tail Q(mean / sigma). The block runs draw no mismatch, so the sigmas are parameters, taken from the margin bench's 40 samples in the CI run on commit 1330296 (extracted tile, 51 mV and 8.8 mV at -20 C, 40 mV and 9.6 mV at 85 C) and interpolated in temperature.
+The read margin's mean is VREF + Vos - RBL for a stored 0 and RBL - VREF - Vos for a stored 1, with Vos the lone latch's trip point less VREF, and each read's error rate is the Gaussian tail Q(mean / sigma). Each sigma is the lone latch's offset sigma and the spread of RBL at sense, added in quadrature. The model bench takes both from its own mismatch runs at each corner, 64 read ports under the seed read_stack and 40 latches under the seed latch_offset, with the kit's mismatch section. The margin bench's sigmas from its last recorded run (model/margin_bench.csv) are printed beside them for comparison and are never used, so the error-rate figure compares two independent results.
 
 The pair's critical charge comes from the two node equations of a struck pair, with the cell's DC currents into each node tabulated over both levels, the extracted node and coupling capacitances and the strike I0 (exp(-t / 164 ps) - exp(-t / 50 ps)). The least I0 that flips the pair, times 114 ps, is the charge. The first-order form, node capacitance times the swing to the loop's trip level plus the restoring current times 164 ps, gave about half the pair bench's figure and is printed beside it only.
 
@@ -325,24 +325,24 @@ The pair's critical charge comes from the two node equations of a struck pair, w
    * - Parameter
      - Block run
    * - pre_ns, rwl_ns, sae_ns, rwl_rise_ps, sae_rise_ps
-     - lk_ctrl, the REN clamp and lk_decoder with the loads of the margin bench: PRE_N after edge 0, RWL0 after edge 1, SAE after edge 2, and their edges
+     - the power switch, lk_ctrl, both firing gates, the clamps and lk_decoder taken from lk_macro, with 16 latches, 64 precharge quarters and a row of cells as loads: PRE_N after edge 0, RWL after edge 1, SAE after edge 2, and their edges
    * - read_current_ua, rbl_cap_ff, pre_coupling_ff, rwl_coupling_ff
      - the extracted tile on its column with the precharge and one latch input: DC current of RBL0 against its level, AC capacitance, coupling of PRE_N and RWL0
    * - t0_low_ps, tau_low_ps, output_low_ps, and the same for a stored 1; offset_mv
-     - two lone lk_sense latches with RBL floating on the column's capacitance and VREF on the MIM capacitor, at four input differences, and a trip point search
+     - two groups of 16 lk_sense latches, each RBL precharged by lk_precharge and set through a kit pass gate, VREF on lk_macro's MIM capacitor, at four input differences, and a trip point search
    * - node_cap_ff, coupling_cap_ff, restore_ua, trip_v
      - lk_cell: DC currents into q and qn over both levels, and the extracted node and coupling capacitances
    * - sigma_low_mv, sigma_high_mv
-     - the margin bench's 40 samples, as above
+     - 64 read ports and 40 latches with the kit's mismatch, under named seeds
 
 The lines of access.png and error_rate.png are from ``make model-sweep``, which runs the block runs alone at tt and ss for five supplies and three temperatures. They are model figures. Only the points on them come from transistor runs.
 
 Sequencer layout flow
 ---------------------
 
-flow/lk_ctrl.sh places and routes lk_ctrl with the kit's stock OpenROAD flow on one thread, with a 2 ns clock, a 5% derate on every delay, early and late, and the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. It prints the router's violations, the worst setup and hold slack over both corners and the derate that the final timing applied, which are the four flow rows of the electrical table. The host inputs are given half the cycle, and the outputs must arrive 0.5 ns ahead of the next edge, a budget for the clamps, the decoder, the write drivers and the latches.
+``make ctrl`` places and routes lk_ctrl with the kit's stock OpenROAD flow on one thread, with a 2 ns clock, a 5% derate on every delay, early and late, and the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. The host inputs are given half the cycle, and the outputs must arrive 0.5 ns ahead of the next edge, a budget for the clamps, the decoder, the write drivers and the latches. The kit's two clock gates (sg13g2_lgcp_1) clock A_Q and the write flag once an access and D_Q once a write. They are taken off the CLK net while the clock tree is built and sit on the CLK pin's own net, beside a tree of three buf_2 for the seven other flops.
 
-The flow's block is not the netlist that the transistor benches simulate. It synthesises the RTL again, without the kit's clock gate, and adds its own buffers and clock tree, and its layout is not extracted or simulated. Before the figures are printed, its netlist is checked against the simulated lk_ctrl for the same ports and the same six sized output drivers. The kit's Liberty stops at 1.08 V, so the flow cannot time the 1.0 V corners (ss_cold, sf_cold and fs_hot), nor the typical corner. At those corners the sequencer is covered by the transistor benches only. The flow's ``make lvs`` fails as installed, so its GDS has no LVS, and its route figure is the router's own count, since the kit's DRC deck is not run on the flow's GDS. signoff judges only the four printed figures of this block.
+lk_ctrl's transistor netlist is written from the routed netlist, with the clock tree, and each net carries its total capacitance from the flow's extraction as one capacitor to VSS. Every transistor bench that holds lk_ctrl simulates that netlist, and the flow bench (flow/lk_ctrl.sh) fails unless the simulated netlist is exactly its conversion. The flow bench prints the router's violations, the worst setup and hold slack over both corners, the derate that the final timing applied, and the clock latency of each output's launching flop. The kit's Liberty stops at 1.08 V, so the flow cannot time the 1.0 V corners (ss_cold, sf_cold and fs_hot), nor the typical corner. At those corners the sequencer is covered by the transistor benches only. The flow's ``make lvs`` fails as installed, so its GDS has no LVS, and its route figure is the router's own count, since the kit's DRC deck is not run on the flow's GDS.
 
 Limits not met
 --------------

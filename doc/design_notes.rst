@@ -684,11 +684,16 @@ Two more failures were met while the flow was set up (``make flow``). The sized 
 Sequencer as routed
 -------------------
 
-The benches first simulated lk_ctrl from a synthesis of its own, with CLK wired straight to every flop, while the routed block has a clock tree of two levels. ``make ctrl`` now runs the stock flow once and writes lk_ctrl's transistor netlist from the routed netlist, clock tree included, with each net's capacitance from the flow's extraction as one capacitor to VSS (192 cells, 217 nets, 521.6 fF of wire in all). The flow bench reads that same run and fails unless the simulated netlist is exactly its conversion. The flow takes 78 s user and 16 s system CPU on one thread. Its clock tree puts 0.36 ns in front of every output's launching flop at the Liberty's slow corner and 0.15 ns at the fast corner, 5% derate included (``signoff sim flow``).
+The benches first simulated lk_ctrl from a synthesis of its own, with CLK wired straight to every flop, while the routed block has a clock tree. ``make ctrl`` now runs the stock flow once and writes lk_ctrl's transistor netlist from the routed netlist, clock tree included, with each net's capacitance from the flow's extraction as one capacitor to VSS. The flow bench reads that same run and fails unless the simulated netlist is exactly its conversion. OpenSTA writes the description of a long startpoint name, such as a flop of the reset synchroniser, on the next line of its path report, so the first latency reader failed on the real report. It now joins that line back to its startpoint.
 
-The kit's clock gate was first placed by hand, as a black box retyped before mapping like the sized drivers, to keep A_Q, the write flag and D_Q clocked only when they load. The clock tree step then built a tree of its own for the two gates and balanced the flops against it with two delay buffers and one more root buffer, which raised the flops' clock latency from 0.36 to 0.72 ns at the slow corner. Setup missed by 0.114 ns at the slow corner (WEN), and hold by 0.341 ns at the slow corner (WE to the write flag) and 0.117 ns at the fast one. The clock tree options for delay buffer derate (0, 0.0 and 0.01), level balancing and no insertion delay each still inserted both delay buffers in trial runs of that step. The block now takes the platform's multiplexers, which route with 0.026 ns of setup slack, 0.060 ns of hold slack and no violation. Those 21 flops are clocked on every cycle, so lk_ctrl's share of the read energy and its idle current rose; the read_energy and hold_idle figures in the README come from this block.
+Four forms of the block were tried. The figures of the first three are from ``make ctrl`` and ``signoff sim access`` on scratch copies (schematic periphery, extracted tile), the last from the same commands on the final sources.
 
-OpenSTA writes the description of a long startpoint name, such as a flop of the reset synchroniser, on the next line of its path report, so the first latency reader failed on the real report. It now joins that line back to its startpoint.
+1. The kit's clock gate placed by hand, as a black box retyped before mapping like the sized drivers, so that A_Q and the write flag are clocked once an access and D_Q once a write. The clock tree step built a tree of its own for the two gates and balanced the flops against it with two delay buffers and one more root buffer, which raised the flops' clock latency from 0.36 to 0.72 ns at the slow corner. Setup missed by 0.114 ns at the slow corner (WEN), and hold by 0.341 ns (WE to the write flag) and 0.117 ns at the fast corner. The options for delay buffer derate (0, 0.0 and 0.01), level balancing and no insertion delay each still inserted both delay buffers.
+2. The platform's multiplexers for the enabled registers. The flow closed with 0.026 ns of setup slack (192 cells, 521.6 fF of wire, 0.36 ns of clock latency at the slow corner), but at ss_cold the access bench read 16 bits wrong, because the block never took a write. The clock tree puts the flops' edge 0.43 ns after the CLK pin there, and the request logic (WE's input buffer, two gates, a NAND4 and the 21-way capture enable) reached the D inputs of write_drive and the write flag 0.10 ns before that edge. At ss, 1.0 V and -20 C the cells are about 1.4 times slower than at the Liberty's slow corner, which the flow times. The read energy at tt was 6.60 pJ against the 4 pJ limit, since the 21 registers and a tree of nine buffers were clocked on every cycle.
+3. The multiplexers with a registered idle term, so that a request is CS and one register, the host inputs timed from a virtual clock with 0.35 ns more setup uncertainty, a hold bound of 0.5 ns after the edge, and CS alone selecting the 21 registers. The access bench then read every bit at ss_cold, tt and ff_hot (5.16, 4.62 and 4.49 ns), but the read energy at tt was 7.59 pJ, of which lk_ctrl drew about three quarters.
+4. The clock gates of the first form, taken off the CLK net by a hook before the clock tree step and put back on the CLK pin's own net after it, with timing repair run in the hook after the gates are back. The tree for the seven other flops is three buf_2 with no dummy load. The flow closes with 0.115 ns of setup and 0.075 ns of hold slack (151 cells, 397.6 fF of wire), with 0.33 ns of clock latency at the slow corner, 0.27 ns on A_Q and 0.45 ns on D_Q. Hold repair puts a delay cell on each A and D input, because the host's earliest change is 0.1 ns after the edge. The access bench reads every bit at ss_cold and tt, with 5.13 ns and 4.61 ns of read access, and 3.98 pJ of read energy at tt. With a tree of three buf_4 and a dummy load the energy had been 4.19 pJ, and with buf_2 and the dummy load 3.99 pJ.
+
+The energy is within 0.5% of its limit, so a periphery that draws more once it is drawn will need the sequencer's share cut further, for example by gating the reset synchroniser's flops.
 
 narrow_read_stack
 -----------------
@@ -726,3 +731,43 @@ The reset bench held rows 0, 1, 14 and 15 of columns 12 to 15 as schematic lk_ce
 The margin bench's read stopped at 12.5 ns, while DOUT0 crosses at about 12.45 ns at ss_cold, so out_low_ns was close to being lost. The read now runs to 12.8 ns, still before CLK edge 3. Its 80 runs (``signoff sim margin -j 6``, extracted tile) gave the same margin rows as the CI run on fc77581 to the printed digit. The model bench's read runs to 13.5 ns as before.
 
 These two changes and a shared delay table in measure/model.py (whose ``signoff sim model`` at tt gave the same figures) came after the CI run on fc77581, and no whole CI run was made on them.
+
+Read access with firing gates
+-----------------------------
+
+REN and SAE are fired from the CLK pin by lk_fire gates on VDDP. Each output is the gated clock OR its window from lk_ctrl, so the sequencer's clock tree stands only in front of windows that settle a cycle ahead. The first cut met every row, on the synthesised lk_ctrl without its clock tree (``signoff sim access``, extracted tile): read access was 5.14 ns at ss_cold, against 5.71 ns before and the plan's 5.6 ns, 4.61 ns at tt, 4.48 ns at ff_hot and 2.60 ns at 1 GHz (tt). RBL developed for 1.22 ns at ss_cold, and the set-reset latch flipped at least 2.09 ns before SAE fell. A clock high for 60% of its period moved the access at ss_cold by 2 ps. The lowest VDDP was 0.908 of VDD at ff_hot. The figures on the routed lk_ctrl are in the README.
+
+Margin bench without the sequencer
+----------------------------------
+
+The margin bench runs 40 mismatch samples at each of two temperatures, and lk_ctrl's 151 cells took two fifths of each run. It now drives PRE_N, REN_EN and SAE_EN from sources, timed as lk_ctrl drives them at ss, 1.0 V (PRE_N 0.73 ns after edge 0, the windows 0.8 ns after their edges), and keeps the firing gates, the REN clamp, the decoder and their wire, which time RWL and SAE from the CLK pin. The windows settle about a cycle before the edges that fire them, so their exact timing does not move RBL's development. A sample took 31 s against 51 s. Over 3 samples the means at ss_cold moved from 0.495 V to 0.501 V (stored 0) and from 0.417 V to 0.419 V (stored 1) (``signoff sim margin --samples 3``, extracted tile). The bench no longer holds the routed lk_ctrl, whose timing the access bench covers at every corner.
+
+Time steps at VDDP
+------------------
+
+Once the firing gates and the latches drew from VDDP, runs of the macro and access benches stopped with "timestep too small" at xmacro.vddp, at points that moved with any change of the netlist. The macro bench at tt stopped in both patterns with trtol 40 (at 16.23 and 211.3 ns) and with trtol 20 (at 157.2 and 197.2 ns), and with abstol 1e-13 alone. abstol 1e-13 with chgtol 1e-16 read every bit in both patterns, with twice the time points. On one access run at tt with a clock of 60% duty (scratch copy, ``ngspice -b``), the run went through with the default trtol of 7 (208 s), with chgtol 1e-15 (242 s) and with chgtol 1e-16 (360 s), and still stopped with method=trap, gmin 1e-11, maxord 2, 1 TOhm on every node, a plain 2.1 pF in place of the MIM capacitor, the detector's long devices split into 1 um devices, or its wide branch removed. It went through with the whole detector replaced by a resistor to VDD. The cause has not been found. The macro bench keeps abstol 1e-13 and chgtol 1e-16 and the access bench the default trtol.
+
+narrow_read_stack on the access bench
+-------------------------------------
+
+The planted fault now reruns one run of the access bench at ss_cold, through the row access_bits_wrong_cold, in place of 40 margin samples (26.7 CPU-minutes in the run on commit fc77581). On a patched copy it left 16 bits wrong (``signoff sim access``, ss_cold, extracted tile).
+
+Strike bench on the macro's read timing
+---------------------------------------
+
+The strike bench's read cases raised RWL 0.3 ns after edge 1 and fired SAE 2.05 ns later, with 0.6 pF on VREF for four latches and the latches on VDD. The bench now first runs the macro's sequencer, firing gates, REN and address clamps and decoder, copied by name from lk_macro, for one read of row 1 at the run's corner, and places its strikes on the crossings of RWL and SAE found there: at RWL's rise, halfway to SAE and 0.1 ns before SAE, on both cells of row 1. The latches are on VDDP, and VREF has a quarter of the macro's MIM capacitor behind 20 kOhm, about 19 fF per latch. With the hold and retention cases there are 80 cases a corner. In ``signoff sim strike`` on the extracted tile, RWL rose 0.540, 0.986, 0.417, 0.817 and 0.810 ns after edge 1 and SAE 0.125, 0.216, 0.096, 0.180 and 0.180 ns after edge 2 at tt, ss_cold, ff_hot, sf_cold and fs_hot, and every case kept its data.
+
+The first run of this bench at tt stopped in its operating point with a singular matrix, and ngspice then crashed. The strike sources, written into the run folder, still named the schematic nodes (xtile.xr1c1.q1), so on the extracted tile they drove nodes that nothing else connected to. The measure now renames the nodes of its sources as it does those of the deck.
+
+At ss_cold and fs_hot a strike that pulls qn1 of r1c1 (stored 0) down as RWL rises holds the read port off while RBL should discharge, and column 1 latches 1. The cell keeps its data, and the read is counted in seu_read_errors (1 at each of those corners). dice_cross_coupled still upsets 39 of the 80 cases at tt on a patched copy. Neither a 500 ps step cap nor dropping the 1 TOhm shunt made the timing run cheaper.
+
+Model against the access slice
+------------------------------
+
+The model bench now runs the access bench's read itself and compares the model with its slowest bit, and takes its sigmas from its own mismatch runs of 64 read ports and 40 latches. Three runs failed on the way (``signoff sim model``, extracted tile, on the multiplexer form of lk_ctrl).
+
+- The first latch run, 16 real latches on one VREF, took the access bench's source and 5 kOhm but not lk_macro's 0.30 pF capacitor. As SAE rose, the latches pulled VREF from 0.78 V to 0.41 V at tt, where the slice's VREF fell only to 0.65 V, and the low decision took 481 ps. The latch run now takes the capacitor from lk_macro by name. The low decision fell to 218 ps, and the model's error against the slice at tt went from 5.9% to 0.52%, and after edge 2 from 44% to 3.9%.
+- The sequencer run at ss_cold timed the first access, while the late isolation still clamped the address, so RWL15 never rose. It now times the access bench's first read.
+- The first offset run held VREF stiff, so RBL alone was kicked down by about 150 mV as SAE rose, and the trip points fell into two clusters near +50 mV and +135 mV. Each latch's VREF now floats on its own capacitor like its RBL, and the offset sigma was 28.2 mV at tt and 14.3 mV at ss_cold. The margin bench, which fires its latch with a 50 ps ramp of SAE, gave 8.8 mV at ss_cold. The cause of the difference has not been found.
+
+In a sweep of six latches at tt, one decided 1 at 0.75 V, 0 from 0.76 to 0.79 V and 1 again above that, also at reltol 1e-5 with 1 ps steps, so the halving search for a trip point can land on either crossing, about 40 mV apart.
