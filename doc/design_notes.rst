@@ -745,7 +745,7 @@ The margin bench runs 40 mismatch samples at each of two temperatures, and lk_ct
 Time steps at VDDP
 ------------------
 
-Once the firing gates and the latches drew from VDDP, runs of the macro and access benches stopped with "timestep too small" at xmacro.vddp, at points that moved with any change of the netlist. The macro bench at tt stopped in both patterns with trtol 40 (at 16.23 and 211.3 ns) and with trtol 20 (at 157.2 and 197.2 ns), and with abstol 1e-13 alone. abstol 1e-13 with chgtol 1e-16 read every bit in both patterns, with twice the time points. On one access run at tt with a clock of 60% duty (scratch copy, ``ngspice -b``), the run went through with the default trtol of 7 (208 s), with chgtol 1e-15 (242 s) and with chgtol 1e-16 (360 s), and still stopped with method=trap, gmin 1e-11, maxord 2, 1 TOhm on every node, a plain 2.1 pF in place of the MIM capacitor, the detector's long devices split into 1 um devices, or its wide branch removed. It went through with the whole detector replaced by a resistor to VDD. The cause has not been found. The macro bench keeps abstol 1e-13 and chgtol 1e-16 and the access bench the default trtol.
+Once the firing gates and the latches drew from VDDP, runs of the macro and access benches stopped with "timestep too small" at xmacro.vddp, at points that moved with any change of the netlist. The macro bench at tt stopped in both patterns with trtol 40 (at 16.23 and 211.3 ns) and with trtol 20 (at 157.2 and 197.2 ns), and with abstol 1e-13 alone. abstol 1e-13 with chgtol 1e-16 read every bit in both patterns, with twice the time points. On one access run at tt with a clock of 60% duty (scratch copy, ``ngspice -b``), the run went through with the default trtol of 7 (208 s), with chgtol 1e-15 (242 s) and with chgtol 1e-16 (360 s), and still stopped with method=trap, gmin 1e-11, maxord 2, 1 TOhm on every node, a plain 2.1 pF in place of the MIM capacitor, the detector's long devices split into 1 um devices, its wide branch removed, 5 fF on its inner node or on VDDP_OK, its output inverter replaced by a resistor, or without KLU, and every one of these stopped at the same 33.6136 ns. It went through with the whole detector replaced by a resistor to VDD. The cause has not been found. The macro bench keeps abstol 1e-13 and chgtol 1e-16 and the access bench the default trtol.
 
 narrow_read_stack on the access bench
 -------------------------------------

@@ -119,10 +119,10 @@ The savings that were made, and those that were tried and dropped, are recorded 
 
 You need the IHP SG13G2 kit under PDK_ROOT, ngspice, Yosys, Icarus Verilog, KLayout, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, Python 3 with the packages in requirements.txt, and `signoff`, the sign-off command of this project, which is installed on the machine and is not part of the repository.
 
-    make          # synthesise lk_ctrl, draw the tile, write the bench sources, run the macro bench at tt
+    make          # place and route lk_ctrl, draw the tile, write the bench sources, run the macro bench at tt
     make layout   # draw build/layout/lk_tile.gds and print the sensitive pair distances
     make layout-png   # redraw doc/figures/lk_tile.png from the GDS
-    make flow     # run the stock OpenROAD flow on lk_ctrl in build/flow
+    make flow     # print the figures of the stock OpenROAD flow's run on lk_ctrl in build/flow
     make model-sweep  # run the model's block runs over supply and temperature, build/model/sweep.csv
     make datasheet-figures RUN=build/signoff/lilkeep RUN_NAME="..."   # redraw the datasheet's figures and table
     make test     # build, pytest, then signoff run on every configuration in signoff/
