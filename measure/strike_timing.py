@@ -28,8 +28,9 @@ EDGES = (
 )
 
 # The read of row 1 starts at edge 0, the fourth rising edge after the reset's release
+# SAE falls with its window, 1.8 ns after edge 3 at ss_cold, so the run goes on to edge 4.
 FIRST_EDGE = 3.5 * CYCLE
-STOP = FIRST_EDGE + 3 * CYCLE + 1.5e-9
+STOP = FIRST_EDGE + 4 * CYCLE + 0.5e-9
 
 
 class TimingError(ValueError):
