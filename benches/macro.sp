@@ -156,11 +156,10 @@ Vpattern_probe pattern_probe 0 {pattern}
 * KLU and reltol 1e-3 cut the slice's CPU by more than half against reltol 1e-4. The
 * operating point goes straight to gmin stepping (noopiter), since plain Newton steps never
 * converge on the sequencer's flops.
-* The bench only counts bits, so the time step follows a looser truncation error (trtol 40),
-* which moved DOUT crossings by at most 40 ps against the default in a macro run at tt.
-* Tighten abstol and chgtol to avoid a time step too small at VDDP, which stopped both
-* patterns at tt with the defaults once the firing gates and latches drew from VDDP directly.
-.option klu reltol=1e-3 trtol=40 noopiter abstol=1e-13 chgtol=1e-16
+* The default trtol of 7. Once the firing gates and latches drew from VDDP directly, trtol 40
+* and 20 stopped both patterns at tt with a time step too small at VDDP, and abstol 1e-13
+* with chgtol 1e-16 got through at about two and a half times the CPU.
+.option klu reltol=1e-3 noopiter
 .tran 10p {first_edge+32*access+2*tclk} 0 100p
 
 .control

@@ -3,23 +3,24 @@
 Lilkeep is a 16-word by 16-bit static memory macro on IHP SG13G2 whose bit cell keeps its data when a particle strike of 30 fC hits any one storage node. It is made for an implantable cardiac monitor, where it holds sensing thresholds and therapy settings through radiotherapy. The cell has 14 transistors: a DICE quad of four interlocked nodes (q1, qn1, q2, qn2), four NMOS write access devices that drive all four nodes at once, and a read port of two series NMOS onto one read bitline, so a read never disturbs the quad. The macro runs from one regulated rail of 1.0 to 1.32 V (1.2 V nominal) over -20 to 85 C. Every device is sg13_lv.
 
 ```
- CLK RST_N SLEEP CS WE A[3:0] D[15:0]                      VREF
-      |                                                      |
- +-----------------+ A_Q WEN REN  +------------+ WWL RWL  +----------------------+
- | lk_ctrl on VDDP |--- clamps -->| lk_decoder |--------->| 16 x 16 lk_cell,     |
- |                 |---- PRE_N ---------------------------->| as 4 x 4 lk_tile     |
- |                 |---- WDE D_Q -- clamps --> 16 x lk_write_driver - BL BLB ->|
- |                 |---- SAE --------> 16 x lk_sense on VDDP <--- RBL -------+
- +-----------------+                          | DOUT clamps
-        | BUSY_CTRL                       DOUT[15:0]
+ CLK RST_N SLEEP CS WE A[3:0] D[15:0]                          VREF
+      |                                                          |
+ +-----------------+ A_Q WEN         +------------+ WWL RWL  +----------------------+
+ | lk_ctrl on VDDP |---- clamps ---->| lk_decoder |--------->| 16 x 16 lk_cell,     |
+ |                 |- REN_EN -> lk_fire - REN ->|            | as 4 x 4 lk_tile     |
+ |                 |---- PRE_N ------------------------------>|                      |
+ |                 |---- WDE D_Q -- clamps --> 16 x lk_write_driver - BL BLB ---->|
+ |                 |- SAE_EN -> lk_fire - SAE -> 16 x lk_sense on VDDP <-- RBL ---+
+ +-----------------+    (lk_fire on VDDP, fed from CLK)   | DOUT, clamped in the output stage
+        | BUSY_CTRL                                  DOUT[15:0]
  +-----------------+
- | lk_power_switch |-- VDDP, ISO_EARLY, ISO_LATE, VDDP_OK
+ | lk_power_switch |-- VDDP, ISO_EARLY, ISO_LATE, VDDP_OK (lk_detector)
  +-----------------+-- BUSY
 ```
 
-An access takes four cycles of CLK and starts at a rising edge where CS is high and BUSY is low. A read precharges the read bitlines, raises the selected read wordline for one cycle, and fires a StrongARM latch in each column against VREF. A write drives BL and BLB from the write driver and pulses the write wordline for one cycle (2 ns at 500 MHz). BUSY falls in the last cycle, so a request held high starts an access every four cycles. DOUT holds its value until the next read.
+An access takes four cycles of CLK and starts at a rising edge where CS is high and BUSY is low. A read precharges the read bitlines, raises the selected read wordline from the second edge until after the third, and fires a StrongARM latch in each column against VREF at the third. REN and SAE are fired straight from the CLK pin by small gates (lk_fire), and the sequencer gives only their windows, so its clock tree does not add to read access. A write drives BL and BLB from the write driver and pulses the write wordline for one cycle (2 ns at 500 MHz). BUSY falls in the last cycle, so a request held high starts an access every four cycles. DOUT holds its value until the next read.
 
-SLEEP high puts the macro in retention. lk_power_switch turns off the PMOS header of VDDP, the rail of lk_ctrl, the sense latches and the precharge, after clamping the wordline enables and then the address, the write data and DOUT. The array, the decoder and the write drivers stay on VDD and keep every word. When SLEEP falls, VDDP rises, the detector releases the clamps and the sequencer's reset, and BUSY falls about 13 ns later at tt (wake_time in the results below, extracted tile). Raise SLEEP while BUSY is low, and wait for BUSY to fall before the next request. RST_N returns the sequencer to idle from any phase. A reset or SLEEP in the middle of an access may lose the word in flight, which then keeps its old value or takes its new one, and every other word keeps its value.
+SLEEP high puts the macro in retention. lk_power_switch turns off the PMOS header of VDDP, the rail of lk_ctrl, the sense latches and the precharge, after clamping the wordline enables and then the address, the write data and DOUT. The array, the decoder and the write drivers stay on VDD and keep every word. When SLEEP falls, VDDP rises, the detector releases the clamps and the sequencer's reset, and BUSY falls about 18 ns later at tt (wake_time in the results below, extracted tile). Raise SLEEP while BUSY is low, and wait for BUSY to fall before the next request. RST_N returns the sequencer to idle from any phase. A reset or SLEEP in the middle of an access may lose the word in flight, which then keeps its old value or takes its new one, and every other word keeps its value.
 
 ## Ports
 
