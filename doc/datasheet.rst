@@ -283,17 +283,17 @@ Figures
 
 .. figure:: figures/read.png
 
-   One read at tt, from the model bench's transistor run in |run| on the extracted tile.
+   One read at tt, from the model bench's run of the access slice in |run| on the extracted tile: all ones written and read, then all zeros.
 
 .. figure:: figures/access.png
 
-   Read access against supply from the model, with the access bench's figure (circles) and the model bench's own transistor read (squares) at each corner of |run|, both on the extracted tile.
+   Read access against supply from the model, with the access bench's figure (circles) and the model bench's own transistor read (squares) at each corner of the CI run on commit fc77581, both on the extracted tile. This figure was drawn before the firing gates and the routed sequencer, and has not been redrawn, because the model sweep that it needs takes about two CPU-hours with the model bench's mismatch runs.
 
 .. figure:: figures/error_rate.png
 
-   Read error rate of each stored value against supply from the model, with the points from the margin rows of |run| on the extracted tile.
+   Read error rate of each stored value against supply from the model, with the points from the margin rows of the CI run on commit fc77581 on the extracted tile. Like the access figure, it was drawn before the firing gates and the routed sequencer and has not been redrawn.
 
-``make datasheet-figures`` draws every figure but the tile's, and each figure names its run in its title. The model's lines in access.png and error_rate.png are from build/model/sweep.csv, written by the command of ``make model-sweep`` (run with 8 cores) on commit bdc0a47, whose model and blocks are those of fc77581.
+``make datasheet-figures`` draws every figure but the tile's, and each figure names its run in its title. margin.png, strike.png, read.png and the electrical table were drawn from the CI run on commit 0ab93e4. The model's lines in access.png and error_rate.png are from build/model/sweep.csv, written by the command of ``make model-sweep`` (run with 8 cores) on commit bdc0a47, whose model and blocks are those of fc77581.
 
 Model
 -----

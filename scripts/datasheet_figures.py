@@ -59,6 +59,7 @@ SOURCES = {
     "model": "model",
     "flow": "flow",
     "logic": "RTL",
+    "detector": "schematic",
 }
 
 FIGURES = ("margin", "strike", "read", "access", "error_rate")
@@ -201,13 +202,18 @@ def load_margins(run, rows, values):
 
 
 def load_strike(run):
-    case = [case for case in strike.cases()
+    folder = run / "spec/strike" / STRIKE_CORNER
+    try:
+        timing = strike.strike_timing.parse((folder / "timing.log").read_text())
+    except (OSError, strike.TimingError) as error:
+        raise InputError(f"{folder}: no read timing ({error})") from None
+    case = [case for case in strike.cases(timing)
             if all(getattr(case, key) == value for key, value in STRIKE_CASE.items())]
     if len(case) != 1:
         raise InputError(f"{len(case)} strike cases match {STRIKE_CASE}, one expected")
     case = case[0]
     nodes = [f"v({case.cell}.{node})" for node in strike.NODES]
-    path = run / "spec/strike" / STRIKE_CORNER / "strike.txt"
+    path = folder / "strike.txt"
     progress(f"reading {path}")
     table = read_table(path, [f"i({case.meter})"] + nodes)
     scale = table["_scale"]

@@ -40,81 +40,61 @@ SLEEP high puts the macro in retention. lk_power_switch turns off the PMOS heade
 
 ## Results
 
-The figures below are from a whole CI run on commit fc77581, made on 2026-12-23 as CI makes it: `bash .ci/run` in a fresh clone with an empty HOME, which calls `make test`. Both `signoff run signoff/lilkeep.toml` and `signoff run signoff/lk_tile.toml` ended SIGNOFF PASS. Each figure is the worst over the corners named. The datasheet, doc/datasheet.rst, gives each row's figure at every corner in a table that `make datasheet-figures` writes from the same run.
+The figures below are from a whole CI run on commit 0ab93e4, made on 2026-12-23 as CI makes it: `bash .ci/run` in a fresh clone with an empty HOME, which calls `make test`. That run ended SIGNOFF FAIL on one item: the strike bench's timing run at ss_cold stopped before SAE had fallen. Commit 9e34ead runs it on to edge 4, and `signoff sim strike --corner ss_cold` then met every strike row. The macro bench of that run used abstol 1e-13 and chgtol 1e-16, which cost 252 of its CPU-minutes, and commit e6cc2a6 runs it at the default trtol. CI_RUN_2. Each figure is the worst over the corners named. The datasheet, doc/datasheet.rst, gives each row's figure at every corner in a table that `make datasheet-figures` writes from a run.
 
-Every bench that holds lk_tile simulates its extracted layout: the Magic extraction of build/layout/lk_tile.gds, with its devices and the capacitance of its wires, and no wire resistance. The column "Source" says which rows that covers. Every other block (lk_ctrl, lk_decoder, lk_write_driver, lk_sense, lk_precharge outside the tile, lk_clamp, lk_power_switch, and the cells of the slice outside the tile) is simulated from its schematic, and the cells that stand as loads carry the extracted tile's wire per cell. signoff's own table therefore labels the rows of signoff/lilkeep.toml "on the schematic". The logic rows are a digital simulation of the RTL, model_access compares the model with a transistor read, and the flow rows come from the stock OpenROAD flow's own layout and timing of lk_ctrl.
+Every bench that holds lk_tile simulates its extracted layout: the Magic extraction of build/layout/lk_tile.gds, with its devices and the capacitance of its wires, and no wire resistance. lk_ctrl is simulated from the stock flow's routed netlist, with its clock tree and each net's extracted capacitance. Every other block (lk_decoder, lk_write_driver, lk_sense, lk_fire, lk_precharge outside the tile, lk_clamp, lk_power_switch with lk_detector, and the cells of the slice outside the tile) is simulated from its schematic, with the estimated wire of the plan on the nets between them, and the cells that stand as loads carry the extracted tile's wire per cell. signoff's own table therefore labels the rows of signoff/lilkeep.toml "on the schematic".
 
 | Row | Limit | Figure | Corners | Source |
 |---|---|---|---|---|
-| function_typical | 0 bits wrong | 0 of 40, both patterns | tt | extracted tile |
-| function_corners | 0 bits wrong | 0 of 40, both patterns | all five | extracted tile |
-| seu_single_node | 0 upsets | 0 of 48 cases | all five | extracted tile |
-| seu_single_node_typical (the same cases, for the planted fault) | 0 upsets | 0 of 48 cases | tt | extracted tile |
+| function_typical, function_corners | 0 bits wrong | 0 of 40, both patterns | all five | extracted tile |
+| seu_single_node, seu_single_node_typical | 0 upsets | 0 of 80 cases | all five (ss_cold from `signoff sim` after the fix) | extracted tile |
 | seu_charge | at least 30 fC | 30.77 fC | all five | extracted tile |
-| seu_read_errors (recorded) | none | 0 reads | all five | extracted tile |
-| read_access | at most 6 ns | 5.71 ns at ss_cold, 4.86 ns at tt | all five | extracted tile |
-| read_access_1ghz (stretch) | at most 3 ns | 2.89 ns | tt | extracted tile |
-| read_energy | at most 4 pJ | 3.15 pJ | tt | extracted tile |
+| seu_read_errors (recorded) | none | 1 read at ss_cold and at fs_hot, 0 elsewhere | all five | extracted tile |
+| read_access | at most 6 ns | 5.12 ns at ss_cold, 4.60 ns at tt | all five | extracted tile |
+| access_duty_cold (clock high for 60% of its period) | at most 6 ns | 5.12 ns | ss_cold | extracted tile |
+| read_access_1ghz (stretch) | at most 3 ns | 2.59 ns | tt | extracted tile |
+| read_energy | at most 4 pJ | 3.94 pJ | tt | extracted tile |
+| access_flip_margin (latch flip to SAE's fall) | at least 0 ns | 2.22 ns | all five | extracted tile |
+| access_bits_wrong_cold | 0 bits | 0 | ss_cold | extracted tile |
+| access_vddp_min (stretch) | none | 0.896 of VDD at ff_hot | all five | extracted tile |
+| detector_hysteresis (80 instances a corner) | at least 0.1 VDD | 0.150 VDD at ss_cold | all five | schematic |
+| detector_trip_fall, detector_trip_rise (stretch) | none | 0.413 to 0.492 VDD, 0.598 to 0.849 VDD | all five | schematic |
+| vddp_detector_headroom (goal) | at least 0 | 0.404 of VDD | worst over all five | schematic and extracted tile |
 | write_pulse (cell r3c3, 40 mismatch samples) | 4 nodes | 4 in all 40 samples | all five | extracted tile |
 | tile_write_pulse (signoff/lk_tile.toml, the tile alone) | 4 nodes | 4 | tt, ss_cold, ff_hot | extracted tile |
-| margin_low_mean_cold, margin_low_mean_hot | at least 50 mV | 434 mV at -20 C, 451 mV at 85 C | ss, 1.0 V | extracted tile |
-| margin_high_mean_cold, margin_high_mean_hot | at least 50 mV | 416 mV at -20 C, 419 mV at 85 C | ss, 1.0 V | extracted tile |
-| margin, low, mean less 4 sigma (goal) | at least 50 mV | 229 mV at -20 C, 292 mV at 85 C | ss, 1.0 V | extracted tile |
-| margin, high, mean less 4 sigma (goal) | at least 50 mV | 381 mV at -20 C, 381 mV at 85 C | ss, 1.0 V | extracted tile |
-| hold_leakage (whole macro in retention) | at most 4 nA per bit | 3.66 nA | ff_hot | extracted tile |
-| hold_idle (whole macro, clock stopped, VDDP on) | none | 10.41 nA per bit | ff_hot | extracted tile |
+| margin_low_mean_cold, margin_low_mean_hot | at least 50 mV | 492 mV at -20 C, 493 mV at 85 C | ss, 1.0 V | extracted tile |
+| margin_high_mean_cold, margin_high_mean_hot | at least 50 mV | 415 mV at -20 C, 418 mV at 85 C | ss, 1.0 V | extracted tile |
+| margin, low, mean less 4 sigma (goal) | at least 50 mV | 310 mV at -20 C, 340 mV at 85 C | ss, 1.0 V | extracted tile |
+| margin, high, mean less 4 sigma (goal) | at least 50 mV | 381 mV at -20 C, 380 mV at 85 C | ss, 1.0 V | extracted tile |
+| hold_leakage (whole macro in retention) | at most 4 nA per bit | 3.67 nA | ff_hot | extracted tile |
+| hold_idle (whole macro, clock stopped, VDDP on) | none | 12.08 nA per bit | ff_hot | extracted tile |
 | retention_read | 0 bits wrong | 0 | all five | extracted tile |
-| wake_time (stretch, no limit) | none | 13.48 ns at tt, 18.05 ns at ss_cold | all five | extracted tile |
-| reset_access | 0 bits other than old or new | 0 of 176 | tt, ss_cold | schematic cells in this run; extracted tile in a later `signoff sim reset` (design notes) |
+| wake_time (stretch, no limit) | none | 17.83 ns at tt, 24.73 ns at worst | all five | extracted tile |
+| reset_access | 0 bits other than old or new | 0 of 176 | tt, ss_cold | extracted tile |
 | qcrit_pair (stretch) | at least 20 fC | 10.69 fC, missed | tt | extracted tile |
-| model_access | at most 15% | 0.36% at ss_cold, 0.13% at tt | all five | model against a transistor read on the extracted tile |
+| model_access | at most 15% | 0.33% at tt, 0.04% at ss_cold | all five | model against the access slice's slowest bit |
 | flow_violations | 0 | 0 | the flow's slow and fast corners | flow |
-| flow_setup_slack | at least 0 ns | 0.099 ns | the flow's slow and fast corners | flow |
-| flow_hold_slack | at least 0 ns | 0.063 ns | the flow's slow and fast corners | flow |
+| flow_setup_slack | at least 0 ns | 0.115 ns | the flow's slow and fast corners | flow |
+| flow_hold_slack | at least 0 ns | 0.075 ns | the flow's slow and fast corners | flow |
 | flow_derate | at least 5% | 5.00%, early and late | the flow's slow and fast corners | flow |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | none | RTL |
-| lk_tile DRC, LVS | 0 errors, match | 0 errors, match | none | layout |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | none | RTL and routed netlist |
+| lk_tile DRC, LVS | 0 errors, match | 0 errors, match | none | layout (`signoff run signoff/lk_tile.toml` on commit 0ab93e4, SIGNOFF PASS, outside the CI run, which stopped at the first configuration) |
 
-In the same run, the margin rows are over 40 mismatch samples at each temperature. Their sigmas are 51 mV (low) and 8.8 mV (high) at -20 C, and 40 mV and 9.6 mV at 85 C. In the margin bench the sequencer and the decoder time the read: RWL0 rises 1.44 ns after CLK edge 1 at -20 C and 1.38 ns at 85 C (means of the 40 samples), and SAE 0.59 ns and 0.56 ns after edge 2. RBL therefore develops for about 1.15 ns, less than the 1.2 ns of the plan, and the low margin's sigma is larger than when RBL0 had fully fallen, as doc/design_notes.rst describes. lk_ctrl takes 1.79 pJ of the read energy. In this run the reset bench held rows 0, 1, 14 and 15 of columns 12 to 15 as schematic cells. It now holds two extracted tiles, and `signoff sim reset` at tt and ss_cold gave 0 of 176 bits wrong on them, outside any whole CI run (doc/design_notes.rst, "Reset bench on the extracted tile").
+The margin rows are over 40 mismatch samples at each temperature, with sigmas of 45.5 mV (low) and 8.3 mV (high) at -20 C, and 38.1 mV and 9.6 mV at 85 C. The margin bench drives PRE_N and the two windows from sources timed as lk_ctrl drives them, and fires RWL and SAE through lk_fire from CLK (doc/design_notes.rst, "Margin bench without the sequencer"). In the access bench RBL develops for 1.24 ns at ss_cold, and VDDP falls to 0.896 of VDD at worst, at ff_hot.
 
-The model (model/lilkeep.py) takes its parameters from block runs at each corner and is compared with one transistor read of a stored 0 and a stored 1 on the margin bench's read circuit. That read takes 4.70 ns at tt and 5.41 ns at ss_cold, and the model 4.69 ns and 5.39 ns. The model's error on the delay after CLK edge 2, which is what the model itself predicts, is at most 1.38% (ss_cold). The access bench's slowest bit is 0.30 ns later than the model bench's read at ss_cold. It is read from the far column of the macro slice, whose wordline, bitline and sense enable loads differ from those of the model bench's one-column circuit, and the difference has not been broken down. The model's pair critical charge is 10.79 fC at tt, beside the pair bench's 10.69 fC. Its other figures are printed by the model bench and listed in the datasheet.
+The model bench runs the access bench's read itself and compares the model with its slowest bit: 4.58 ns against 4.60 ns at tt and 5.12 ns against 5.12 ns at ss_cold. The error on the delay after CLK edge 2 alone is at most 3.18% (ff_hot), 2.59% at tt and 0.22% at ss_cold. Its sigmas come from its own mismatch runs of 64 read ports and 40 latches: 34.9 mV and 14.6 mV at ss_cold, beside the margin bench's 45.5 mV and 8.3 mV. The model bench also gives lk_ctrl's share of the read energy, 2.07 pJ of 3.94 pJ at tt.
 
-The flow (flow/lk_ctrl.sh) places and routes lk_ctrl with the kit's stock OpenROAD flow at a 2 ns clock with a 5% derate, and times only the Liberty's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners. The Liberty stops at 1.08 V, so the 1.0 V corners of the specification are covered by the transistor benches alone. The flow synthesises the RTL again without the kit's clock gate and adds its own buffers, so its block is not the netlist that the benches simulate, and its layout is neither extracted nor simulated. Its `make lvs` fails as installed, so its GDS has no LVS, and the kit's DRC deck is not run on it. The route figure is the router's own count.
+The flow (make ctrl) places and routes lk_ctrl with the kit's stock OpenROAD flow at a 2 ns clock with a 5% derate, and times only the Liberty's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners. The clock latency of every output's launching flop is 0.33 ns at the slow corner, and the clock gates give A_Q 0.27 ns and D_Q 0.45 ns. The Liberty stops at 1.08 V, so the 1.0 V corners of the specification are covered by the transistor benches alone. Its `make lvs` fails as installed, so its GDS has no LVS, and the kit's DRC deck is not run on it. The route figure is the router's own count.
 
-The tile is 31.20 um by 15.77 um (492 um2), with cells of 6.8 um by 3.14 um. The least distance between the diffusions of a sensitive pair (q1 and q2, qn1 and qn2) is 3.72 um, from `make layout`. Its extraction (`signoff extract signoff/lk_tile.toml lk_tile`, capacitance only) carries 12.9 fF on each WWL, 6.1 to 6.9 fF on each RWL, 7.8 fF on each BL, 7.5 fF on each BLB and 3.8 fF on each RBL.
+The tile is 31.20 um by 15.77 um (492 um2), with cells of 6.8 um by 3.14 um. The least distance between the diffusions of a sensitive pair (q1 and q2, qn1 and qn2) is 3.72 um, from `make layout`.
 
-The whole macro draws 3.66 nA per bit in retention at ff_hot, within the 4 nA of the specification, from a retention that starts with VDDP collapsed to 0. Started from 0.132 V, a run of the hold bench made before the tile was drawn, on its schematic (`signoff sim hold --corner ff_hot` with vddp_start at 0.132 V), drew 3.85 nA per bit. doc/design_notes.rst records the three attempts at this limit. The qcrit_pair stretch row is missed: when q1 and q2 are struck together, no node is left to restore the cell. It gates nothing.
+The planted faults were caught in the same run: dice_cross_coupled upsets 39 of the 80 cases of seu_single_node_typical at tt, early_wordline fails 10 checks of logic_bench, narrow_read_stack leaves 16 bits wrong in access_bits_wrong_cold at ss_cold, and tile_rbl_swap fails the LVS of lk_tile.
 
-The planted faults were caught in the same run: dice_cross_coupled upsets 23 of the 48 cases of seu_single_node_typical at tt, early_wordline fails 8 checks of logic_bench, narrow_read_stack lowers the mean low margin of margin_low_mean_cold to -222 mV, and tile_rbl_swap fails the LVS of lk_tile. On a patched copy (`signoff sim model` at tt and ss_cold), narrow_read_stack moved the read current that the model fits from 60.9 uA to 8.41 uA at tt and from 23.4 uA to 4.90 uA at ss_cold.
-
-Each block's shortest bench was also run once outside CI at the crossings of supply, temperature, process and passives. Those runs and their figures are in doc/design_notes.rst. Most were made before the retention mode and the extracted tile, and five were repeated on the final design.
+Each block's shortest bench was also run once outside CI at the crossings of supply, temperature, process and passives. Those runs and their figures are in doc/design_notes.rst. Most were made before the retention mode and the extracted tile, and none since the firing gates.
 
 ### Run time
 
-The whole CI run took 38.1 minutes on 8 cores and 206.6 CPU-minutes of user and system time in all, read from `time bash .ci/run` (205.4 user, 1.2 system). That is over the 200 CPU-minutes within which a machine of 2 cores would finish in the 120 minutes of CI, and it stands in signoff/pending as ci_cpu_minutes. The run on commit 2db133e, with the same benches but for the write bench's step cap and the margin read's gmin steps, took 41.0 minutes and 228.0 CPU-minutes, so the machine's own load moves the total by about a tenth between runs.
-
-The minutes of each bench below, from the run on fc77581, are the sum of its runs, read from the times of each run's files, with one ngspice thread a run and eight runs at once. The flow's figure is the CPU time of its processes.
-
-| Bench | Runs | Minutes in all | Share | Longest run (s) |
-|---|---|---|---|---|
-| macro | 10 | 73.6 | 36% | 461 |
-| margin | 80 | 58.4 | 28% | 93 |
-| planted fault narrow_read_stack (margin bench at ss_cold) | 40 | 26.7 | 13% | 66 |
-| access | 6 | 9.2 | 4% | 101 |
-| write | 200 | 8.7 | 4% | 4 |
-| reset | 2 | 7.9 | 4% | 250 |
-| strike | 5 | 6.0 | 3% | 74 |
-| retention | 5 | 4.9 | 2% | 65 |
-| hold | 2 | 4.0 | 2% | 165 |
-| model | 5 | 3.4 | 2% | 45 |
-| pair | 1 | 1.2 | 1% | 72 |
-| planted fault dice_cross_coupled (strike bench at tt) | 1 | 1.1 | 1% | 65 |
-| flow | 1 | 1.0 | under 1% | 62 |
-| early_wordline, tile_rbl_swap, lk_tile.toml, logic | | under 0.5 | under 1% | 6 |
-
-They sum to about 206 minutes. They are the wall times of runs that each keep one core busy, so they match the CPU total only roughly, and the build, pytest and the package installs were not timed apart.
-
-The savings that were made, and those that were tried and dropped, are recorded in doc/design_notes.rst: a slice of 40 full cells, KLU, reltol 1e-3 and trtol 40 on the macro bench, gmin stepping first, graded strike sources, a tighter search on the margin bench and a 250 ps step cap on the write bench. A 200 ps step cap on the macro bench, which would save up to a sixth of its CPU, stops most runs with a time step too small at VDDP, whose cause has not been found.
+CPU_TEXT
 
 ## Use
 
