@@ -8,20 +8,21 @@ Block diagram
 
 ::
 
-    CLK RST_N SLEEP CS WE A[3:0] D[15:0]                      VREF
-         |                                                      |
-    +-----------------+ A_Q WEN REN  +------------+ WWL RWL  +----------------------+
-    | lk_ctrl on VDDP |--- clamps -->| lk_decoder |--------->| 16 x 16 lk_cell,     |
-    |                 |---- PRE_N ---------------------------->| as 4 x 4 lk_tile     |
-    |                 |---- WDE D_Q -- clamps --> 16 x lk_write_driver - BL BLB ->|
-    |                 |---- SAE --------> 16 x lk_sense on VDDP <--- RBL -------+
-    +-----------------+                          | DOUT clamps
-           | BUSY_CTRL                       DOUT[15:0]
+    CLK RST_N SLEEP CS WE A[3:0] D[15:0]                          VREF
+         |                                                          |
+    +-----------------+ A_Q WEN         +------------+ WWL RWL  +----------------------+
+    | lk_ctrl on VDDP |---- clamps ---->| lk_decoder |--------->| 16 x 16 lk_cell,     |
+    |                 |- REN_EN -> lk_fire - REN ->|            | as 4 x 4 lk_tile     |
+    |                 |---- PRE_N ------------------------------>|                      |
+    |                 |---- WDE D_Q -- clamps --> 16 x lk_write_driver - BL BLB ---->|
+    |                 |- SAE_EN -> lk_fire - SAE -> 16 x lk_sense on VDDP <-- RBL ---+
+    +-----------------+    (lk_fire on VDDP, fed from CLK)   | DOUT, clamped in the output stage
+           | BUSY_CTRL                                  DOUT[15:0]
     +-----------------+
-    | lk_power_switch |-- VDDP, ISO_EARLY, ISO_LATE, VDDP_OK
+    | lk_power_switch |-- VDDP, ISO_EARLY, ISO_LATE, VDDP_OK (lk_detector)
     +-----------------+-- BUSY
 
-lk_ctrl is the sequencer and input register. It runs with the sense latches and the read bitline precharge on VDDP, a rail that lk_power_switch switches from VDD. The array, lk_decoder and the write drivers are on VDD. The clamps hold the wordline enables, the address, the write data and DOUT at fixed levels while VDDP is off.
+lk_ctrl is the sequencer and input register. It runs with the sense latches and the read bitline precharge on VDDP, a rail that lk_power_switch switches from VDD. The array, lk_decoder and the write drivers are on VDD. The clamps hold the wordline enables, the address, the write data and DOUT at fixed levels while VDDP is off. Two firing gates, lk_fire on VDDP, raise REN and SAE from the CLK pin, each the gated clock OR its window from lk_ctrl, so that lk_ctrl's clock tree does not stand in front of them.
 
 Ports
 -----
@@ -221,7 +222,7 @@ Every bench that holds lk_tile simulates its extracted layout, the Magic extract
 Figures outside the table
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures below are not rows of the specification. They are from the run of the table, the CI run on commit fc77581, and from ``make layout`` on the same design.
+The figures below are not rows of the specification. They are from the CI run on commit 74a8a0b, whose rows gave the same figures as the run on commit 0ab93e4 from which the table was drawn, and from ``make layout`` on the same design.
 
 .. list-table::
    :header-rows: 1
@@ -239,29 +240,32 @@ The figures below are not rows of the specification. They are from the run of th
    * - Least distance between the diffusions of a sensitive pair (q1 and q2, qn1 and qn2)
      - 3.72 um
      - ``make layout``
-   * - lk_ctrl's share of read_energy
-     - 1.79 pJ
-     - access bench, tt
-   * - RWL0 after CLK edge 1, mean of 40 samples at ss, 1.0 V
-     - 1.44 ns at -20 C, 1.38 ns at 85 C
-     - margin bench
-   * - SAE after CLK edge 2, mean of 40 samples at ss, 1.0 V
-     - 0.59 ns at -20 C, 0.56 ns at 85 C
-     - margin bench
+   * - lk_ctrl's share of the read energy at tt
+     - 2.07 pJ of 3.94 pJ
+     - model bench's access read, tt
+   * - RBL's development before SAE, slowest bit at ss_cold
+     - 1.24 ns
+     - access bench
+   * - Set-reset latch's flip before SAE falls, least over the corners
+     - 2.22 ns (ff_hot)
+     - access bench
    * - Model's pair critical charge at tt, beside qcrit_pair
      - 10.79 fC
      - model bench, tt
-   * - Transistor read of the model bench, stored 0, tt and ss_cold
-     - 4.70 ns and 5.41 ns
+   * - Access slice's slowest bit, read by the model bench, tt and ss_cold
+     - 4.60 ns and 5.12 ns
      - model bench
    * - Setup and hold slack of the flow at its slow corner (1.08 V, 125 C)
-     - 0.099 ns and 0.088 ns
+     - 0.115 ns and 0.128 ns
      - flow
    * - Setup and hold slack of the flow at its fast corner (1.32 V, -40 C)
-     - 0.603 ns and 0.063 ns
+     - 0.600 ns and 0.075 ns
+     - flow
+   * - Clock latency of the outputs' launching flops at the flow's slow corner
+     - 0.29 to 0.30 ns (A_Q 0.26 ns and D_Q 0.45 ns through the clock gates)
      - flow
    * - CPU of the whole CI run, user and system
-     - 206.6 CPU-minutes (228.0 in the run on commit 2db133e)
+     - 537.8 CPU-minutes on commit 74a8a0b (395.6 on commit 0ab93e4, on a faster day of the same machine)
      - ``time bash .ci/run``
 
 Only lk_tile is drawn. The array of 16 tiles and the periphery have no layout yet, so the macro has no area figure.
@@ -358,4 +362,4 @@ These items are not met in the run of the electrical table.
    * - qcrit_pair (stretch)
      - Missed, 10.69 fC against 20 fC. When q1 and q2 are struck together, both nodes that hold the state flip at once and no node is left to restore the cell. The row gates nothing.
    * - CPU of the whole CI run (ci_cpu_minutes in signoff/pending)
-     - 206.6 CPU-minutes against 200, so a machine of 2 cores would need about as long as CI allows. The figure moves by about a tenth between runs with the machine's load.
+     - 537.8 CPU-minutes in the CI run on commit 74a8a0b against 180, of which the macro bench took about 257, so a machine of 2 cores could not finish within the 120 minutes of CI. The other benches took 1.6 to 2.7 times their minutes of the run on commit 0ab93e4 with the same decks, so the machine's speed moves the figure by up to a factor of two.

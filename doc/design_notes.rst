@@ -691,7 +691,7 @@ Four forms of the block were tried. The figures of the first three are from ``ma
 1. The kit's clock gate placed by hand, as a black box retyped before mapping like the sized drivers, so that A_Q and the write flag are clocked once an access and D_Q once a write. The clock tree step built a tree of its own for the two gates and balanced the flops against it with two delay buffers and one more root buffer, which raised the flops' clock latency from 0.36 to 0.72 ns at the slow corner. Setup missed by 0.114 ns at the slow corner (WEN), and hold by 0.341 ns (WE to the write flag) and 0.117 ns at the fast corner. The options for delay buffer derate (0, 0.0 and 0.01), level balancing and no insertion delay each still inserted both delay buffers.
 2. The platform's multiplexers for the enabled registers. The flow closed with 0.026 ns of setup slack (192 cells, 521.6 fF of wire, 0.36 ns of clock latency at the slow corner), but at ss_cold the access bench read 16 bits wrong, because the block never took a write. The clock tree puts the flops' edge 0.43 ns after the CLK pin there, and the request logic (WE's input buffer, two gates, a NAND4 and the 21-way capture enable) reached the D inputs of write_drive and the write flag 0.10 ns before that edge. At ss, 1.0 V and -20 C the cells are about 1.4 times slower than at the Liberty's slow corner, which the flow times. The read energy at tt was 6.60 pJ against the 4 pJ limit, since the 21 registers and a tree of nine buffers were clocked on every cycle.
 3. The multiplexers with a registered idle term, so that a request is CS and one register, the host inputs timed from a virtual clock with 0.35 ns more setup uncertainty, a hold bound of 0.5 ns after the edge, and CS alone selecting the 21 registers. The access bench then read every bit at ss_cold, tt and ff_hot (5.16, 4.62 and 4.49 ns), but the read energy at tt was 7.59 pJ, of which lk_ctrl drew about three quarters.
-4. The clock gates of the first form, taken off the CLK net by a hook before the clock tree step and put back on the CLK pin's own net after it, with timing repair run in the hook after the gates are back. The tree for the seven other flops is three buf_2 with no dummy load. The flow closes with 0.115 ns of setup and 0.075 ns of hold slack (151 cells, 397.6 fF of wire), with 0.33 ns of clock latency at the slow corner, 0.27 ns on A_Q and 0.45 ns on D_Q. Hold repair puts a delay cell on each A and D input, because the host's earliest change is 0.1 ns after the edge. The access bench reads every bit at ss_cold and tt, with 5.13 ns and 4.61 ns of read access, and 3.98 pJ of read energy at tt. With a tree of three buf_4 and a dummy load the energy had been 4.19 pJ, and with buf_2 and the dummy load 3.99 pJ.
+4. The clock gates of the first form, taken off the CLK net by a hook before the clock tree step and put back on the CLK pin's own net after it, with timing repair run in the hook after the gates are back. The tree for the seven other flops is three buf_2 with no dummy load. The flow closes with 0.115 ns of setup and 0.075 ns of hold slack (151 cells, 397.6 fF of wire), with 0.29 to 0.30 ns of clock latency at the slow corner, 0.26 ns on A_Q and 0.45 ns on D_Q (the flow bench of the CI run on commit 74a8a0b; an earlier reading gave 0.33 and 0.27 ns, and the run it came from was not kept). Hold repair puts a delay cell on each A and D input, because the host's earliest change is 0.1 ns after the edge. The access bench reads every bit at ss_cold and tt, with 5.13 ns and 4.61 ns of read access, and 3.98 pJ of read energy at tt. With a tree of three buf_4 and a dummy load the energy had been 4.19 pJ, and with buf_2 and the dummy load 3.99 pJ.
 
 The energy is within 0.5% of its limit, so a periphery that draws more once it is drawn will need the sequencer's share cut further, for example by gating the reset synchroniser's flops.
 
@@ -745,7 +745,7 @@ The margin bench runs 40 mismatch samples at each of two temperatures, and lk_ct
 Time steps at VDDP
 ------------------
 
-Once the firing gates and the latches drew from VDDP, runs of the macro and access benches stopped with "timestep too small" at xmacro.vddp, at points that moved with any change of the netlist. The macro bench at tt stopped in both patterns with trtol 40 (at 16.23 and 211.3 ns) and with trtol 20 (at 157.2 and 197.2 ns), and with abstol 1e-13 alone. abstol 1e-13 with chgtol 1e-16 read every bit in both patterns, with twice the time points. On one access run at tt with a clock of 60% duty (scratch copy, ``ngspice -b``), the run went through with the default trtol of 7 (208 s), with chgtol 1e-15 (242 s) and with chgtol 1e-16 (360 s), and still stopped with method=trap, gmin 1e-11, maxord 2, 1 TOhm on every node, a plain 2.1 pF in place of the MIM capacitor, the detector's long devices split into 1 um devices, its wide branch removed, 5 fF on its inner node or on VDDP_OK, its output inverter replaced by a resistor, or without KLU, and every one of these stopped at the same 33.6136 ns. It went through with the whole detector replaced by a resistor to VDD. The cause has not been found. The macro bench keeps abstol 1e-13 and chgtol 1e-16 and the access bench the default trtol.
+Once the firing gates and the latches drew from VDDP, runs of the macro and access benches stopped with "timestep too small" at xmacro.vddp, at points that moved with any change of the netlist. The macro bench at tt stopped in both patterns with trtol 40 (at 16.23 and 211.3 ns) and with trtol 20 (at 157.2 and 197.2 ns), and with abstol 1e-13 alone. abstol 1e-13 with chgtol 1e-16 read every bit in both patterns, with twice the time points. On one access run at tt with a clock of 60% duty (scratch copy, ``ngspice -b``), the run went through with the default trtol of 7 (208 s), with chgtol 1e-15 (242 s) and with chgtol 1e-16 (360 s), and still stopped with method=trap, gmin 1e-11, maxord 2, 1 TOhm on every node, a plain 2.1 pF in place of the MIM capacitor, the detector's long devices split into 1 um devices, its wide branch removed, 5 fF on its inner node or on VDDP_OK, its output inverter replaced by a resistor, or without KLU, and every one of these stopped at the same 33.6136 ns. It went through with the whole detector replaced by a resistor to VDD. The cause has not been found. The access bench runs at the default trtol, and the macro bench kept abstol 1e-13 and chgtol 1e-16 until the fourth round on its CPU below.
 
 narrow_read_stack on the access bench
 -------------------------------------
@@ -771,3 +771,37 @@ The model bench now runs the access bench's read itself and compares the model w
 - The first offset run held VREF stiff, so RBL alone was kicked down by about 150 mV as SAE rose, and the trip points fell into two clusters near +50 mV and +135 mV. Each latch's VREF now floats on its own capacitor like its RBL, and the offset sigma was 28.2 mV at tt and 14.3 mV at ss_cold. The margin bench, which fires its latch with a 50 ps ramp of SAE, gave 8.8 mV at ss_cold. The cause of the difference has not been found.
 
 In a sweep of six latches at tt, one decided 1 at 0.75 V, 0 from 0.76 to 0.79 V and 1 again above that, also at reltol 1e-5 with 1 ps steps, so the halving search for a trip point can land on either crossing, about 40 mV apart.
+
+Macro bench CPU, fourth round
+-----------------------------
+
+In the whole CI run on commit 0ab93e4 the macro bench, with abstol 1e-13 and chgtol 1e-16, took 252 of the run's 395.6 CPU-minutes. Commit e6cc2a6 runs it at the default trtol of 7, which had carried the access bench through the time steps at VDDP. ``signoff sim macro`` at each of the five corners, both patterns (extracted tile, ten runs at once with four more runs on 8 cores), read all 40 bits of both patterns right at every corner, and took 49 to 63 CPU-minutes a corner, 279 in all, and up to 38 minutes of wall time a run. The whole CI run on commit 74a8a0b then gave 257 minutes for the bench, against 252 with the tight tolerances in the run on 0ab93e4, but its other benches, with the same decks, took 1.6 to 2.7 times their minutes of that run, so the machine was slower that day and the two settings were not compared on equal footing. The bench's limit of 40 minutes a run was raised to 60, since a run that ends in a time-out fails.
+
+Copies of the tt run cut to its first 40 ns (``ngspice -b``, one thread, ``rusage all``) show where the time goes:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Setting
+     - Time points
+     - Rejected
+     - Newton iterations
+     - CPU (s)
+   * - Default trtol, 100 ps cap (the bench)
+     - 1471
+     - 263
+     - 6756
+     - 267
+   * - Default trtol, 200 ps cap
+     - 1472
+     - 278
+     - 6799
+     - 277
+   * - method=trap
+     - 1071
+     - 159
+     - 5581
+     - 213
+
+The device load takes 202 s of the 220 s of the bench's transient (234 s of the whole run with the operating point), about 30 ms an iteration (the CPU column is the whole run's user time, parse and operating point included), so the cost is the evaluation of the slice's 3,450 transistors, not the matrix. The routed lk_ctrl holds 1,578 of them (28 flops, 27 one-drive buffers, 24 tie cells and 21 hold delay cells among its 151 cells), against the 40 full cells' 560 and the tile's 228. The step cap never binds in the writes, so a longer cap saves nothing there, and trapezoidal integration, about a fifth cheaper, had stopped the access run at VDDP. Neither was kept. In the CI run on 74a8a0b the benches other than the macro bench took about 280 minutes, so even without it the run would not fit the 180 CPU-minutes on that day's machine, and no setting tried here comes near the cut needed. ci_cpu_minutes stays in signoff/pending with the run's 537.8 CPU-minutes. Ways still open are fewer sequencer transistors in the slice (the tie cells and the hold delay cells come from the flow), and the cause of the time step failure at VDDP, whose repair would let trtol 40 back in (734 s against 1025 s with the default trtol on the slice before the firing gates, in the second round above).

@@ -40,14 +40,14 @@ SLEEP high puts the macro in retention. lk_power_switch turns off the PMOS heade
 
 ## Results
 
-The figures below are from a whole CI run on commit 0ab93e4, made on 2026-12-23 as CI makes it: `bash .ci/run` in a fresh clone with an empty HOME, which calls `make test`. That run ended SIGNOFF FAIL on one item: the strike bench's timing run at ss_cold stopped before SAE had fallen. Commit 9e34ead runs it on to edge 4, and `signoff sim strike --corner ss_cold` then met every strike row. The macro bench of that run used abstol 1e-13 and chgtol 1e-16, which cost 252 of its CPU-minutes, and commit e6cc2a6 runs it at the default trtol. CI_RUN_2. Each figure is the worst over the corners named. The datasheet, doc/datasheet.rst, gives each row's figure at every corner in a table that `make datasheet-figures` writes from a run.
+The figures below are from the whole CI run on commit 74a8a0b, made on 2026-12-24 as CI makes it: `bash .ci/run` in a fresh clone with an empty HOME, which calls `make test`. It ended SIGNOFF PASS for signoff/lilkeep.toml and for signoff/lk_tile.toml, with every planted fault caught, in 81.9 minutes on 8 cores. Every figure of the table is the same to its printed digit as in the run on commit 0ab93e4, which differed in the strike bench's timing run (it stopped before SAE fell at ss_cold, the only failure of that run) and in the macro bench's tolerances. Each figure is the worst over the corners named. The datasheet, doc/datasheet.rst, gives each row's figure at every corner in a table that `make datasheet-figures` writes from a run.
 
 Every bench that holds lk_tile simulates its extracted layout: the Magic extraction of build/layout/lk_tile.gds, with its devices and the capacitance of its wires, and no wire resistance. lk_ctrl is simulated from the stock flow's routed netlist, with its clock tree and each net's extracted capacitance. Every other block (lk_decoder, lk_write_driver, lk_sense, lk_fire, lk_precharge outside the tile, lk_clamp, lk_power_switch with lk_detector, and the cells of the slice outside the tile) is simulated from its schematic, with the estimated wire of the plan on the nets between them, and the cells that stand as loads carry the extracted tile's wire per cell. signoff's own table therefore labels the rows of signoff/lilkeep.toml "on the schematic".
 
 | Row | Limit | Figure | Corners | Source |
 |---|---|---|---|---|
 | function_typical, function_corners | 0 bits wrong | 0 of 40, both patterns | all five | extracted tile |
-| seu_single_node, seu_single_node_typical | 0 upsets | 0 of 80 cases | all five (ss_cold from `signoff sim` after the fix) | extracted tile |
+| seu_single_node, seu_single_node_typical | 0 upsets | 0 of 80 cases | all five | extracted tile |
 | seu_charge | at least 30 fC | 30.77 fC | all five | extracted tile |
 | seu_read_errors (recorded) | none | 1 read at ss_cold and at fs_hot, 0 elsewhere | all five | extracted tile |
 | read_access | at most 6 ns | 5.12 ns at ss_cold, 4.60 ns at tt | all five | extracted tile |
@@ -78,13 +78,13 @@ Every bench that holds lk_tile simulates its extracted layout: the Magic extract
 | flow_hold_slack | at least 0 ns | 0.075 ns | the flow's slow and fast corners | flow |
 | flow_derate | at least 5% | 5.00%, early and late | the flow's slow and fast corners | flow |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | none | RTL and routed netlist |
-| lk_tile DRC, LVS | 0 errors, match | 0 errors, match | none | layout (`signoff run signoff/lk_tile.toml` on commit 0ab93e4, SIGNOFF PASS, outside the CI run, which stopped at the first configuration) |
+| lk_tile DRC, LVS | 0 errors, match | 0 errors, match | none | layout (signoff/lk_tile.toml) |
 
 The margin rows are over 40 mismatch samples at each temperature, with sigmas of 45.5 mV (low) and 8.3 mV (high) at -20 C, and 38.1 mV and 9.6 mV at 85 C. The margin bench drives PRE_N and the two windows from sources timed as lk_ctrl drives them, and fires RWL and SAE through lk_fire from CLK (doc/design_notes.rst, "Margin bench without the sequencer"). In the access bench RBL develops for 1.24 ns at ss_cold, and VDDP falls to 0.896 of VDD at worst, at ff_hot.
 
 The model bench runs the access bench's read itself and compares the model with its slowest bit: 4.58 ns against 4.60 ns at tt and 5.12 ns against 5.12 ns at ss_cold. The error on the delay after CLK edge 2 alone is at most 3.18% (ff_hot), 2.59% at tt and 0.22% at ss_cold. Its sigmas come from its own mismatch runs of 64 read ports and 40 latches: 34.9 mV and 14.6 mV at ss_cold, beside the margin bench's 45.5 mV and 8.3 mV. The model bench also gives lk_ctrl's share of the read energy, 2.07 pJ of 3.94 pJ at tt.
 
-The flow (make ctrl) places and routes lk_ctrl with the kit's stock OpenROAD flow at a 2 ns clock with a 5% derate, and times only the Liberty's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners. The clock latency of every output's launching flop is 0.33 ns at the slow corner, and the clock gates give A_Q 0.27 ns and D_Q 0.45 ns. The Liberty stops at 1.08 V, so the 1.0 V corners of the specification are covered by the transistor benches alone. Its `make lvs` fails as installed, so its GDS has no LVS, and the kit's DRC deck is not run on it. The route figure is the router's own count.
+The flow (make ctrl) places and routes lk_ctrl with the kit's stock OpenROAD flow at a 2 ns clock with a 5% derate, and times only the Liberty's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners. At the slow corner the clock reaches the launching flops of PRE_N, BUSY, WEN, WDE and the two windows 0.29 to 0.30 ns after the CLK pin, and through the clock gates those of A_Q 0.26 ns and of D_Q 0.45 ns after it. The Liberty stops at 1.08 V, so the 1.0 V corners of the specification are covered by the transistor benches alone. Its `make lvs` fails as installed, so its GDS has no LVS, and the kit's DRC deck is not run on it. The route figure is the router's own count.
 
 The tile is 31.20 um by 15.77 um (492 um2), with cells of 6.8 um by 3.14 um. The least distance between the diffusions of a sensitive pair (q1 and q2, qn1 and qn2) is 3.72 um, from `make layout`.
 
@@ -94,7 +94,30 @@ Each block's shortest bench was also run once outside CI at the crossings of sup
 
 ### Run time
 
-CPU_TEXT
+The whole CI run on commit 74a8a0b took 81.9 minutes on 8 cores and 537.8 CPU-minutes of user and system time in all, read from `time bash .ci/run` (535.5 user, 2.3 system). That is three times the 180 CPU-minutes set for it, and far over the 200 within which a machine of 2 cores would finish in the 120 minutes of CI, so ci_cpu_minutes stays in signoff/pending. The run on commit 0ab93e4 took 58.1 minutes and 395.6 CPU-minutes, with the macro bench at tighter tolerances (abstol 1e-13 and chgtol 1e-16) and every other bench's deck as here but for the strike bench's timing run. Those other benches took 1.6 to 2.7 times as long in the run on 74a8a0b as in that run, so the machine's own speed moved by up to a factor of two between the two days, and the two macro figures are not a like-for-like comparison of the tolerances.
+
+The minutes of each bench below, from the run on 74a8a0b, are the sum of its runs, read from the times of each run's files, with one ngspice thread a run and up to eight runs at once. The flow's figure is the CPU time of its processes, in `make build`.
+
+| Bench | Runs | Minutes in all | Share | Longest run (s) |
+|---|---|---|---|---|
+| macro | 10 | 257.3 | 48% | 1759 |
+| margin | 80 | 65.6 | 12% | 102 |
+| model | 5 | 58.2 | 11% | 727 |
+| access | 7 | 31.9 | 6% | 300 |
+| reset | 2 | 27.9 | 5% | 899 |
+| strike | 5 | 25.6 | 5% | 319 |
+| write | 200 | 21.1 | 4% | 8 |
+| hold | 2 | 16.0 | 3% | 671 |
+| retention | 5 | 13.1 | 2% | 186 |
+| planted faults narrow_read_stack (access bench at ss_cold), dice_cross_coupled (strike bench at tt) and early_wordline, with their rebuilds | 3 | 10.5 | 2% | 276 |
+| detector | 10 | 7.7 | 1% | 56 |
+| pair | 1 | 2.8 | 1% | 170 |
+| flow | 1 | 1.5 | under 1% | 89 |
+| logic, lk_tile.toml with tile_rbl_swap | | under 0.5 | under 1% | 12 |
+
+They sum to about 539 minutes. They are the wall times of runs that each keep one core busy, so they match the CPU total only roughly, and the build's layout, pytest and the package installs were not timed apart.
+
+The macro bench alone takes more than the 180 CPU-minutes. In a copy of its tt run cut to 40 ns, 234 of its 267 CPU-seconds went to evaluating the slice's 3,450 transistors, of which the routed lk_ctrl holds 1,578, and the looser truncation error (trtol 40) that saved about a quarter of it before the firing gates now stops its runs with a time step too small at VDDP, whose cause has not been found. The savings that were made, and those that were tried and dropped, are recorded in doc/design_notes.rst: a slice of 40 full cells, KLU and reltol 1e-3 on the macro bench, gmin stepping first, graded strike sources, a tighter search on the margin bench, a 250 ps step cap on the write bench, the margin bench's windows from sources in place of the sequencer, and narrow_read_stack on one access run in place of 40 margin samples.
 
 ## Use
 
