@@ -7,10 +7,12 @@ from pathlib import Path
 
 import pytest
 
+import spef_cases
+
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts/ctrl_netlist.py"
 VERILOG = ROOT / "tests/cases/ctrl_routed.v"
-SPEF = ROOT / "tests/cases/ctrl_routed.spef"
+SPEF = spef_cases.written("ctrl_routed.spef", spef_cases.CTRL_ROUTED)
 PORTS = ["CLK", "RST_N", "D", "Q", "Y"]
 
 spec = importlib.util.spec_from_file_location("ctrl_netlist", SCRIPT)

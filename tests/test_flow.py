@@ -8,6 +8,8 @@ import pytest
 from measure import flow
 from measure.flow import FlowError
 
+import spef_cases
+
 CASES = Path(__file__).resolve().parent / "cases"
 
 # Case file of each log and report of a finished run
@@ -27,6 +29,8 @@ RESULTS = {
     "6_final.spef": "flow_final.spef",
 }
 NETLIST = CASES / "flow_ctrl.spice"
+# SPEF cases, kept as text in tests/spef_cases.py
+SPEF_CASES = {"flow_final.spef": spef_cases.FLOW_FINAL}
 
 
 def work_folder(tmp_path, changes=None):
@@ -38,7 +42,10 @@ def work_folder(tmp_path, changes=None):
         for name, case in files.items():
             case = changes.get(name, case)
             if case is not None:
-                shutil.copy(CASES / case, folder / name)
+                if case in SPEF_CASES:
+                    spef_cases.written(name, SPEF_CASES[case], folder)
+                else:
+                    shutil.copy(CASES / case, folder / name)
     return tmp_path
 
 
@@ -135,7 +142,7 @@ def test_cell_other_than_simulated_fails(tmp_path):
 
 
 def test_capacitance_other_than_simulated_fails(tmp_path):
-    text = (CASES / "flow_final.spef").read_text().replace("*D_NET *7 0.0015", "*D_NET *7 0.0016")
+    text = spef_cases.FLOW_FINAL.replace("*D_NET *7 0.0015", "*D_NET *7 0.0016")
     work = work_with(tmp_path, 2, "6_final.spef", text)
     with pytest.raises(FlowError, match="only in the routed netlist: Crun run VSS 1.6000f"):
         flow.read_figures(work, NETLIST)
