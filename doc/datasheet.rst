@@ -233,37 +233,37 @@ The figures below are not rows of the specification. They are from the CI run on
      - From
    * - lk_tile size
      - 31.20 um by 15.77 um (492 um2)
-     - ``make layout``
+     - ``make layout``, drawn layout
    * - lk_cell size
      - 6.8 um by 3.14 um
-     - ``make layout``
+     - ``make layout``, drawn layout
    * - Least distance between the diffusions of a sensitive pair (q1 and q2, qn1 and qn2)
      - 3.72 um
-     - ``make layout``
+     - ``make layout``, drawn layout
    * - lk_ctrl's share of the read energy at tt
      - 2.07 pJ of 3.94 pJ
-     - model bench's access read, tt
+     - model bench's access read, tt, extracted tile
    * - RBL's development before SAE, slowest bit at ss_cold
      - 1.24 ns
-     - access bench
+     - access bench, extracted tile
    * - Set-reset latch's flip before SAE falls, least over the corners
      - 2.22 ns (ff_hot)
-     - access bench
+     - access bench, extracted tile
    * - Model's pair critical charge at tt, beside qcrit_pair
      - 10.79 fC
-     - model bench, tt
+     - model bench, tt, from the model
    * - Access slice's slowest bit, read by the model bench, tt and ss_cold
      - 4.60 ns and 5.12 ns
-     - model bench
+     - model bench, extracted tile
    * - Setup and hold slack of the flow at its slow corner (1.08 V, 125 C)
      - 0.115 ns and 0.128 ns
-     - flow
+     - flow bench, routed netlist
    * - Setup and hold slack of the flow at its fast corner (1.32 V, -40 C)
      - 0.600 ns and 0.075 ns
-     - flow
+     - flow bench, routed netlist
    * - Clock latency of the outputs' launching flops at the flow's slow corner
      - 0.29 to 0.30 ns (A_Q 0.26 ns and D_Q 0.45 ns through the clock gates)
-     - flow
+     - flow bench, routed netlist
    * - CPU of the whole CI run, user and system
      - 537.8 CPU-minutes on commit 74a8a0b (395.6 on commit 0ab93e4, on a faster day of the same machine)
      - ``time bash .ci/run``
@@ -359,7 +359,11 @@ These items are not met in the run of the electrical table.
 
    * - Row
      - State
-   * - qcrit_pair (stretch)
-     - Missed, 10.69 fC against 20 fC. When q1 and q2 are struck together, both nodes that hold the state flip at once and no node is left to restore the cell. The row gates nothing.
+   * - qcrit_pair (stretch, qcrit_pair in signoff/pending)
+     - Missed, 10.69 fC against 20 fC at tt (pair bench, extracted tile, CI run on commit 74a8a0b). When q1 and q2 are struck together, both nodes that hold the state flip at once and no node is left to restore the cell. The row gates nothing.
+   * - Margin bench on the routed sequencer (margin_bench_sequencer in signoff/pending)
+     - The margin rows are judged with PRE_N, REN_EN and SAE_EN from sources timed as lk_ctrl drives them at ss, 1.0 V, and with RWL and SAE fired through the firing gates from CLK. A trial with the routed lk_ctrl put back lost the read of one of two samples at ss_cold, -20 C, with the cause not found (doc/design_notes.rst).
+   * - lk_array and lk_bist (in signoff/pending)
+     - The whole extracted array and the March self-test, which the specification names as later work, are not built.
    * - CPU of the whole CI run (ci_cpu_minutes in signoff/pending)
      - 537.8 CPU-minutes in the CI run on commit 74a8a0b against 180, of which the macro bench took about 257, so a machine of 2 cores could not finish within the 120 minutes of CI. The other benches took 1.6 to 2.7 times their minutes of the run on commit 0ab93e4 with the same decks, so the machine's speed moves the figure by up to a factor of two.

@@ -805,3 +805,8 @@ Copies of the tt run cut to its first 40 ns (``ngspice -b``, one thread, ``rusag
      - 213
 
 The device load takes 202 s of the 220 s of the bench's transient (234 s of the whole run with the operating point), about 30 ms an iteration (the CPU column is the whole run's user time, parse and operating point included), so the cost is the evaluation of the slice's 3,450 transistors, not the matrix. The routed lk_ctrl holds 1,578 of them (28 flops, 27 one-drive buffers, 24 tie cells and 21 hold delay cells among its 151 cells), against the 40 full cells' 560 and the tile's 228. The step cap never binds in the writes, so a longer cap saves nothing there, and trapezoidal integration, about a fifth cheaper, had stopped the access run at VDDP. Neither was kept. In the CI run on 74a8a0b the benches other than the macro bench took about 280 minutes, so even without it the run would not fit the 180 CPU-minutes on that day's machine, and no setting tried here comes near the cut needed. ci_cpu_minutes stays in signoff/pending with the run's 537.8 CPU-minutes. Ways still open are fewer sequencer transistors in the slice (the tie cells and the hold delay cells come from the flow), and the cause of the time step failure at VDDP, whose repair would let trtol 40 back in (734 s against 1025 s with the default trtol on the slice before the firing gates, in the second round above).
+
+Margin bench with the routed sequencer
+--------------------------------------
+
+The margin bench drives PRE_N, REN_EN and SAE_EN from sources (see "Margin bench without the sequencer" above), so it does not hold the sequencer as routed. One trial put the routed lk_ctrl back, as the bench stood before that change. A_Q, WDE and D_Q reached the decoder and the write data's nets through lk_clamp with the isolation off and the macro's 15 fF and 40 fF of wire. The write drivers were left out. In ``signoff sim margin --samples 2`` at ss_cold (extracted tile), sample 1 and both samples at 85 C gave margins within 20 mV of the CI run's means. At -20 C, sample 2 left RBL0 at 1.05 V through the read, a low margin of -0.42 V, although RWL0 rose 0.96 ns after edge 1, as in the other samples. Each run took about 2 CPU-minutes, against about 50 s with the sources in the CI run on 74a8a0b. The cell's stored 0 is set by an initial condition, so one cause could be a write wordline pulse while the sequencer comes out of reset, through the clamps that the trial added. That was not checked, and the trial was not kept. The gap stands in signoff/pending as margin_bench_sequencer.

@@ -80,15 +80,15 @@ Every bench that holds lk_tile simulates its extracted layout: the Magic extract
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | none | RTL and routed netlist |
 | lk_tile DRC, LVS | 0 errors, match | 0 errors, match | none | layout (signoff/lk_tile.toml) |
 
-The margin rows are over 40 mismatch samples at each temperature, with sigmas of 45.5 mV (low) and 8.3 mV (high) at -20 C, and 38.1 mV and 9.6 mV at 85 C. The margin bench drives PRE_N and the two windows from sources timed as lk_ctrl drives them, and fires RWL and SAE through lk_fire from CLK (doc/design_notes.rst, "Margin bench without the sequencer"). In the access bench RBL develops for 1.24 ns at ss_cold, and VDDP falls to 0.896 of VDD at worst, at ff_hot.
+In the same run, on the extracted tile, the margin rows are over 40 mismatch samples at each temperature, with sigmas of 45.5 mV (low) and 8.3 mV (high) at -20 C, and 38.1 mV and 9.6 mV at 85 C. The margin bench drives PRE_N and the two windows from sources timed as lk_ctrl drives them, and fires RWL and SAE through lk_fire from CLK (doc/design_notes.rst, "Margin bench without the sequencer"). In the access bench RBL develops for 1.24 ns at ss_cold, and VDDP falls to 0.896 of VDD at worst, at ff_hot.
 
-The model bench runs the access bench's read itself and compares the model with its slowest bit: 4.58 ns against 4.60 ns at tt and 5.12 ns against 5.12 ns at ss_cold. The error on the delay after CLK edge 2 alone is at most 3.18% (ff_hot), 2.59% at tt and 0.22% at ss_cold. Its sigmas come from its own mismatch runs of 64 read ports and 40 latches: 34.9 mV and 14.6 mV at ss_cold, beside the margin bench's 45.5 mV and 8.3 mV. The model bench also gives lk_ctrl's share of the read energy, 2.07 pJ of 3.94 pJ at tt.
+In the same run the model bench runs the access bench's read itself, on the extracted tile, and compares the model with its slowest bit: 4.58 ns against 4.60 ns at tt and 5.12 ns against 5.12 ns at ss_cold. The error on the delay after CLK edge 2 alone is at most 3.18% (ff_hot), 2.59% at tt and 0.22% at ss_cold. Its sigmas come from its own mismatch runs of 64 read ports and 40 latches: 34.9 mV and 14.6 mV at ss_cold, beside the margin bench's 45.5 mV and 8.3 mV. The model bench also gives lk_ctrl's share of the read energy, 2.07 pJ of 3.94 pJ at tt.
 
-The flow (make ctrl) places and routes lk_ctrl with the kit's stock OpenROAD flow at a 2 ns clock with a 5% derate, and times only the Liberty's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners. At the slow corner the clock reaches the launching flops of PRE_N, BUSY, WEN, WDE and the two windows 0.29 to 0.30 ns after the CLK pin, and through the clock gates those of A_Q 0.26 ns and of D_Q 0.45 ns after it. The Liberty stops at 1.08 V, so the 1.0 V corners of the specification are covered by the transistor benches alone. Its `make lvs` fails as installed, so its GDS has no LVS, and the kit's DRC deck is not run on it. The route figure is the router's own count.
+The flow (make ctrl, whose figures here are the flow bench's in the same run) places and routes lk_ctrl with the kit's stock OpenROAD flow at a 2 ns clock with a 5% derate, and times only the Liberty's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners. At the slow corner the clock reaches the launching flops of PRE_N, BUSY, WEN, WDE and the two windows 0.29 to 0.30 ns after the CLK pin, and through the clock gates those of A_Q 0.26 ns and of D_Q 0.45 ns after it. The Liberty stops at 1.08 V, so the 1.0 V corners of the specification are covered by the transistor benches alone. Its `make lvs` fails as installed, so its GDS has no LVS, and the kit's DRC deck is not run on it. The route figure is the router's own count.
 
-The tile is 31.20 um by 15.77 um (492 um2), with cells of 6.8 um by 3.14 um. The least distance between the diffusions of a sensitive pair (q1 and q2, qn1 and qn2) is 3.72 um, from `make layout`.
+The tile is 31.20 um by 15.77 um (492 um2), with cells of 6.8 um by 3.14 um. The least distance between the diffusions of a sensitive pair (q1 and q2, qn1 and qn2) is 3.72 um, from `make layout` on commit 74a8a0b (drawn layout).
 
-The planted faults were caught in the same run: dice_cross_coupled upsets 39 of the 80 cases of seu_single_node_typical at tt, early_wordline fails 10 checks of logic_bench, narrow_read_stack leaves 16 bits wrong in access_bits_wrong_cold at ss_cold, and tile_rbl_swap fails the LVS of lk_tile.
+The planted faults were caught in the same run, on the extracted tile and the routed netlist: dice_cross_coupled upsets 39 of the 80 cases of seu_single_node_typical at tt, early_wordline fails 10 checks of logic_bench, narrow_read_stack leaves 16 bits wrong in access_bits_wrong_cold at ss_cold, and tile_rbl_swap fails the LVS of lk_tile.
 
 Each block's shortest bench was also run once outside CI at the crossings of supply, temperature, process and passives. Those runs and their figures are in doc/design_notes.rst. Most were made before the retention mode and the extracted tile, and none since the firing gates.
 
