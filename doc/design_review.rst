@@ -136,7 +136,7 @@ The built macro was then read as at a design review, and its CI was run in a cle
      - serious
      - ss_cold read of the slowest bit. The benches simulated lk_ctrl from synthesis with CLK wired straight to its flops, while the routed block has a clock tree of about 0.39 ns, and the control nets carried no wire.
      - ``make ctrl`` writes lk_ctrl's netlist from the routed netlist with the flow's extracted net capacitance, the nets between undrawn blocks carry their estimated wire in lk_macro, and SAE and REN are fired from the CLK pin by lk_fire.
-     - read_access at every corner on the routed sequencer, and the flow bench, which fails unless the simulated netlist is the routed one converted
+     - read_access at every corner on the routed sequencer, and the flow bench, which fails unless the simulated netlist is the routed one converted. The margin bench alone drives lk_ctrl's outputs from sources timed as lk_ctrl drives them, which stands open as margin_bench_sequencer in signoff/pending.
    * - B3
      - serious
      - The model was compared with a read on the margin bench's circuit and took its sigmas from the margin bench, so a model that predicted nothing after edge 2 passed at tt.
