@@ -222,7 +222,7 @@ Every bench that holds lk_tile simulates its extracted layout, the Magic extract
 Figures outside the table
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures below are not rows of the specification. They are from the CI run on commit 74a8a0b, whose rows gave the same figures as the run on commit 0ab93e4 from which the table was drawn, and from ``make layout`` on the same design.
+The figures below are not rows of the specification. They are from the CI run on commit c2dfecd, whose figures are the same as those of the run on commit 74a8a0b, and whose rows gave the same figures as the run on commit 0ab93e4 from which the table was drawn, and from ``make layout`` on the same design.
 
 .. list-table::
    :header-rows: 1
@@ -265,7 +265,7 @@ The figures below are not rows of the specification. They are from the CI run on
      - 0.29 to 0.30 ns (A_Q 0.26 ns and D_Q 0.45 ns through the clock gates)
      - flow bench, routed netlist
    * - CPU of the whole CI run, user and system
-     - 537.8 CPU-minutes on commit 74a8a0b (395.6 on commit 0ab93e4, on a faster day of the same machine)
+     - 585.2 CPU-minutes on commit c2dfecd (537.8 on commit 74a8a0b, and 395.6 on commit 0ab93e4 on a faster day of the same machine)
      - ``time bash .ci/run``
 
 Only lk_tile is drawn. The array of 16 tiles and the periphery have no layout yet, so the macro has no area figure.
@@ -360,10 +360,10 @@ These items are not met in the run of the electrical table.
    * - Row
      - State
    * - qcrit_pair (stretch, qcrit_pair in signoff/pending)
-     - Missed, 10.69 fC against 20 fC at tt (pair bench, extracted tile, CI run on commit 74a8a0b). When q1 and q2 are struck together, both nodes that hold the state flip at once and no node is left to restore the cell. The row gates nothing.
+     - Missed, 10.69 fC against 20 fC at tt (pair bench, extracted tile, CI run on commit c2dfecd). When q1 and q2 are struck together, both nodes that hold the state flip at once and no node is left to restore the cell. The row gates nothing.
    * - Margin bench on the routed sequencer (margin_bench_sequencer in signoff/pending)
      - The margin rows are judged with PRE_N, REN_EN and SAE_EN from sources timed as lk_ctrl drives them at ss, 1.0 V, and with RWL and SAE fired through the firing gates from CLK. A trial with the routed lk_ctrl put back lost the read of one of two samples at ss_cold, -20 C, with the cause not found (doc/design_notes.rst).
    * - lk_array and lk_bist (in signoff/pending)
      - The whole extracted array and the March self-test, which the specification names as later work, are not built.
    * - CPU of the whole CI run (ci_cpu_minutes in signoff/pending)
-     - 537.8 CPU-minutes in the CI run on commit 74a8a0b against 180, of which the macro bench took about 257, so a machine of 2 cores could not finish within the 120 minutes of CI. The other benches took 1.6 to 2.7 times their minutes of the run on commit 0ab93e4 with the same decks, so the machine's speed moves the figure by up to a factor of two.
+     - 585.2 CPU-minutes in the CI run on commit c2dfecd against 180, of which the macro bench took about 302, so a machine of 2 cores could not finish within the 120 minutes of CI. The other benches took 1.6 to 2.7 times their minutes of the run on commit 0ab93e4 with the same decks, so the machine's speed moves the figure by up to a factor of two.

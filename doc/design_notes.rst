@@ -804,7 +804,7 @@ Copies of the tt run cut to its first 40 ns (``ngspice -b``, one thread, ``rusag
      - 5581
      - 213
 
-The device load takes 202 s of the 220 s of the bench's transient (234 s of the whole run with the operating point), about 30 ms an iteration (the CPU column is the whole run's user time, parse and operating point included), so the cost is the evaluation of the slice's 3,450 transistors, not the matrix. The routed lk_ctrl holds 1,578 of them (28 flops, 27 one-drive buffers, 24 tie cells and 21 hold delay cells among its 151 cells), against the 40 full cells' 560 and the tile's 228. The step cap never binds in the writes, so a longer cap saves nothing there, and trapezoidal integration, about a fifth cheaper, had stopped the access run at VDDP. Neither was kept. In the CI run on 74a8a0b the benches other than the macro bench took about 280 minutes, so even without it the run would not fit the 180 CPU-minutes on that day's machine, and no setting tried here comes near the cut needed. ci_cpu_minutes stays in signoff/pending with the run's 537.8 CPU-minutes. Ways still open are fewer sequencer transistors in the slice (the tie cells and the hold delay cells come from the flow), and the cause of the time step failure at VDDP, whose repair would let trtol 40 back in (734 s against 1025 s with the default trtol on the slice before the firing gates, in the second round above).
+The device load takes 202 s of the 220 s of the bench's transient (234 s of the whole run with the operating point), about 30 ms an iteration (the CPU column is the whole run's user time, parse and operating point included), so the cost is the evaluation of the slice's 3,450 transistors, not the matrix. The routed lk_ctrl holds 1,578 of them (28 flops, 27 one-drive buffers, 24 tie cells and 21 hold delay cells among its 151 cells), against the 40 full cells' 560 and the tile's 228. The step cap never binds in the writes, so a longer cap saves nothing there, and trapezoidal integration, about a fifth cheaper, had stopped the access run at VDDP. Neither was kept. In the CI run on 74a8a0b the benches other than the macro bench took about 280 minutes, so even without it the run would not fit the 180 CPU-minutes on that day's machine, and no setting tried here comes near the cut needed. ci_cpu_minutes stays in signoff/pending with the run's 537.8 CPU-minutes. The next whole run, on commit c2dfecd, which changed only tests and documents, took 585.2 CPU-minutes and 87.6 minutes on 8 cores, with the macro bench at 302 minutes. Ways still open are fewer sequencer transistors in the slice (the tie cells and the hold delay cells come from the flow), and the cause of the time step failure at VDDP, whose repair would let trtol 40 back in (734 s against 1025 s with the default trtol on the slice before the firing gates, in the second round above).
 
 Margin bench with the routed sequencer
 --------------------------------------

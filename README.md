@@ -40,7 +40,7 @@ SLEEP high puts the macro in retention. lk_power_switch turns off the PMOS heade
 
 ## Results
 
-The figures below are from the whole CI run on commit 74a8a0b, made on 2026-12-24 as CI makes it: `bash .ci/run` in a fresh clone with an empty HOME, which calls `make test`. It ended SIGNOFF PASS for signoff/lilkeep.toml and for signoff/lk_tile.toml, with every planted fault caught, in 81.9 minutes on 8 cores. Every figure of the table is the same to its printed digit as in the run on commit 0ab93e4, which differed in the strike bench's timing run (it stopped before SAE fell at ss_cold, the only failure of that run) and in the macro bench's tolerances. Each figure is the worst over the corners named. The datasheet, doc/datasheet.rst, gives each row's figure at every corner in a table that `make datasheet-figures` writes from a run.
+The figures below are from the whole CI run on commit c2dfecd, made on 2026-12-24 as CI makes it: `bash .ci/run` in a fresh clone with an empty HOME, which calls `make test`. It ended SIGNOFF PASS for signoff/lilkeep.toml and for signoff/lk_tile.toml, with every planted fault caught, in 87.6 minutes on 8 cores. Every figure of its report is the same as in the run on commit 74a8a0b, and every figure of the table the same to its printed digit as in the run on commit 0ab93e4, which differed in the strike bench's timing run (it stopped before SAE fell at ss_cold, the only failure of that run) and in the macro bench's tolerances. Each figure is the worst over the corners named. The datasheet, doc/datasheet.rst, gives each row's figure at every corner in a table that `make datasheet-figures` writes from a run.
 
 Every bench that holds lk_tile simulates its extracted layout: the Magic extraction of build/layout/lk_tile.gds, with its devices and the capacitance of its wires, and no wire resistance. lk_ctrl is simulated from the stock flow's routed netlist, with its clock tree and each net's extracted capacitance. Every other block (lk_decoder, lk_write_driver, lk_sense, lk_fire, lk_precharge outside the tile, lk_clamp, lk_power_switch with lk_detector, and the cells of the slice outside the tile) is simulated from its schematic, with the estimated wire of the plan on the nets between them, and the cells that stand as loads carry the extracted tile's wire per cell. signoff's own table therefore labels the rows of signoff/lilkeep.toml "on the schematic".
 
@@ -86,7 +86,7 @@ In the same run the model bench runs the access bench's read itself, on the extr
 
 The flow (make ctrl, whose figures here are the flow bench's in the same run) places and routes lk_ctrl with the kit's stock OpenROAD flow at a 2 ns clock with a 5% derate, and times only the Liberty's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners. At the slow corner the clock reaches the launching flops of PRE_N, BUSY, WEN, WDE and the two windows 0.29 to 0.30 ns after the CLK pin, and through the clock gates those of A_Q 0.26 ns and of D_Q 0.45 ns after it. The Liberty stops at 1.08 V, so the 1.0 V corners of the specification are covered by the transistor benches alone. Its `make lvs` fails as installed, so its GDS has no LVS, and the kit's DRC deck is not run on it. The route figure is the router's own count.
 
-The tile is 31.20 um by 15.77 um (492 um2), with cells of 6.8 um by 3.14 um. The least distance between the diffusions of a sensitive pair (q1 and q2, qn1 and qn2) is 3.72 um, from `make layout` on commit 74a8a0b (drawn layout).
+The tile is 31.20 um by 15.77 um (492 um2), with cells of 6.8 um by 3.14 um. The least distance between the diffusions of a sensitive pair (q1 and q2, qn1 and qn2) is 3.72 um, from `make layout` on commit c2dfecd (drawn layout).
 
 The planted faults were caught in the same run, on the extracted tile and the routed netlist: dice_cross_coupled upsets 39 of the 80 cases of seu_single_node_typical at tt, early_wordline fails 10 checks of logic_bench, narrow_read_stack leaves 16 bits wrong in access_bits_wrong_cold at ss_cold, and tile_rbl_swap fails the LVS of lk_tile.
 
@@ -94,28 +94,28 @@ Each block's shortest bench was also run once outside CI at the crossings of sup
 
 ### Run time
 
-The whole CI run on commit 74a8a0b took 81.9 minutes on 8 cores and 537.8 CPU-minutes of user and system time in all, read from `time bash .ci/run` (535.5 user, 2.3 system). That is three times the 180 CPU-minutes set for it, and far over the 200 within which a machine of 2 cores would finish in the 120 minutes of CI, so ci_cpu_minutes stays in signoff/pending. The run on commit 0ab93e4 took 58.1 minutes and 395.6 CPU-minutes, with the macro bench at tighter tolerances (abstol 1e-13 and chgtol 1e-16) and every other bench's deck as here but for the strike bench's timing run. Those other benches took 1.6 to 2.7 times as long in the run on 74a8a0b as in that run, so the machine's own speed moved by up to a factor of two between the two days, and the two macro figures are not a like-for-like comparison of the tolerances.
+The whole CI run on commit c2dfecd took 87.6 minutes on 8 cores and 585.2 CPU-minutes of user and system time in all, read from `time bash .ci/run` (582.9 user, 2.3 system). That is over three times the 180 CPU-minutes set for it, and far over the 200 within which a machine of 2 cores would finish in the 120 minutes of CI, so ci_cpu_minutes stays in signoff/pending. The run on commit 74a8a0b, with the same benches, took 81.9 minutes and 537.8 CPU-minutes, and the run on commit 0ab93e4 58.1 minutes and 395.6 CPU-minutes, with the macro bench at tighter tolerances (abstol 1e-13 and chgtol 1e-16) and every other bench's deck as here but for the strike bench's timing run. Those other benches took 1.6 to 2.7 times as long in the run on 74a8a0b as in the run on 0ab93e4, so the machine's own speed moved by up to a factor of two between the two days, and the macro figures of the two runs are not a like-for-like comparison of the tolerances.
 
-The minutes of each bench below, from the run on 74a8a0b, are the sum of its runs, read from the times of each run's files, with one ngspice thread a run and up to eight runs at once. The flow's figure is the CPU time of its processes, in `make build`.
+The minutes of each bench below, from the run on c2dfecd, are the sum of its runs, read from the times of each run's files, with one ngspice thread a run and up to eight runs at once. The flow's figure is the CPU time of its processes, in `make build`.
 
 | Bench | Runs | Minutes in all | Share | Longest run (s) |
 |---|---|---|---|---|
-| macro | 10 | 257.3 | 48% | 1759 |
-| margin | 80 | 65.6 | 12% | 102 |
-| model | 5 | 58.2 | 11% | 727 |
-| access | 7 | 31.9 | 6% | 300 |
-| reset | 2 | 27.9 | 5% | 899 |
-| strike | 5 | 25.6 | 5% | 319 |
-| write | 200 | 21.1 | 4% | 8 |
-| hold | 2 | 16.0 | 3% | 671 |
-| retention | 5 | 13.1 | 2% | 186 |
-| planted faults narrow_read_stack (access bench at ss_cold), dice_cross_coupled (strike bench at tt) and early_wordline, with their rebuilds | 3 | 10.5 | 2% | 276 |
-| detector | 10 | 7.7 | 1% | 56 |
-| pair | 1 | 2.8 | 1% | 170 |
-| flow | 1 | 1.5 | under 1% | 89 |
-| logic, lk_tile.toml with tile_rbl_swap | | under 0.5 | under 1% | 12 |
+| macro | 10 | 301.5 | 52% | 2111 |
+| margin | 80 | 69.9 | 12% | 108 |
+| model | 5 | 58.9 | 10% | 737 |
+| access | 7 | 33.9 | 6% | 321 |
+| reset | 2 | 27.1 | 5% | 867 |
+| strike | 5 | 24.5 | 4% | 303 |
+| write | 200 | 21.4 | 4% | 8 |
+| hold | 2 | 16.8 | 3% | 678 |
+| retention | 5 | 12.0 | 2% | 198 |
+| planted faults narrow_read_stack (access bench at ss_cold), dice_cross_coupled (strike bench at tt) and early_wordline, with their rebuilds | 3 | 10.9 | 2% | 274 |
+| detector | 10 | 6.4 | 1% | 46 |
+| pair | 1 | 3.0 | 1% | 181 |
+| flow | 1 | 1.3 | under 1% | 78 |
+| logic, lk_tile.toml with tile_rbl_swap | | under 0.5 | under 1% | 11 |
 
-They sum to about 539 minutes. They are the wall times of runs that each keep one core busy, so they match the CPU total only roughly, and the build's layout, pytest and the package installs were not timed apart.
+They sum to about 586 minutes. They are the wall times of runs that each keep one core busy, so they match the CPU total only roughly, and the build's layout, pytest and the package installs were not timed apart.
 
 The macro bench alone takes more than the 180 CPU-minutes. In a copy of its tt run cut to 40 ns, 234 of its 267 CPU-seconds went to evaluating the slice's 3,450 transistors, of which the routed lk_ctrl holds 1,578, and the looser truncation error (trtol 40) that saved about a quarter of it before the firing gates now stops its runs with a time step too small at VDDP, whose cause has not been found. The savings that were made, and those that were tried and dropped, are recorded in doc/design_notes.rst: a slice of 40 full cells, KLU and reltol 1e-3 on the macro bench, gmin stepping first, graded strike sources, a tighter search on the margin bench, a 250 ps step cap on the write bench, the margin bench's windows from sources in place of the sequencer, and narrow_read_stack on one access run in place of 40 margin samples.
 
