@@ -5,6 +5,9 @@ Lilkeep access bench: read access time and read energy
 .param tclk=2n duty=0.5
 .param access={4*tclk} first_edge={4.5*tclk}
 
+* Reads only, alternating between rows 0 and 15, with alternate=1
+.param alternate=0
+
 * Macro slice, DOUT loaded with 10 fF each
 Xmacro clk rst_n sleep cs we a0 a1 a2 a3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
@@ -48,18 +51,23 @@ Rrst rst_source rst_n 500
 * Four accesses to row 15 back to back: write ones, read, write zeros, read
 * Requests rise half a cycle ahead of the first edge 0, and every other input moves 1.5
 * cycles ahead of its edge 0, whatever the duty cycle.
+* With alternate=1, WE and D stay low and the address reads rows 0, 15, 0 and 15. It falls
+* back to row 0 as CS falls, as the next read's address would, so that access 3's energy
+* holds a full address change.
 Vcs cs_source 0 pwl(0 0 {first_edge-0.5*tclk} 0 {first_edge-0.5*tclk+50p} {vdd} {first_edge+3*access+2.5*tclk} {vdd} {first_edge+3*access+2.5*tclk+50p} 0)
 Rcs cs_source cs 500
-Vwe we_source 0 pwl(0 0 {first_edge-0.5*tclk} 0 {first_edge-0.5*tclk+50p} {vdd}
-+ {first_edge+2.5*tclk} {vdd} {first_edge+2.5*tclk+50p} 0 {first_edge+access+2.5*tclk} 0 {first_edge+access+2.5*tclk+50p} {vdd}
-+ {first_edge+2*access+2.5*tclk} {vdd} {first_edge+2*access+2.5*tclk+50p} 0)
+Vwe we_source 0 pwl(0 0 {first_edge-0.5*tclk} 0 {first_edge-0.5*tclk+50p} {(1-alternate)*vdd}
++ {first_edge+2.5*tclk} {(1-alternate)*vdd} {first_edge+2.5*tclk+50p} 0 {first_edge+access+2.5*tclk} 0 {first_edge+access+2.5*tclk+50p} {(1-alternate)*vdd}
++ {first_edge+2*access+2.5*tclk} {(1-alternate)*vdd} {first_edge+2*access+2.5*tclk+50p} 0)
 Rwe we_source we 500
-Vrow row_source 0 pwl(0 0 {first_edge-0.5*tclk} 0 {first_edge-0.5*tclk+50p} {vdd})
+Vrow row_source 0 pwl(0 0 {first_edge-0.5*tclk} 0 {first_edge-0.5*tclk+50p} {(1-alternate)*vdd}
++ {first_edge+2.5*tclk} {(1-alternate)*vdd} {first_edge+2.5*tclk+50p} {vdd} {first_edge+access+2.5*tclk} {vdd} {first_edge+access+2.5*tclk+50p} {(1-alternate)*vdd}
++ {first_edge+2*access+2.5*tclk} {(1-alternate)*vdd} {first_edge+2*access+2.5*tclk+50p} {vdd} {first_edge+3*access+2.5*tclk} {vdd} {first_edge+3*access+2.5*tclk+50p} {(1-alternate)*vdd})
 Ra0 row_source a0 500
 Ra1 row_source a1 500
 Ra2 row_source a2 500
 Ra3 row_source a3 500
-Vdata data_source 0 pwl(0 0 {first_edge-0.5*tclk} 0 {first_edge-0.5*tclk+50p} {vdd} {first_edge+access+2.5*tclk} {vdd} {first_edge+access+2.5*tclk+50p} 0)
+Vdata data_source 0 pwl(0 0 {first_edge-0.5*tclk} 0 {first_edge-0.5*tclk+50p} {(1-alternate)*vdd} {first_edge+access+2.5*tclk} {(1-alternate)*vdd} {first_edge+access+2.5*tclk+50p} 0)
 Rd0 data_source d0 500
 Rd1 data_source d1 500
 Rd2 data_source d2 500
@@ -80,11 +88,13 @@ Rd15 data_source d15 500
 * Parameters carried into the output table
 Vtclk_probe tclk_probe 0 {tclk}
 Vfirst_edge_probe first_edge_probe 0 {first_edge}
+Valternate_probe alternate_probe 0 {alternate}
 
 * Start states: every full cell holds 0, so the read ports of the other rows leak from RBL
+* With alternate=1, r0c15 holds 1, so row 0 reads all ones against the load columns' high RBL.
 * The tile inside the slice is reached by the names that its extraction gives its nodes
 * (xr0c0_q1), since signoff renames the nodes of a tile placed in the deck itself only.
-.ic v(xmacro.xr0c15.q1)=0 v(xmacro.xr0c15.q2)=0 v(xmacro.xr0c15.qn1)={vdd} v(xmacro.xr0c15.qn2)={vdd}
+.ic v(xmacro.xr0c15.q1)={alternate*vdd} v(xmacro.xr0c15.q2)={alternate*vdd} v(xmacro.xr0c15.qn1)={(1-alternate)*vdd} v(xmacro.xr0c15.qn2)={(1-alternate)*vdd}
 .ic v(xmacro.xr1c15.q1)=0 v(xmacro.xr1c15.q2)=0 v(xmacro.xr1c15.qn1)={vdd} v(xmacro.xr1c15.qn2)={vdd}
 .ic v(xmacro.xr2c15.q1)=0 v(xmacro.xr2c15.q2)=0 v(xmacro.xr2c15.qn1)={vdd} v(xmacro.xr2c15.qn2)={vdd}
 .ic v(xmacro.xr3c15.q1)=0 v(xmacro.xr3c15.q2)=0 v(xmacro.xr3c15.qn1)={vdd} v(xmacro.xr3c15.qn2)={vdd}
@@ -157,7 +167,7 @@ Vfirst_edge_probe first_edge_probe 0 {first_edge}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(tclk_probe) v(first_edge_probe) v(clk) i(vdd) v(xmacro.vddp) v(xmacro.sae) v(xmacro.rwl15) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+save v(tclk_probe) v(first_edge_probe) v(alternate_probe) v(clk) i(vdd) v(xmacro.vddp) v(xmacro.sae) v(xmacro.rwl0) v(xmacro.rwl15) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 save v(xmacro.xsense0.set_n) v(xmacro.xsense0.reset_n) v(xmacro.xsense0.q) v(xmacro.xsense0.qb) v(xmacro.xsense1.set_n) v(xmacro.xsense1.reset_n) v(xmacro.xsense1.q) v(xmacro.xsense1.qb)
 save v(xmacro.xsense2.set_n) v(xmacro.xsense2.reset_n) v(xmacro.xsense2.q) v(xmacro.xsense2.qb) v(xmacro.xsense3.set_n) v(xmacro.xsense3.reset_n) v(xmacro.xsense3.q) v(xmacro.xsense3.qb)
 save v(xmacro.xsense4.set_n) v(xmacro.xsense4.reset_n) v(xmacro.xsense4.q) v(xmacro.xsense4.qb) v(xmacro.xsense5.set_n) v(xmacro.xsense5.reset_n) v(xmacro.xsense5.q) v(xmacro.xsense5.qb)
@@ -167,7 +177,7 @@ save v(xmacro.xsense10.set_n) v(xmacro.xsense10.reset_n) v(xmacro.xsense10.q) v(
 save v(xmacro.xsense12.set_n) v(xmacro.xsense12.reset_n) v(xmacro.xsense12.q) v(xmacro.xsense12.qb) v(xmacro.xsense13.set_n) v(xmacro.xsense13.reset_n) v(xmacro.xsense13.q) v(xmacro.xsense13.qb)
 save v(xmacro.xsense14.set_n) v(xmacro.xsense14.reset_n) v(xmacro.xsense14.q) v(xmacro.xsense14.qb) v(xmacro.xsense15.set_n) v(xmacro.xsense15.reset_n) v(xmacro.xsense15.q) v(xmacro.xsense15.qb)
 run
-wrdata access.txt v(tclk_probe) v(first_edge_probe) v(clk) i(vdd) v(xmacro.vddp) v(xmacro.sae) v(xmacro.rwl15) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xmacro.xsense0.set_n) v(xmacro.xsense0.reset_n) v(xmacro.xsense0.q) v(xmacro.xsense0.qb) v(xmacro.xsense1.set_n) v(xmacro.xsense1.reset_n) v(xmacro.xsense1.q) v(xmacro.xsense1.qb) v(xmacro.xsense2.set_n) v(xmacro.xsense2.reset_n) v(xmacro.xsense2.q) v(xmacro.xsense2.qb) v(xmacro.xsense3.set_n) v(xmacro.xsense3.reset_n) v(xmacro.xsense3.q) v(xmacro.xsense3.qb) v(xmacro.xsense4.set_n) v(xmacro.xsense4.reset_n) v(xmacro.xsense4.q) v(xmacro.xsense4.qb) v(xmacro.xsense5.set_n) v(xmacro.xsense5.reset_n) v(xmacro.xsense5.q) v(xmacro.xsense5.qb) v(xmacro.xsense6.set_n) v(xmacro.xsense6.reset_n) v(xmacro.xsense6.q) v(xmacro.xsense6.qb) v(xmacro.xsense7.set_n) v(xmacro.xsense7.reset_n) v(xmacro.xsense7.q) v(xmacro.xsense7.qb) v(xmacro.xsense8.set_n) v(xmacro.xsense8.reset_n) v(xmacro.xsense8.q) v(xmacro.xsense8.qb) v(xmacro.xsense9.set_n) v(xmacro.xsense9.reset_n) v(xmacro.xsense9.q) v(xmacro.xsense9.qb) v(xmacro.xsense10.set_n) v(xmacro.xsense10.reset_n) v(xmacro.xsense10.q) v(xmacro.xsense10.qb) v(xmacro.xsense11.set_n) v(xmacro.xsense11.reset_n) v(xmacro.xsense11.q) v(xmacro.xsense11.qb) v(xmacro.xsense12.set_n) v(xmacro.xsense12.reset_n) v(xmacro.xsense12.q) v(xmacro.xsense12.qb) v(xmacro.xsense13.set_n) v(xmacro.xsense13.reset_n) v(xmacro.xsense13.q) v(xmacro.xsense13.qb) v(xmacro.xsense14.set_n) v(xmacro.xsense14.reset_n) v(xmacro.xsense14.q) v(xmacro.xsense14.qb) v(xmacro.xsense15.set_n) v(xmacro.xsense15.reset_n) v(xmacro.xsense15.q) v(xmacro.xsense15.qb)
+wrdata access.txt v(tclk_probe) v(first_edge_probe) v(alternate_probe) v(clk) i(vdd) v(xmacro.vddp) v(xmacro.sae) v(xmacro.rwl0) v(xmacro.rwl15) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xmacro.xsense0.set_n) v(xmacro.xsense0.reset_n) v(xmacro.xsense0.q) v(xmacro.xsense0.qb) v(xmacro.xsense1.set_n) v(xmacro.xsense1.reset_n) v(xmacro.xsense1.q) v(xmacro.xsense1.qb) v(xmacro.xsense2.set_n) v(xmacro.xsense2.reset_n) v(xmacro.xsense2.q) v(xmacro.xsense2.qb) v(xmacro.xsense3.set_n) v(xmacro.xsense3.reset_n) v(xmacro.xsense3.q) v(xmacro.xsense3.qb) v(xmacro.xsense4.set_n) v(xmacro.xsense4.reset_n) v(xmacro.xsense4.q) v(xmacro.xsense4.qb) v(xmacro.xsense5.set_n) v(xmacro.xsense5.reset_n) v(xmacro.xsense5.q) v(xmacro.xsense5.qb) v(xmacro.xsense6.set_n) v(xmacro.xsense6.reset_n) v(xmacro.xsense6.q) v(xmacro.xsense6.qb) v(xmacro.xsense7.set_n) v(xmacro.xsense7.reset_n) v(xmacro.xsense7.q) v(xmacro.xsense7.qb) v(xmacro.xsense8.set_n) v(xmacro.xsense8.reset_n) v(xmacro.xsense8.q) v(xmacro.xsense8.qb) v(xmacro.xsense9.set_n) v(xmacro.xsense9.reset_n) v(xmacro.xsense9.q) v(xmacro.xsense9.qb) v(xmacro.xsense10.set_n) v(xmacro.xsense10.reset_n) v(xmacro.xsense10.q) v(xmacro.xsense10.qb) v(xmacro.xsense11.set_n) v(xmacro.xsense11.reset_n) v(xmacro.xsense11.q) v(xmacro.xsense11.qb) v(xmacro.xsense12.set_n) v(xmacro.xsense12.reset_n) v(xmacro.xsense12.q) v(xmacro.xsense12.qb) v(xmacro.xsense13.set_n) v(xmacro.xsense13.reset_n) v(xmacro.xsense13.q) v(xmacro.xsense13.qb) v(xmacro.xsense14.set_n) v(xmacro.xsense14.reset_n) v(xmacro.xsense14.q) v(xmacro.xsense14.qb) v(xmacro.xsense15.set_n) v(xmacro.xsense15.reset_n) v(xmacro.xsense15.q) v(xmacro.xsense15.qb)
 .endc
 
 .end

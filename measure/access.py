@@ -16,10 +16,13 @@ SUPPLY = "i(vdd)"
 VDDP = "v(xmacro.vddp)"
 SAE = "v(xmacro.sae)"
 RWL = "v(xmacro.rwl15)"
+RWL0 = "v(xmacro.rwl0)"
 LATCH_Q = "v(xmacro.xsense{bit}.q)"
 LATCH_QB = "v(xmacro.xsense{bit}.qb)"
 SET_N = "v(xmacro.xsense{bit}.set_n)"
 RESET_N = "v(xmacro.xsense{bit}.reset_n)"
+# Accesses with alternate=1: reads of row 0 (all ones) and row 15 (all zeros) in turn
+ALTERNATE_READS = ((0, 1, RWL0), (1, 0, RWL), (2, 1, RWL0), (3, 0, RWL))  # access number, value, wordline
 
 
 class MissingEvent(TableError):
@@ -37,6 +40,26 @@ def parameters(table):
     if values["tclk"] <= 0 or values["first_edge"] <= 0:
         raise TableError(f"bad bench parameters {values}")
     return values["tclk"], values["first_edge"]
+
+
+def alternating(table):
+    """True when the deck ran its alternating reads, from the probe of its parameter alternate."""
+    column = table.get("v(alternate_probe)")
+    if column is None or len(column) == 0:
+        raise TableError("missing column v(alternate_probe)")
+    value = float(column[0])
+    if value not in (0.0, 1.0):
+        raise TableError(f"bad bench parameter alternate={value:g}")
+    return value == 1.0
+
+
+def planned_reads(table):
+    """Reads of the bench's mode as (access number, value of every bit, read wordline)."""
+    if not alternating(table):
+        return tuple((number, value, RWL) for number, value in READS)
+    if RWL0 not in table:
+        raise TableError(f"missing column {RWL0}")
+    return ALTERNATE_READS
 
 
 def clock_edge(table, nominal, tclk, vdd):
@@ -98,15 +121,16 @@ def sense_window(table, edge2, tclk, vdd):
     return rises[0], falls[0]
 
 
-def development(table, edge0, sae_rise, vdd):
+def development(table, edge0, sae_rise, vdd, wordline=RWL):
     """Time from the read wordline's rise to SAE's rise, both at VDD/2.
 
     The wordline's rise is the first after edge 0.
     """
-    rising, _ = crossings(table["_scale"], table[RWL], vdd / 2)
+    rising, _ = crossings(table["_scale"], table[wordline], vdd / 2)
     rises = [time for time in rising if edge0 < time < sae_rise]
     if not rises:
-        raise MissingEvent(f"RWL15 never rose between edge 0 at {edge0:g} and SAE")
+        name = wordline.removeprefix("v(xmacro.").removesuffix(")").upper()
+        raise MissingEvent(f"{name} never rose between edge 0 at {edge0:g} and SAE")
     return sae_rise - rises[0]
 
 
@@ -147,6 +171,7 @@ def judge(table, vdd):
     missing is None, and every other fault of the table raises.
     """
     tclk, first_edge = parameters(table)
+    plan = planned_reads(table)
     access = ACCESS_CYCLES * tclk
     missing = []
     wrong = 0
@@ -160,7 +185,7 @@ def judge(table, vdd):
             return None
 
     # Time and check each read
-    for number, value in READS:
+    for number, value, wordline in plan:
         start = first_edge + number * access
         edge0 = clock_edge(table, start, tclk, vdd)
         edge2 = clock_edge(table, start + 2 * tclk, tclk, vdd)
@@ -174,7 +199,7 @@ def judge(table, vdd):
             developments.append(None)
             continue
         sae_rise, sae_fall = window
-        developments.append(measured(development, table, edge0, sae_rise, vdd))
+        developments.append(measured(development, table, edge0, sae_rise, vdd, wordline))
         margins.append(measured(flip_margin, table, sae_rise, sae_fall, value, edge2 + 2 * tclk, vdd))
 
     # Read energy and VDDP

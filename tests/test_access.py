@@ -19,6 +19,9 @@ SAE_RISE = 0.3e-9  # after edge 2
 SAE_FALL = 0.6e-9  # after edge 3
 RWL_RISE = 0.6e-9  # after edge 1
 RWL_FALL = 0.5e-9  # after edge 2
+# Reads with alternate=1: access number, value of every bit, read wordline
+ALTERNATING = ((0, 1, "v(xmacro.rwl0)"), (1, 0, "v(xmacro.rwl15)"),
+               (2, 1, "v(xmacro.rwl0)"), (3, 0, "v(xmacro.rwl15)"))
 
 
 def step(time, at, start, end):
@@ -26,36 +29,48 @@ def step(time, at, start, end):
     return np.where(time >= at, end, start)
 
 
-def bench_table(delays=(4.5e-9, 4.5e-9), slow_bit=None, slow_extra=0.0, current=-100e-6,
-                flips=(0.7e-9, 0.7e-9), flip_bit=None, flip_extra=0.0, qb_extra=0.0,
-                wordlines=(RWL_RISE, RWL_RISE), points=40001):
-    """Clock, DOUT, latches, SAE, RWL15 and supplies of the four accesses, with known answers.
+def bench_table(delays=None, slow_bit=None, slow_extra=0.0, current=-100e-6,
+                flips=None, flip_bit=None, flip_extra=0.0, qb_extra=0.0,
+                wordlines=None, alternate=False, points=40001):
+    """Clock, DOUT, latches, SAE, RWL0, RWL15 and supplies of the four accesses, with known answers.
 
-    Each read's latches flip (q, then qb qb_extra later) flips[read] after edge 2, and
-    flip_bit's flip_extra later still. SAE rises 0.3 ns after edge 2 and falls 0.6 ns
-    after edge 3. RWL15 rises wordlines[read] after edge 1.
+    The reads are those of access.READS on RWL15, or with alternate those of
+    ALTERNATING. Each read's DOUT settles delays[read] after edge 0 (4.5 ns
+    unless given) and its latches flip (q, then qb qb_extra later) flips[read] after
+    edge 2 (0.7 ns), and flip_bit's flip_extra later still. SAE rises 0.3 ns after edge 2
+    and falls 0.6 ns after edge 3. The read's own wordline rises wordlines[read] after
+    edge 1 (0.6 ns).
     """
+    if alternate:
+        plan = ALTERNATING
+    else:
+        plan = tuple((number, value, access.RWL) for number, value in access.READS)
+    delays = delays or (4.5e-9,) * len(plan)
+    flips = flips or (0.7e-9,) * len(plan)
+    wordlines = wordlines or (RWL_RISE,) * len(plan)
+
     time = np.linspace(0, FIRST + 4 * ACCESS + 2 * TCLK, points)
     table = {"_scale": time, "time": time}
     table["v(tclk_probe)"] = np.full_like(time, TCLK)
     table["v(first_edge_probe)"] = np.full_like(time, FIRST)
+    table["v(alternate_probe)"] = np.full_like(time, 1.0 if alternate else 0.0)
     phase = ((time - TCLK / 2) % TCLK) < TCLK / 2
     table["v(clk)"] = np.where(phase & (time > TCLK / 2), VDD, 0.0)
     sae = np.zeros_like(time)
-    rwl = np.zeros_like(time)
-    for (number, _), wordline in zip(access.READS, wordlines):
+    rwl = {"v(xmacro.rwl0)": np.zeros_like(time), "v(xmacro.rwl15)": np.zeros_like(time)}
+    for (number, _, name), wordline in zip(plan, wordlines):
         edge1 = FIRST + number * ACCESS + TCLK
         sae[(time >= edge1 + TCLK + SAE_RISE) & (time < edge1 + 2 * TCLK + SAE_FALL)] = VDD
-        rwl[(time >= edge1 + wordline) & (time < edge1 + TCLK + RWL_FALL)] = VDD
+        rwl[name][(time >= edge1 + wordline) & (time < edge1 + TCLK + RWL_FALL)] = VDD
     table[access.SAE] = sae
-    table[access.RWL] = rwl
+    table.update(rwl)
     for bit in range(access.BITS):
         dout = np.zeros_like(time)
         q = np.zeros_like(time)
         qb = np.full_like(time, VDD)
         set_n = np.full_like(time, VDD)
         reset_n = np.full_like(time, VDD)
-        for (number, value), delay, flip in zip(access.READS, delays, flips):
+        for (number, value, _), delay, flip in zip(plan, delays, flips):
             edge = FIRST + number * ACCESS
             if bit == slow_bit:
                 delay += slow_extra
@@ -250,6 +265,32 @@ def test_lowest_vddp_of_two_dips_in_both_orders():
         assert figures_of(table)["vddp_min"] == pytest.approx(0.8, abs=1e-9)
 
 
+# Alternating reads of rows 0 and 15
+def test_alternating_reads_give_their_known_figures():
+    # 140 uA in access 3 only and 40 uA elsewhere, at 1.2 V
+    table = bench_table(alternate=True, delays=(4.2e-9, 4.6e-9, 4.3e-9, 4.4e-9),
+                        wordlines=(0.6e-9, 0.9e-9, 0.6e-9, 0.6e-9))
+    time = table["_scale"]
+    energy_window = (time >= FIRST + 3 * ACCESS) & (time < FIRST + 4 * ACCESS)
+    table["i(vdd)"] = np.where(energy_window, -140e-6, -40e-6)
+    figures = figures_of(table)
+    assert figures["wrong"] == 0
+    assert figures["read"] == pytest.approx(4.6e-9, abs=5e-12)
+    assert figures["develop"] == pytest.approx(TCLK + SAE_RISE - 0.9e-9, abs=5e-12)
+    assert figures["energy"] == pytest.approx(140e-6 * ACCESS * VDD, rel=1e-3, abs=0)
+
+
+def test_row_0_read_is_timed_from_rwl0():
+    # RWL0 rises 1.2 ns after edge 1 and RWL15 0.4 ns after it, and RWL15 also rises 1.5 ns
+    # after edge 1 in access 0, which a development taken from RWL15 would give as 0.8 ns.
+    table = bench_table(alternate=True, wordlines=(1.2e-9, 0.4e-9, 1.2e-9, 0.4e-9))
+    time = table["_scale"]
+    edge1 = FIRST + TCLK
+    table[access.RWL] = np.where((time >= edge1 + 1.5e-9) & (time < edge1 + TCLK + RWL_FALL), VDD,
+                                 table[access.RWL])
+    assert figures_of(table)["develop"] == pytest.approx(TCLK + SAE_RISE - 1.2e-9, abs=5e-12)
+
+
 # Missing and garbled input
 @pytest.mark.parametrize("column", [access.VDDP, access.SAE, access.RWL])
 def test_missing_column_fails(column):
@@ -263,6 +304,27 @@ def test_missing_probe_fails():
     table = bench_table()
     del table["v(tclk_probe)"]
     with pytest.raises(TableError):
+        access.judge(table, VDD)
+
+
+def test_missing_alternate_probe_fails():
+    table = bench_table()
+    del table["v(alternate_probe)"]
+    with pytest.raises(TableError, match="alternate_probe"):
+        access.judge(table, VDD)
+
+
+def test_alternate_probe_other_than_0_or_1_fails():
+    table = bench_table()
+    table["v(alternate_probe)"] = np.full_like(table["_scale"], 2.0)
+    with pytest.raises(TableError, match="alternate=2"):
+        access.judge(table, VDD)
+
+
+def test_alternating_table_without_rwl0_fails():
+    table = bench_table(alternate=True)
+    del table["v(xmacro.rwl0)"]
+    with pytest.raises(TableError, match="rwl0"):
         access.judge(table, VDD)
 
 

@@ -23,7 +23,7 @@ Everything under build/ is generated and is never committed.
 | Bench | Circuit | Deck parameters | Rows |
 |---|---|---|---|
 | macro | lk_macro slice, all 16 rows written and read back, 40 bits checked (column 15 in every row, the tile's four columns in rows 12 to 15, and all of row 15) | pattern (0 checkerboard, 1 its inverse) | function_typical, function_corners |
-| access | lk_macro slice, all ones written and read, then all zeros; prints read access, read energy, VDDP's lowest level, RBL's development and the set-reset latch's flip against SAE's fall | tclk, duty (share of the period with CLK high) | read_access, read_access_1ghz, read_energy, access_flip_margin, access_vddp_min, access_duty_cold, access_bits_wrong_cold |
+| access | lk_macro slice, all ones written and read, then all zeros; prints read access, read energy, VDDP's lowest level, RBL's development and the set-reset latch's flip against SAE's fall | tclk, duty (share of the period with CLK high), alternate (1 runs four reads of rows 0 and 15 in turn, all ones and all zeros, with no write) | read_access, read_access_1ghz, read_energy, read_energy_address, access_flip_margin, access_vddp_min, access_duty_cold, access_bits_wrong_cold |
 | retention | lk_macro slice woken from a collapsed VDDP, then a read of the word that row 15 held | | retention_read, wake_time |
 | reset | lk_ctrl behind the power switch and clamps, the decoder, four write drivers and two tiles of columns 12 to 15 (rows 0 to 3 and 12 to 15, rows 0, 1, 14 and 15 judged), cut by RST_N at ten points of accesses and by SLEEP in a write | | reset_access |
 | strike | command (measure/strike.py): a short run of lk_macro's sequencer, firing gates, clamps and decoder times one read at the corner, then one tile on its column periphery takes 80 strike cases, 16 in hold, 16 in retention with VDDP collapsed and 48 in reads at RWL's rise, halfway to SAE and 0.1 ns before SAE | | seu_single_node, seu_single_node_typical, seu_charge, seu_read_errors |
