@@ -162,7 +162,9 @@ Valternate_probe alternate_probe 0 {alternate}
 * The default trtol of 7. With 20, a read at tt with a clock of 60% duty stopped with a time
 * step too small at VDDP, and chgtol 1e-15 let it through at a fifth more CPU than trtol 7.
 .option klu reltol=1e-3 noopiter
-.tran 10p {first_edge+4*access+2*tclk} 0 100p
+* The run stops a quarter cycle after access 3's energy window. SAE falls before that edge
+* at every corner, about 0.2 ns ahead of it at ss_cold.
+.tran 10p {first_edge+4*access+0.25*tclk} 0 100p
 
 .control
 set wr_singlescale

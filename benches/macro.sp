@@ -156,10 +156,11 @@ Vpattern_probe pattern_probe 0 {pattern}
 * KLU and reltol 1e-3 cut the slice's CPU by more than half against reltol 1e-4. The
 * operating point goes straight to gmin stepping (noopiter), since plain Newton steps never
 * converge on the sequencer's flops.
-* The default trtol of 7. Once the firing gates and latches drew from VDDP directly, trtol 40
-* and 20 stopped both patterns at tt with a time step too small at VDDP, and abstol 1e-13
-* with chgtol 1e-16 got through at about two and a half times the CPU.
-.option klu reltol=1e-3 noopiter
+* The default trtol of 7, and reltol 5e-4. Runs stop with a time step too small at VDDP at
+* points that move with any change of the netlist: trtol 40 and 20 stopped both patterns at
+* tt, and reltol 1e-3 stopped pattern 0 at tt at 262.7 ns, where 5e-4 got through at about a
+* sixth more CPU and chgtol 1e-15 at about four fifths more.
+.option klu reltol=5e-4 noopiter
 .tran 10p {first_edge+32*access+2*tclk} 0 100p
 
 .control

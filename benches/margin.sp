@@ -6,9 +6,9 @@ Lilkeep read margin of one column against its sense latch trip point
 .param tclk = 2n
 .param edge = 50p
 .param first_edge = {1.5*tclk}
-.param pre_delay = 0.73n
-.param window_delay = 0.8n
-.param window_fall_delay = 0.7n
+.param pre_delay = 1.32n
+.param window_delay = 1.16n
+.param window_fall_delay = 1.15n
 .param t_stop = {first_edge + 2*tclk + 1.8n}
 
 * KLU cuts the CPU of the read, which carries the firing gates and decoder, by about a sixth.
@@ -174,10 +174,10 @@ vpass_n pass_n_src 0 {vdd}
 
 * Sequencer outputs
 * Sources stand for lk_ctrl, each moving after its edge by lk_ctrl's delay from the CLK pin at
-* ss, 1.0 V (0.73 ns for PRE_N, 0.81 to 0.84 ns for the windows' rise and 0.71 ns for REN_EN's
-* fall, synthesis netlist, -20 C and 85 C within 40 ps). RWL and SAE rise with edges 1 and 2
-* through the firing gates, whose windows settle a cycle ahead, so these delays set no
-* figure. REN_EN falls with edge 2, and RWL0 then falls after SAE has started.
+* ss, 1.0 V (1.30 to 1.34 ns for PRE_N, 1.11 to 1.20 ns for the windows' rise and 1.12 to
+* 1.18 ns for REN_EN's fall, routed netlist in the access slice, -20 C and 85 C). RWL and SAE
+* rise with edges 1 and 2 through the firing gates, whose windows settle a cycle ahead, so
+* these delays set no figure. REN_EN falls with edge 2, and RWL0 then falls after SAE has started.
 * A read of row 0 holds A_Q, WEN, WDE and D_Q low, and only PRE_N, REN_EN and SAE_EN move.
 vpre pre_src 0 pwl(0 0 {first_edge + pre_delay} 0 {first_edge + pre_delay + edge} {vdd})
 rpre pre_src pre_n 500

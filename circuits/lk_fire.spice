@@ -1,7 +1,7 @@
 * Lilkeep firing gate
 
 * OUT = EN and ((CLK and latched EN) or OUT). EN comes from flops behind the sequencer's
-* clock tree and may glitch after an edge, so it is latched while CLK is low, and OUT
+* clock gate and may glitch after an edge, so it is latched while CLK is low, and OUT
 * then falls with EN alone, whatever the clock's duty cycle.
 .subckt lk_fire CLK EN OUT VDD VSS ws=1u wn=0.6u wp=1.2u
 

@@ -18,7 +18,7 @@ Xctrl CLK RST_N VDDP_OK CS WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 
 + d_q_ctrl8 d_q_ctrl9 d_q_ctrl10 d_q_ctrl11 d_q_ctrl12 d_q_ctrl13 d_q_ctrl14 d_q_ctrl15 busy_ctrl VDDP VSS lk_ctrl
 
 * Firing gates of REN and SAE on VDDP, fed from the CLK pin
-* The sequencer's clock tree stands only in front of the windows, which settle a cycle
+* The sequencer's clock gate stands only in front of the windows, which settle a cycle
 * ahead of their edges. The REN gate drives its clamp's NAND2 (1 um) and 5 fF. The SAE
 * gate drives 16 latch tails and 40 fF, which draw about 175 fC per edge at ss_cold, so its
 * output PMOS is 1.5 times that of a sg13g2_buf_8.

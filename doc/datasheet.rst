@@ -22,7 +22,7 @@ Block diagram
     | lk_power_switch |-- VDDP, ISO_EARLY, ISO_LATE, VDDP_OK (lk_detector)
     +-----------------+-- BUSY
 
-lk_ctrl is the sequencer and input register. It runs with the sense latches and the read bitline precharge on VDDP, a rail that lk_power_switch switches from VDD. The array, lk_decoder and the write drivers are on VDD. The clamps hold the wordline enables, the address, the write data and DOUT at fixed levels while VDDP is off. Two firing gates, lk_fire on VDDP, raise REN and SAE from the CLK pin, each the gated clock OR its window from lk_ctrl, so that lk_ctrl's clock tree does not stand in front of them.
+lk_ctrl is the sequencer and input register. It runs with the sense latches and the read bitline precharge on VDDP, a rail that lk_power_switch switches from VDD. The array, lk_decoder and the write drivers are on VDD. The clamps hold the wordline enables, the address, the write data and DOUT at fixed levels while VDDP is off. Two firing gates, lk_fire on VDDP, raise REN and SAE from the CLK pin, each the gated clock OR its window from lk_ctrl, so that lk_ctrl's clock gates do not stand in front of them.
 
 Ports
 -----
@@ -344,9 +344,9 @@ The lines of access.png and error_rate.png are from ``make model-sweep``, which 
 Sequencer layout flow
 ---------------------
 
-``make ctrl`` places and routes lk_ctrl with the kit's stock OpenROAD flow on one thread, with a 2 ns clock, a 5% derate on every delay, early and late, and the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. The host inputs are given half the cycle, and the outputs must arrive 0.5 ns ahead of the next edge, a budget for the clamps, the decoder, the write drivers and the latches. The kit's two clock gates (sg13g2_lgcp_1) clock A_Q and the write flag once an access and D_Q once a write. They are taken off the CLK net while the clock tree is built and sit on the CLK pin's own net, beside a tree of three buf_2 for the seven other flops.
+``make ctrl`` places and routes lk_ctrl with the kit's stock OpenROAD flow on one thread, with a 2 ns clock, a 5% derate on every delay, early and late, and the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. The host inputs are given half the cycle, and the outputs must arrive 0.5 ns ahead of the next edge, a budget for the clamps, the decoder, the write drivers and the latches. Four of the kit's clock gates (sg13g2_lgcp_1) clock every register: A_Q and the write flag once an access, D_Q once a write, the counter and WDE's register while a request, an access, WDE or a reset is in hand, and the reset synchroniser until it has released. They are taken off the CLK net while the clock tree step runs, which then finds no sink, and they sit on the CLK pin's own net, so lk_ctrl has no clock tree. The ports have no buffers, because each address or data change through one costs read energy, except CS, whose kit buffer the flow keeps so that hold needs no delay cell on its short path into the counter. Hold repair puts one delay cell on each of A0 to A3, D0 to D15 and WE.
 
-lk_ctrl's transistor netlist is written from the routed netlist, with the clock tree, and each net carries its total capacitance from the flow's extraction as one capacitor to VSS. Every transistor bench that holds lk_ctrl simulates that netlist, and the flow bench (flow/lk_ctrl.sh) fails unless the simulated netlist is exactly its conversion. The flow bench prints the router's violations, the worst setup and hold slack over both corners, the derate that the final timing applied, and the clock latency of each output's launching flop. The kit's Liberty stops at 1.08 V, so the flow cannot time the 1.0 V corners (ss_cold, sf_cold and fs_hot), nor the typical corner. At those corners the sequencer is covered by the transistor benches only. The flow's ``make lvs`` fails as installed, so its GDS has no LVS, and its route figure is the router's own count, since the kit's DRC deck is not run on the flow's GDS.
+lk_ctrl's transistor netlist is written from the routed netlist, with its clock gates and hold delay cells, and each net carries its total capacitance from the flow's extraction as one capacitor to VSS. Every transistor bench that holds lk_ctrl simulates that netlist, and the flow bench (flow/lk_ctrl.sh) fails unless the simulated netlist is exactly its conversion. The flow bench prints the router's violations, the worst setup and hold slack over both corners, the derate that the final timing applied, and the clock latency of each output's launching flop. The kit's Liberty stops at 1.08 V, so the flow cannot time the 1.0 V corners (ss_cold, sf_cold and fs_hot), nor the typical corner. At those corners the sequencer is covered by the transistor benches only. The flow's ``make lvs`` fails as installed, so its GDS has no LVS, and its route figure is the router's own count, since the kit's DRC deck is not run on the flow's GDS.
 
 Limits not met
 --------------

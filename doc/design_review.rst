@@ -167,6 +167,11 @@ The built macro was then read as at a design review, and its CI was run in a cle
      - The whole CI run took 206.6 to 228 CPU-minutes against 200, and narrow_read_stack reran 40 margin samples.
      - narrow_read_stack aims at a one-run row of the access bench at ss_cold, and the margin bench drives its windows from sources in place of lk_ctrl. The whole run is not held at 180 CPU-minutes: it took 585.2 in the CI run on commit c2dfecd, the macro bench 302 of them, and ci_cpu_minutes stays in signoff/pending. Unmet.
      - the README's run-time table, and "Macro bench CPU, fourth round" in doc/design_notes.rst
+   * - B9
+     - serious
+     - tt, row 15's all-zero word read after row 0 drew 4.48 pJ.
+     - lk_ctrl's registers are clock-gated without a tree, run is decoded, A and D unbuffered, PRE_N on buf_4.
+     - read_energy_address
 
 Review of the plan's new parts
 ------------------------------

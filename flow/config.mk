@@ -10,12 +10,13 @@ export SYNTH_HDL_FRONTEND = slang
 
 # Keep the sized output drivers and the clock gates
 # The driver and gate modules enter synthesis as black boxes and are retyped to kit cells
-# before mapping. They are then fixed against resizing, and the outputs get no
-# second port buffer, since each sized driver is one.
-export SYNTH_BLACKBOXES = lk_output_driver lk_output_inverter lk_clock_gate
+# before mapping. They are then fixed against resizing.
+# The ports get no buffers. Each output's sized driver is its buffer, and an input
+# buffer would only add to the energy of every address and data change.
+export SYNTH_BLACKBOXES = lk_input_buffer lk_output_driver lk_output_inverter lk_clock_gate
 export SYNTH_CANONICALIZE_TCL = design/drivers.tcl
 export POST_SYNTH_TCL = design/keep_drivers.tcl
-export BUFFER_PORTS_ARGS = -inputs
+export DONT_BUFFER_PORTS = 1
 
 # Time the slow and fast corners
 export CORNERS = slow fast
@@ -33,14 +34,11 @@ export CORE_AREA = 17.76 18.90 98.40 83.16
 export PLACE_DENSITY = 0.72
 
 # Clock tree
-# The Liberty's fanout limit of 8 binds the clock nets too. The tree uses buf_2 and no
-# dummy loads, since its seven flops need no more, and every buffer costs read energy.
-# The clock gates are taken off the CLK net while the tree is built and put back on the
-# CLK pin's own net after it. Left on, the tree step balanced the flops against the gates
-# with two delay buffers, which doubled the clock latency and failed setup and hold.
-# Timing repair then runs after the gates are back, in the post-tree hook.
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers 100 \
-	-sink_clustering_size 8 -sink_clustering_max_diameter 200 -buf_list sg13g2_buf_2 -dont_use_dummy_load
+# Every register sits behind one of the kit's clock gates. The gates are taken off the
+# CLK net while the tree step runs and put back on the CLK pin's own net after it, so the
+# step finds no sink and builds no tree. Left on, the step put buffers in front of the
+# gates, which doubled the clock latency and failed setup and hold. Timing repair then
+# runs after the gates are back, in the post-tree hook.
 export PRE_CTS_TCL = design/gates_pre_cts.tcl
 export POST_CTS_TCL = design/gates_post_cts.tcl
 export SKIP_CTS_REPAIR_TIMING = 1

@@ -6,7 +6,7 @@ set root [$block findNet CLK]
 if { $root == "NULL" } {
   error "no net CLK"
 }
-foreach name {gate_capture gate_data} {
+foreach name {gate_capture gate_data gate_sync gate_state} {
   [[$block findInst $name] findITerm CLK] connect $root
   puts "clock gate $name: clock pin on CLK"
 }

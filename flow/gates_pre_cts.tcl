@@ -2,7 +2,7 @@
 
 # Take each gate's clock pin off the CLK net
 set block [ord::get_db_block]
-foreach name {gate_capture gate_data} {
+foreach name {gate_capture gate_data gate_sync gate_state} {
   set inst [$block findInst $name]
   if { $inst == "NULL" } {
     error "no clock gate $name"

@@ -40,6 +40,10 @@ module lk_ctrl (
     logic       write_drive;
     logic       capture_clock;
     logic       data_clock;
+    logic       sync_clock;
+    logic       state_clock;
+    logic       synced;
+    logic       cs_buffered;
 
     // Held apart from the phase 1 decode, so that REN and WEN rise through one gate
     (* keep *) logic read_ready;
@@ -48,9 +52,14 @@ module lk_ctrl (
     // Synchronise the reset
     // A low RST_N or VDDP_OK resets at once, and the release waits for two edges,
     // so every register leaves reset at the same edge with a whole cycle of recovery.
+    // The synchroniser's own clock gate stops once release_q and awake are all set,
+    // since none of them can move again until the next reset.
     assign power_reset_n = RST_N & VDDP_OK;
+    assign synced        = release_q[0] & release_q[1] & awake;
 
-    always_ff @(posedge CLK or negedge power_reset_n)
+    lk_clock_gate gate_sync (.CLK(CLK), .GATE(~synced), .GCLK(sync_clock));
+
+    always_ff @(posedge sync_clock or negedge power_reset_n)
         if (!power_reset_n)
             release_q <= 2'b00;
         else
@@ -63,34 +72,45 @@ module lk_ctrl (
     // registers that drive the array, and the second clears them, so the bitlines and
     // the row address stay put for at least a cycle while the wordline closes.
     // BUSY stays high until the edge after the release.
-    always_ff @(posedge CLK)
+    always_ff @(posedge sync_clock)
         awake <= reset_n;
 
     assign ready = reset_n & awake;
     assign hold  = ~reset_n & awake;
     assign clear = ~reset_n & ~awake;
 
-    assign request = CS & ready;
+    // Buffer the request
+    // CS reaches the counter through two gates, too short a path for hold at the flow's
+    // corners, and the kept buffer gives it that delay. Hold repair would put a delay cell
+    // there instead, and a request raised half a cycle ahead of its edge, as at 1 GHz,
+    // would then miss the edge at tt.
+    lk_input_buffer buffer_cs (.A(CS), .X(cs_buffered));
+
+    assign request = cs_buffered & ready;
     assign start   = request & ~run;
 
     // Step the counter
     // The counter holds at the phase 3 code unless a request or a running access
-    // moves it, and run is set for exactly the phases whose next code is not phase 3.
+    // moves it. run is high in phases 0 to 2 and is decoded from the counter, which
+    // moves one bit per edge, so it never glitches.
+    // The counter and WDE's register are clocked through a gate that is open while a
+    // request, an access, WDE or a reset is in hand. No register is then left on CLK
+    // itself, so the flow builds no clock tree.
+    assign run         = phase[0] | phase[1];
     assign phase_next0 = ~phase[1] & (request | run);
 
-    always_ff @(posedge CLK or negedge reset_n)
-        if (!reset_n) begin
+    lk_clock_gate gate_state (.CLK(CLK), .GATE(request | run | write_drive | ~ready), .GCLK(state_clock));
+
+    always_ff @(posedge state_clock or negedge reset_n)
+        if (!reset_n)
             phase <= PHASE3;
-            run   <= 1'b0;
-        end else begin
+        else
             phase <= {phase[0], phase_next0};
-            run   <= phase[0] | phase_next0;
-        end
 
     // Register WDE
     // A decode of WDE from the counter and write_q would glitch at edge 0 of a read
     // after a write, where both change.
-    always_ff @(posedge CLK)
+    always_ff @(posedge state_clock)
         write_drive <= ~clear & ((start & WE) | (write_drive & (phase[0] | hold)));
 
     // Decode the wordline enables
@@ -132,8 +152,15 @@ module lk_ctrl (
 
 endmodule
 
-// Output buffer, inverter and clock gate
+// Input buffer, output buffer, inverter and clock gate
 // Synthesis replaces each instance with a kit cell.
+module lk_input_buffer (
+    input  logic A,
+    output logic X
+);
+    assign X = A;
+endmodule
+
 module lk_output_driver (
     input  logic A,
     output logic X

@@ -18,7 +18,7 @@ Lilkeep is a 16-word by 16-bit static memory macro on IHP SG13G2 whose bit cell 
  +-----------------+-- BUSY
 ```
 
-An access takes four cycles of CLK and starts at a rising edge where CS is high and BUSY is low. A read precharges the read bitlines, raises the selected read wordline from the second edge until after the third, and fires a StrongARM latch in each column against VREF at the third. REN and SAE are fired straight from the CLK pin by small gates (lk_fire), and the sequencer gives only their windows, so its clock tree does not add to read access. A write drives BL and BLB from the write driver and pulses the write wordline for one cycle (2 ns at 500 MHz). BUSY falls in the last cycle, so a request held high starts an access every four cycles. DOUT holds its value until the next read.
+An access takes four cycles of CLK and starts at a rising edge where CS is high and BUSY is low. A read precharges the read bitlines, raises the selected read wordline from the second edge until after the third, and fires a StrongARM latch in each column against VREF at the third. REN and SAE are fired straight from the CLK pin by small gates (lk_fire), and the sequencer gives only their windows, so its clock gates do not add to read access. A write drives BL and BLB from the write driver and pulses the write wordline for one cycle (2 ns at 500 MHz). BUSY falls in the last cycle, so a request held high starts an access every four cycles. DOUT holds its value until the next read.
 
 SLEEP high puts the macro in retention. lk_power_switch turns off the PMOS header of VDDP, the rail of lk_ctrl, the sense latches and the precharge, after clamping the wordline enables and then the address, the write data and DOUT. The array, the decoder and the write drivers stay on VDD and keep every word. When SLEEP falls, VDDP rises, the detector releases the clamps and the sequencer's reset, and BUSY falls about 18 ns later at tt (wake_time in the results below, extracted tile). Raise SLEEP while BUSY is low, and wait for BUSY to fall before the next request. RST_N returns the sequencer to idle from any phase. A reset or SLEEP in the middle of an access may lose the word in flight, which then keeps its old value or takes its new one, and every other word keeps its value.
 
@@ -42,7 +42,7 @@ SLEEP high puts the macro in retention. lk_power_switch turns off the PMOS heade
 
 The figures below are from the whole CI run on commit c2dfecd, made on 2026-12-24 as CI makes it: `bash .ci/run` in a fresh clone with an empty HOME, which calls `make test`. It ended SIGNOFF PASS for signoff/lilkeep.toml and for signoff/lk_tile.toml, with every planted fault caught, in 87.6 minutes on 8 cores. Every figure of its report is the same as in the run on commit 74a8a0b, and every figure of the table the same to its printed digit as in the run on commit 0ab93e4, which differed in the strike bench's timing run (it stopped before SAE fell at ss_cold, the only failure of that run) and in the macro bench's tolerances. Each figure is the worst over the corners named. The datasheet, doc/datasheet.rst, gives each row's figure at every corner in a table that `make datasheet-figures` writes from a run.
 
-Every bench that holds lk_tile simulates its extracted layout: the Magic extraction of build/layout/lk_tile.gds, with its devices and the capacitance of its wires, and no wire resistance. lk_ctrl is simulated from the stock flow's routed netlist, with its clock tree and each net's extracted capacitance. Every other block (lk_decoder, lk_write_driver, lk_sense, lk_fire, lk_precharge outside the tile, lk_clamp, lk_power_switch with lk_detector, and the cells of the slice outside the tile) is simulated from its schematic, with the estimated wire of the plan on the nets between them, and the cells that stand as loads carry the extracted tile's wire per cell. signoff's own table therefore labels the rows of signoff/lilkeep.toml "on the schematic".
+Every bench that holds lk_tile simulates its extracted layout: the Magic extraction of build/layout/lk_tile.gds, with its devices and the capacitance of its wires, and no wire resistance. lk_ctrl is simulated from the stock flow's routed netlist, with its clock gates and each net's extracted capacitance. Every other block (lk_decoder, lk_write_driver, lk_sense, lk_fire, lk_precharge outside the tile, lk_clamp, lk_power_switch with lk_detector, and the cells of the slice outside the tile) is simulated from its schematic, with the estimated wire of the plan on the nets between them, and the cells that stand as loads carry the extracted tile's wire per cell. signoff's own table therefore labels the rows of signoff/lilkeep.toml "on the schematic".
 
 | Row | Limit | Figure | Corners | Source |
 |---|---|---|---|---|
