@@ -222,7 +222,7 @@ Every bench that holds lk_tile simulates its extracted layout, the Magic extract
 Figures outside the table
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures below are not rows of the specification. They are from the CI run on commit c2dfecd, whose figures are the same as those of the run on commit 74a8a0b, and whose rows gave the same figures as the run on commit 0ab93e4 from which the table was drawn, and from ``make layout`` on the same design.
+The figures below are not rows of the specification. They are from the CI run on commit aee3d51, from which the table was drawn, and from ``make layout`` on the same design.
 
 .. list-table::
    :header-rows: 1
@@ -241,13 +241,13 @@ The figures below are not rows of the specification. They are from the CI run on
      - 3.72 um
      - ``make layout``, drawn layout
    * - lk_ctrl's share of the read energy at tt
-     - 2.07 pJ of 3.94 pJ
+     - 1.39 pJ of 3.23 pJ
      - model bench's access read, tt, extracted tile
    * - RBL's development before SAE, slowest bit at ss_cold
-     - 1.24 ns
+     - 1.23 ns
      - access bench, extracted tile
    * - Set-reset latch's flip before SAE falls, least over the corners
-     - 2.22 ns (ff_hot)
+     - 2.19 ns (ff_hot)
      - access bench, extracted tile
    * - Model's pair critical charge at tt, beside qcrit_pair
      - 10.79 fC
@@ -256,16 +256,16 @@ The figures below are not rows of the specification. They are from the CI run on
      - 4.60 ns and 5.12 ns
      - model bench, extracted tile
    * - Setup and hold slack of the flow at its slow corner (1.08 V, 125 C)
-     - 0.115 ns and 0.128 ns
+     - 0.242 ns and 0.062 ns
      - flow bench, routed netlist
    * - Setup and hold slack of the flow at its fast corner (1.32 V, -40 C)
-     - 0.600 ns and 0.075 ns
+     - 0.659 ns and 0.053 ns
      - flow bench, routed netlist
-   * - Clock latency of the outputs' launching flops at the flow's slow corner
-     - 0.29 to 0.30 ns (A_Q 0.26 ns and D_Q 0.45 ns through the clock gates)
+   * - Clock latency of the outputs' launching flops at the flow's slow corner, through the clock gates
+     - 0.23 ns (PRE_N, BUSY, WDE), 0.28 ns (WEN, REN_EN, SAE_EN, A_Q) and 0.49 ns (D_Q)
      - flow bench, routed netlist
    * - CPU of the whole CI run, user and system
-     - 585.2 CPU-minutes on commit c2dfecd (537.8 on commit 74a8a0b, and 395.6 on commit 0ab93e4 on a faster day of the same machine)
+     - 366.9 CPU-minutes on commit aee3d51 (585.2 on commit c2dfecd on a slower day of the same machine)
      - ``time bash .ci/run``
 
 Only lk_tile is drawn. The array of 16 tiles and the periphery have no layout yet, so the macro has no area figure.
@@ -297,7 +297,7 @@ Figures
 
    Read error rate of each stored value against supply from the model, with the points from the margin rows of the CI run on commit fc77581 on the extracted tile. Like the access figure, it was drawn before the firing gates and the routed sequencer and has not been redrawn.
 
-``make datasheet-figures`` draws every figure but the tile's, and each figure names its run in its title. margin.png, strike.png, read.png and the electrical table were drawn from the CI run on commit 0ab93e4. The model's lines in access.png and error_rate.png are from build/model/sweep.csv, written by the command of ``make model-sweep`` (run with 8 cores) on commit bdc0a47, whose model and blocks are those of fc77581.
+``make datasheet-figures`` draws every figure but the tile's, and each figure names its run in its title. margin.png, strike.png, read.png and the electrical table were drawn from the CI run on commit aee3d51. The model's lines in access.png and error_rate.png are from build/model/sweep.csv, written by the command of ``make model-sweep`` (run with 8 cores) on commit bdc0a47, whose model and blocks are those of fc77581.
 
 Model
 -----
@@ -360,10 +360,10 @@ These items are not met in the run of the electrical table.
    * - Row
      - State
    * - qcrit_pair (stretch, qcrit_pair in signoff/pending)
-     - Missed, 10.69 fC against 20 fC at tt (pair bench, extracted tile, CI run on commit c2dfecd). When q1 and q2 are struck together, both nodes that hold the state flip at once and no node is left to restore the cell. The row gates nothing.
+     - Missed, 10.69 fC against 20 fC at tt (pair bench, extracted tile, CI run on commit aee3d51). When q1 and q2 are struck together, both nodes that hold the state flip at once and no node is left to restore the cell. The row gates nothing.
    * - Margin bench on the routed sequencer (margin_bench_sequencer in signoff/pending)
-     - The margin rows are judged with PRE_N, REN_EN and SAE_EN from sources timed as lk_ctrl drives them at ss, 1.0 V, and with RWL and SAE fired through the firing gates from CLK. A trial with the routed lk_ctrl put back lost the read of one of two samples at ss_cold, -20 C, with the cause not found (doc/design_notes.rst).
+     - The margin rows are judged with PRE_N, REN_EN and SAE_EN from sources timed as the routed lk_ctrl drives them in the access slice at ss, 1.0 V, and with RWL and SAE fired through the firing gates from CLK. A trial with the routed lk_ctrl put back lost the read of one of two samples at ss_cold, -20 C, with the cause not found (doc/design_notes.rst).
    * - lk_array and lk_bist (in signoff/pending)
      - The whole extracted array and the March self-test, which the specification names as later work, are not built.
    * - CPU of the whole CI run (ci_cpu_minutes in signoff/pending)
-     - 585.2 CPU-minutes in the CI run on commit c2dfecd against 180, of which the macro bench took about 302, so a machine of 2 cores could not finish within the 120 minutes of CI. The other benches took 1.6 to 2.7 times their minutes of the run on commit 0ab93e4 with the same decks, so the machine's speed moves the figure by up to a factor of two.
+     - 366.9 CPU-minutes in the CI run on commit aee3d51 against 180, of which the macro bench took about 195, so a machine of 2 cores could not finish within the 120 minutes of CI. The machine's speed moves the figure by up to a factor of two from one day to another.

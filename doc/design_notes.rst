@@ -846,3 +846,5 @@ Two faults were met on the way. The counter's gate first opened only on a reques
 The hold delay cells stay on A, D and WE, because A_Q and D_Q are clocked through their gates 0.28 and 0.49 ns after the CLK pin at the flow's slow corner, and the host may change its inputs 0.1 ns after the edge. The final design reads row 15 after row 0 with 3.76 pJ, and at a held address with 3.23 pJ, with a read access of 4.60 ns at tt, 2.59 ns at 1 GHz and 5.12 ns at ss_cold (``signoff sim access`` at tt and ss_cold, extracted tile). lk_ctrl has 128 cells and 1,484 transistors, against 151 and 1,578. PRE_N now rises 1.30 to 1.34 ns after edge 0 at ss, 1.0 V, against 1.05 ns before and still 1.6 ns ahead of the read wordline, and the windows 1.11 to 1.20 ns after their edges (copies of the access deck with those nets saved, -20 C and 85 C). The margin bench's sources were moved to these delays. The energy of a change of the write data alone was not measured on the final design.
 
 On the new sequencer the macro bench's pattern 0 at tt stopped with a time step too small at VDDP at 262.7 ns (``signoff sim macro``, extracted tile), the failure of "Time steps at VDDP" above, while pattern 1 at tt and pattern 0 at ss_cold read every bit. Copies of that run's deck went through with reltol 5e-4 in 20.7 CPU-minutes, with chgtol 1e-15 in 31.9 and with abstol 1e-13 and chgtol 1e-16 in 54.4, and stopped again with gmin 1e-11 at the same 262.7 ns and with trapezoidal integration at 137.6 ns. The bench now runs at reltol 5e-4, and its ten runs read all 40 bits right at every corner (``signoff sim macro``, extracted tile, 21 to 26 minutes a run with ten runs on 8 cores). That costs about a sixth more CPU than reltol 1e-3. The alternating read adds one access run at tt, about 3.5 CPU-minutes. To pay for it, the access bench stops a quarter cycle after access 3's energy window rather than two cycles, which cuts each of its eight runs and the model bench's five copies of it by about 8%.
+
+The whole CI run on commit aee3d51 ended SIGNOFF PASS for both configurations, with read_energy_address at 3.76 pJ, read_energy at 3.23 pJ, read access at most 5.12 ns (ss_cold), every macro run reading all 40 bits, and the flow's hold slack 0.053 ns at its fast corner. It took 52.6 minutes on 8 cores and 366.9 CPU-minutes, the macro bench 195 of them.

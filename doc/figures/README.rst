@@ -28,4 +28,4 @@ The figures here are generated and committed with the scripts that draw them. Re
      - Read error rate of each stored value against supply at -20, 27 and 85 C from the model, with the points of the margin rows at ss, 1.0 V
      - ``make datasheet-figures``, from SWEEP and spec/values.csv of RUN
 
-``make datasheet-figures`` also writes doc/electrical.rst. RUN is a run folder of ``signoff run signoff/lilkeep.toml`` (build/signoff/lilkeep by default) and RUN_NAME names it in the figures and the table. Every figure here but lk_tile.png was drawn from the CI run on commit fc77581 and the model sweep of commit bdc0a47.
+``make datasheet-figures`` also writes doc/electrical.rst. RUN is a run folder of ``signoff run signoff/lilkeep.toml`` (build/signoff/lilkeep by default) and RUN_NAME names it in the figures and the table. margin.png, strike.png and read.png were drawn from the CI run on commit aee3d51, and access.png and error_rate.png from the CI run on commit fc77581 and the model sweep of commit bdc0a47.

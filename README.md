@@ -40,7 +40,7 @@ SLEEP high puts the macro in retention. lk_power_switch turns off the PMOS heade
 
 ## Results
 
-The figures below are from the whole CI run on commit c2dfecd, made on 2026-12-24 as CI makes it: `bash .ci/run` in a fresh clone with an empty HOME, which calls `make test`. It ended SIGNOFF PASS for signoff/lilkeep.toml and for signoff/lk_tile.toml, with every planted fault caught, in 87.6 minutes on 8 cores. Every figure of its report is the same as in the run on commit 74a8a0b, and every figure of the table the same to its printed digit as in the run on commit 0ab93e4, which differed in the strike bench's timing run (it stopped before SAE fell at ss_cold, the only failure of that run) and in the macro bench's tolerances. Each figure is the worst over the corners named. The datasheet, doc/datasheet.rst, gives each row's figure at every corner in a table that `make datasheet-figures` writes from a run.
+The figures below are from the whole CI run on commit aee3d51, made on 2026-12-24 as CI makes it: `bash .ci/run` in a fresh clone with an empty HOME, which calls `make test`. It ended SIGNOFF PASS for signoff/lilkeep.toml (27 of 27 rows, 5 of 5 goals, 3 of 3 planted faults) and for signoff/lk_tile.toml, in 52.6 minutes on 8 cores. Each figure is the worst over the corners named. The datasheet, doc/datasheet.rst, gives each row's figure at every corner in a table that `make datasheet-figures` writes from a run.
 
 Every bench that holds lk_tile simulates its extracted layout: the Magic extraction of build/layout/lk_tile.gds, with its devices and the capacitance of its wires, and no wire resistance. lk_ctrl is simulated from the stock flow's routed netlist, with its clock gates and each net's extracted capacitance. Every other block (lk_decoder, lk_write_driver, lk_sense, lk_fire, lk_precharge outside the tile, lk_clamp, lk_power_switch with lk_detector, and the cells of the slice outside the tile) is simulated from its schematic, with the estimated wire of the plan on the nets between them, and the cells that stand as loads carry the extracted tile's wire per cell. signoff's own table therefore labels the rows of signoff/lilkeep.toml "on the schematic".
 
@@ -53,40 +53,41 @@ Every bench that holds lk_tile simulates its extracted layout: the Magic extract
 | read_access | at most 6 ns | 5.12 ns at ss_cold, 4.60 ns at tt | all five | extracted tile |
 | access_duty_cold (clock high for 60% of its period) | at most 6 ns | 5.12 ns | ss_cold | extracted tile |
 | read_access_1ghz (stretch) | at most 3 ns | 2.59 ns | tt | extracted tile |
-| read_energy | at most 4 pJ | 3.94 pJ | tt | extracted tile |
-| access_flip_margin (latch flip to SAE's fall) | at least 0 ns | 2.22 ns | all five | extracted tile |
+| read_energy (all-zero word, address held) | at most 4 pJ | 3.23 pJ | tt | extracted tile |
+| read_energy_address (all-zero word of row 15 after the all-one word of row 0) | at most 4 pJ | 3.76 pJ | tt | extracted tile |
+| access_flip_margin (latch flip to SAE's fall) | at least 0 ns | 2.19 ns | all five | extracted tile |
 | access_bits_wrong_cold | 0 bits | 0 | ss_cold | extracted tile |
-| access_vddp_min (stretch) | none | 0.896 of VDD at ff_hot | all five | extracted tile |
+| access_vddp_min (stretch) | none | 0.914 of VDD at ff_hot | all five | extracted tile |
 | detector_hysteresis (80 instances a corner) | at least 0.1 VDD | 0.150 VDD at ss_cold | all five | schematic |
 | detector_trip_fall, detector_trip_rise (stretch) | none | 0.413 to 0.492 VDD, 0.598 to 0.849 VDD | all five | schematic |
-| vddp_detector_headroom (goal) | at least 0 | 0.404 of VDD | worst over all five | schematic and extracted tile |
+| vddp_detector_headroom (goal) | at least 0 | 0.422 of VDD | worst over all five | schematic and extracted tile |
 | write_pulse (cell r3c3, 40 mismatch samples) | 4 nodes | 4 in all 40 samples | all five | extracted tile |
 | tile_write_pulse (signoff/lk_tile.toml, the tile alone) | 4 nodes | 4 | tt, ss_cold, ff_hot | extracted tile |
-| margin_low_mean_cold, margin_low_mean_hot | at least 50 mV | 492 mV at -20 C, 493 mV at 85 C | ss, 1.0 V | extracted tile |
-| margin_high_mean_cold, margin_high_mean_hot | at least 50 mV | 415 mV at -20 C, 418 mV at 85 C | ss, 1.0 V | extracted tile |
-| margin, low, mean less 4 sigma (goal) | at least 50 mV | 310 mV at -20 C, 340 mV at 85 C | ss, 1.0 V | extracted tile |
-| margin, high, mean less 4 sigma (goal) | at least 50 mV | 381 mV at -20 C, 380 mV at 85 C | ss, 1.0 V | extracted tile |
+| margin_low_mean_cold, margin_low_mean_hot | at least 50 mV | 491 mV at -20 C, 492 mV at 85 C | ss, 1.0 V | extracted tile |
+| margin_high_mean_cold, margin_high_mean_hot | at least 50 mV | 414 mV at -20 C, 417 mV at 85 C | ss, 1.0 V | extracted tile |
+| margin, low, mean less 4 sigma (goal) | at least 50 mV | 308 mV at -20 C, 339 mV at 85 C | ss, 1.0 V | extracted tile |
+| margin, high, mean less 4 sigma (goal) | at least 50 mV | 381 mV at -20 C, 379 mV at 85 C | ss, 1.0 V | extracted tile |
 | hold_leakage (whole macro in retention) | at most 4 nA per bit | 3.67 nA | ff_hot | extracted tile |
-| hold_idle (whole macro, clock stopped, VDDP on) | none | 12.08 nA per bit | ff_hot | extracted tile |
+| hold_idle (whole macro, clock stopped, VDDP on) | none | 11.29 nA per bit | ff_hot | extracted tile |
 | retention_read | 0 bits wrong | 0 | all five | extracted tile |
-| wake_time (stretch, no limit) | none | 17.83 ns at tt, 24.73 ns at worst | all five | extracted tile |
+| wake_time (stretch, no limit) | none | 17.77 ns at tt, 24.61 ns at worst | all five | extracted tile |
 | reset_access | 0 bits other than old or new | 0 of 176 | tt, ss_cold | extracted tile |
 | qcrit_pair (stretch) | at least 20 fC | 10.69 fC, missed | tt | extracted tile |
-| model_access | at most 15% | 0.33% at tt, 0.04% at ss_cold | all five | model against the access slice's slowest bit |
+| model_access | at most 15% | 0.29% at tt, 0.45% at worst (fs_hot) | all five | model against the access slice's slowest bit |
 | flow_violations | 0 | 0 | the flow's slow and fast corners | flow |
-| flow_setup_slack | at least 0 ns | 0.115 ns | the flow's slow and fast corners | flow |
-| flow_hold_slack | at least 0 ns | 0.075 ns | the flow's slow and fast corners | flow |
+| flow_setup_slack | at least 0 ns | 0.242 ns | the flow's slow and fast corners | flow |
+| flow_hold_slack | at least 0 ns | 0.053 ns | the flow's slow and fast corners | flow |
 | flow_derate | at least 5% | 5.00%, early and late | the flow's slow and fast corners | flow |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | none | RTL and routed netlist |
 | lk_tile DRC, LVS | 0 errors, match | 0 errors, match | none | layout (signoff/lk_tile.toml) |
 
-In the same run, on the extracted tile, the margin rows are over 40 mismatch samples at each temperature, with sigmas of 45.5 mV (low) and 8.3 mV (high) at -20 C, and 38.1 mV and 9.6 mV at 85 C. The margin bench drives PRE_N and the two windows from sources timed as lk_ctrl drives them, and fires RWL and SAE through lk_fire from CLK (doc/design_notes.rst, "Margin bench without the sequencer"). In the access bench RBL develops for 1.24 ns at ss_cold, and VDDP falls to 0.896 of VDD at worst, at ff_hot.
+In the same run, on the extracted tile, the margin rows are over 40 mismatch samples at each temperature, with sigmas of 45.6 mV (low) and 8.3 mV (high) at -20 C, and 38.3 mV and 9.6 mV at 85 C. The margin bench drives PRE_N and the two windows from sources timed as the routed lk_ctrl drives them in the access slice at ss, 1.0 V, and fires RWL and SAE through lk_fire from CLK (doc/design_notes.rst, "Margin bench without the sequencer"). In the access bench RBL develops for 1.23 ns at ss_cold, and VDDP falls to 0.914 of VDD at worst, at ff_hot.
 
-In the same run the model bench runs the access bench's read itself, on the extracted tile, and compares the model with its slowest bit: 4.58 ns against 4.60 ns at tt and 5.12 ns against 5.12 ns at ss_cold. The error on the delay after CLK edge 2 alone is at most 3.18% (ff_hot), 2.59% at tt and 0.22% at ss_cold. Its sigmas come from its own mismatch runs of 64 read ports and 40 latches: 34.9 mV and 14.6 mV at ss_cold, beside the margin bench's 45.5 mV and 8.3 mV. The model bench also gives lk_ctrl's share of the read energy, 2.07 pJ of 3.94 pJ at tt.
+In the same run the model bench runs the access bench's read itself, on the extracted tile, and compares the model with its slowest bit: 4.58 ns against 4.60 ns at tt and 5.12 ns against 5.12 ns at ss_cold. The error on the delay after CLK edge 2 alone is at most 2.48% (ff_hot), 2.27% at tt and 0.32% at ss_cold. Its sigmas come from its own mismatch runs of 64 read ports and 40 latches: 35.0 mV and 14.7 mV at ss_cold, beside the margin bench's 45.6 mV and 8.3 mV. The model bench also gives lk_ctrl's share of the read energy, 1.39 pJ of 3.23 pJ at tt.
 
-The flow (make ctrl, whose figures here are the flow bench's in the same run) places and routes lk_ctrl with the kit's stock OpenROAD flow at a 2 ns clock with a 5% derate, and times only the Liberty's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners. At the slow corner the clock reaches the launching flops of PRE_N, BUSY, WEN, WDE and the two windows 0.29 to 0.30 ns after the CLK pin, and through the clock gates those of A_Q 0.26 ns and of D_Q 0.45 ns after it. The Liberty stops at 1.08 V, so the 1.0 V corners of the specification are covered by the transistor benches alone. Its `make lvs` fails as installed, so its GDS has no LVS, and the kit's DRC deck is not run on it. The route figure is the router's own count.
+The flow (make ctrl, whose figures here are the flow bench's in the same run) places and routes lk_ctrl with the kit's stock OpenROAD flow at a 2 ns clock with a 5% derate, and times only the Liberty's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners. lk_ctrl has no clock tree, because every register is clocked through one of four kit clock gates on the CLK pin's net. At the slow corner the clock reaches the launching flops of PRE_N, BUSY and WDE 0.23 ns after the CLK pin, those of WEN, the two windows and A_Q 0.28 ns after it, and those of D_Q 0.49 ns after it. The Liberty stops at 1.08 V, so the 1.0 V corners of the specification are covered by the transistor benches alone. Its `make lvs` fails as installed, so its GDS has no LVS, and the kit's DRC deck is not run on it. The route figure is the router's own count.
 
-The tile is 31.20 um by 15.77 um (492 um2), with cells of 6.8 um by 3.14 um. The least distance between the diffusions of a sensitive pair (q1 and q2, qn1 and qn2) is 3.72 um, from `make layout` on commit c2dfecd (drawn layout).
+The tile is 31.20 um by 15.77 um (492 um2), with cells of 6.8 um by 3.14 um. The least distance between the diffusions of a sensitive pair (q1 and q2, qn1 and qn2) is 3.72 um, from `make layout` on commit aee3d51 (drawn layout).
 
 The planted faults were caught in the same run, on the extracted tile and the routed netlist: dice_cross_coupled upsets 39 of the 80 cases of seu_single_node_typical at tt, early_wordline fails 10 checks of logic_bench, narrow_read_stack leaves 16 bits wrong in access_bits_wrong_cold at ss_cold, and tile_rbl_swap fails the LVS of lk_tile.
 
@@ -94,30 +95,30 @@ Each block's shortest bench was also run once outside CI at the crossings of sup
 
 ### Run time
 
-The whole CI run on commit c2dfecd took 87.6 minutes on 8 cores and 585.2 CPU-minutes of user and system time in all, read from `time bash .ci/run` (582.9 user, 2.3 system). That is over three times the 180 CPU-minutes set for it, and far over the 200 within which a machine of 2 cores would finish in the 120 minutes of CI, so ci_cpu_minutes stays in signoff/pending. The run on commit 74a8a0b, with the same benches, took 81.9 minutes and 537.8 CPU-minutes, and the run on commit 0ab93e4 58.1 minutes and 395.6 CPU-minutes, with the macro bench at tighter tolerances (abstol 1e-13 and chgtol 1e-16) and every other bench's deck as here but for the strike bench's timing run. Those other benches took 1.6 to 2.7 times as long in the run on 74a8a0b as in the run on 0ab93e4, so the machine's own speed moved by up to a factor of two between the two days, and the macro figures of the two runs are not a like-for-like comparison of the tolerances.
+The whole CI run on commit aee3d51 took 52.6 minutes on 8 cores and 366.9 CPU-minutes of user and system time in all, read from `/usr/bin/time -v bash .ci/run` (364.9 user, 2.0 system). That is about twice the 180 CPU-minutes set for it, and over the 200 within which a machine of 2 cores would finish in the 120 minutes of CI, so ci_cpu_minutes stays in signoff/pending. The run on commit c2dfecd took 585.2 CPU-minutes, but the benches whose decks did not change since (write, detector and pair) ran 1.6 to 1.8 times faster in this run than in that one, so most of the fall is the machine's own speed on the day and not a saving of the design.
 
-The minutes of each bench below, from the run on c2dfecd, are the sum of its runs, read from the times of each run's files, with one ngspice thread a run and up to eight runs at once. The flow's figure is the CPU time of its processes, in `make build`.
+The minutes of each bench below, from the run on aee3d51, are the sum of its runs, read from the times of each run's files, with one ngspice thread a run and up to eight runs at once. The flow's figure is the CPU time of its processes, in `make build`.
 
 | Bench | Runs | Minutes in all | Share | Longest run (s) |
 |---|---|---|---|---|
-| macro | 10 | 301.5 | 52% | 2111 |
-| margin | 80 | 69.9 | 12% | 108 |
-| model | 5 | 58.9 | 10% | 737 |
-| access | 7 | 33.9 | 6% | 321 |
-| reset | 2 | 27.1 | 5% | 867 |
-| strike | 5 | 24.5 | 4% | 303 |
-| write | 200 | 21.4 | 4% | 8 |
-| hold | 2 | 16.8 | 3% | 678 |
-| retention | 5 | 12.0 | 2% | 198 |
-| planted faults narrow_read_stack (access bench at ss_cold), dice_cross_coupled (strike bench at tt) and early_wordline, with their rebuilds | 3 | 10.9 | 2% | 274 |
-| detector | 10 | 6.4 | 1% | 46 |
-| pair | 1 | 3.0 | 1% | 181 |
-| flow | 1 | 1.3 | under 1% | 78 |
+| macro | 10 | 195.1 | 53% | 1320 |
+| margin | 80 | 43.9 | 12% | 68 |
+| model | 5 | 35.0 | 10% | 452 |
+| access | 8 | 21.1 | 6% | 187 |
+| reset | 2 | 18.1 | 5% | 563 |
+| strike | 5 | 14.7 | 4% | 185 |
+| write | 200 | 11.6 | 3% | 5 |
+| retention | 5 | 7.5 | 2% | 117 |
+| planted faults narrow_read_stack (access bench at ss_cold), dice_cross_coupled (strike bench at tt) and early_wordline, with their rebuilds | 3 | 6.5 | 2% | 162 |
+| hold | 2 | 6.1 | 2% | 262 |
+| detector | 10 | 3.8 | 1% | 29 |
+| pair | 1 | 1.8 | under 1% | 105 |
+| flow | 1 | 1.3 | under 1% | 80 |
 | logic, lk_tile.toml with tile_rbl_swap | | under 0.5 | under 1% | 11 |
 
-They sum to about 586 minutes. They are the wall times of runs that each keep one core busy, so they match the CPU total only roughly, and the build's layout, pytest and the package installs were not timed apart.
+They sum to about 367 minutes. They are the wall times of runs that each keep one core busy, so they match the CPU total only roughly, and the build's layout, pytest and the package installs were not timed apart.
 
-The macro bench alone takes more than the 180 CPU-minutes. In a copy of its tt run cut to 40 ns, 234 of its 267 CPU-seconds went to evaluating the slice's 3,450 transistors, of which the routed lk_ctrl holds 1,578, and the looser truncation error (trtol 40) that saved about a quarter of it before the firing gates now stops its runs with a time step too small at VDDP, whose cause has not been found. The savings that were made, and those that were tried and dropped, are recorded in doc/design_notes.rst: a slice of 40 full cells, KLU and reltol 1e-3 on the macro bench, gmin stepping first, graded strike sources, a tighter search on the margin bench, a 250 ps step cap on the write bench, the margin bench's windows from sources in place of the sequencer, and narrow_read_stack on one access run in place of 40 margin samples.
+The macro bench alone takes more than the 180 CPU-minutes. In a copy of its tt run cut to 40 ns, 234 of its 267 CPU-seconds went to evaluating the slice's 3,450 transistors (the routed lk_ctrl then held 1,578 of them and now holds 1,484). Its runs stop with a time step too small at VDDP at points that move with any change of the netlist, and the cause has not been found. Looser truncation error (trtol 40 or 20) and reltol 1e-3 have each stopped runs that way, so the bench runs at the default trtol and reltol 5e-4, about a sixth more CPU than reltol 1e-3. The alternating read of read_energy_address adds one access run at tt, and the access bench's runs now stop a quarter cycle after their last energy window rather than two cycles, which takes about as much from its other runs and the model bench's copies. The savings that were made, and those that were tried and dropped, are recorded in doc/design_notes.rst: a slice of 40 full cells, KLU and a loose reltol on the macro bench, gmin stepping first, graded strike sources, a tighter search on the margin bench, a 250 ps step cap on the write bench, the margin bench's windows from sources in place of the sequencer, and narrow_read_stack on one access run in place of 40 margin samples.
 
 ## Use
 
