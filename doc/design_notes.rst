@@ -814,9 +814,9 @@ The margin bench drives PRE_N, REN_EN and SAE_EN from sources (see "Margin bench
 Read energy after an address change
 -----------------------------------
 
-The access bench read row 15 at every access, so its energy window never held an address change. With its reads alternating between row 0 (all ones) and row 15 (all zeros), as ``--at alternate=1`` now runs them, the read of row 15 drew 4.48 pJ at tt against the 4 pJ of the specification, where the read at a held address drew 3.94 pJ (``signoff sim access``, tt, extracted tile, routed lk_ctrl, commit 56502bb). Copies of both decks with a meter on the supply of each block, and of each cell of lk_ctrl, split the read at a held address into 2.07 pJ for lk_ctrl, 0.72 pJ for the sense latches, 0.53 pJ for the precharge, 0.41 pJ for the firing gates and 0.20 pJ for the clamps and lk_decoder. The address change added 0.26 pJ in lk_ctrl (0.14 pJ in the A_Q registers, 0.09 pJ in the hold delay cells and 0.03 pJ each in the input buffers and the clear gates), 0.14 pJ in the address clamps with their 15 fF of wire, and 0.14 pJ in lk_decoder.
+The access bench read row 15 at every access, so its energy window never held an address change. With its reads alternating between row 0 (all ones) and row 15 (all zeros), as ``--at alternate=1`` now runs them, the read of row 15 drew 4.48 pJ at tt against the 4 pJ of the specification, where the read at a held address drew 3.94 pJ (``signoff sim access``, tt, extracted tile, routed lk_ctrl, commit 56502bb). Copies of both decks with a meter on the supply of each block, and of each cell of lk_ctrl (``ngspice -b`` with one thread, commit 56502bb, extracted tile), split the read at a held address into 2.07 pJ for lk_ctrl, 0.72 pJ for the sense latches, 0.53 pJ for the precharge, 0.41 pJ for the firing gates and 0.20 pJ for the clamps and lk_decoder. The address change added 0.26 pJ in lk_ctrl (0.14 pJ in the A_Q registers, 0.09 pJ in the hold delay cells and 0.03 pJ each in the input buffers and the clear gates), 0.14 pJ in the address clamps with their 15 fF of wire, and 0.14 pJ in lk_decoder.
 
-Even a free address change would have left the read at 3.94 pJ, so the sequencer's clock was cut as well. It took 1.19 pJ of lk_ctrl's share: 0.47 pJ in the tree of three buf_2, 0.54 pJ in the seven flops on it, of which the reset synchroniser, which moves only around a reset, took 0.23 pJ, and 0.18 pJ in the clock pins of the two clock gates. PRE_N's buf_16 took 0.27 pJ. Each step below was built by ``make ctrl`` and read by the flow bench's reader, and its energy is the read of row 15 after row 0 in a copy of the alternating deck at tt (extracted tile), which gave 4.47 pJ before the first step.
+Even a free address change would have left the read at 3.94 pJ, so the sequencer's clock was cut as well. It took 1.19 pJ of lk_ctrl's share: 0.47 pJ in the tree of three buf_2, 0.54 pJ in the seven flops on it, of which the reset synchroniser, which moves only around a reset, took 0.23 pJ, and 0.18 pJ in the clock pins of the two clock gates. PRE_N's buf_16 took 0.27 pJ. Each step below was a scratch build, made by ``make ctrl`` and read by the flow bench's reader, and its energy is the read of row 15 after row 0 in a copy of the alternating deck at tt (``ngspice -b``, extracted tile), which gave 4.47 pJ on commit 56502bb before the first step.
 
 .. list-table::
    :header-rows: 1
@@ -843,8 +843,8 @@ Even a free address change would have left the read at 3.94 pJ, so the sequencer
 
 Two faults were met on the way. The counter's gate first opened only on a request, an access or WDE, so WDE's register, which has no reset, stayed unknown in the logic bench's run of the routed netlist (13 checks failed, and WDE was unknown after reset). The gate now also opens while the sequencer is not ready, so the clear of a reset reaches that register. Without port buffers, CS reached the counter through two gates, and hold repair put a delay cell of about 0.4 ns at tt on that path. The access bench at 1 GHz, whose requests rise only 0.5 ns ahead of their edge, then took every access an edge late, and read_access_1ghz was 3.59 ns at tt against its 3 ns (``signoff sim access``, extracted tile). CS now passes a kit buffer that the flow keeps, as the port buffer did before, and hold repair puts nothing on that path.
 
-The hold delay cells stay on A, D and WE, because A_Q and D_Q are clocked through their gates 0.28 and 0.49 ns after the CLK pin at the flow's slow corner, and the host may change its inputs 0.1 ns after the edge. The final design reads row 15 after row 0 with 3.76 pJ, and at a held address with 3.23 pJ, with a read access of 4.60 ns at tt, 2.59 ns at 1 GHz and 5.12 ns at ss_cold (``signoff sim access`` at tt and ss_cold, extracted tile). lk_ctrl has 128 cells and 1,484 transistors, against 151 and 1,578. PRE_N now rises 1.30 to 1.34 ns after edge 0 at ss, 1.0 V, against 1.05 ns before and still 1.6 ns ahead of the read wordline, and the windows 1.11 to 1.20 ns after their edges (copies of the access deck with those nets saved, -20 C and 85 C). The margin bench's sources were moved to these delays. The energy of a change of the write data alone was not measured on the final design.
+The hold delay cells stay on A, D and WE, because A_Q and D_Q are clocked through their gates 0.28 and 0.49 ns after the CLK pin at the flow's slow corner, and the host may change its inputs 0.1 ns after the edge. The final design reads row 15 after row 0 with 3.76 pJ, and at a held address with 3.23 pJ, with a read access of 4.60 ns at tt, 2.59 ns at 1 GHz and 5.12 ns at ss_cold (``signoff sim access`` at tt and ss_cold on the sources of commit aee3d51, extracted tile). lk_ctrl has 128 cells and 1,484 transistors, against 151 and 1,578. PRE_N now rises 1.30 to 1.34 ns after edge 0 at ss, 1.0 V, against 1.05 ns before and still 1.6 ns ahead of the read wordline, and the windows 1.11 to 1.20 ns after their edges (copies of the access deck with those nets saved, -20 C and 85 C). The margin bench's sources were moved to these delays. The energy of a change of the write data alone was not measured on the final design.
 
-On the new sequencer the macro bench's pattern 0 at tt stopped with a time step too small at VDDP at 262.7 ns (``signoff sim macro``, extracted tile), the failure of "Time steps at VDDP" above, while pattern 1 at tt and pattern 0 at ss_cold read every bit. Copies of that run's deck went through with reltol 5e-4 in 20.7 CPU-minutes, with chgtol 1e-15 in 31.9 and with abstol 1e-13 and chgtol 1e-16 in 54.4, and stopped again with gmin 1e-11 at the same 262.7 ns and with trapezoidal integration at 137.6 ns. The bench now runs at reltol 5e-4, and its ten runs read all 40 bits right at every corner (``signoff sim macro``, extracted tile, 21 to 26 minutes a run with ten runs on 8 cores). That costs about a sixth more CPU than reltol 1e-3. The alternating read adds one access run at tt, about 3.5 CPU-minutes. To pay for it, the access bench stops a quarter cycle after access 3's energy window rather than two cycles, which cuts each of its eight runs and the model bench's five copies of it by about 8%.
+On the new sequencer the macro bench's pattern 0 at tt stopped with a time step too small at VDDP at 262.7 ns (``signoff sim macro`` on the sources of commit aee3d51, extracted tile), the failure of "Time steps at VDDP" above, while pattern 1 at tt and pattern 0 at ss_cold read every bit. Copies of that run's deck went through with reltol 5e-4 in 20.7 CPU-minutes, with chgtol 1e-15 in 31.9 and with abstol 1e-13 and chgtol 1e-16 in 54.4, and stopped again with gmin 1e-11 at the same 262.7 ns and with trapezoidal integration at 137.6 ns. The bench now runs at reltol 5e-4, and its ten runs read all 40 bits right at every corner (``signoff sim macro``, extracted tile, 21 to 26 minutes a run with ten runs on 8 cores). That costs about a sixth more CPU than reltol 1e-3. The alternating read adds one access run at tt, about 3.5 CPU-minutes. To pay for it, the access bench stops a quarter cycle after access 3's energy window rather than two cycles, which cuts each of its eight runs and the model bench's five copies of it by about 8%.
 
 The whole CI run on commit aee3d51 ended SIGNOFF PASS for both configurations, with read_energy_address at 3.76 pJ, read_energy at 3.23 pJ, read access at most 5.12 ns (ss_cold), every macro run reading all 40 bits, and the flow's hold slack 0.053 ns at its fast corner. It took 52.6 minutes on 8 cores and 366.9 CPU-minutes, the macro bench 195 of them.

@@ -29,7 +29,7 @@ Everything under build/ is generated and is never committed.
 | strike | command (measure/strike.py): a short run of lk_macro's sequencer, firing gates, clamps and decoder times one read at the corner, then one tile on its column periphery takes 80 strike cases, 16 in hold, 16 in retention with VDDP collapsed and 48 in reads at RWL's rise, halfway to SAE and 0.1 ns before SAE | | seu_single_node, seu_single_node_typical, seu_charge, seu_read_errors |
 | pair | one cell of a tile with its write drivers, search on the pair charge | | qcrit_pair |
 | write | far cell of one tile with its write drivers and the rest of the bitline lumped | | write_pulse |
-| margin | one column with its precharge and latch, 15 more latches on VREF, one read of row 0 fired by lk_fire from CLK through the REN clamp and lk_decoder, with PRE_N and the windows from sources timed as lk_ctrl drives them (stored 0 on column 0, stored 1 on column 1), then a trip point search on the deck reparsed without them | | the eight margin rows |
+| margin | one column with its precharge and latch, 15 more latches on VREF, one read of row 0 fired by lk_fire from CLK through the REN clamp and lk_decoder, with PRE_N and the windows from sources timed as the routed lk_ctrl drives them in the access slice at ss, 1.0 V (stored 0 on column 0, stored 1 on column 1), then a trip point search on the deck reparsed without them | | the eight margin rows |
 | hold | the whole macro, four lk_column blocks of 64 cells storing 0 and 1, every cell set by .ic, in retention with VDDP started at vddp_start | retain (1 in retention, 0 idle with the clock stopped), vddp_start (0 by default) | hold_leakage, hold_idle |
 | logic | Icarus bench of lk_ctrl around a behavioural array, and a reset test | | logic_bench, logic_reset |
 | model | command (measure/model.py): block runs of the sequencer, firing gates and decoder, the column's read current and capacitance, the latches and the cell, mismatch runs of 64 read ports and 40 latches, the model, then the access bench's read, against whose slowest bit the model is judged | transistor_read (0 leaves the read out, for the sweep) | model_access |

@@ -118,7 +118,7 @@ The minutes of each bench below, from the run on aee3d51, are the sum of its run
 
 They sum to about 367 minutes. They are the wall times of runs that each keep one core busy, so they match the CPU total only roughly, and the build's layout, pytest and the package installs were not timed apart.
 
-The macro bench alone takes more than the 180 CPU-minutes. In a copy of its tt run cut to 40 ns, 234 of its 267 CPU-seconds went to evaluating the slice's 3,450 transistors (the routed lk_ctrl then held 1,578 of them and now holds 1,484). Its runs stop with a time step too small at VDDP at points that move with any change of the netlist, and the cause has not been found. Looser truncation error (trtol 40 or 20) and reltol 1e-3 have each stopped runs that way, so the bench runs at the default trtol and reltol 5e-4, about a sixth more CPU than reltol 1e-3. The alternating read of read_energy_address adds one access run at tt, and the access bench's runs now stop a quarter cycle after their last energy window rather than two cycles, which takes about as much from its other runs and the model bench's copies. The savings that were made, and those that were tried and dropped, are recorded in doc/design_notes.rst: a slice of 40 full cells, KLU and a loose reltol on the macro bench, gmin stepping first, graded strike sources, a tighter search on the margin bench, a 250 ps step cap on the write bench, the margin bench's windows from sources in place of the sequencer, and narrow_read_stack on one access run in place of 40 margin samples.
+The macro bench alone takes more than the 180 CPU-minutes. In a copy of its tt run cut to 40 ns (``ngspice -b`` with one thread, extracted tile, doc/design_notes.rst, "Macro bench CPU, fourth round"), 234 of its 267 CPU-seconds went to evaluating the slice's 3,450 transistors. The routed lk_ctrl held 1,578 of them then, and holds 1,484 in build/ctrl/lk_ctrl.spice on commit aee3d51. Its runs stop with a time step too small at VDDP at points that move with any change of the netlist, and the cause has not been found. Looser truncation error (trtol 40 or 20) and reltol 1e-3 have each stopped runs that way, so the bench runs at the default trtol and reltol 5e-4. In copies of the pattern 0 run at tt on commit aee3d51 (extracted tile), reltol 5e-4 took 20.7 CPU-minutes, about a sixth more than reltol 1e-3 took up to its failure at 262.7 ns of 269 ns (doc/design_notes.rst, "Read energy after an address change"). The alternating read of read_energy_address adds one access run at tt, and the access bench's runs now stop a quarter cycle after their last energy window rather than two cycles, which takes about as much from its other runs and the model bench's copies. The savings that were made, and those that were tried and dropped, are recorded in doc/design_notes.rst: a slice of 40 full cells, KLU and a loose reltol on the macro bench, gmin stepping first, graded strike sources, a tighter search on the margin bench, a 250 ps step cap on the write bench, the margin bench's windows from sources in place of the sequencer, and narrow_read_stack on one access run in place of 40 margin samples.
 
 ## Use
 
