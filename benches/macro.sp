@@ -41,7 +41,7 @@ Rclk clk_source clk 500
 Rsleep sleep 0 500
 
 * Reset, released on a falling clock edge
-* The sequencer leaves reset two edges later and takes requests from the third, edge 0.
+* The sequencer leaves reset two edges later and takes requests from the fourth, edge 0.
 Vrst rst_source 0 pwl(0 0 {tclk} 0 {tclk+50p} {vdd})
 Rrst rst_source rst_n 500
 

@@ -71,7 +71,7 @@ Ports
 Access protocol
 ---------------
 
-An access starts at a rising edge of CLK where CS is high and BUSY is low, called edge 0 below. CS, WE, A0 to A3 and, in a write, D0 to D15 are captured at edge 0. The access then runs four phases of one clock cycle each. BUSY is low in the last phase, so a request held high at edge 4 starts the next access at once, and you can keep CS high to access every four cycles. The testbenches change the inputs at the falling CLK edge before edge 0. The setup and hold times of the inputs to CLK have not been characterised.
+An access starts at a rising edge of CLK where CS is high and BUSY is low, called edge 0 below. CS, WE, A0 to A3 and, in a write, D0 to D15 are captured at edge 0. The access then runs four phases of one clock cycle each. BUSY is low in the last phase, so a request held high at edge 4 starts the next access at once, and you can keep CS high to access every four cycles. Change WE, A0 to A3 and D0 to D15 at least 1.5 cycles ahead of edge 0, and raise CS at the falling edge before it or earlier, as the testbenches do. At 1.0 V, inputs that change at the falling edge before edge 0 can be captured from the previous access, which loses a write. The setup and hold times have not been characterised.
 
 A read precharges the read bitlines (RBL) until edge 0, raises the read wordline of the addressed row for one cycle, and fires a StrongARM latch in each column against VREF at edge 2. A cell storing 0 pulls its RBL low, and a cell storing 1 leaves it high. A write drives BL and BLB from the write drivers through phases 0 to 2 and pulses the write wordline for the whole of phase 1, so all four nodes of each cell are driven at once. DOUT changes only in a read.
 
@@ -111,7 +111,7 @@ A read precharges the read bitlines (RBL) until edge 0, raises the read wordline
 
    * - Parameter
      - Value
-   * - Read access, from edge 0 at the CLK pin to the slowest DOUT at VDD/2
+   * - Read access, from edge 0 at the CLK pin to the slowest DOUT at VDD/2, with 10 fF on each DOUT
      - At most 6 ns at every corner (row read_access). The figure at each corner is in the electrical table.
    * - DOUT valid
      - From 6 ns after edge 0 of a read until edge 2 of the next read
@@ -122,7 +122,7 @@ A read precharges the read bitlines (RBL) until edge 0, raises the read wordline
 
 The wordlines are never high while the precharge is on, so a read bitline never sees a path from VDDP to VSS. Outside an access the precharge is on, both wordlines of every row are low and the write drivers hold BL and BLB low.
 
-RST_N low returns the sequencer to idle at once and closes any open wordline. Its release passes through two flops, and BUSY stays high until one cycle after that, so a request is taken from the third CLK edge after RST_N rises. A reset in the middle of an access may lose the word in flight, which then keeps its old value or takes its new one. Every other word keeps its value.
+RST_N low returns the sequencer to idle at once and closes any open wordline. Its release passes through two flops, and BUSY stays high until one cycle after that, so a request is taken from the fourth CLK edge after RST_N rises. After power-up the VDDP detector holds the sequencer in reset until VDDP has risen, so wait for BUSY to fall before the first request. A reset in the middle of an access may lose the word in flight, which then keeps its old value or takes its new one. Every other word keeps its value.
 
 Retention protocol
 ------------------
@@ -344,7 +344,7 @@ The lines of access.png and error_rate.png are from ``make model-sweep``, which 
 Sequencer layout flow
 ---------------------
 
-``make ctrl`` places and routes lk_ctrl with the kit's stock OpenROAD flow on one thread, with a 2 ns clock, a 5% derate on every delay, early and late, and the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. The host inputs are given half the cycle, and the outputs must arrive 0.5 ns ahead of the next edge, a budget for the clamps, the decoder, the write drivers and the latches. Four of the kit's clock gates (sg13g2_lgcp_1) clock every register: A_Q and the write flag once an access, D_Q once a write, the counter and WDE's register while a request, an access, WDE or a reset is in hand, and the reset synchroniser until it has released. They are taken off the CLK net while the clock tree step runs, which then finds no sink, and they sit on the CLK pin's own net, so lk_ctrl has no clock tree. The ports have no buffers, because each address or data change through one costs read energy, except CS, whose kit buffer the flow keeps so that hold needs no delay cell on its short path into the counter. Hold repair puts one delay cell on each of A0 to A3, D0 to D15 and WE.
+``make ctrl`` places and routes lk_ctrl with the kit's stock OpenROAD flow on one thread, with a 2 ns clock, a 5% derate on every delay, early and late, and the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. The host inputs are given half the cycle, which holds at the Liberty's corners only. The outputs must arrive 0.5 ns ahead of the next edge, a budget for the clamps, the decoder, the write drivers and the latches. Four of the kit's clock gates (sg13g2_lgcp_1) clock every register: A_Q and the write flag once an access, D_Q once a write, the counter and WDE's register while a request, an access, WDE or a reset is in hand, and the reset synchroniser until it has released. They are taken off the CLK net while the clock tree step runs, which then finds no sink, and they sit on the CLK pin's own net, so lk_ctrl has no clock tree. The ports have no buffers, because each address or data change through one costs read energy, except CS, whose kit buffer the flow keeps so that hold needs no delay cell on its short path into the counter. Hold repair puts one delay cell on each of A0 to A3, D0 to D15 and WE.
 
 lk_ctrl's transistor netlist is written from the routed netlist, with its clock gates and hold delay cells, and each net carries its total capacitance from the flow's extraction as one capacitor to VSS. Every transistor bench that holds lk_ctrl simulates that netlist, and the flow bench (flow/lk_ctrl.sh) fails unless the simulated netlist is exactly its conversion. The flow bench prints the router's violations, the worst setup and hold slack over both corners, the derate that the final timing applied, and the clock latency of each output's launching flop. The kit's Liberty stops at 1.08 V, so the flow cannot time the 1.0 V corners (ss_cold, sf_cold and fs_hot), nor the typical corner. At those corners the sequencer is covered by the transistor benches only. The flow's ``make lvs`` fails as installed, so its GDS has no LVS, and its route figure is the router's own count, since the kit's DRC deck is not run on the flow's GDS.
 

@@ -97,7 +97,7 @@ Reset inside a write
 
 The first cut cleared D_Q and WDE at once when RST_N fell. With a write wordline open, the write drivers dropped both bitlines before the wordline had closed, so the open row was written with BL and BLB both low, and a row rewritten with all ones could end holding all zeros. That case was found on the first cut's RTL and was not rerun here.
 
-lk_ctrl now takes its reset from RST_N and VDDP_OK through a two-flop synchroniser, asserted at once and released on the clock. The wordline enables fall at once, while WDE, D_Q, A_Q and the write flag hold through the first clock edge in reset and clear on the second, so the row closes on steady bitlines and its address does not move. WEN is gated by WDE, so no write wordline can open while the drivers hold both bitlines low. A register awake follows the release by one edge, and BUSY stays high until it is set, so requests are taken from the third edge after the release.
+lk_ctrl now takes its reset from RST_N and VDDP_OK through a two-flop synchroniser, asserted at once and released on the clock. The wordline enables fall at once, while WDE, D_Q, A_Q and the write flag hold through the first clock edge in reset and clear on the second, so the row closes on steady bitlines and its address does not move. WEN is gated by WDE, so no write wordline can open while the drivers hold both bitlines low. A register awake follows the release by one edge, and BUSY stays high until it is set, so requests are taken from the fourth edge after RST_N rises.
 
 The reset bench (``benches/reset.sp``) holds the sequencer behind the power switch, the clamps, the decoder, the write drivers of columns 12 to 15 and rows 0, 1, 14 and 15 of those columns as full cells. It cuts writes and reads at ten points and a write with SLEEP, and counts every bit that ends other than old or new. The logic bench checks that WDE, D_Q and A_Q hold through the first edge in reset, that WEN never rises without WDE, and that a request held through the release of RST_N or VDDP_OK starts a whole access at the edge after BUSY falls.
 

@@ -172,6 +172,11 @@ The built macro was then read as at a design review, and its CI was run in a cle
      - tt, row 15's all-zero word read after row 0 drew 4.48 pJ.
      - lk_ctrl's registers are clock-gated without a tree, run is decoded, A and D unbuffered, PRE_N on buf_4.
      - read_energy_address
+   * - B10
+     - minor
+     - At ss, 1.0 V, 85 C, inputs moved at the falling edge before edge 0 lost a write. The datasheet also misplaced the first request and omitted DOUT's load.
+     - The datasheet follows the benches.
+     - access and macro benches
 
 Review of the plan's new parts
 ------------------------------

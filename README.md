@@ -50,7 +50,7 @@ Every bench that holds lk_tile simulates its extracted layout: the Magic extract
 | seu_single_node, seu_single_node_typical | 0 upsets | 0 of 80 cases | all five | extracted tile |
 | seu_charge | at least 30 fC | 30.77 fC | all five | extracted tile |
 | seu_read_errors (recorded) | none | 1 read at ss_cold and at fs_hot, 0 elsewhere | all five | extracted tile |
-| read_access | at most 6 ns | 5.12 ns at ss_cold, 4.60 ns at tt | all five | extracted tile |
+| read_access (10 fF on each DOUT) | at most 6 ns | 5.12 ns at ss_cold, 4.60 ns at tt | all five | extracted tile |
 | access_duty_cold (clock high for 60% of its period) | at most 6 ns | 5.12 ns | ss_cold | extracted tile |
 | read_access_1ghz (stretch) | at most 3 ns | 2.59 ns | tt | extracted tile |
 | read_energy (all-zero word, address held) | at most 4 pJ | 3.23 pJ | tt | extracted tile |
