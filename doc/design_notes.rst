@@ -848,3 +848,27 @@ The hold delay cells stay on A, D and WE, because A_Q and D_Q are clocked throug
 On the new sequencer the macro bench's pattern 0 at tt stopped with a time step too small at VDDP at 262.7 ns (``signoff sim macro`` on the sources of commit aee3d51, extracted tile), the failure of "Time steps at VDDP" above, while pattern 1 at tt and pattern 0 at ss_cold read every bit. Copies of that run's deck went through with reltol 5e-4 in 20.7 CPU-minutes, with chgtol 1e-15 in 31.9 and with abstol 1e-13 and chgtol 1e-16 in 54.4, and stopped again with gmin 1e-11 at the same 262.7 ns and with trapezoidal integration at 137.6 ns. The bench now runs at reltol 5e-4, and its ten runs read all 40 bits right at every corner (``signoff sim macro``, extracted tile, 21 to 26 minutes a run with ten runs on 8 cores). That costs about a sixth more CPU than reltol 1e-3. The alternating read adds one access run at tt, about 3.5 CPU-minutes. To pay for it, the access bench stops a quarter cycle after access 3's energy window rather than two cycles, which cuts each of its eight runs and the model bench's five copies of it by about 8%.
 
 The whole CI run on commit aee3d51 ended SIGNOFF PASS for both configurations, with read_energy_address at 3.76 pJ, read_energy at 3.23 pJ, read access at most 5.12 ns (ss_cold), every macro run reading all 40 bits, and the flow's hold slack 0.053 ns at its fast corner. It took 52.6 minutes on 8 cores and 366.9 CPU-minutes, the macro bench 195 of them.
+
+Input capture at 1.0 V
+----------------------
+
+The datasheet left the input timing to the testbenches' falling clock edge ahead of edge 0, which is 0.8 ns ahead with the clock high for 60% of its period, while the flow gives the host half the cycle at the Liberty's corners only, 1.08 V and above. A deck of the routed lk_ctrl of commit 38bd1d9 alone (ngspice, one thread, ss, 1.0 V, 85 C, VDDP at 0.98 VDD, every input from a sg13g2_buf_2, CLK from a sg13g2_buf_8, a 2 ns clock high for 60% of its period, 100 fF on PRE_N and 20 fF on each other output) ran a read of row 1, a write of row 14, a read of row 1 and a read of row 14 back to back, with CS held high and WE, A and D moved a set time ahead of each edge 0 after the first. The captured A_Q and the write wordline enable were read in each access:
+
+.. list-table:: Inputs moved ahead of edge 0, routed lk_ctrl, ss, 1.0 V, 85 C
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Time ahead
+     - Captured
+   * - 3.0, 1.0, 0.9 and 0.8 ns
+     - every access right
+   * - 0.7 ns
+     - the write went to row 6, A3 taken from the previous access, and the read of row 14 went to row 6
+   * - 0.6 ns
+     - the write was taken as a read of row 1, and the reads after it took mixed addresses, one with A_Q3 left at 0.80 V
+   * - 0.5 and 0.4 ns
+     - every access took the previous access's inputs
+
+So at that corner the inputs need between 0.7 and 0.8 ns ahead of edge 0 on their paths to the flops, which hold hold repair's delay cells, and a host that launches them from the falling edge, after its own clock-to-output delay, loses writes. The fix is in the access protocol: WE, A0 to A3 and D0 to D15 change at least 1.5 cycles ahead of edge 0 and CS rises at the falling edge before it or earlier, as the macro and access benches drive them, and the setup and hold times are stated as not characterised. The time ahead that the inputs need at the other 1.0 V corners was not measured.
+
+The same deck released RST_N at a falling edge, 1.2 ns after a rising one. BUSY fell after the third rising edge that followed, and the request at the fourth was taken, as in the RTL: release_q takes two edges and awake a third. The datasheet had said the third edge, and now says the fourth, and that after power-up the VDDP detector holds the sequencer in reset until VDDP has risen. Read access is measured with the access bench's 10 fF on each DOUT, beyond the 10 fF of wire inside the macro, and the datasheet's read timing now says so. Read access at other loads was not measured.

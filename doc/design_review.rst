@@ -174,9 +174,9 @@ The built macro was then read as at a design review, and its CI was run in a cle
      - read_energy_address
    * - B10
      - minor
-     - At ss, 1.0 V, 85 C, inputs moved at the falling edge before edge 0 lost a write. The datasheet also misplaced the first request and omitted DOUT's load.
+     - ss, 1.0 V, 85 C: inputs 0.7 ns ahead of edge 0 misrouted a write. The datasheet also misplaced the first request and omitted DOUT's load.
      - The datasheet follows the benches.
-     - access and macro benches
+     - "Input capture at 1.0 V"
 
 Review of the plan's new parts
 ------------------------------
