@@ -265,7 +265,7 @@ The figures below are not rows of the specification. They are from the CI run on
      - 0.23 ns (PRE_N, BUSY, WDE), 0.28 ns (WEN, REN_EN, SAE_EN, A_Q) and 0.49 ns (D_Q)
      - flow bench, routed netlist
    * - CPU of the whole CI run, user and system
-     - 366.9 CPU-minutes on commit aee3d51 (585.2 on commit c2dfecd on a slower day of the same machine)
+     - 314.8 CPU-minutes on commit 90aa0e1 (366.9 on commit aee3d51 with the same decks, 585.2 on commit c2dfecd on a slower day of the same machine)
      - ``time bash .ci/run``
 
 Only lk_tile is drawn. The array of 16 tiles and the periphery have no layout yet, so the macro has no area figure.
@@ -366,4 +366,4 @@ These items are not met in the run of the electrical table.
    * - lk_array and lk_bist (in signoff/pending)
      - The whole extracted array and the March self-test, which the specification names as later work, are not built.
    * - CPU of the whole CI run (ci_cpu_minutes in signoff/pending)
-     - 366.9 CPU-minutes in the CI run on commit aee3d51 against 180, of which the macro bench took about 195, so a machine of 2 cores could not finish within the 120 minutes of CI. The machine's speed moves the figure by up to a factor of two from one day to another.
+     - 314.8 CPU-minutes in the CI run on commit 90aa0e1 against 180, of which the macro bench took about 174, so a machine of 2 cores could not finish within the 120 minutes of CI. The machine's speed moves the figure by up to a factor of two from one day to another.

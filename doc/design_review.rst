@@ -165,7 +165,7 @@ The built macro was then read as at a design review, and its CI was run in a cle
    * - B8
      - minor
      - The whole CI run took 206.6 to 228 CPU-minutes against 200, and narrow_read_stack reran 40 margin samples.
-     - narrow_read_stack aims at a one-run row of the access bench at ss_cold, and the margin bench drives its windows from sources in place of lk_ctrl. The whole run is not held at 180 CPU-minutes: it took 366.9 in the CI run on commit aee3d51, the macro bench 195 of them, and ci_cpu_minutes stays in signoff/pending. Unmet.
+     - narrow_read_stack aims at a one-run row of the access bench at ss_cold, and the margin bench drives its windows from sources in place of lk_ctrl. The whole run is not held at 180 CPU-minutes: it took 314.8 in the CI run on commit 90aa0e1, the macro bench 174 of them, and ci_cpu_minutes stays in signoff/pending. Unmet.
      - the README's run-time table, and "Macro bench CPU, fourth round" in doc/design_notes.rst
    * - B9
      - serious
@@ -210,7 +210,7 @@ The fixes above and the plan's later parts were read by one reviewer who had no 
    * - P4
      - serious
      - The repairs add about 30 CPU-minutes to a run already over 200.
-     - Every addition comes with its cut, and the detector's samples are instances in one deck. The cuts were made, but the whole run still took 366.9 CPU-minutes (CI run on commit aee3d51), over the 200, as B8 records. Unmet.
+     - Every addition comes with its cut, and the detector's samples are instances in one deck. The cuts were made, but the whole run still took 314.8 CPU-minutes (CI run on commit 90aa0e1), over the 200, as B8 records. Unmet.
      - the README's run-time table
    * - P5
      - serious

@@ -95,30 +95,30 @@ Each block's shortest bench was also run once outside CI at the crossings of sup
 
 ### Run time
 
-The whole CI run on commit aee3d51 took 52.6 minutes on 8 cores and 366.9 CPU-minutes of user and system time in all, read from `/usr/bin/time -v bash .ci/run` (364.9 user, 2.0 system). That is about twice the 180 CPU-minutes set for it, and over the 200 within which a machine of 2 cores would finish in the 120 minutes of CI, so ci_cpu_minutes stays in signoff/pending. The run on commit c2dfecd took 585.2 CPU-minutes, but the benches whose decks did not change since (write, detector and pair) ran 1.6 to 1.8 times faster in this run than in that one, so most of the fall is the machine's own speed on the day and not a saving of the design.
+The whole CI run on commit 90aa0e1 took 45.8 minutes on 8 cores and 314.8 CPU-minutes of user and system time in all, read from `/usr/bin/time -v bash .ci/run` (313.1 user, 1.7 system). That is over the 180 CPU-minutes set for it, and over the 200 within which a machine of 2 cores would finish in the 120 minutes of CI, so ci_cpu_minutes stays in signoff/pending. The commits since aee3d51 changed documents and comments only, and the runs on aee3d51 and 38bd1d9 took 366.9 and 343.4 CPU-minutes with the same decks, so the spread between these runs is the machine's own speed on the day and not a saving of the design.
 
-The minutes of each bench below, from the run on aee3d51, are the sum of its runs, read from the times of each run's files, with one ngspice thread a run and up to eight runs at once. The flow's figure is the CPU time of its processes, in `make build`.
+The minutes of each bench below, from the run on 90aa0e1, are the sum of its runs, read from the times of each run's files, with one ngspice thread a run and up to eight runs at once. The flow's figure is the CPU time of its processes, in `make build`.
 
 | Bench | Runs | Minutes in all | Share | Longest run (s) |
 |---|---|---|---|---|
-| macro | 10 | 195.1 | 53% | 1320 |
-| margin | 80 | 43.9 | 12% | 68 |
-| model | 5 | 35.0 | 10% | 452 |
-| access | 8 | 21.1 | 6% | 187 |
-| reset | 2 | 18.1 | 5% | 563 |
-| strike | 5 | 14.7 | 4% | 185 |
-| write | 200 | 11.6 | 3% | 5 |
-| retention | 5 | 7.5 | 2% | 117 |
-| planted faults narrow_read_stack (access bench at ss_cold), dice_cross_coupled (strike bench at tt) and early_wordline, with their rebuilds | 3 | 6.5 | 2% | 162 |
-| hold | 2 | 6.1 | 2% | 262 |
-| detector | 10 | 3.8 | 1% | 29 |
-| pair | 1 | 1.8 | under 1% | 105 |
-| flow | 1 | 1.3 | under 1% | 80 |
-| logic, lk_tile.toml with tile_rbl_swap | | under 0.5 | under 1% | 11 |
+| macro | 10 | 174.1 | 55% | 1169 |
+| margin | 80 | 33.2 | 11% | 51 |
+| model | 5 | 27.5 | 9% | 347 |
+| access | 8 | 19.0 | 6% | 156 |
+| reset | 2 | 14.0 | 4% | 454 |
+| strike | 5 | 11.3 | 4% | 137 |
+| write | 200 | 10.2 | 3% | 5 |
+| planted faults narrow_read_stack (access bench at ss_cold), dice_cross_coupled (strike bench at tt) and early_wordline, with their rebuilds | 3 | 7.1 | 2% | 183 |
+| retention | 5 | 6.8 | 2% | 96 |
+| hold | 2 | 5.4 | 2% | 233 |
+| detector | 10 | 3.2 | 1% | 23 |
+| pair | 1 | 1.3 | under 1% | 77 |
+| flow | 1 | 1.2 | under 1% | 71 |
+| logic, lk_tile.toml with tile_rbl_swap | | under 0.5 | under 1% | 9 |
 
-They sum to about 367 minutes. They are the wall times of runs that each keep one core busy, so they match the CPU total only roughly, and the build's layout, pytest and the package installs were not timed apart.
+They sum to about 314 minutes. They are the wall times of runs that each keep one core busy, so they match the CPU total only roughly, and the build's layout, pytest and the package installs were not timed apart.
 
-The macro bench alone takes more than the 180 CPU-minutes. In a copy of its tt run cut to 40 ns (``ngspice -b`` with one thread, extracted tile, doc/design_notes.rst, "Macro bench CPU, fourth round"), 234 of its 267 CPU-seconds went to evaluating the slice's 3,450 transistors. The routed lk_ctrl held 1,578 of them then, and holds 1,484 in build/ctrl/lk_ctrl.spice on commit aee3d51. Its runs stop with a time step too small at VDDP at points that move with any change of the netlist, and the cause has not been found. Looser truncation error (trtol 40 or 20) and reltol 1e-3 have each stopped runs that way, so the bench runs at the default trtol and reltol 5e-4. In copies of the pattern 0 run at tt on commit aee3d51 (extracted tile), reltol 5e-4 took 20.7 CPU-minutes, about a sixth more than reltol 1e-3 took up to its failure at 262.7 ns of 269 ns (doc/design_notes.rst, "Read energy after an address change"). The alternating read of read_energy_address adds one access run at tt, and the access bench's runs now stop a quarter cycle after their last energy window rather than two cycles, which takes about as much from its other runs and the model bench's copies. The savings that were made, and those that were tried and dropped, are recorded in doc/design_notes.rst: a slice of 40 full cells, KLU and a loose reltol on the macro bench, gmin stepping first, graded strike sources, a tighter search on the margin bench, a 250 ps step cap on the write bench, the margin bench's windows from sources in place of the sequencer, and narrow_read_stack on one access run in place of 40 margin samples.
+The macro bench alone takes nearly all of the 180 CPU-minutes: 174 minutes in the run on 90aa0e1, and 191 and 195 in the runs on 38bd1d9 and aee3d51. In a copy of its tt run cut to 40 ns (``ngspice -b`` with one thread, extracted tile, doc/design_notes.rst, "Macro bench CPU, fourth round"), 234 of its 267 CPU-seconds went to evaluating the slice's 3,450 transistors. The routed lk_ctrl held 1,578 of them then, and holds 1,484 in build/ctrl/lk_ctrl.spice on commit aee3d51. Its runs stop with a time step too small at VDDP at points that move with any change of the netlist, and the cause has not been found. Looser truncation error (trtol 40 or 20) and reltol 1e-3 have each stopped runs that way, so the bench runs at the default trtol and reltol 5e-4. In copies of the pattern 0 run at tt on commit aee3d51 (extracted tile), reltol 5e-4 took 20.7 CPU-minutes, about a sixth more than reltol 1e-3 took up to its failure at 262.7 ns of 269 ns (doc/design_notes.rst, "Read energy after an address change"). The alternating read of read_energy_address adds one access run at tt, and the access bench's runs now stop a quarter cycle after their last energy window rather than two cycles, which takes about as much from its other runs and the model bench's copies. The savings that were made, and those that were tried and dropped, are recorded in doc/design_notes.rst: a slice of 40 full cells, KLU and a loose reltol on the macro bench, gmin stepping first, graded strike sources, a tighter search on the margin bench, a 250 ps step cap on the write bench, the margin bench's windows from sources in place of the sequencer, and narrow_read_stack on one access run in place of 40 margin samples.
 
 ## Use
 
